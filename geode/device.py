@@ -1,0 +1,170 @@
+"""MOS unit"""
+
+import dataclasses
+
+import klayout.db as db
+
+
+class DescriptionError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class MosUnit:
+    """One slot of an array: a multi-finger MOS device with W per finger, L and fingers, all in um."""
+
+    kind: str
+    w: float
+    l: float
+    fingers: int = 1
+
+    def check(self, kit):
+        device = kit.device(self.kind)
+        if not isinstance(self.fingers, int) or self.fingers < 1:
+            raise DescriptionError(f"a MOS unit needs a whole number of fingers of at least 1, not {self.fingers!r}")
+        if not self.w > 0 or not self.l > 0:
+            raise DescriptionError(f"a MOS unit needs a positive W and L, not W={self.w} L={self.l}")
+        if self.w < device["wmin"] or self.l < device["lmin"]:
+            raise DescriptionError(f"{device['model']} needs W >= {device['wmin']} and L >= {device['lmin']} um, "
+                                   f"not W={self.w} L={self.l}")
+        for name, value in (("W", self.w), ("L", self.l)):
+            if abs(value * 1000 - kit.nm(value)) > 1e-6:
+                raise DescriptionError(f"{name}={value} um is off the {kit.grid} nm grid")
+
+    @property
+    def area(self):
+        return self.w * self.l * self.fingers
+
+    def spice(self, kit):
+        """The lines of the unit's subcircuit body, one device a finger."""
+        device = kit.device(self.kind)
+        return [f"{device['prefix']}M{finger} D G S B {device['model']} W={self.w:g} L={self.l:g} nf=1"
+                for finger in range(self.fingers)]
+
+    def layout(self, kit):
+        return MosLayout(self, kit)
+
+
+class MosLayout:
+    """The drawn unit in nm. Sources and drains alternate, sources at both ends for an even finger count.
+
+    From the bottom: source strap, diffusion, drain strap, gate strap. Every strap is met1 across the whole frame,
+    so that the tiler can drop met2 to it anywhere along the slot.
+    """
+
+    lanes = 6
+
+    def __init__(self, unit, kit):
+        self.unit, self.kit = unit, kit
+        k = kit.nm
+        self.width = k(unit.w)
+        self.length = k(unit.l)
+        contact = k("licon.1")
+        self.region = max(2 * k("licon.11") + contact, k("licon.5a") + contact + k("licon.11"), k("poly.7"))
+        self.diff_width = 2 * self.region + unit.fingers * self.length + (unit.fingers - 1) * self.region
+        self.strap = k("via.1a") + 2 * k("via.5a")
+        self.lane_pitch = k("m2.5") * 2 + k("via.1a") + k("m2.2")
+        self.margin = k("m1.2") // 2 + kit.grid
+
+        # frame in x: the diffusion centred, room for every lane's via inside the straps
+        edge = self.margin + k("via.5a") + k("via.1a") // 2
+        self.pitch = max(self.diff_width + k("difftap.3") + 2 * k("poly.4"),
+                         (self.lanes - 1) * self.lane_pitch + 2 * edge)
+        self.pitch = 2 * kit.grid * -(-self.pitch // (2 * kit.grid))
+        self.x0 = (self.pitch - self.diff_width) // 2
+
+        # straps in y, the diffusion from 0 to width
+        mcon_gap = max(k("poly.8") + k("m1.2"), k("li.3"))
+        self.source_y = (-mcon_gap - self.strap, -mcon_gap)
+        self.drain_y = (self.width + mcon_gap, self.width + mcon_gap + self.strap)
+        gate_bottom = self.drain_y[1] + k("m1.2") + 2 * kit.grid
+        self.poly_strap = contact + 2 * k("licon.8a")
+        self.gate_y = (gate_bottom, gate_bottom + self.strap)
+        self.poly_y = (gate_bottom, gate_bottom + self.poly_strap)
+        self.bottom = self.source_y[0] - self.margin
+        self.top = max(self.gate_y[1], self.poly_y[1]) + self.margin
+        self.height = self.top - self.bottom
+
+    def lane_x(self, lane):
+        return self.pitch // 2 + round((lane - (self.lanes - 1) / 2) * self.lane_pitch)
+
+    def strap_y(self, terminal):
+        low, high = {"S": self.source_y, "D": self.drain_y, "G": self.gate_y}[terminal]
+        return (low + high) // 2
+
+    def fingers_x(self):
+        return [self.x0 + self.region + i * (self.length + self.region) for i in range(self.unit.fingers)]
+
+    def regions_x(self):
+        """Centre of each source or drain region, left to right, and whether it is a source."""
+        return [(self.x0 + i * (self.length + self.region) + self.region // 2, i % 2 == 0)
+                for i in range(self.unit.fingers + 1)]
+
+    def centre(self):
+        return self.x0 + self.diff_width // 2, self.width // 2
+
+    def draw(self, layout, name):
+        kit, k = self.kit, self.kit.nm
+        cell = layout.create_cell(name)
+        device = kit.device(self.unit.kind)
+
+        def box(layer, x1, y1, x2, y2):
+            cell.shapes(layout.layer(*kit.layers[layer])).insert(db.Box(x1, y1, x2, y2))
+
+        contact, half = k("licon.1"), k("licon.1") // 2
+
+        # diffusion and implant
+        box("diff", self.x0, 0, self.x0 + self.diff_width, self.width)
+        box(device["implant"], 0, self.bottom, self.pitch, self.top)
+
+        # gates and the poly strap
+        fingers = self.fingers_x()
+        for x in fingers:
+            box("poly", x, -k("poly.8"), x + self.length, self.poly_y[1])
+        poly_left, poly_right = fingers[0], fingers[-1] + self.length
+        if poly_right - poly_left < self.poly_strap:
+            grow = (self.poly_strap - (poly_right - poly_left) + 2 * kit.grid - 1) // (2 * kit.grid) * kit.grid
+            poly_left, poly_right = poly_left - grow, poly_right + grow
+        box("poly", poly_left, self.poly_y[0], poly_right, self.poly_y[1])
+
+        # poly contacts under npc, li and met1 gate strap
+        pitch = contact + k("licon.2")
+        inner = poly_right - poly_left - 2 * k("licon.8a")
+        count = max(1, (inner - contact) // pitch + 1)
+        start = poly_left + (poly_right - poly_left - (count - 1) * pitch - contact) // 2
+        start = kit.snap(start)
+        y1 = self.poly_y[0] + k("licon.8a")
+        for i in range(count):
+            box("licon", start + i * pitch, y1, start + i * pitch + contact, y1 + contact)
+        last = start + (count - 1) * pitch + contact
+        box("npc", start - k("licon.15"), y1 - k("licon.15"), last + k("licon.15"), y1 + contact + k("licon.15"))
+        li_left, li_right = start - k("li.5"), last + k("li.5")
+        box("li", li_left, y1, li_right, y1 + contact)
+        self._mcons(box, li_left, li_right, y1)
+        box("met1", self.margin, self.gate_y[0], self.pitch - self.margin, self.gate_y[1])
+
+        # source and drain contacts, li stripes to their straps
+        rows = max(1, (self.width - 2 * k("licon.5c") - contact) // pitch + 1)
+        y0 = kit.snap((self.width - (rows - 1) * pitch - contact) // 2)
+        for x, is_source in self.regions_x():
+            for j in range(rows):
+                box("licon", x - half, y0 + j * pitch, x + half, y0 + j * pitch + contact)
+            top_contact = y0 + (rows - 1) * pitch + contact
+            strap = self.source_y if is_source else self.drain_y
+            middle = (strap[0] + strap[1]) // 2
+            if is_source:
+                box("li", x - half, middle - half, x + half, max(top_contact + k("li.5"), self.width))
+            else:
+                box("li", x - half, min(y0 - k("li.5"), 0), x + half, middle + half)
+            box("mcon", x - half, middle - half, x + half, middle + half)
+        for low, high in (self.source_y, self.drain_y):
+            box("met1", self.margin, low, self.pitch - self.margin, high)
+        return cell
+
+    def _mcons(self, box, left, right, y):
+        k = self.kit.nm
+        size, pitch = k("ct.1"), k("ct.1") + k("ct.2")
+        count = max(1, (right - left - size) // pitch + 1)
+        start = self.kit.snap(left + (right - left - (count - 1) * pitch - size) // 2)
+        for i in range(count):
+            box("mcon", start + i * pitch, y, start + i * pitch + size, y + size)

@@ -1,0 +1,45 @@
+"""Process kits"""
+
+import importlib
+import math
+
+KITS = {"sky130": "geode.kit.sky130"}
+
+
+class KitError(ValueError):
+    pass
+
+
+class Kit:
+    def __init__(self, module):
+        self.name = module.NAME
+        self.pdk = module.PDK
+        self.layers = dict(module.LAYERS)
+        self.labels = dict(module.LABELS)
+        self.pins = dict(module.PINS)
+        self.rules = dict(module.RULES)
+        self.devices = dict(module.DEVICES)
+        self.strap = module.STRAP
+        self.drop = module.DROP
+        self.grid = round(self.rules["grid"] * 1000)
+
+    def nm(self, rule):
+        """A rule, or a length in um, in whole nm on the manufacturing grid (rounded up)."""
+        value = self.rules[rule] if isinstance(rule, str) else rule
+        return self.grid * math.ceil(round(value * 1000, 3) / self.grid)
+
+    def snap(self, nm):
+        """A length in nm rounded down to the grid."""
+        return self.grid * math.floor(nm / self.grid)
+
+    def device(self, kind):
+        if kind not in self.devices:
+            raise KitError(f"kit {self.name} has no device kind '{kind}'; it has {', '.join(sorted(self.devices))}")
+        return self.devices[kind]
+
+
+def load(name):
+    """The kit of that name, or a KitError that names the kits there are."""
+    if name not in KITS:
+        raise KitError(f"unknown kit '{name}'; the kits are {', '.join(sorted(KITS))}")
+    return Kit(importlib.import_module(KITS[name]))

@@ -1,0 +1,83 @@
+"""SkyWater SKY130 (sky130A)"""
+
+NAME = "sky130"
+PDK = "sky130A"
+
+# GDS layers as (layer, datatype)
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "boundary": (235, 4),
+}
+
+# Text layers for port labels, by the metal they name
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5)}
+PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16)}
+
+# Design rules in um, under the names of the kit's rule manual
+RULES = {
+    "grid": 0.005,
+    "nwell.1": 0.84,          # nwell width
+    "nwell.2a": 1.27,         # nwell spacing
+    "difftap.1": 0.15,        # diff and tap width
+    "difftap.3": 0.27,        # diff and tap spacing
+    "difftap.8": 0.18,        # nwell enclosure of p+ diffusion
+    "difftap.9": 0.34,        # nwell spacing to n+ diffusion
+    "difftap.10": 0.18,       # nwell enclosure of n+ tap
+    "difftap.11": 0.13,       # p+ tap spacing to nwell
+    "poly.1a": 0.15,          # poly width
+    "poly.2": 0.21,           # poly spacing
+    "poly.4": 0.075,          # poly spacing to diffusion
+    "poly.7": 0.25,           # diffusion extension past the gate
+    "poly.8": 0.13,           # poly extension past diffusion
+    "licon.1": 0.17,          # contact size
+    "licon.2": 0.17,          # contact spacing
+    "licon.5a": 0.04,         # diffusion enclosure of contact
+    "licon.5c": 0.06,         # diffusion enclosure of contact, one direction
+    "licon.7": 0.12,          # tap enclosure of contact, one direction
+    "licon.8": 0.05,          # poly enclosure of contact
+    "licon.8a": 0.08,         # poly enclosure of contact, one direction
+    "licon.11": 0.055,        # diffusion contact to gate
+    "licon.14": 0.19,         # poly contact to diffusion
+    "licon.15": 0.1,          # npc enclosure of poly contact
+    "npc.1": 0.27,            # npc width
+    "nsd.1": 0.38,            # implant width and spacing
+    "nsd.5": 0.125,           # implant enclosure of diffusion
+    "li.1": 0.17,             # li width
+    "li.3": 0.17,             # li spacing
+    "li.5": 0.08,             # li enclosure of contact, one direction
+    "ct.1": 0.17,             # mcon size
+    "ct.2": 0.19,             # mcon spacing
+    "m1.1": 0.14,             # met1 width
+    "m1.2": 0.14,             # met1 spacing
+    "m1.5": 0.06,             # met1 enclosure of mcon, adjacent edges
+    "via.1a": 0.15,           # via1 size
+    "via.2": 0.17,            # via1 spacing
+    "via.5a": 0.085,          # met1 enclosure of via1, adjacent edges
+    "m2.1": 0.14,             # met2 width
+    "m2.2": 0.14,             # met2 spacing
+    "m2.5": 0.085,            # met2 enclosure of via1, adjacent edges
+}
+
+# Devices and their models
+DEVICES = {
+    "nmos": {"model": "sky130_fd_pr__nfet_01v8", "prefix": "X", "implant": "nsdm", "well": None,
+             "tap_implant": "psdm", "wmin": 0.42, "lmin": 0.15},
+    "pmos": {"model": "sky130_fd_pr__pfet_01v8", "prefix": "X", "implant": "psdm", "well": "nwell",
+             "tap_implant": "nsdm", "wmin": 0.42, "lmin": 0.15},
+}
+
+# Drawn stack, bottom to top, used by the tiler's wires
+STRAP = "met1"
+DROP = "met2"
