@@ -1,5 +1,6 @@
 """Current mirror"""
 
+from . import kit as kits
 from .primitive import Device, Primitive, Ring, common_centroid
 
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
@@ -11,6 +12,7 @@ def mirror(name, kit, unit, ratios, reference="IN", title=""):
     Every device shares the gate net of the diode and the source on the rail. Each ratio unit is one slot
     in each of two rows, in common centroid, with a dummy at both ends of each row.
     """
+    kits.load(kit).device(unit.kind)
     rail = RAILS[unit.kind]
     names = [f"M{i}" for i in range(len(ratios))]
     counts = list(ratios)

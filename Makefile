@@ -1,0 +1,24 @@
+# geode-ladder
+PYTHON ?= python3
+BUILD ?= build
+CONFIGS = signoff/tau_lpf_sky130.toml
+
+.PHONY: all install cells test clean
+
+all: install cells
+
+# install the package and its test tools
+install:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+
+# write every netlist and layout
+cells:
+	$(PYTHON) designs/tau_lpf/build.py --kit sky130 --out $(BUILD)/sky130
+
+# unit tests, then sign-off on each configuration
+test: all
+	$(PYTHON) -m pytest
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,102 @@
+"""Layouts of the filter's cells"""
+
+import klayout.db as db
+import pytest
+
+from geode import kit, tiler
+from geode.device import MosUnit
+from geode.mirror import mirror
+from geode.primitive import DUMMY
+
+SKY130 = kit.load("sky130")
+NAMES = ["nmirror", "pmirror", "quad"]
+
+
+def flat(layout, cell, layer):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*SKY130.layers[layer]))).merged()
+
+
+def labels(cell, layout, metal):
+    found = {}
+    for shape in cell.shapes(layout.layer(*SKY130.labels[metal])).each():
+        if shape.is_text():
+            found[shape.text.string] = shape.text.trans.disp
+    return found
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_every_port_labelled_on_metal(built, name):
+    primitive, layout, cell, _ = built[name]
+    found = labels(cell, layout, "met1")
+    assert sorted(found) == sorted(primitive.ports)
+    metal = flat(layout, cell, "met1")
+    for text, point in found.items():
+        assert metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() == 1, text
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_instances_where_the_placement_says(built, name):
+    primitive, layout, cell, placement = built[name]
+    unit = primitive.unit.layout(SKY130)
+    x0, y0 = unit.centre()
+    drawn = set()
+    for instance in cell.each_inst():
+        trans = instance.trans
+        centre = trans * db.Point(x0, y0)
+        drawn.add((round(centre.x / 1000, 3), round(centre.y / 1000, 3)))
+    placed = {(round(x, 3), round(y, 3)) for _, _, _, x, y in placement.slots}
+    assert len(drawn) == len(placement.slots) == len(primitive.slots())
+    assert drawn == placed
+
+
+def centroid_spread(placement, devices):
+    centres = [placement.centroid(device) for device in devices]
+    xs, ys = [x for x, _ in centres], [y for _, y in centres]
+    return max(xs) - min(xs), max(ys) - min(ys)
+
+
+@pytest.mark.parametrize("ratios", [[1, 2, 2, 1], [1, 3], [3, 1], [1, 1, 2], [2, 1, 1], [1, 4, 2], [2, 4, 1]])
+def test_common_centroid(ratios):
+    unit = MosUnit("nmos", w=2.0, l=1.0, fingers=2)
+    primitive = mirror("m", "sky130", unit, ratios)
+    _, _, placement = tiler.tile(primitive)
+    pitch = unit.layout(SKY130).pitch / 1000
+    dx, dy = centroid_spread(placement, [device.name for device in primitive.devices])
+    print(f"ratios {ratios}: centroids within {dx:.3f} um in x and {dy:.3f} um in y, pitch {pitch:.3f} um")
+    assert dx <= pitch / 2 and dy <= pitch / 2
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_cells_in_common_centroid(built, name):
+    primitive, _, _, placement = built[name]
+    pitch = primitive.unit.layout(SKY130).pitch / 1000
+    dx, dy = centroid_spread(placement, [device.name for device in primitive.devices])
+    assert dx <= pitch / 2 and dy <= pitch / 2
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_dummies_close_each_row(built, name):
+    primitive = built[name][0]
+    assert all(row[0] == row[-1] == DUMMY for row in primitive.rows)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_ring_closed_around_every_diffusion(built, name):
+    _, layout, cell, _ = built[name]
+    tap, diff = flat(layout, cell, "tap"), flat(layout, cell, "diff")
+    assert tap.count() == 1, "the ring is one piece"
+    ring = next(iter(tap.each()))
+    assert ring.holes() == 1, "the ring is closed"
+    inside = db.Region(db.Polygon(list(ring.each_point_hole(0))))
+    assert not diff.is_empty()
+    assert (diff - inside).is_empty(), "every diffusion lies inside the ring"
+
+
+@pytest.mark.parametrize("name, well", [("nmirror", False), ("pmirror", True), ("quad", False)])
+def test_well_around_pmos(built, name, well):
+    _, layout, cell, _ = built[name]
+    nwell, diff, tap = flat(layout, cell, "nwell"), flat(layout, cell, "diff"), flat(layout, cell, "tap")
+    if well:
+        assert (diff - nwell).is_empty() and (tap - nwell).is_empty()
+    else:
+        assert nwell.is_empty()

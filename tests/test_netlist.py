@@ -1,0 +1,62 @@
+"""Netlists of the filter's cells"""
+
+import re
+from collections import Counter
+
+import pytest
+
+from cells import cells
+from geode import netlist
+
+PORTS = {"nmirror": "IN OUT1 OUT2 OUT3 VSS", "pmirror": "IN OUT1 OUT2 VDD", "quad": "A B R X OUT VDD VSS"}
+UNITS = {"nmirror": {"M0": 2, "M1": 4, "M2": 4, "M3": 2, "DUMMY": 4},
+         "pmirror": {"M0": 2, "M1": 2, "M2": 2, "DUMMY": 4},
+         "quad": {"M1": 2, "M2": 2, "M3": 2, "M4": 2, "DUMMY": 4}}
+MODELS = {"nmirror": "sky130_fd_pr__nfet_01v8", "pmirror": "sky130_fd_pr__pfet_01v8", "quad": "sky130_fd_pr__nfet_01v8"}
+RAIL = {"nmirror": "VSS", "pmirror": "VDD", "quad": "VSS"}
+
+
+@pytest.fixture(scope="module")
+def texts():
+    return {primitive.name: (primitive, netlist.subcircuit(primitive)) for primitive in cells("sky130")}
+
+
+@pytest.mark.parametrize("name", sorted(PORTS))
+def test_ports_in_order(texts, name):
+    _, text = texts[name]
+    assert re.search(rf"^\.subckt {name} (.*)$", text, re.M)[1] == PORTS[name]
+
+
+@pytest.mark.parametrize("name", sorted(PORTS))
+def test_units_by_device(texts, name):
+    _, text = texts[name]
+    body = text.split(f".subckt {name} ")[1]
+    found = Counter(re.match(r"X(\w+)_\d+$", line.split()[0])[1] for line in body.splitlines()[1:] if line.startswith("X"))
+    assert dict(found) == UNITS[name]
+
+
+@pytest.mark.parametrize("name", sorted(PORTS))
+def test_devices_by_kind_and_size(texts, name):
+    primitive, text = texts[name]
+    unit = primitive.unit
+    devices = re.findall(r"^XM\d+ D G S B (\S+) W=(\S+) L=(\S+) nf=1$", text, re.M)
+    assert devices == [(MODELS[name], f"{unit.w:g}", f"{unit.l:g}")] * unit.fingers
+
+
+@pytest.mark.parametrize("name", sorted(PORTS))
+def test_no_multiplier(texts, name):
+    _, text = texts[name]
+    assert not re.search(r"\bm\s*=", text, re.I)
+
+
+@pytest.mark.parametrize("name", sorted(PORTS))
+def test_dummies_on_the_rail(texts, name):
+    _, text = texts[name]
+    dummies = [line.split()[1:5] for line in text.splitlines() if line.startswith("XDUMMY")]
+    assert dummies and all(nets == [RAIL[name]] * 4 for nets in dummies)
+
+
+def test_mirror_diode(texts):
+    _, text = texts["nmirror"]
+    assert re.search(r"^XM0_1 IN IN VSS VSS nmirror_unit$", text, re.M)
+    assert re.search(r"^XM3_1 OUT3 IN VSS VSS nmirror_unit$", text, re.M)
