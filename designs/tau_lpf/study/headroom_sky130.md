@@ -1,9 +1,11 @@
 # Interstage headroom on SKY130 at slow_cold
 
-The binding node of `tau_lpf` on SKY130 is M4 of cell 1 under the interstage PMOS diode. Its budget is VSG + VR + VDSsat(M4) ≤ VDDmin − 0.1 V = 1.52 V at ss, −40 °C and an input DC of 6.4 uA. The deck `headroom_sky130.sp` measures each term on the kit models (section ss of `libs.tech/combined/sky130.lib.spice`) and adds them up with and without cascodes. You run it from a scratch folder with the kit's own ngspice init.
+The binding node of `tau_lpf` on SKY130 is M4 of cell 1 under the interstage PMOS diode. Its budget is VSG + VR + VDSsat(M4) ≤ VDDmin − 0.1 V = 1.52 V at ss, −40 °C and an input DC of 6.4 uA. The deck `headroom_sky130.sp` measures each term on the kit models (section ss of `libs.tech/combined/sky130.lib.spice`) and adds them up with and without cascodes. You run it from a scratch folder with the kit's own ngspice init, where ROOT is your clone of the project.
 
 ```
-cd /tmp/headroom_run && cp $PDK_ROOT/sky130A/libs.tech/ngspice/spinit .spiceinit && ngspice -b /work/main/designs/tau_lpf/study/headroom_sky130.sp > run.log 2>&1
+mkdir -p /tmp/headroom_run && cd /tmp/headroom_run
+cp $PDK_ROOT/sky130A/libs.tech/ngspice/spinit .spiceinit
+ngspice -b $ROOT/designs/tau_lpf/study/headroom_sky130.sp > run.log 2>&1
 ```
 
 The run took 7.5 s on one thread and ended with code 0. Each NMOS copy has its gate held at the VGS of a diode at the same current. The deck then reads its VDSsat in three ways. The first is the model's `vdsat`. The second (gate droop) is the VDS at which the current is 5 % below its value at VDS = VGS. The third (line droop) is the VDS at which the current is 5 % below the saturation line fitted between 0.5 V and 0.9 V.
