@@ -100,3 +100,26 @@ def test_well_around_pmos(built, name, well):
         assert (diff - nwell).is_empty() and (tap - nwell).is_empty()
     else:
         assert nwell.is_empty()
+
+
+@pytest.mark.parametrize("name, implant", [("nmirror", "psdm"), ("pmirror", "nsdm"), ("quad", "psdm")])
+def test_ring_implant_is_the_bulk_type(built, name, implant):
+    _, layout, cell, _ = built[name]
+    tap = flat(layout, cell, "tap")
+    assert (tap - flat(layout, cell, implant)).is_empty()
+    other = "nsdm" if implant == "psdm" else "psdm"
+    assert (tap & flat(layout, cell, other)).is_empty()
+
+
+def test_one_row_primitive():
+    from geode.primitive import Device, Primitive, Ring
+    unit = MosUnit("pmos", w=2.0, l=0.5, fingers=2)
+    primitive = Primitive("single", "sky130", unit, ["D", "G", "VDD"], [Device("M", "D", "G", "VDD")],
+                          [[DUMMY, "M", "M", DUMMY]], Ring("VDD"))
+    layout, cell, placement = tiler.tile(primitive)
+    assert sorted(labels(cell, layout, "met1")) == ["D", "G", "VDD"]
+    tap, diff = flat(layout, cell, "tap"), flat(layout, cell, "diff")
+    ring = next(iter(tap.each()))
+    assert tap.count() == 1 and ring.holes() == 1
+    assert (diff - db.Region(db.Polygon(list(ring.each_point_hole(0))))).is_empty()
+    assert len(placement.centres("M")) == 2
