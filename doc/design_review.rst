@@ -40,7 +40,9 @@ whose part is not built says so, and its item stands in ``signoff/pending``.
      - Sink and PMOS I0 source in moderate inversion with VDSsat of at most 0.1 V at the highest I0 and 125 °C,
        matching bought with area. Budget line VX − VDSsat ≥ 50 mV.
      - Not built yet. The ``margin`` bench at every corner, and spec:gain_dcin, tune_high and fc_corners. The
-       mirror units drawn so far (24 um² a slot, two slots a ratio unit) are sized for moderate inversion.
+       mirror units drawn so far (48 um² a ratio unit) run in moderate inversion at tt and 27 °C in
+       ``designs/tau_lpf/study/inversion_sky130.sp`` (NMOS gm/Id 22.5 to 16.3 /V from 0.5 to 4 uA). No other
+       corner was run on them.
    * - DR4
      - The headroom formula tested the wrong node. The binding node is M4 of cell 1 under the interstage PMOS
        diode. At SKY130 slow_cold and 6.4 uA a 20/1 diode leaves M4 0.05 V and a 6 dB gain change.

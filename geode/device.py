@@ -86,7 +86,7 @@ class MosLayout:
         self.height = self.top - self.bottom
 
     def lane_x(self, lane):
-        return self.pitch // 2 + round((lane - (self.lanes - 1) / 2) * self.lane_pitch)
+        return self.kit.snap(self.pitch // 2 + round((lane - (self.lanes - 1) / 2) * self.lane_pitch))
 
     def strap_y(self, terminal):
         low, high = {"S": self.source_y, "D": self.drain_y, "G": self.gate_y}[terminal]

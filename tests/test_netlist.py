@@ -14,6 +14,7 @@ UNITS = {"nmirror": {"M0": 2, "M1": 4, "M2": 4, "M3": 2, "DUMMY": 4},
          "quad": {"M1": 2, "M2": 2, "M3": 2, "M4": 2, "DUMMY": 4}}
 MODELS = {"nmirror": "sky130_fd_pr__nfet_01v8", "pmirror": "sky130_fd_pr__pfet_01v8", "quad": "sky130_fd_pr__nfet_01v8"}
 RAIL = {"nmirror": "VSS", "pmirror": "VDD", "quad": "VSS"}
+SIZES = {"nmirror": ("3", "4", 2), "pmirror": ("3", "4", 2), "quad": ("1.5", "1", 2)}
 
 
 @pytest.fixture(scope="module")
@@ -37,10 +38,10 @@ def test_units_by_device(texts, name):
 
 @pytest.mark.parametrize("name", sorted(PORTS))
 def test_devices_by_kind_and_size(texts, name):
-    primitive, text = texts[name]
-    unit = primitive.unit
+    _, text = texts[name]
+    w, l, fingers = SIZES[name]
     devices = re.findall(r"^XM\d+ D G S B (\S+) W=(\S+) L=(\S+) nf=1$", text, re.M)
-    assert devices == [(MODELS[name], f"{unit.w:g}", f"{unit.l:g}")] * unit.fingers
+    assert devices == [(MODELS[name], w, l)] * fingers
 
 
 @pytest.mark.parametrize("name", sorted(PORTS))

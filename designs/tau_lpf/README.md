@@ -14,7 +14,16 @@ Only the primitives are built so far. The Tau Cell, the capacitor array, the int
 | `pmirror` | PMOS mirror 1:1:1, the I0 sources at B | IN OUT1 OUT2 VDD | 3 / 4 um, 2 |
 | `quad` | translinear quad M1 to M4 of one cell | A B R X OUT VDD VSS | 1.5 / 1 um, 2 |
 
-A ratio unit of a mirror is two slots, one in each row, so it holds 48 um² of gate. That is close to the 50 um² that the mismatch budget asks for on SKY130, and it keeps the bias devices in moderate inversion at the planned currents. Each quad device has 6 um² of gate. The filter issue sets the final sizes.
+A ratio unit of a mirror is two slots, one in each row, so it holds 48 um² of gate. That is close to the 50 um² that the mismatch budget asks for on SKY130. Each quad device has 6 um² of gate. The filter issue sets the final sizes.
+
+`study/inversion_sky130.sp` runs one ratio unit of each mirror as a diode at tt and 27 °C. Only that corner was run. The NMOS unit stays in moderate inversion over the planned currents, while the PMOS unit moves towards strong inversion at 4 uA.
+
+| current | NMOS gm/Id (1/V) | NMOS VGS − VTH (mV) | PMOS gm/Id (1/V) | PMOS VSG − \|VTH\| (mV) |
+|---|---|---|---|---|
+| 0.5 uA | 22.5 | −7 | 16.3 | 9 |
+| 1 uA | 21.2 | 24 | 14.5 | 54 |
+| 2 uA | 19.2 | 58 | 12.1 | 106 |
+| 4 uA | 16.3 | 97 | 9.4 | 171 |
 
 ## Headroom rule on SKY130
 
