@@ -1,7 +1,7 @@
 # geode-ladder
 PYTHON ?= python3
 BUILD ?= build
-CONFIGS = signoff/tau_lpf_sky130.toml
+CONFIGS = signoff/tau_lpf_sky130.toml signoff/geode_sky130.toml
 
 .PHONY: all install cells test clean
 
@@ -14,6 +14,7 @@ install:
 # write every netlist and layout
 cells:
 	$(PYTHON) designs/tau_lpf/build.py --kit sky130 --out $(BUILD)/sky130
+	$(PYTHON) designs/library/build.py --kit sky130 --out $(BUILD)/sky130/library
 
 # unit tests, then sign-off on each configuration
 test: all

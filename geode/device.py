@@ -1,6 +1,8 @@
 """MOS unit"""
 
 import dataclasses
+import math
+import numbers
 
 import klayout.db as db
 
@@ -18,12 +20,17 @@ class MosUnit:
     l: float
     fingers: int = 1
 
+    def __post_init__(self):
+        if not isinstance(self.kind, str):
+            raise DescriptionError(f"a MOS unit's kind is a device name such as 'nmos', not {self.kind!r}")
+        if not all(size(value) for value in (self.w, self.l)) or not self.w > 0 or not self.l > 0:
+            raise DescriptionError(f"a MOS unit needs a positive W and L in um, as finite numbers, "
+                                   f"not W={self.w!r} L={self.l!r}")
+        if not whole(self.fingers) or self.fingers < 1:
+            raise DescriptionError(f"a MOS unit needs a whole number of fingers of at least 1, not {self.fingers!r}")
+
     def check(self, kit):
         device = kit.device(self.kind)
-        if not isinstance(self.fingers, int) or self.fingers < 1:
-            raise DescriptionError(f"a MOS unit needs a whole number of fingers of at least 1, not {self.fingers!r}")
-        if not self.w > 0 or not self.l > 0:
-            raise DescriptionError(f"a MOS unit needs a positive W and L, not W={self.w} L={self.l}")
         if self.w < device["wmin"] or self.l < device["lmin"]:
             raise DescriptionError(f"{device['model']} needs W >= {device['wmin']} and L >= {device['lmin']} um, "
                                    f"not W={self.w} L={self.l}")
@@ -38,11 +45,26 @@ class MosUnit:
     def spice(self, kit):
         """The lines of the unit's subcircuit body, one device a finger."""
         device = kit.device(self.kind)
-        return [f"{device['prefix']}M{finger} D G S B {device['model']} W={self.w:g} L={self.l:g} nf=1"
+        return [f"{device['prefix']}M{finger} D G S B {device['model']} W={um(self.w)} L={um(self.l)} nf=1"
                 for finger in range(self.fingers)]
 
     def layout(self, kit):
         return MosLayout(self, kit)
+
+
+def size(value):
+    """A finite real number that is not a bool."""
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def um(value):
+    """A length in um as SPICE text, exact to the nm."""
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
+def whole(value):
+    """An integer that is not a bool."""
+    return isinstance(value, numbers.Integral) and not isinstance(value, bool)
 
 
 class MosLayout:
@@ -107,9 +129,10 @@ class MosLayout:
         kit, k = self.kit, self.kit.nm
         cell = layout.create_cell(name)
         device = kit.device(self.unit.kind)
+        scale = kit.to_layout(layout)
 
         def box(layer, x1, y1, x2, y2):
-            cell.shapes(layout.layer(*kit.layers[layer])).insert(db.Box(x1, y1, x2, y2))
+            cell.shapes(layout.layer(*kit.layers[layer])).insert(db.Box(x1, y1, x2, y2).transformed(scale))
 
         contact, half = k("licon.1"), k("licon.1") // 2
 

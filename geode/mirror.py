@@ -1,9 +1,7 @@
 """Current mirror"""
 
-from . import kit as kits
-from .primitive import Device, Primitive, Ring, common_centroid
-
-RAILS = {"nmos": "VSS", "pmos": "VDD"}
+from .device import DescriptionError
+from .primitive import Device, Primitive, Ring, common_centroid, ratio_list, rails
 
 
 def mirror(name, kit, unit, ratios, reference="IN", title=""):
@@ -12,13 +10,34 @@ def mirror(name, kit, unit, ratios, reference="IN", title=""):
     Every device shares the gate net of the diode and the source on the rail. Each ratio unit is one slot
     in each of two rows, in common centroid, with a dummy at both ends of each row.
     """
-    kits.load(kit).device(unit.kind)
-    rail = RAILS[unit.kind]
+    rail, _ = rails(kit, unit)
+    ratios = ratio_list(ratios)
+    if len(ratios) < 2:
+        raise DescriptionError(f"a mirror needs a ratio for its diode and at least one output, not {ratios!r}")
     names = [f"M{i}" for i in range(len(ratios))]
-    counts = list(ratios)
-    rows = common_centroid(names, counts)
+    rows = common_centroid(names, ratios)
     outputs = [f"OUT{i}" for i in range(1, len(ratios))]
     devices = [Device(names[0], reference, reference, rail)]
     devices += [Device(device, output, reference, rail) for device, output in zip(names[1:], outputs)]
     title = title or f"{unit.kind.upper()} current mirror {':'.join(str(r) for r in ratios)}"
-    return Primitive(name, kit, unit, [reference, *outputs, rail], devices, rows, Ring(rail), title)
+    return Primitive(name, kit, unit, [reference, *outputs, rail], devices, rows, Ring(rail), title,
+                     symmetric_tracks(reference, outputs, ratios[1:], rail))
+
+
+def symmetric_tracks(gate, outputs, ratios, rail):
+    """Outputs of equal ratio in pairs on either side of the gate track, lone outputs outside them, the rail last.
+
+    Both rows see a pair alike, because the second row is the first mirrored about the channel.
+    """
+    groups = {}
+    for output, ratio in zip(outputs, ratios):
+        groups.setdefault(ratio, []).append(output)
+    order, lone = [gate], []
+    for group in groups.values():
+        for first, second in zip(group[0::2], group[1::2]):
+            order = [first, *order, second]
+        if len(group) % 2:
+            lone.append(group[-1])
+    for i, output in enumerate(lone):
+        order = [output, *order] if i % 2 == 0 else [*order, output]
+    return [*order, rail]

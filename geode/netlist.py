@@ -1,5 +1,6 @@
 """SPICE writer"""
 
+from .device import um
 from .primitive import DUMMY
 
 
@@ -9,9 +10,11 @@ def unit_name(primitive):
 
 def subcircuit(primitive):
     """The primitive's subcircuits as text: the unit, then the cell with one instance a slot."""
+    primitive.check()
     kit, unit = primitive.technology, primitive.unit
     lines = [f"* {primitive.title or primitive.name}",
-             f"* {unit.kind} unit W={unit.w:g} L={unit.l:g} fingers={unit.fingers}, written by geode from its description",
+             f"* {unit.kind} unit W={um(unit.w)} L={um(unit.l)} fingers={unit.fingers}, "
+             f"written by geode from its description",
              f".subckt {unit_name(primitive)} D G S B"]
     lines += unit.spice(kit)
     lines += [".ends", "", f".subckt {primitive.name} {' '.join(primitive.ports)}"]
@@ -25,6 +28,7 @@ def subcircuit(primitive):
 
 
 def write(primitive, path):
+    text = subcircuit(primitive)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(subcircuit(primitive))
+    path.write_text(text)
     return path

@@ -1,13 +1,17 @@
 """Primitive description"""
 
 import dataclasses
+import functools
 import re
 
 from . import kit as kits
-from .device import DescriptionError, MosUnit
+from .device import DescriptionError, MosUnit, whole
 
 DUMMY = "dummy"
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+
+# Bulk rail of each device kind, and the rail across from it
+RAILS = {"nmos": ("VSS", "VDD"), "pmos": ("VDD", "VSS")}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -27,22 +31,34 @@ class Ring:
     net: str
 
 
-@dataclasses.dataclass
+@dataclasses.dataclass(frozen=True)
 class Primitive:
-    """Ports, devices, a grid of unit slots with dummies, and the ring. Both views are written from this alone."""
+    """Ports, devices, a grid of unit slots with dummies, and the ring. Both views are written from this alone.
+
+    The description is frozen once it is checked: its lists become tuples, and the writers check it again.
+    tracks orders the channel from the first row outwards; left empty, the channel follows the port list.
+    """
 
     name: str
     kit: str
     unit: MosUnit
-    ports: list
-    devices: list
-    rows: list
+    ports: tuple
+    devices: tuple
+    rows: tuple
     ring: Ring
     title: str = ""
+    tracks: tuple = ()
 
     def __post_init__(self):
-        self.technology = kits.load(self.kit)
+        for field in ("ports", "devices", "tracks"):
+            object.__setattr__(self, field, sequence(getattr(self, field), f"{field} of {self.name!r}"))
+        rows = sequence(self.rows, f"rows of {self.name!r}")
+        object.__setattr__(self, "rows", tuple(sequence(row, f"a row of {self.name!r}") for row in rows))
         self.check()
+
+    @functools.cached_property
+    def technology(self):
+        return kits.load(self.kit)
 
     @property
     def rail(self):
@@ -52,29 +68,52 @@ class Primitive:
         return next(device for device in self.devices if device.name == name)
 
     def check(self):
+        if not isinstance(self.name, str) or not NAME.fullmatch(self.name):
+            raise DescriptionError(f"{self.name!r} is not a cell name")
+        if not isinstance(self.unit, MosUnit):
+            raise DescriptionError(f"{self.name}: the unit must be a MosUnit, not {self.unit!r}")
         self.unit.check(self.technology)
-        if not NAME.fullmatch(self.name):
-            raise DescriptionError(f"'{self.name}' is not a cell name")
+        if not isinstance(self.ring, Ring):
+            raise DescriptionError(f"{self.name}: the ring must be a Ring, not {self.ring!r}")
+        if not isinstance(self.title, str):
+            raise DescriptionError(f"{self.name}: the title must be text, not {self.title!r}")
+        for device in self.devices:
+            if not isinstance(device, Device):
+                raise DescriptionError(f"{self.name}: {device!r} is not a Device")
+
+        # names
         names = [device.name for device in self.devices]
-        if len(set(names)) != len(names) or DUMMY in names:
-            raise DescriptionError(f"{self.name}: device names must be distinct and not '{DUMMY}': {names}")
-        if len(set(self.ports)) != len(self.ports):
-            raise DescriptionError(f"{self.name}: a port is listed twice: {self.ports}")
-        nets = {net for device in self.devices for net in (device.drain, device.gate, device.source)} | {self.rail}
-        for net in nets | set(self.ports):
-            if not NAME.fullmatch(net):
-                raise DescriptionError(f"{self.name}: '{net}' is not a net name")
-        if nets != set(self.ports):
-            raise DescriptionError(f"{self.name}: the ports {sorted(self.ports)} are not the nets {sorted(nets)}")
+        for name in names:
+            if not isinstance(name, str) or not NAME.fullmatch(name):
+                raise DescriptionError(f"{self.name}: {name!r} is not a device name")
+        distinct(self.name, "device names", [*names, DUMMY])
+        distinct(self.name, "ports", self.ports)
+        nets = [net for device in self.devices for net in (device.drain, device.gate, device.source)] + [self.rail]
+        for net in [*nets, *self.ports]:
+            if not isinstance(net, str) or not NAME.fullmatch(net):
+                raise DescriptionError(f"{self.name}: {net!r} is not a net name")
+        distinct(self.name, "nets", list(dict.fromkeys([*self.ports, *nets])))
+        if set(nets) != set(self.ports):
+            raise DescriptionError(f"{self.name}: the ports {sorted(self.ports)} are not the nets {sorted(set(nets))}")
+
+        # slot grid
         if not self.rows or not all(self.rows) or len({len(row) for row in self.rows}) != 1:
             raise DescriptionError(f"{self.name}: the slot grid must have rows of equal, non-zero length")
         if len(self.rows) > 2:
             raise DescriptionError(f"{self.name}: the tiler routes one or two rows, not {len(self.rows)}")
         placed = {slot for row in self.rows for slot in row}
         if placed - set(names) - {DUMMY}:
-            raise DescriptionError(f"{self.name}: slots name unknown devices {sorted(placed - set(names) - {DUMMY})}")
+            unknown = sorted(map(repr, placed - set(names) - {DUMMY}))
+            raise DescriptionError(f"{self.name}: slots name unknown devices {', '.join(unknown)}")
         if set(names) - placed:
             raise DescriptionError(f"{self.name}: devices without a slot {sorted(set(names) - placed)}")
+
+        # channel tracks
+        if self.tracks:
+            needed = self.channel_nets()
+            if len(set(self.tracks)) != len(self.tracks) or set(self.tracks) != set(needed):
+                raise DescriptionError(f"{self.name}: the tracks {list(self.tracks)} must name each of "
+                                       f"{sorted(needed)} once")
 
     def units(self, device):
         return sum(row.count(device) for row in self.rows)
@@ -90,14 +129,58 @@ class Primitive:
         device = self.device(name)
         return device.drain, device.gate, device.source, self.rail
 
+    def channel_nets(self):
+        """The nets that a slot reaches, in port order."""
+        nets = {net for _, _, name in self.slots() for net in self.terminals(name)[:3]}
+        return [net for net in self.ports if net in nets]
+
+    def channel(self):
+        """The channel tracks in order, from the first row outwards."""
+        return list(self.tracks) or self.channel_nets()
+
+
+def sequence(value, what):
+    """A list or tuple as a tuple; anything else stops."""
+    if not isinstance(value, (list, tuple)):
+        raise DescriptionError(f"the {what} must be a list, not {value!r}")
+    return tuple(value)
+
+
+def distinct(cell, what, names):
+    """Stop on names that repeat, or that differ only in case, which SPICE reads as one name."""
+    seen = {}
+    for name in names:
+        other = seen.setdefault(name.lower(), name)
+        if other == name and names.count(name) > 1:
+            raise DescriptionError(f"{cell}: {what} repeat {name!r}")
+        if other != name:
+            raise DescriptionError(f"{cell}: {what} {other!r} and {name!r} differ only in case, "
+                                   f"which SPICE reads as one name")
+
+
+def rails(kit, unit):
+    """The bulk rail of a unit's kind and the rail across from it."""
+    if not isinstance(unit, MosUnit):
+        raise DescriptionError(f"the unit must be a MosUnit, not {unit!r}")
+    kits.load(kit).device(unit.kind)
+    if unit.kind not in RAILS:
+        raise DescriptionError(f"no bulk rail is known for device kind {unit.kind!r}")
+    return RAILS[unit.kind]
+
+
+def ratio_list(ratios):
+    """The ratios as a list of whole numbers of at least 1."""
+    if not isinstance(ratios, (list, tuple)) or not ratios:
+        raise DescriptionError(f"the ratios must be a non-empty list of whole numbers, not {ratios!r}")
+    for count in ratios:
+        if not whole(count) or count < 1:
+            raise DescriptionError(f"every ratio must be a whole number of at least 1, not {count!r}")
+    return list(ratios)
+
 
 def interleave(counts):
     """One row in which each device's units are spread evenly: ordered by (k + 1/2) / count, then by device."""
-    if not counts:
-        raise DescriptionError("an empty ratio list")
-    for count in counts:
-        if not isinstance(count, int) or count < 1:
-            raise DescriptionError(f"every ratio must be a whole number of at least 1, not {count!r}")
+    counts = ratio_list(counts)
     keyed = [((k + 0.5) / count, index) for index, count in enumerate(counts) for k in range(count)]
     return [index for _, index in sorted(keyed)]
 

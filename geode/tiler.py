@@ -1,14 +1,19 @@
 """GDS writer"""
 
 import dataclasses
+import hashlib
 
 import klayout.db as db
 
 from . import ring as rings
+from .device import DescriptionError
 from .netlist import unit_name
 
 # Lanes of the met2 drops in a slot, by row and terminal
 LANES = ({"S": 0, "D": 1, "G": 2}, {"G": 3, "D": 4, "S": 5})
+
+# Meta information that ties a drawn cell to its description; it is not written to the GDS
+DESCRIPTION = "geode.description"
 
 
 @dataclasses.dataclass
@@ -28,44 +33,39 @@ class Placement:
 
 
 def tile(primitive, layout=None):
-    """Draw the primitive into a new top cell; returns (layout, cell, placement)."""
+    """Draw the primitive as a top cell of its own name; returns (layout, cell, placement).
+
+    The layout keeps its database unit. A cell that an earlier call drew from the same description is
+    used again, so every instance of a primitive shares one cell.
+    """
+    primitive.check()
     kit, k = primitive.technology, primitive.technology.nm
-    layout = layout or db.Layout()
-    layout.dbu = 0.001
+    layout = layout if layout is not None else db.Layout()
+    scale = kit.to_layout(layout)
     unit = primitive.unit.layout(kit)
-    master = unit.draw(layout, unit_name(primitive))
-    top = layout.create_cell(primitive.name)
-
-    def box(layer, x1, y1, x2, y2):
-        top.shapes(layout.layer(*kit.layers[layer])).insert(db.Box(x1, y1, x2, y2))
-
-    # channel tracks, one a net that any slot needs
-    nets = []
-    for _, _, name in primitive.slots():
-        for net in primitive.terminals(name)[:3]:
-            if net not in nets:
-                nets.append(net)
-    nets.sort(key=primitive.ports.index)
     strap, space = unit.strap, k("m1.2")
+
+    # channel tracks, from the first row outwards
+    nets = primitive.channel()
     channel_bottom = unit.height
-    tracks = {net: channel_bottom + unit.margin + space // 2 + i * (strap + space) + strap // 2 for i, net in enumerate(nets)}
+    tracks = {net: channel_bottom + unit.margin + space // 2 + i * (strap + space) + strap // 2
+              for i, net in enumerate(nets)}
     channel_top = channel_bottom + 2 * unit.margin + space + len(nets) * strap + (len(nets) - 1) * space
     channel_top = kit.grid * -(-channel_top // kit.grid)
 
     # slots, the second row mirrored so its gate strap faces the channel
-    columns = len(primitive.rows[0])
-    width = columns * unit.pitch
-    slots, drops = [], []
+    width = len(primitive.rows[0]) * unit.pitch
+    slots, instances, drops = [], [], []
     for r, c, name in primitive.slots():
         x = c * unit.pitch
         if r == 0:
             origin = -unit.bottom
-            top.insert(db.CellInstArray(master.cell_index(), db.Trans(x, origin)))
+            instances.append(db.Trans(x, origin))
             strap_at = {t: origin + unit.strap_y(t) for t in "SDG"}
             centre = origin + unit.centre()[1]
         else:
             origin = channel_top + unit.top
-            top.insert(db.CellInstArray(master.cell_index(), db.Trans(db.Trans.M0, x, origin)))
+            instances.append(db.Trans(db.Trans.M0, x, origin))
             strap_at = {t: origin - unit.strap_y(t) for t in "SDG"}
             centre = origin - unit.centre()[1]
         slots.append((r, c, name, (x + unit.centre()[0]) / 1000, centre / 1000))
@@ -73,22 +73,47 @@ def tile(primitive, layout=None):
         for terminal, net in (("S", source), ("D", drain), ("G", gate)):
             drops.append((x + unit.lane_x(LANES[r][terminal]), strap_at[terminal], tracks[net]))
 
-    # drops: met2 from each strap to its track, a via at each end
+    height = channel_top + (unit.height if len(primitive.rows) > 1 else 0)
+    inner = db.Box(0, 0, width, height).enlarged(k(rings.GAP), k(rings.GAP))
+    ring = rings.extent(kit, primitive.unit.kind, inner)
+    placement = Placement(slots, {net: y / 1000 for net, y in tracks.items()},
+                          tuple(value / 1000 for value in (ring.outline.left, ring.outline.bottom,
+                                                           ring.outline.right, ring.outline.top)))
+
+    # a cell already drawn from this description
+    top = drawn(layout, primitive.name, description(primitive))
+    if top is not None:
+        return layout, top, placement
+
+    master = drawn(layout, unit_name(primitive), description(primitive.unit, kit.name))
+    if master is None:
+        master = unit.draw(layout, unit_name(primitive))
+        mark(master, description(primitive.unit, kit.name))
+    top = layout.create_cell(primitive.name)
+    mark(top, description(primitive))
+
+    def box(layer, x1, y1, x2, y2):
+        top.shapes(layout.layer(*kit.layers[layer])).insert(db.Box(x1, y1, x2, y2).transformed(scale))
+
+    # instances of the unit
+    for trans in instances:
+        top.insert(db.CellInstArray(master.cell_index(), db.Trans(trans.rot, trans.is_mirror(),
+                                                                  scale * trans.disp)))
+
+    # drops from each strap to its track, a cut at each end
     via, reach = k("via.1a"), k("via.1a") // 2 + k("m2.5")
     for x, y_strap, y_track in drops:
         low, high = min(y_strap, y_track), max(y_strap, y_track)
-        box("met2", x - strap // 2, low - reach, x + strap // 2, high + reach)
+        box(kit.drop, x - strap // 2, low - reach, x + strap // 2, high + reach)
         for y in (y_strap, y_track):
-            box("via1", x - via // 2, y - via // 2, x + via // 2, y + via // 2)
+            box(kit.cut, x - via // 2, y - via // 2, x + via // 2, y + via // 2)
 
-    height = channel_top + (unit.height if len(primitive.rows) > 1 else 0)
-    inner = db.Box(0, 0, width, height).enlarged(k(rings.GAP), k(rings.GAP))
-    ring = rings.draw(top, layout, kit, primitive.unit.kind, inner)
+    rings.draw(top, layout, kit, primitive.unit.kind, inner)
 
     # tracks, the rail's joined to the ring on both sides
     for net, y in tracks.items():
         x1, x2 = (ring.left, ring.right) if net == primitive.rail else (unit.margin, width - unit.margin)
-        box("met1", x1, y - strap // 2, x2, y + strap // 2)
+        box(kit.strap, x1, y - strap // 2, x2, y + strap // 2)
 
     # port labels on metal, in the top cell
     for net in primitive.ports:
@@ -96,21 +121,45 @@ def tile(primitive, layout=None):
             x, y = ring.left, inner.center().y
         else:
             x, y = unit.margin + strap, tracks[net]
-        label(top, layout, kit, "met1", net, x, y, strap)
+        label(top, layout, kit, kit.strap, net, x, y, strap)
+    return layout, top, placement
 
-    outline = ring.outline
-    return layout, top, Placement(slots, {net: y / 1000 for net, y in tracks.items()},
-                                  (outline.left / 1000, outline.bottom / 1000, outline.right / 1000, outline.top / 1000))
+
+def description(*parts):
+    return hashlib.sha256(repr(parts).encode()).hexdigest()
+
+
+def drawn(layout, name, digest):
+    """The cell of that name if it was drawn from the same description, None if there is none."""
+    cell = layout.cell(name)
+    if cell is None:
+        return None
+    if cell.meta_info_value(DESCRIPTION) != digest:
+        raise DescriptionError(f"the layout already holds a cell '{name}' that was not drawn from this description")
+    return cell
+
+
+def mark(cell, digest):
+    cell.add_meta_info(db.LayoutMetaInfo(DESCRIPTION, digest, "", False))
 
 
 def label(cell, layout, kit, metal, text, x, y, size):
-    half = size // 2
-    cell.shapes(layout.layer(*kit.pins[metal])).insert(db.Box(x - half, y - half, x + half, y + half))
-    cell.shapes(layout.layer(*kit.labels[metal])).insert(db.Text(text, db.Trans(x, y)))
+    half, scale = size // 2, kit.to_layout(layout)
+    pin = db.Box(x - half, y - half, x + half, y + half).transformed(scale)
+    cell.shapes(layout.layer(*kit.pins[metal])).insert(pin)
+    cell.shapes(layout.layer(*kit.labels[metal])).insert(db.Text(text, db.Trans(scale * db.Vector(x, y))))
+
+
+def save(layout, path):
+    """Write GDS without timestamps, so that one source always gives the same bytes."""
+    options = db.SaveLayoutOptions()
+    options.set_format_from_filename(str(path))
+    options.gds2_write_timestamps = False
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path), options)
 
 
 def write(primitive, path):
     layout, _, placement = tile(primitive)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
+    save(layout, path)
     return placement

@@ -9,7 +9,7 @@ from geode.mirror import mirror
 from geode.primitive import DUMMY
 
 SKY130 = kit.load("sky130")
-NAMES = ["nmirror", "pmirror", "quad"]
+NAMES = ["nmirror", "pmirror", "quad", "pquad", "nmirror_min", "nmirror_21", "pmirror_wide", "pone_row"]
 
 
 def flat(layout, cell, layer):
@@ -92,7 +92,7 @@ def test_ring_closed_around_every_diffusion(built, name):
     assert (diff - inside).is_empty(), "every diffusion lies inside the ring"
 
 
-@pytest.mark.parametrize("name, well", [("nmirror", False), ("pmirror", True), ("quad", False)])
+@pytest.mark.parametrize("name, well", [("nmirror", False), ("pmirror", True), ("quad", False), ("pquad", True)])
 def test_well_around_pmos(built, name, well):
     _, layout, cell, _ = built[name]
     nwell, diff, tap = flat(layout, cell, "nwell"), flat(layout, cell, "diff"), flat(layout, cell, "tap")
@@ -102,7 +102,7 @@ def test_well_around_pmos(built, name, well):
         assert nwell.is_empty()
 
 
-@pytest.mark.parametrize("name, implant", [("nmirror", "psdm"), ("pmirror", "nsdm"), ("quad", "psdm")])
+@pytest.mark.parametrize("name, implant", [("nmirror", "psdm"), ("pmirror", "nsdm"), ("quad", "psdm"), ("pquad", "nsdm")])
 def test_ring_implant_is_the_bulk_type(built, name, implant):
     _, layout, cell, _ = built[name]
     tap = flat(layout, cell, "tap")

@@ -5,7 +5,7 @@ from collections import Counter
 
 import pytest
 
-from cells import cells
+from conftest import cells, library_cells
 from geode import netlist
 
 PORTS = {"nmirror": "IN OUT1 OUT2 OUT3 VSS", "pmirror": "IN OUT1 OUT2 VDD", "quad": "A B R X OUT VDD VSS"}
@@ -61,3 +61,12 @@ def test_mirror_diode(texts):
     _, text = texts["nmirror"]
     assert re.search(r"^XM0_1 IN IN VSS VSS nmirror_unit$", text, re.M)
     assert re.search(r"^XM3_1 OUT3 IN VSS VSS nmirror_unit$", text, re.M)
+
+
+def test_pmos_quad_netlist():
+    primitive = next(cell for cell in library_cells("sky130") if cell.name == "pquad")
+    text = netlist.subcircuit(primitive)
+    assert re.search(r"^XM2_1 VSS A X VDD pquad_unit$", text, re.M)
+    assert re.findall(r"^XM\d+ D G S B (\S+) ", text, re.M) == ["sky130_fd_pr__pfet_01v8"] * 2
+    bulks = {line.split()[4] for line in text.splitlines() if re.match(r"X(M\d|DUMMY)_\d+ ", line)}
+    assert bulks == {"VDD"}

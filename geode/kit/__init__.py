@@ -3,6 +3,8 @@
 import importlib
 import math
 
+import klayout.db as db
+
 KITS = {"sky130": "geode.kit.sky130"}
 
 
@@ -21,6 +23,7 @@ class Kit:
         self.devices = dict(module.DEVICES)
         self.strap = module.STRAP
         self.drop = module.DROP
+        self.cut = module.CUT
         self.grid = round(self.rules["grid"] * 1000)
 
     def nm(self, rule):
@@ -32,6 +35,14 @@ class Kit:
         """A length in nm rounded down to the grid."""
         return self.grid * math.floor(nm / self.grid)
 
+    def to_layout(self, layout):
+        """The transformation from nm to the database unit of layout, which must hold the grid exactly."""
+        steps = self.grid / (layout.dbu * 1000)
+        if steps < 1 - 1e-9 or abs(steps - round(steps)) > 1e-9:
+            raise KitError(f"a layout with a database unit of {layout.dbu:g} um cannot hold the {self.grid} nm grid "
+                           f"of kit {self.name}")
+        return db.ICplxTrans(0.001 / layout.dbu)
+
     def device(self, kind):
         if kind not in self.devices:
             raise KitError(f"kit {self.name} has no device kind '{kind}'; it has {', '.join(sorted(self.devices))}")
@@ -40,6 +51,6 @@ class Kit:
 
 def load(name):
     """The kit of that name, or a KitError that names the kits there are."""
-    if name not in KITS:
-        raise KitError(f"unknown kit '{name}'; the kits are {', '.join(sorted(KITS))}")
+    if not isinstance(name, str) or name not in KITS:
+        raise KitError(f"unknown kit {name!r}; the kits are {', '.join(sorted(KITS))}")
     return Kit(importlib.import_module(KITS[name]))

@@ -78,6 +78,7 @@ DEVICES = {
              "tap_implant": "nsdm", "wmin": 0.42, "lmin": 0.15},
 }
 
-# Drawn stack, bottom to top, used by the tiler's wires
+# Wiring roles: the metal of straps and channel tracks, the metal of drops, and the cut between them
 STRAP = "met1"
 DROP = "met2"
+CUT = "via1"

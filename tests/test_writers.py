@@ -1,0 +1,147 @@
+"""Netlist and layout writers"""
+
+import pathlib
+import subprocess
+import sys
+import time
+
+import klayout.db as db
+import pytest
+
+from geode import kit, netlist, tiler
+from geode.device import DescriptionError, MosUnit
+from geode.kit import sky130
+from geode.mirror import mirror
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BUILD = ROOT / "designs" / "tau_lpf" / "build.py"
+UNIT = MosUnit("nmos", w=2.0, l=1.0, fingers=2)
+
+
+def negative_unit():
+    """A unit with W = -5 um, set past the unit's own check."""
+    unit = MosUnit("nmos", 5.0, 1.0, 2)
+    object.__setattr__(unit, "w", -5.0)
+    return unit
+
+
+@pytest.mark.parametrize("field, value, message", [
+    ("unit", negative_unit(), "W >= 0.42"),
+    ("ports", ("I N", "OUT1", "VSS"), "'I N' is not a net name"),
+])
+def test_writers_check_again_and_write_nothing(tmp_path, field, value, message):
+    cell = mirror("m", "sky130", UNIT, [1, 2])
+    object.__setattr__(cell, field, value)
+    print(f"{field} changed after the check: {value!r}")
+    with pytest.raises(DescriptionError, match=message):
+        netlist.write(cell, tmp_path / "m.spice")
+    with pytest.raises(DescriptionError, match=message):
+        tiler.write(cell, tmp_path / "m.gds")
+    assert not list(tmp_path.iterdir())
+
+
+def test_unknown_kit_stops_the_build_with_one_line(tmp_path):
+    result = subprocess.run([sys.executable, str(BUILD), "--kit", "nokit", "--out", str(tmp_path)],
+                            capture_output=True, text=True, env=environment())
+    print(result.stderr)
+    assert result.returncode != 0
+    assert result.stderr.strip().splitlines() == ["build: unknown kit 'nokit'; the kits are sky130"]
+    assert not list(tmp_path.iterdir())
+
+
+def environment():
+    import os
+    return {**os.environ, "PYTHONPATH": str(ROOT)}
+
+
+def test_two_builds_are_byte_identical(tmp_path):
+    files = {}
+    for run in ("first", "second"):
+        out = tmp_path / run
+        subprocess.run([sys.executable, str(BUILD), "--out", str(out)], check=True, env=environment())
+        files[run] = {path.relative_to(out): path.read_bytes() for path in sorted(out.rglob("*")) if path.is_file()}
+        # let the clock pass a second, which is the resolution of a GDS timestamp
+        time.sleep(1.1)
+    assert sorted(files["first"]) == sorted(files["second"])
+    assert {path.suffix for path in files["first"]} == {".spice", ".gds"}
+    for path, data in files["first"].items():
+        print(f"{path}: {len(data)} bytes")
+        assert data == files["second"][path], path
+
+
+def shapes_in_um(layout, cell):
+    """Every shape below cell, flattened, in um, by layer."""
+    found = {}
+    for info in layout.layer_infos():
+        region = db.Region(cell.begin_shapes_rec(layout.layer(info))).merged()
+        if not region.is_empty():
+            found[(info.layer, info.datatype)] = sorted(str(polygon.to_dtype(layout.dbu)) for polygon in region.each())
+    return found
+
+
+@pytest.mark.parametrize("dbu", [0.005, 0.0005])
+def test_tiler_keeps_the_database_unit(dbu):
+    layout = db.Layout()
+    layout.dbu = dbu
+    other = layout.create_cell("other")
+    other.shapes(layout.layer(1, 0)).insert(db.DBox(0, 0, 1, 1))
+    cell = mirror("m", "sky130", UNIT, [1, 2])
+    _, top, _ = tiler.tile(cell, layout)
+    assert layout.dbu == dbu
+    assert other.dbbox().width() == pytest.approx(1.0)
+    reference, reference_top, _ = tiler.tile(cell)
+    assert shapes_in_um(layout, top) == shapes_in_um(reference, reference_top)
+    print(f"dbu {dbu}: {len(shapes_in_um(layout, top))} layers equal to the 1 nm drawing")
+
+
+@pytest.mark.parametrize("dbu", [0.002, 0.01])
+def test_tiler_refuses_a_unit_off_the_grid(dbu):
+    layout = db.Layout()
+    layout.dbu = dbu
+    with pytest.raises(kit.KitError, match="cannot hold the 5 nm grid"):
+        tiler.tile(mirror("m", "sky130", UNIT, [1, 2]), layout)
+
+
+def test_one_primitive_tiled_twice_shares_its_cells():
+    layout = db.Layout()
+    cell = mirror("nm", "sky130", UNIT, [1, 2])
+    _, first, placement = tiler.tile(cell, layout)
+    _, second, again = tiler.tile(mirror("nm", "sky130", UNIT, [1, 2]), layout)
+    assert first.cell_index() == second.cell_index()
+    assert sorted(c.name for c in layout.each_cell()) == ["nm", "nm_unit"]
+    assert placement == again
+
+
+def test_another_primitive_of_the_same_name_is_refused():
+    layout = db.Layout()
+    tiler.tile(mirror("nm", "sky130", UNIT, [1, 2]), layout)
+    with pytest.raises(DescriptionError, match="already holds a cell 'nm'"):
+        tiler.tile(mirror("nm", "sky130", UNIT, [1, 3]), layout)
+    layout.create_cell("pm")
+    with pytest.raises(DescriptionError, match="already holds a cell 'pm'"):
+        tiler.tile(mirror("pm", "sky130", MosUnit("pmos", 2.0, 1.0, 2), [1, 1]), layout)
+
+
+def test_wires_follow_the_kit_roles(monkeypatch):
+    monkeypatch.setattr(sky130, "STRAP", "met2")
+    monkeypatch.setattr(sky130, "DROP", "met1")
+    cell = mirror("m", "sky130", UNIT, [1, 2])
+    layout, top, placement = tiler.tile(cell)
+    layers = cell.technology.layers
+
+    def own(layer):
+        return db.Region(top.shapes(layout.layer(*layers[layer]))).merged()
+
+    # probe each track near its left end, inside every track's span
+    for net, y in placement.tracks.items():
+        probe = db.Region(db.Box(2000 - 1, round(y * 1000) - 1, 2000 + 1, round(y * 1000) + 1))
+        assert not own("met2").interacting(probe).is_empty(), net
+    assert own("met1").count() == 3 * len(cell.slots())
+
+
+def test_equal_outputs_lie_symmetric_about_the_gate_track(built):
+    for name, outputs in (("nmirror", ("OUT1", "OUT2")), ("pmirror", ("OUT1", "OUT2"))):
+        tracks = built[name][3].tracks
+        below, above = (tracks["IN"] - tracks[outputs[0]], tracks[outputs[1]] - tracks["IN"])
+        print(f"{name}: {outputs[0]} {below:.3f} um below IN, {outputs[1]} {above:.3f} um above")
+        assert below == pytest.approx(above) and below > 0
