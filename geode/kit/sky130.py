@@ -57,10 +57,12 @@ RULES = {
     "li.1": 0.17,             # li width
     "li.3": 0.17,             # li spacing
     "li.5": 0.08,             # li enclosure of contact, one direction
+    "li.6": 0.0561,           # li minimum area, in um2
     "ct.1": 0.17,             # mcon size
     "ct.2": 0.19,             # mcon spacing
     "m1.1": 0.14,             # met1 width
     "m1.2": 0.14,             # met1 spacing
+    "m1.4": 0.03,             # met1 enclosure of mcon
     "m1.5": 0.06,             # met1 enclosure of mcon, adjacent edges
     "via.1a": 0.15,           # via1 size
     "via.2": 0.17,            # via1 spacing
