@@ -49,7 +49,8 @@ class MosLayout:
     """The drawn unit in nm. Sources and drains alternate, sources at both ends for an even finger count.
 
     From the bottom: source strap, diffusion, drain strap, gate strap. Every strap is met1 across the whole frame,
-    so that the tiler can drop met2 to it anywhere along the slot.
+    so that the tiler can drop met2 to it anywhere along the slot. Each source and drain contact column has met1
+    over its whole length, joined to its own strap, so no current runs far in li.
     """
 
     lanes = 6
@@ -143,28 +144,48 @@ class MosLayout:
         self._mcons(box, li_left, li_right, y1)
         box("met1", self.margin, self.gate_y[0], self.pitch - self.margin, self.gate_y[1])
 
-        # source and drain contacts, li stripes to their straps
+        # source and drain contacts under li
         rows = max(1, (self.width - 2 * k("licon.5c") - contact) // pitch + 1)
         y0 = kit.snap((self.width - (rows - 1) * pitch - contact) // 2)
-        for x, is_source in self.regions_x():
+        li_low, li_high = self._li_ends(y0, y0 + (rows - 1) * pitch + contact)
+        for x, _ in self.regions_x():
             for j in range(rows):
                 box("licon", x - half, y0 + j * pitch, x + half, y0 + j * pitch + contact)
-            top_contact = y0 + (rows - 1) * pitch + contact
-            strap = self.source_y if is_source else self.drain_y
-            middle = (strap[0] + strap[1]) // 2
+            box("li", x - half, li_low, x + half, li_high)
+
+        # mcons along each column, met1 over it to its own strap
+        size = k("ct.1")
+        column = max(size + 2 * k("m1.4"), k("m1.1")) // 2
+        starts = self._spread(li_low, li_high)
+        for x, is_source in self.regions_x():
+            for y in starts:
+                box("mcon", x - size // 2, y, x + size // 2, y + size)
             if is_source:
-                box("li", x - half, middle - half, x + half, max(top_contact + k("li.5"), self.width))
+                box("met1", x - column, self.source_y[0], x + column, starts[-1] + size + k("m1.5"))
             else:
-                box("li", x - half, min(y0 - k("li.5"), 0), x + half, middle + half)
-            box("mcon", x - half, middle - half, x + half, middle + half)
+                box("met1", x - column, starts[0] - k("m1.5"), x + column, self.drain_y[1])
         for low, high in (self.source_y, self.drain_y):
             box("met1", self.margin, low, self.pitch - self.margin, high)
         return cell
 
-    def _mcons(self, box, left, right, y):
+    def _li_ends(self, low, high):
+        """Ends of a contact column's li, grown evenly where the column alone is under the minimum area."""
+        k, grid = self.kit.nm, self.kit.grid
+        low, high = low - k("li.5"), high + k("li.5")
+        least = -(-round(self.kit.rules["li.6"] * 1e6) // k("licon.1"))
+        grow = max(0, least - (high - low))
+        grow = grid * -(-grow // (2 * grid))
+        return low - grow, high + grow
+
+    def _spread(self, low, high):
+        """Starts of as many mcons as fit from low to high at the kit's pitch, centred."""
         k = self.kit.nm
         size, pitch = k("ct.1"), k("ct.1") + k("ct.2")
-        count = max(1, (right - left - size) // pitch + 1)
-        start = self.kit.snap(left + (right - left - (count - 1) * pitch - size) // 2)
-        for i in range(count):
-            box("mcon", start + i * pitch, y, start + i * pitch + size, y + size)
+        count = max(1, (high - low - size) // pitch + 1)
+        start = self.kit.snap(low + (high - low - (count - 1) * pitch - size) // 2)
+        return [start + i * pitch for i in range(count)]
+
+    def _mcons(self, box, left, right, y):
+        size = self.kit.nm("ct.1")
+        for x in self._spread(left, right):
+            box("mcon", x, y, x + size, y + size)
