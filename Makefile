@@ -3,6 +3,9 @@ PYTHON ?= python3
 BUILD ?= build
 CONFIGS = signoff/tau_lpf_sky130.toml signoff/geode_sky130.toml
 
+# Take the package from this tree even where another checkout was installed last
+export PYTHONPATH := $(CURDIR)
+
 .PHONY: all install cells test clean
 
 all: install cells

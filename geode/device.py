@@ -165,7 +165,7 @@ class MosLayout:
         li_left, li_right = start - k("li.5"), last + k("li.5")
         box("li", li_left, y1, li_right, y1 + contact)
         self._mcons(box, li_left, li_right, y1)
-        box("met1", self.margin, self.gate_y[0], self.pitch - self.margin, self.gate_y[1])
+        box(kit.strap, self.margin, self.gate_y[0], self.pitch - self.margin, self.gate_y[1])
 
         # source and drain contacts under li
         rows = max(1, (self.width - 2 * k("licon.5c") - contact) // pitch + 1)
@@ -184,11 +184,11 @@ class MosLayout:
             for y in starts:
                 box("mcon", x - size // 2, y, x + size // 2, y + size)
             if is_source:
-                box("met1", x - column, self.source_y[0], x + column, starts[-1] + size + k("m1.5"))
+                box(kit.strap, x - column, self.source_y[0], x + column, starts[-1] + size + k("m1.5"))
             else:
-                box("met1", x - column, starts[0] - k("m1.5"), x + column, self.drain_y[1])
+                box(kit.strap, x - column, starts[0] - k("m1.5"), x + column, self.drain_y[1])
         for low, high in (self.source_y, self.drain_y):
-            box("met1", self.margin, low, self.pitch - self.margin, high)
+            box(kit.strap, self.margin, low, self.pitch - self.margin, high)
         return cell
 
     def _li_ends(self, low, high):

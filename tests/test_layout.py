@@ -9,7 +9,7 @@ from geode.mirror import mirror
 from geode.primitive import DUMMY
 
 SKY130 = kit.load("sky130")
-NAMES = ["nmirror", "pmirror", "quad", "pquad", "nmirror_min", "nmirror_21", "pmirror_wide", "pone_row"]
+NAMES = ["nmirror", "pmirror", "quad", "pquad", "nmirror_min", "nmirror_21", "pmirror_wide", "nmirror_big", "pone_row"]
 
 
 def flat(layout, cell, layer):

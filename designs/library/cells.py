@@ -12,6 +12,7 @@ def cells(kit):
         mirror("nmirror_min", kit, MosUnit("nmos", w=0.42, l=0.15, fingers=1), [1, 3]),
         mirror("nmirror_21", kit, MosUnit("nmos", w=3.0, l=0.5, fingers=3), [2, 1]),
         mirror("pmirror_wide", kit, MosUnit("pmos", w=20.0, l=1.0, fingers=3), [1, 1]),
+        mirror("nmirror_big", kit, MosUnit("nmos", w=20.0, l=4.0, fingers=3), [1, 1]),
         Primitive("pone_row", kit, MosUnit("pmos", w=2.0, l=0.5, fingers=2), ["D", "G", "VDD"],
                   [Device("M", "D", "G", "VDD")], [[DUMMY, "M", "M", DUMMY]], Ring("VDD"), "PMOS device in one row"),
     ]
