@@ -25,19 +25,34 @@ def mirror(name, kit, unit, ratios, reference="IN", title=""):
 
 
 def symmetric_tracks(gate, outputs, ratios, rail):
-    """Outputs of equal ratio in pairs on either side of the gate track, lone outputs outside them, the rail last.
+    """Outputs of equal ratio in pairs on either side of the gate track, lone outputs outside them.
 
-    Both rows see a pair alike, because the second row is the first mirrored about the channel.
+    Rail tracks pad the shorter side, and close both edges where the sides already match, so that the gate
+    track lies in the middle of the channel. Both edges of the channel face the gate straps of a row, and the
+    second row is the first mirrored, so each output of a pair sees the same nets at the same distances.
     """
     groups = {}
     for output, ratio in zip(outputs, ratios):
         groups.setdefault(ratio, []).append(output)
-    order, lone = [gate], []
+    below, above, lone = [], [], []
     for group in groups.values():
         for first, second in zip(group[0::2], group[1::2]):
-            order = [first, *order, second]
+            below.insert(0, first)
+            above.append(second)
         if len(group) % 2:
             lone.append(group[-1])
     for i, output in enumerate(lone):
-        order = [output, *order] if i % 2 == 0 else [*order, output]
-    return [*order, rail]
+        if i % 2 == 0:
+            below.insert(0, output)
+        else:
+            above.append(output)
+
+    # pad with the rail
+    while len(below) < len(above):
+        below.insert(0, rail)
+    while len(above) < len(below):
+        above.append(rail)
+    if rail not in below + above:
+        below.insert(0, rail)
+        above.append(rail)
+    return [*below, gate, *above]

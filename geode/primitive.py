@@ -36,7 +36,8 @@ class Primitive:
     """Ports, devices, a grid of unit slots with dummies, and the ring. Both views are written from this alone.
 
     The description is frozen once it is checked: its lists become tuples, and the writers check it again.
-    tracks orders the channel from the first row outwards; left empty, the channel follows the port list.
+    tracks orders the channel from the first row outwards; left empty, the channel follows the port list. Only
+    the rail may have more than one track, because the ring joins them.
     """
 
     name: str
@@ -111,9 +112,11 @@ class Primitive:
         # channel tracks
         if self.tracks:
             needed = self.channel_nets()
-            if len(set(self.tracks)) != len(self.tracks) or set(self.tracks) != set(needed):
+            signals = [net for net in self.tracks if net != self.rail]
+            if len(set(signals)) != len(signals) or set(self.tracks) - {self.rail} != set(needed) - {self.rail} \
+                    or (self.rail in needed) != (self.rail in self.tracks):
                 raise DescriptionError(f"{self.name}: the tracks {list(self.tracks)} must name each of "
-                                       f"{sorted(needed)} once")
+                                       f"{sorted(needed)} once, only the rail {self.rail} more than once")
 
     def units(self, device):
         return sum(row.count(device) for row in self.rows)

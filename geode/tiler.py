@@ -18,7 +18,8 @@ DESCRIPTION = "geode.description"
 
 @dataclasses.dataclass
 class Placement:
-    """Where the tiler put each slot: device name and diffusion centre in um, by row and column."""
+    """Where the tiler put each slot (row, column, device name and diffusion centre in um), the y of each net's
+    tracks in um, and the outline."""
 
     slots: list
     tracks: dict
@@ -48,8 +49,9 @@ def tile(primitive, layout=None):
     # channel tracks, from the first row outwards
     nets = primitive.channel()
     channel_bottom = unit.height
-    tracks = {net: channel_bottom + unit.margin + space // 2 + i * (strap + space) + strap // 2
-              for i, net in enumerate(nets)}
+    tracks = {}
+    for i, net in enumerate(nets):
+        tracks.setdefault(net, []).append(channel_bottom + unit.margin + space // 2 + i * (strap + space) + strap // 2)
     channel_top = channel_bottom + 2 * unit.margin + space + len(nets) * strap + (len(nets) - 1) * space
     channel_top = kit.grid * -(-channel_top // kit.grid)
 
@@ -71,12 +73,13 @@ def tile(primitive, layout=None):
         slots.append((r, c, name, (x + unit.centre()[0]) / 1000, centre / 1000))
         drain, gate, source, _ = primitive.terminals(name)
         for terminal, net in (("S", source), ("D", drain), ("G", gate)):
-            drops.append((x + unit.lane_x(LANES[r][terminal]), strap_at[terminal], tracks[net]))
+            # a rail with two tracks is reached at the one nearer the row
+            drops.append((x + unit.lane_x(LANES[r][terminal]), strap_at[terminal], tracks[net][-r]))
 
     height = channel_top + (unit.height if len(primitive.rows) > 1 else 0)
     inner = db.Box(0, 0, width, height).enlarged(k(rings.GAP), k(rings.GAP))
     ring = rings.extent(kit, primitive.unit.kind, inner)
-    placement = Placement(slots, {net: y / 1000 for net, y in tracks.items()},
+    placement = Placement(slots, {net: tuple(y / 1000 for y in ys) for net, ys in tracks.items()},
                           tuple(value / 1000 for value in (ring.outline.left, ring.outline.bottom,
                                                            ring.outline.right, ring.outline.top)))
 
@@ -111,16 +114,17 @@ def tile(primitive, layout=None):
     rings.draw(top, layout, kit, primitive.unit.kind, inner)
 
     # tracks, the rail's joined to the ring on both sides
-    for net, y in tracks.items():
+    for net, ys in tracks.items():
         x1, x2 = (ring.left, ring.right) if net == primitive.rail else (unit.margin, width - unit.margin)
-        box(kit.strap, x1, y - strap // 2, x2, y + strap // 2)
+        for y in ys:
+            box(kit.strap, x1, y - strap // 2, x2, y + strap // 2)
 
     # port labels on metal, in the top cell
     for net in primitive.ports:
         if net == primitive.rail:
             x, y = ring.left, inner.center().y
         else:
-            x, y = unit.margin + strap, tracks[net]
+            x, y = unit.margin + strap, tracks[net][0]
         label(top, layout, kit, kit.strap, net, x, y, strap)
     return layout, top, placement
 

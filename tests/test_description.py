@@ -151,8 +151,10 @@ def test_pmos_quad_sits_on_vdd():
 
 def test_mirror_tracks_pair_equal_outputs_about_the_gate():
     assert mirror("m", "sky130", UNIT, [1, 2, 2, 1]).channel() == ["OUT3", "OUT1", "IN", "OUT2", "VSS"]
-    assert mirror("m", "sky130", UNIT, [1, 1, 1]).channel() == ["OUT1", "IN", "OUT2", "VSS"]
-    assert mirror("m", "sky130", UNIT, [2, 1, 3, 1, 3]).channel() == ["OUT2", "OUT1", "IN", "OUT3", "OUT4", "VSS"]
+    assert mirror("m", "sky130", UNIT, [1, 1, 1]).channel() == ["VSS", "OUT1", "IN", "OUT2", "VSS"]
+    assert mirror("m", "sky130", UNIT, [2, 1, 3, 1, 3]).channel() == ["VSS", "OUT2", "OUT1", "IN", "OUT3", "OUT4",
+                                                                       "VSS"]
+    assert mirror("m", "sky130", UNIT, [1, 1]).channel() == ["OUT1", "IN", "VSS"]
 
 
 def test_tracks_must_name_the_channel_nets():
@@ -161,3 +163,6 @@ def test_tracks_must_name_the_channel_nets():
         dataclasses.replace(cell, tracks=("IN", "VSS"))
     with pytest.raises(DescriptionError, match="tracks"):
         dataclasses.replace(cell, tracks=("IN", "OUT1", "OUT1", "VSS"))
+    with pytest.raises(DescriptionError, match="tracks"):
+        dataclasses.replace(cell, tracks=("IN", "OUT1"))
+    assert dataclasses.replace(cell, tracks=("VSS", "OUT1", "IN", "VSS")).channel() == ["VSS", "OUT1", "IN", "VSS"]

@@ -133,7 +133,7 @@ def test_wires_follow_the_kit_roles(monkeypatch):
         return db.Region(top.shapes(layout.layer(*layers[layer]))).merged()
 
     # probe each track near its left end, inside every track's span
-    for net, y in placement.tracks.items():
+    for net, (y, *_) in placement.tracks.items():
         probe = db.Region(db.Box(2000 - 1, round(y * 1000) - 1, 2000 + 1, round(y * 1000) + 1))
         assert not own("met2").interacting(probe).is_empty(), net
     assert own("met1").count() == 3 * len(cell.slots())
@@ -142,6 +142,9 @@ def test_wires_follow_the_kit_roles(monkeypatch):
 def test_equal_outputs_lie_symmetric_about_the_gate_track(built):
     for name, outputs in (("nmirror", ("OUT1", "OUT2")), ("pmirror", ("OUT1", "OUT2"))):
         tracks = built[name][3].tracks
-        below, above = (tracks["IN"] - tracks[outputs[0]], tracks[outputs[1]] - tracks["IN"])
+        (gate,), (low,), (high,) = tracks["IN"], tracks[outputs[0]], tracks[outputs[1]]
+        below, above = gate - low, high - gate
         print(f"{name}: {outputs[0]} {below:.3f} um below IN, {outputs[1]} {above:.3f} um above")
         assert below == pytest.approx(above) and below > 0
+        every = [y for ys in tracks.values() for y in ys]
+        assert gate - min(every) == pytest.approx(max(every) - gate), "the gate track is the channel's middle"
