@@ -6,14 +6,24 @@ SKY130 (sky130A) is the kit that is built so far. SG13G2 (ihp-sg13g2) follows. T
 
 ## Getting started
 
-On a fresh machine you need Python 3.11 with the `klayout` module, GNU make, Magic, Netgen and ngspice, and `PDK_ROOT` pointing at the kits. The project also needs `signoff`, the sign-off command that is installed on the machine. It runs the kit's DRC, LVS and extraction and holds every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+On a fresh machine you need Python 3.11 with the `klayout` module, GNU make, Magic, Netgen and ngspice, and `PDK_ROOT` pointing at the kits. The project also needs `signoff`, the sign-off command that is installed on the machine. It runs the kit's DRC, LVS and extraction and holds every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, so `make test` passing on SIGNOFF OPEN is not sign-off.
 
 | command | what it does |
 |---|---|
-| `make` | installs the package and builds every netlist and layout into `build/` |
+| `make` | installs the package into the Python that it finds and builds every netlist and layout into `build/` |
 | `make test` | runs the unit tests, then `signoff run` on each configuration |
 
+`make` runs `pip install -e` on the `python3` first on your path. To keep the package apart from the rest of that Python, make and activate a virtual environment first (`python3 -m venv .venv && . .venv/bin/activate`). The Makefile also puts its own tree first on `PYTHONPATH`, so a build always takes the library from the checkout that it runs in.
+
 CI calls `.ci/run`, which runs `make test` and prints `signoff/pending`.
+
+| path | what `make` writes there |
+|---|---|
+| `build/sky130/spice/CELL.spice`, `build/sky130/gds/CELL.gds` | the filter's cells, from `designs/tau_lpf/cells.py` |
+| `build/sky130/library/spice/`, `build/sky130/library/gds/` | the library's own cells, from `designs/library/cells.py` |
+| `build/signoff/CONFIG/` | the report and logs of each `signoff run` |
+
+Two builds of the same source give byte-identical files, because the GDS is written without timestamps.
 
 ## Describing a primitive
 
@@ -22,28 +32,79 @@ import pathlib
 
 from geode.device import MosUnit
 from geode.mirror import mirror
+from geode.quad import quad
 from geode import netlist, tiler
 
 unit = MosUnit("nmos", w=3.0, l=4.0, fingers=2)
 cell = mirror("nmirror", "sky130", unit, [1, 2, 2, 1])
 netlist.write(cell, pathlib.Path("build/nmirror.spice"))
 tiler.write(cell, pathlib.Path("build/nmirror.gds"))
+
+loop = quad("quad", "sky130", MosUnit("nmos", w=1.5, l=1.0, fingers=2))
 ```
 
-Each ratio unit of a mirror takes one slot in each of two rows. The second row is the first reversed, so every device's centroid lies at the array's centre for any ratio list, and a dummy closes both ends of each row. Dummies are in the netlist too, with every terminal on the rail. Units are repeated as instances and never carry `m=`. A kit name that does not exist, a unit with a negative or off-grid size, and an empty or zero ratio each stop with an error that says why.
+Each ratio unit of a mirror takes one slot in each of two rows. The second row is the first reversed, so every device's centroid lies at the array's centre for any ratio list, and a dummy closes both ends of each row. Dummies are in the netlist too, with every terminal on the rail. Units are repeated as instances and never carry `m=`.
+
+`quad(name, kit, unit)` gives the Tau Cell loop M1 to M4 with the ports A, B, R, X, OUT, VDD and VSS. An NMOS quad sits in the substrate with its ring and every bulk on VSS and M2's drain on VDD. A PMOS quad is drawn as the mirror image: its ring and bulks are on VDD in an n-well, and M2's drain is on VSS. The library cell `pquad` is such a quad.
+
+Any other primitive is described with `Primitive` directly:
+
+```python
+from geode.primitive import DUMMY, Device, Primitive, Ring
+
+single = Primitive("pone_row", "sky130", MosUnit("pmos", w=2.0, l=0.5, fingers=2),
+                   ports=["D", "G", "VDD"], devices=[Device("M", drain="D", gate="G", source="VDD")],
+                   rows=[[DUMMY, "M", "M", DUMMY]], ring=Ring("VDD"))
+```
+
+The ports must be exactly the nets of the devices and the ring. The ring's net is every device's bulk. `rows` holds one or two rows of slots, each naming a device or `DUMMY`. An optional `tracks` list orders the channel tracks from the first row outwards, and only the ring's net may appear in it more than once.
+
+A description is checked when it is made and frozen after that: its lists become tuples and its fields cannot be set. Each writer checks it again before it writes anything, and the build makes both views in memory before it writes either. The check stops with a `DescriptionError` (or a `KitError` for a kit or device kind) that names the bad value, for example a kit that does not exist, a size that is negative, infinite, off the grid or not a number, a finger count or ratio that is not a whole number (`True` is refused too), an empty ratio list, or two names that differ only in case (`IN` and `in`), which SPICE would read as one net. `designs/tau_lpf/build.py --kit nokit` prints one line that names the kits and exits with code 2.
+
+## Adding a cell to sign-off
+
+Describe the cell in the `cells()` list of `designs/tau_lpf/cells.py` (a cell of the filter) or `designs/library/cells.py` (a library cell that the filter does not use), so that `make` builds it. Then name it in the configuration. In `signoff/tau_lpf_sky130.toml` each cell is a `[[cell]]` entry with its `layout` and `schematic` paths under `build/sky130/`. In `signoff/geode_sky130.toml` you add its name to the `cells` list of `[library]`, which finds both files by the cell's name. A cell that fails a check stays in the configuration with a row in `signoff/pending`, as `nmirror_big` does.
 
 ## Layout
 
-A slot is one MOS unit with its source strap below the diffusion and its drain and gate straps above it, all on met1 across the slot. The second row is mirrored, so both rows face a channel of met1 tracks, one for each net. Each strap reaches its track through a met2 drop in a lane of its own, so no two drops can meet. The tie ring (p+ in the substrate around NMOS, n+ in an n-well around PMOS) is the cell's only bulk tie, and the rail's track joins it on both sides. Every port is labelled on its met1 track in the top cell.
+A slot is one MOS unit. Its source strap lies below the diffusion and its drain and gate straps above it, all on met1 across the slot. Every source and drain contact column is covered by met1 along its whole length, with mcons at the kit's pitch, and that met1 runs into its own strap, so no current flows far in li. The second row is mirrored, so both rows face a channel of met1 tracks. Each strap reaches its track through a met2 drop in a lane of its own, so no two drops can meet. The kit file names these roles (`STRAP`, `DROP` and `CUT`), and the tiler draws with them.
+
+In a mirror the outputs of equal ratio lie in pairs on either side of the gate track, and rail tracks pad the channel so that the gate track is its middle. Both edges of the channel face a row of gate straps, so each output of a pair sees the same nets at the same distances. An output with no partner of its ratio lies outside the pairs (OUT3 of `nmirror`).
+
+The tie ring (p+ in the substrate around NMOS, n+ in an n-well around PMOS) is the cell's only bulk tie, and each rail track joins it on both sides. Every port is labelled on its met1 track in the top cell.
+
+The tiler can draw into a layout that you pass in. It keeps that layout's database unit, and refuses one that cannot hold the kit's 5 nm grid (0.002 um, for example). Each primitive becomes one top cell of its own name over one unit cell (`NAME_unit`). Tiling the same description twice returns the cell that is already there, so every instance of a primitive shares one cell, and a different description under a name that is taken is refused.
 
 ## Results
 
-The figures below come from `signoff run signoff/tau_lpf_sky130.toml` on the cells that `make` builds. That run ends SIGNOFF OPEN, with drc, lvs and pex passing on all three cells and the filter's rows open.
+The figures below come from `signoff run signoff/tau_lpf_sky130.toml` and `signoff run signoff/geode_sky130.toml` on the cells that `make` builds from this source. The filter's run ends SIGNOFF OPEN, with drc, lvs and pex passing on its three cells and the filter's rows open. The library run ends SIGNOFF OPEN, with lvs, pex and the ratio rows passing on every cell and drc passing on all but `nmirror_big`.
 
 | cell | devices (fingers) | area (um²) | wiring capacitance (fF) |
 |---|---|---|---|
-| `nmirror` | 32, of which 8 dummies | 1040.8 | 119.0 |
-| `pmirror` | 20, of which 8 dummies | 643.8 | 133.6 |
-| `quad` | 24, of which 8 dummies | 247.5 | 45.7 |
+| `nmirror` | 32, of which 8 dummies | 1040.8 | 129.3 |
+| `pmirror` | 20, of which 8 dummies | 665.9 | 142.4 |
+| `quad` | 24, of which 8 dummies | 247.5 | 47.5 |
+
+The couplings that `signoff extract` gives for the mirrors' outputs of equal ratio are these.
+
+| cell | IN to OUT1 (fF) | IN to OUT2 (fF) | OUT1 to rail (fF) | OUT2 to rail (fF) |
+|---|---|---|---|---|
+| `nmirror` | 18.25 | 18.29 | 4.06 | 12.71 |
+| `pmirror` | 10.27 | 10.20 | 7.38 | 7.46 |
+
+In `nmirror` the unpaired OUT3 lies beside OUT1 and the rail beside OUT2, so only their couplings to IN are matched, and OUT2 has 8.7 fF more to VSS than OUT1.
+
+The library cells are held to DRC and LVS, and `designs/library/benches/ratio.sp` measures the current ratio of three of the mirrors with each output held at its diode's voltage. The rows hold each ratio within 1 % at tt, slow_cold and fast_hot.
+
+| cell | what it is | area (um²) | wiring capacitance (fF) | ratio at every corner |
+|---|---|---|---|---|
+| `pquad` | PMOS quad, 2 / 0.5 um, 2 fingers | 235.0 | 76.8 | |
+| `nmirror_min` | NMOS 1:3 of minimum units, 0.42 / 0.15 um | 140.1 | 19.1 | 3.00 |
+| `nmirror_21` | NMOS 2:1, 3 / 0.5 um, 3 fingers | 216.3 | 27.4 | 0.500 |
+| `pmirror_wide` | PMOS 1:1, 20 / 1 um, 3 fingers | 935.8 | 157.8 | 1.00 |
+| `nmirror_big` | NMOS 1:1, 20 / 4 um, 3 fingers | 2614.0 | 96.0 | |
+| `pone_row` | one PMOS device in a single row | 91.6 | 22.5 | |
+
+`nmirror_big` fails Magic's LU.2 rule. Its array is 55.8 by 46.8 um and the ring is its only p-tap, so n-diffusion in the middle lies more than 15 um from a tap. The tiler has no taps inside an array yet, and the case stands in `signoff/pending`.
 
 The design review of the plan and the cases it found are in `doc/design_review.rst`.
