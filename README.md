@@ -92,6 +92,8 @@ The couplings that `signoff extract` gives for the mirrors' outputs of equal rat
 | `nmirror` | 18.25 | 18.29 | 4.06 | 12.71 |
 | `pmirror` | 10.27 | 10.20 | 7.38 | 7.46 |
 
+`tools/coupling.py` sums these from the extracted netlist, and a unit test holds the IN couplings of each pair within 10 % of each other. As a second look at the figure, `tools/drawn_coupling.py` estimates IN to OUT1 of `nmirror` from the drawn geometry and the coefficients of Magic's sky130A tech file, and gives 18.65 fF against the 18.25 fF extracted (+2.2 %). Its one fitted constant is the fringe spread factor, which was matched to Magic on single strips.
+
 In `nmirror` the unpaired OUT3 lies beside OUT1 and the rail beside OUT2, so only their couplings to IN are matched, and OUT2 has 8.7 fF more to VSS than OUT1.
 
 The library cells are held to DRC and LVS, and `designs/library/benches/ratio.sp` measures the current ratio of three of the mirrors with each output held at its diode's voltage. The rows hold each ratio within 1 % at tt, slow_cold and fast_hot.
