@@ -149,6 +149,19 @@ def test_estimate_needs_its_inputs(tmp_path):
         drawn_coupling.estimate(tmp_path / "none.gds", "IN", "OUT1")
 
 
+def test_estimate_refuses_a_tech_file_without_values():
+    with pytest.raises(drawn_coupling.EstimateError, match="gives no extraction value for li, met1, met2"):
+        drawn_coupling.coefficients(ROOT / "tests/cases/tech/no_values.tech")
+
+
+def test_estimate_refuses_an_unknown_net():
+    layout = ROOT / "build/sky130/gds/nmirror.gds"
+    if not layout.is_file():
+        pytest.fail(f"{layout.relative_to(ROOT)} is missing: run make first")
+    with pytest.raises(drawn_coupling.EstimateError, match="no net OUT9 .* the labelled nets are"):
+        drawn_coupling.estimate(layout, "IN", "OUT9")
+
+
 def test_drawn_estimate_matches_extraction():
     netlists = extract()
     extracted = coupling.coupling(coupling.read(netlists["nmirror"]), "IN", "OUT1")
