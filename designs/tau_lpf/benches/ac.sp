@@ -1,0 +1,26 @@
+* Tau Cell low-pass: cutoff at the 1 MHz setting, input DC 0.5 uA
+.include designs/tau_lpf/benches/sky130.sp
+.param i0_set = {i0_1mhz}
+
+* supply, input, references and load
+Vdd vdd 0 {vdd}
+Vsig sig 0 {vdd}
+Iin sig iin dc {iin_dc} ac 1
+Bbias vdd ibias I = {i0_set} * (temper + 273.15) / 300.15
+Iref vdd iref dc {iref}
+Vhold hold 0 {vdd / 2}
+Vout hold iout 0
+
+Xdut vdd 0 iin iout ibias iref tau_lpf
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* write the response against the gain at 10 Hz
+op
+ac dec 50 10 100meg
+let gain = db(i(Vout))
+wrdata ac.txt gain
+.endc
+.end
