@@ -1,0 +1,99 @@
+"""Writer of the margin bench"""
+
+import pathlib
+
+# Replica of each unit kind: unit subcircuit, polarity
+REPLICAS = {
+    "quad": ("tau_quad_unit", "n"), "cascode": ("tau_cascode_unit", "n"),
+    "sink": ("nmirror_unit", "n"), "source": ("pmirror_unit", "p"),
+    "stage": ("stage_unit", "p"), "stagecas": ("stage_cascode_unit", "p"),
+}
+
+# Devices whose margin is taken: replica, drain, gate, source
+DEVICES = {
+    "m4_1": ("quad", "xdut.xcell1.d4", "xdut.b1", "xdut.r"),
+    "mc4_1": ("cascode", "xdut.o1", "iin", "xdut.xcell1.d4"),
+    "m4_2": ("quad", "xdut.xcell2.d4", "xdut.b2", "xdut.r"),
+    "mc4_2": ("cascode", "iout", "xdut.a2", "xdut.xcell2.d4"),
+    "mpo": ("stage", "xdut.p2", "xdut.o1", "vdd"),
+    "mpco": ("stagecas", "xdut.a2", "xdut.o1", "xdut.p2"),
+    "src_1": ("source", "xdut.b1", "xdut.pb", "vdd"),
+    "src_2": ("source", "xdut.b2", "xdut.pb", "vdd"),
+    "sink_1": ("sink", "xdut.x1", "ibias", None),
+    "sink_2": ("sink", "xdut.x2", "ibias", None),
+    "m2_1": ("quad", "xdut.xcell1.d2", "iin", "xdut.x1"),
+    "m2_2": ("quad", "xdut.xcell2.d2", "xdut.a2", "xdut.x2"),
+    "mc2_1": ("cascode", "vdd", "xdut.b1", "xdut.xcell1.d2"),
+}
+
+# Node voltages recorded at each condition
+NODES = {"vr": "xdut.r", "a1": "iin", "a2": "xdut.a2", "b1": "xdut.b1", "b2": "xdut.b2",
+         "x1": "xdut.x1", "x2": "xdut.x2", "o1": "xdut.o1", "p2": "xdut.p2",
+         "d2_1": "xdut.xcell1.d2", "d3_1": "xdut.xcell1.d3", "d4_1": "xdut.xcell1.d4",
+         "d2_2": "xdut.xcell2.d2", "d3_2": "xdut.xcell2.d3", "d4_2": "xdut.xcell2.d4"}
+
+# Conditions: name, input DC, I0 setting, devices swept
+CONDITIONS = [
+    ("in_high", "6.4u", "i0_1mhz", ["m4_1", "mc4_1", "m4_2", "mc4_2", "mpo", "mpco", "src_1", "src_2"]),
+    ("in_low", "47n", "i0_1mhz", ["sink_1", "sink_2"]),
+    ("in_low_top", "47n", "i0_high", ["sink_1", "sink_2"]),
+    ("i0_low", "0.5u", "i0_low", ["m2_1", "m2_2"]),
+    ("i0_mid", "0.5u", "i0_1mhz", ["m2_1", "m2_2"]),
+    ("i0_top", "0.5u", "i0_high", ["m2_1", "m2_2", "mc2_1"]),
+]
+
+HEAD = """* Tau Cell low-pass: headroom margins, with VDSsat from device replicas
+* written by margin_deck.py
+.include designs/tau_lpf/benches/sky130.sp
+.param i0_set = {i0_1mhz}
+
+* supply, input, references and load
+Vdd vdd 0 {vdd}
+Vsig sig 0 {vdd}
+Iin sig iin dc {iin_dc}
+Bbias vdd ibias I = {i0_set} * (temper + 273.15) / 300.15
+Iref vdd iref dc {iref}
+Vhold hold 0 {vdd / 2}
+Vout hold iout 0
+
+Xdut vdd 0 iin iout ibias iref tau_lpf
+
+* one replica unit a kind, biased from the filter's operating point and swept in VDS"""
+
+
+def deck():
+    lines = [HEAD]
+    for name, (unit, kind) in REPLICAS.items():
+        bulk = "0" if kind == "n" else "vdd"
+        lines += [f"Xrep_{name} rd_{name} rg_{name} rs_{name} {bulk} {unit}",
+                  f"Vrs_{name} rs_{name} 0 0", f"Vrg_{name} rg_{name} rs_{name} 0", f"Vrd_{name} rd_{name} rs_{name} 0"]
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "",
+              "* record the supply", "op", 'echo "vdd = $&v(vdd)" > margin_op.txt']
+    for condition, iin, i0, devices in CONDITIONS:
+        lines += ["", f"* set input DC {iin} and I0 at {i0}", f"alterparam i0_set = {{{i0}}}", "reset",
+                  f"alter Iin dc = {iin}", "op"]
+        lines += [f'echo "{condition}.{key} = $&v({node})" >> margin_op.txt' for key, node in NODES.items()]
+        for device in devices:
+            _, drain, gate, source = DEVICES[device]
+            ground = source is None
+            # keep the bias in shell variables, because the sweeps below change the current plot
+            lines += [f"let vs = {'0' if ground else f'v({source})'}",
+                      f"let vg = v({gate}){'' if ground else f' - v({source})'}",
+                      f"let vd = v({drain}){'' if ground else f' - v({source})'}",
+                      f"set vs_{device} = $&vs", f"set vg_{device} = $&vg",
+                      f'echo "{condition}.{device}.vds = $&vd" >> margin_op.txt']
+        lines.append("* sweep each replica at the device's VGS")
+        for device in devices:
+            replica = DEVICES[device][0]
+            sign = "" if REPLICAS[replica][1] == "n" else "-"
+            lines += [f"alter Vrs_{replica} dc = $vs_{device}", f"alter Vrg_{replica} dc = $vg_{device}",
+                      f"dc Vrd_{replica} 0 {sign}0.6 {sign}0.005",
+                      f"wrdata margin_{condition}_{device}.txt i(Vrd_{replica})"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    path = pathlib.Path(__file__).with_name("margin.sp")
+    path.write_text(deck())
+    print(f"wrote {path}")
