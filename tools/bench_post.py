@@ -1,0 +1,127 @@
+"""Post scripts of the filter benches"""
+
+import argparse
+import os
+import pathlib
+import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+from response import REFERENCE_HZ, ResponseError, cutoff, harmonics, read, reference_gain, thd_db  # noqa: E402
+
+# Gain at 10 Hz that a tuning setting may stray from the 1 MHz setting's before its cutoff is withheld
+GAIN_WINDOW_DB = 3.0
+
+DCIN_STEPS = 8
+DCIN_FILE = re.compile(r"dcin_(0|[1-9][0-9]*)\.txt")
+
+
+def folder():
+    """The run's folder, from SIGNOFF_DIR."""
+    name = os.environ.get("SIGNOFF_DIR", "")
+    if not name:
+        raise ResponseError("SIGNOFF_DIR is not set, so there is no run folder to read")
+    path = pathlib.Path(name)
+    if not path.is_dir():
+        raise ResponseError(f"SIGNOFF_DIR names {path}, which is not a folder")
+    return path
+
+
+def response(path):
+    """Frequency and gain in dB of one AC file."""
+    columns = read(path, ["frequency", "gain"])
+    frequency, gain = columns["frequency"], columns["gain"]
+    print(f"read {path.name}: {len(frequency)} points from {frequency[0]:g} to {frequency[-1]:g} Hz")
+    return frequency, gain
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def ac(run, args):
+    frequency, gain = response(run / "ac.txt")
+    figure("fc_hz", cutoff(frequency, gain))
+    figure("gain_10hz_db", reference_gain(frequency, gain))
+
+
+def tune(run, args):
+    settings = {"ref": "1 MHz", "low": "lowest", "high": "highest"}
+    curves = {key: response(run / f"tune_{key}.txt") for key in settings}
+    reference = reference_gain(*curves["ref"])
+    print(f"gain at {REFERENCE_HZ:g} Hz of the 1 MHz setting: {reference:.3f} dB")
+
+    # withhold the cutoff of a setting whose loop moved its gain
+    for key, name in [("low", "fc_min_hz"), ("high", "fc_max_hz")]:
+        offset = reference_gain(*curves[key]) - reference
+        if abs(offset) > GAIN_WINDOW_DB:
+            side = "above" if offset > 0 else "below"
+            print(f"note: the {settings[key]} setting's gain at {REFERENCE_HZ:g} Hz is {abs(offset):.2f} dB {side} "
+                  f"the 1 MHz setting's, over the {GAIN_WINDOW_DB:g} dB allowed, so no cutoff is printed for it")
+            continue
+        figure(name, cutoff(*curves[key]))
+
+
+def dcin(run, args):
+    """Spread of the gain at 10 Hz and of the cutoff over the input DC steps.
+
+    The cutoff's spread is taken against the lowest cutoff, the conservative form, so a spread of x % means that
+    the highest cutoff lies x % above the lowest.
+    """
+    steps = {}
+    for path in run.glob("dcin_*.txt"):
+        match = DCIN_FILE.fullmatch(path.name)
+        if not match:
+            raise ResponseError(f"{path.name} is not named dcin_<step>.txt")
+        steps[int(match[1])] = path
+    if sorted(steps) != list(range(len(steps))):
+        raise ResponseError(f"the steps found are {sorted(steps)}, not 0 to {len(steps) - 1} without a gap")
+    if len(steps) < DCIN_STEPS:
+        raise ResponseError(f"{len(steps)} input DC steps in {run}, fewer than the {DCIN_STEPS} needed")
+
+    # each step's gain and cutoff
+    gains, cutoffs = [], []
+    for step in range(len(steps)):
+        frequency, gain = response(steps[step])
+        gains.append(reference_gain(frequency, gain))
+        cutoffs.append(cutoff(frequency, gain))
+        print(f"step {step}: gain at {REFERENCE_HZ:g} Hz {gains[-1]:.3f} dB, cutoff {cutoffs[-1]:.6g} Hz")
+
+    figure("gain_change_db", max(gains) - min(gains))
+    figure("fc_change_pct", 100 * (max(cutoffs) - min(cutoffs)) / min(cutoffs))
+
+
+def thd(run, args):
+    path = run / "thd.txt"
+    columns = read(path, ["time", "iout"])
+    print(f"read {path.name}: {len(columns['time'])} samples up to {columns['time'][-1]:g} s")
+    amplitudes = harmonics(columns["time"], columns["iout"], args.f0, args.periods)
+    print(f"last {args.periods} periods of {args.f0:g} Hz: fundamental {amplitudes[0]:.6g}, harmonics 2 to "
+          f"{len(amplitudes)} {', '.join(f'{value:.3g}' for value in amplitudes[1:])}")
+    figure("thd_db", thd_db(amplitudes))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of the filter benches from the data in $SIGNOFF_DIR")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("ac", help="fc_hz and gain_10hz_db from ac.txt")
+    commands.add_parser("tune", help="fc_min_hz and fc_max_hz from tune_ref.txt, tune_low.txt and tune_high.txt")
+    commands.add_parser("dcin", help="gain_change_db and fc_change_pct from dcin_0.txt, dcin_1.txt and on")
+    distortion = commands.add_parser("thd", help="thd_db from thd.txt")
+    distortion.add_argument("--f0", type=float, required=True, help="fundamental in Hz")
+    distortion.add_argument("--periods", type=int, default=5, help="whole periods at the end to analyse")
+    args = parser.parse_args(argv)
+
+    try:
+        run = folder()
+        print(f"bench_post {args.command}: reading {run}")
+        {"ac": ac, "tune": tune, "dcin": dcin, "thd": thd}[args.command](run, args)
+    except ResponseError as error:
+        print(f"bench_post {args.command}: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
