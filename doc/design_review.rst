@@ -24,8 +24,9 @@ whose part is not built says so, and its item stands in ``signoff/pending``.
        corner.
      - high
      - Every bench takes the cutoff against the gain at 10 Hz.
-     - Not built yet. The ``tune`` bench (spec:tune_low) and a test of the cutoff extraction on a known two-pole
-       response below 10 kHz come with the filter.
+     - The cutoff extraction of ``tools/response.py`` and its tests in ``tests/test_bench_post.py``, on two equal
+       poles at 5 kHz and at 15.5 kHz, where a reference at 10 kHz reads 15.5 kHz instead of 9.95 kHz. The ``tune``
+       bench (spec:tune_low) is not built yet.
    * - DR2
      - A lowest I0 of about 5 nA gives 10 kHz at tt, 11.1 to 11.4 kHz at the low MIM corner, and 2 to 8 % more
        from junction leakage at X at 125 °C.

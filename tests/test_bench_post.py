@@ -515,6 +515,7 @@ def test_tune_prints_no_cutoff_for_a_setting_that_never_falls(tmp_path):
     done = post("tune", tmp_path)
     assert done.returncode != 0
     assert "never falls 3 dB" in done.stderr
+    assert not figures(done)
 
 
 def test_signoff_dir_must_be_set(tmp_path):

@@ -53,14 +53,22 @@ def tune(run, args):
     print(f"gain at {REFERENCE_HZ:g} Hz of the 1 MHz setting: {reference:.3f} dB")
 
     # withhold the cutoff of a setting whose loop moved its gain
+    notes, found = [], {}
     for key, name in [("low", "fc_min_hz"), ("high", "fc_max_hz")]:
         offset = reference_gain(*curves[key]) - reference
         if abs(offset) > GAIN_WINDOW_DB:
             side = "above" if offset > 0 else "below"
-            print(f"note: the {settings[key]} setting's gain at {REFERENCE_HZ:g} Hz is {abs(offset):.2f} dB {side} "
-                  f"the 1 MHz setting's, over the {GAIN_WINDOW_DB:g} dB allowed, so no cutoff is printed for it")
-            continue
-        figure(name, cutoff(*curves[key]))
+            notes.append(f"note: the {settings[key]} setting's gain at {REFERENCE_HZ:g} Hz is {abs(offset):.2f} dB "
+                         f"{side} the 1 MHz setting's, over the {GAIN_WINDOW_DB:g} dB allowed, so no cutoff is "
+                         "printed for it")
+        else:
+            found[name] = cutoff(*curves[key])
+
+    # print once both settings are through
+    for note in notes:
+        print(note)
+    for name, value in found.items():
+        figure(name, value)
 
 
 def dcin(run, args):

@@ -65,6 +65,46 @@ A description is checked when it is made and frozen after that: its lists become
 
 Describe the cell in the `cells()` list of `designs/tau_lpf/cells.py` (a cell of the filter) or `designs/library/cells.py` (a library cell that the filter does not use), so that `make` builds it. Then name it in the configuration. In `signoff/tau_lpf_sky130.toml` each cell is a `[[cell]]` entry with its `layout` and `schematic` paths under `build/sky130/`. In `signoff/geode_sky130.toml` you add its name to the `cells` list of `[library]`, which finds both files by the cell's name. A cell that fails a check stays in the configuration with a row in `signoff/pending`, as `nmirror_big` does.
 
+## Bench post scripts
+
+The filter's testbenches are plain ngspice decks. After each run of a deck, signoff runs the bench's post command in the project's root with `SIGNOFF_DIR` naming the run's folder. `tools/bench_post.py` reads the files that the deck wrote there and prints its figures as `name = number` lines, which signoff holds against the rows of `signoff/tau_lpf_sky130.limits.toml`. Its functions are in `tools/response.py`. A bench names its subcommand in the configuration, for example `post = "python3 tools/bench_post.py thd --f0 100e3"`.
+
+| command | reads | prints |
+|---|---|---|
+| `ac` | `ac.txt` | `fc_hz`, `gain_10hz_db` |
+| `tune` | `tune_ref.txt` (1 MHz setting), `tune_low.txt`, `tune_high.txt` | `fc_min_hz`, `fc_max_hz` |
+| `dcin` | `dcin_0.txt`, `dcin_1.txt` and on, one for each input DC step, at least 8 and no gap | `gain_change_db`, `fc_change_pct` |
+| `thd --f0 HZ [--periods N]` | `thd.txt` | `thd_db` |
+
+Every AC sweep must start at 10 Hz (within 1 %). The gain at that first point is `gain_10hz_db`, and the cutoff is where the gain first falls 3 dB below it, interpolated linearly in log-frequency between the two points around the crossing. The cutoff is never taken against a point inside the band (DR1 in `doc/design_review.rst`). `dcin` prints the highest gain at 10 Hz less the lowest, and the highest cutoff less the lowest in percent of the lowest. `tune` prints no cutoff for a setting whose gain at 10 Hz lies more than 3 dB from that of the 1 MHz setting. It prints a line that begins with `note:` instead, so a broken loop is never read as a cutoff.
+
+`thd` takes exactly the last N periods of f0 (5 by default), removes their mean and measures harmonics 1 to 9 by a DFT at exactly those frequencies. `thd_db` is the root sum of squares of harmonics 2 to 9 over the fundamental, in dB. These are the harmonics that ngspice's `fourier` sums with `set nfreqs=10`, and a test holds the script within 0.5 dB of `fourier` on the same run. The time grid must be uniform to 1e-6 of the step, beyond the rounding of the nine digits that wrdata prints, and the N periods must be a whole number of steps.
+
+### Data files
+
+The deck writes each file with `wrdata` into its working folder, which is the run's folder, and writes real vectors only:
+
+```
+set wr_singlescale
+set wr_vecnames
+ac dec 20 10 100meg
+let gain = db(i(vload))
+wrdata ac.txt gain
+```
+
+ngspice 45 then writes a header line of vector names with the scale first (`frequency` or `time`), and one row of numbers for each point. The script reads the columns by name. An AC file must hold `frequency` and `gain` (in dB), and `thd.txt` must hold `time` and `iout`, sampled on a uniform grid:
+
+```
+tran 10n 70u
+linearize i(vload)
+let iout = i(vload)
+wrdata thd.txt iout
+```
+
+A complex vector is written as two columns under one name, and a file written without `wr_singlescale` repeats its scale, so both are refused. `tests/cases/wrdata/probe.sp` writes each of these forms, and a test checks that ngspice still writes exactly the files committed beside it.
+
+A missing file, an unset `SIGNOFF_DIR`, an empty file, a row that is not all numbers, a value that is not finite or a missing column stops the script with exit code 2 and a message on stderr, and no figure is printed. The script's progress lines hold no `=`, so none of them is read as a figure.
+
 ## Layout
 
 A slot is one MOS unit. Its source strap lies below the diffusion and its drain and gate straps above it, all on met1 across the slot. Every source and drain contact column is covered by met1 along its whole length, with mcons at the kit's pitch, and that met1 runs into its own strap, so no current flows far in li. The second row is mirrored, so both rows face a channel of met1 tracks. Each strap reaches its track through a met2 drop in a lane of its own, so no two drops can meet. The kit file names these roles (`STRAP`, `DROP` and `CUT`), and the tiler draws with them.
