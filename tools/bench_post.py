@@ -88,7 +88,7 @@ def dcin(run, args):
     if len(steps) < DCIN_STEPS:
         raise ResponseError(f"{len(steps)} input DC steps in {run}, fewer than the {DCIN_STEPS} needed")
 
-    # each step's gain and cutoff
+    # measure each step
     gains, cutoffs = [], []
     for step in range(len(steps)):
         frequency, gain = response(steps[step])

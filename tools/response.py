@@ -10,10 +10,11 @@ REFERENCE_TOLERANCE = 0.01
 DROP_DB = 3.0
 HARMONICS = 9
 
-# Grid check: steps must agree to this fraction of the step
+# Steps of a transient's time grid must agree to this fraction of the step
 STEP_TOLERANCE = 1e-6
 
-# wrdata prints nine significant digits, so each printed time carries up to half a unit in its last digit
+# Allow each printed time half a unit of its last digit, because wrdata prints nine significant digits and the steps
+# of a long record scatter by more than STEP_TOLERANCE
 PRINT_RESOLUTION = 5e-9
 
 
@@ -32,7 +33,7 @@ def read(path, names):
     if not lines:
         raise ResponseError(f"{path} is empty")
 
-    # header of vector names
+    # read the header of vector names
     header = lines[0].split()
     try:
         float(header[0])
@@ -48,7 +49,7 @@ def read(path, names):
     if missing:
         raise ResponseError(f"{path}: no column {', '.join(missing)} (the header holds {', '.join(header)})")
 
-    # numeric rows
+    # read the rows of numbers
     rows = []
     for number, line in enumerate(lines[1:], 2):
         words = line.split()
@@ -124,7 +125,7 @@ def window(time, signal, f0, periods):
     if isinstance(periods, bool) or int(periods) != periods or periods < 1:
         raise ResponseError(f"the number of periods must be a whole number of one or more, not {periods}")
 
-    # uniform grid
+    # check that the grid is uniform
     steps = np.diff(time)
     step = (time[-1] - time[0]) / (len(time) - 1)
     if step <= 0:
@@ -135,7 +136,7 @@ def window(time, signal, f0, periods):
         raise ResponseError(f"the time grid is not uniform: the step at {time[worst]:g} s is {steps[worst]:g} s "
                             f"against {step:g} s on average (the deck must use linearize or a fixed step)")
 
-    # whole periods on the grid
+    # take whole periods from the end
     count = periods / (f0 * step)
     samples = round(count)
     if abs(count - samples) > 1e-3:
