@@ -8,6 +8,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
+from margin import margins  # noqa: E402
 from response import REFERENCE_HZ, ResponseError, cutoff, harmonics, read, reference_gain, thd_db  # noqa: E402
 
 # Gain at 10 Hz that a tuning setting may stray from the 1 MHz setting's before its cutoff is withheld
@@ -110,12 +111,20 @@ def thd(run, args):
     figure("thd_db", thd_db(amplitudes))
 
 
+def margin(run, args):
+    """Headroom margins; VDSsat by the droop criterion of tools/margin.py."""
+    figures = margins(run)
+    for name, value in figures:
+        figure(name, value)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of the filter benches from the data in $SIGNOFF_DIR")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("ac", help="fc_hz and gain_10hz_db from ac.txt")
     commands.add_parser("tune", help="fc_min_hz and fc_max_hz from tune_ref.txt, tune_low.txt and tune_high.txt")
     commands.add_parser("dcin", help="gain_change_db and fc_change_pct from dcin_0.txt, dcin_1.txt and on")
+    commands.add_parser("margin", help="headroom margins from margin_op.txt and the replica sweeps")
     distortion = commands.add_parser("thd", help="thd_db from thd.txt")
     distortion.add_argument("--f0", type=float, required=True, help="fundamental in Hz")
     distortion.add_argument("--periods", type=int, default=5, help="whole periods at the end to analyse")
@@ -124,7 +133,7 @@ def main(argv=None):
     try:
         run = folder()
         print(f"bench_post {args.command}: reading {run}")
-        {"ac": ac, "tune": tune, "dcin": dcin, "thd": thd}[args.command](run, args)
+        {"ac": ac, "tune": tune, "dcin": dcin, "thd": thd, "margin": margin}[args.command](run, args)
     except ResponseError as error:
         print(f"bench_post {args.command}: {error}", file=sys.stderr)
         return 2

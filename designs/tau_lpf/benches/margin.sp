@@ -120,35 +120,43 @@ echo "in_high.src_2.vds = $&vd" >> margin_op.txt
 alter Vrs_quad dc = $vs_m4_1
 alter Vrg_quad dc = $vg_m4_1
 dc Vrd_quad 0 0.6 0.005
-wrdata margin_in_high_m4_1.txt i(Vrd_quad)
+let id = i(Vrd_quad)
+wrdata margin_in_high_m4_1.txt id
 alter Vrs_cascode dc = $vs_mc4_1
 alter Vrg_cascode dc = $vg_mc4_1
 dc Vrd_cascode 0 0.6 0.005
-wrdata margin_in_high_mc4_1.txt i(Vrd_cascode)
+let id = i(Vrd_cascode)
+wrdata margin_in_high_mc4_1.txt id
 alter Vrs_quad dc = $vs_m4_2
 alter Vrg_quad dc = $vg_m4_2
 dc Vrd_quad 0 0.6 0.005
-wrdata margin_in_high_m4_2.txt i(Vrd_quad)
+let id = i(Vrd_quad)
+wrdata margin_in_high_m4_2.txt id
 alter Vrs_cascode dc = $vs_mc4_2
 alter Vrg_cascode dc = $vg_mc4_2
 dc Vrd_cascode 0 0.6 0.005
-wrdata margin_in_high_mc4_2.txt i(Vrd_cascode)
+let id = i(Vrd_cascode)
+wrdata margin_in_high_mc4_2.txt id
 alter Vrs_stage dc = $vs_mpo
 alter Vrg_stage dc = $vg_mpo
 dc Vrd_stage 0 -0.6 -0.005
-wrdata margin_in_high_mpo.txt i(Vrd_stage)
+let id = i(Vrd_stage)
+wrdata margin_in_high_mpo.txt id
 alter Vrs_stagecas dc = $vs_mpco
 alter Vrg_stagecas dc = $vg_mpco
 dc Vrd_stagecas 0 -0.6 -0.005
-wrdata margin_in_high_mpco.txt i(Vrd_stagecas)
+let id = i(Vrd_stagecas)
+wrdata margin_in_high_mpco.txt id
 alter Vrs_source dc = $vs_src_1
 alter Vrg_source dc = $vg_src_1
 dc Vrd_source 0 -0.6 -0.005
-wrdata margin_in_high_src_1.txt i(Vrd_source)
+let id = i(Vrd_source)
+wrdata margin_in_high_src_1.txt id
 alter Vrs_source dc = $vs_src_2
 alter Vrg_source dc = $vg_src_2
 dc Vrd_source 0 -0.6 -0.005
-wrdata margin_in_high_src_2.txt i(Vrd_source)
+let id = i(Vrd_source)
+wrdata margin_in_high_src_2.txt id
 
 * set input DC 47n and I0 at i0_1mhz
 alterparam i0_set = {i0_1mhz}
@@ -186,11 +194,13 @@ echo "in_low.sink_2.vds = $&vd" >> margin_op.txt
 alter Vrs_sink dc = $vs_sink_1
 alter Vrg_sink dc = $vg_sink_1
 dc Vrd_sink 0 0.6 0.005
-wrdata margin_in_low_sink_1.txt i(Vrd_sink)
+let id = i(Vrd_sink)
+wrdata margin_in_low_sink_1.txt id
 alter Vrs_sink dc = $vs_sink_2
 alter Vrg_sink dc = $vg_sink_2
 dc Vrd_sink 0 0.6 0.005
-wrdata margin_in_low_sink_2.txt i(Vrd_sink)
+let id = i(Vrd_sink)
+wrdata margin_in_low_sink_2.txt id
 
 * set input DC 47n and I0 at i0_high
 alterparam i0_set = {i0_high}
@@ -228,11 +238,13 @@ echo "in_low_top.sink_2.vds = $&vd" >> margin_op.txt
 alter Vrs_sink dc = $vs_sink_1
 alter Vrg_sink dc = $vg_sink_1
 dc Vrd_sink 0 0.6 0.005
-wrdata margin_in_low_top_sink_1.txt i(Vrd_sink)
+let id = i(Vrd_sink)
+wrdata margin_in_low_top_sink_1.txt id
 alter Vrs_sink dc = $vs_sink_2
 alter Vrg_sink dc = $vg_sink_2
 dc Vrd_sink 0 0.6 0.005
-wrdata margin_in_low_top_sink_2.txt i(Vrd_sink)
+let id = i(Vrd_sink)
+wrdata margin_in_low_top_sink_2.txt id
 
 * set input DC 0.5u and I0 at i0_low
 alterparam i0_set = {i0_low}
@@ -270,11 +282,13 @@ echo "i0_low.m2_2.vds = $&vd" >> margin_op.txt
 alter Vrs_quad dc = $vs_m2_1
 alter Vrg_quad dc = $vg_m2_1
 dc Vrd_quad 0 0.6 0.005
-wrdata margin_i0_low_m2_1.txt i(Vrd_quad)
+let id = i(Vrd_quad)
+wrdata margin_i0_low_m2_1.txt id
 alter Vrs_quad dc = $vs_m2_2
 alter Vrg_quad dc = $vg_m2_2
 dc Vrd_quad 0 0.6 0.005
-wrdata margin_i0_low_m2_2.txt i(Vrd_quad)
+let id = i(Vrd_quad)
+wrdata margin_i0_low_m2_2.txt id
 
 * set input DC 0.5u and I0 at i0_1mhz
 alterparam i0_set = {i0_1mhz}
@@ -312,11 +326,13 @@ echo "i0_mid.m2_2.vds = $&vd" >> margin_op.txt
 alter Vrs_quad dc = $vs_m2_1
 alter Vrg_quad dc = $vg_m2_1
 dc Vrd_quad 0 0.6 0.005
-wrdata margin_i0_mid_m2_1.txt i(Vrd_quad)
+let id = i(Vrd_quad)
+wrdata margin_i0_mid_m2_1.txt id
 alter Vrs_quad dc = $vs_m2_2
 alter Vrg_quad dc = $vg_m2_2
 dc Vrd_quad 0 0.6 0.005
-wrdata margin_i0_mid_m2_2.txt i(Vrd_quad)
+let id = i(Vrd_quad)
+wrdata margin_i0_mid_m2_2.txt id
 
 * set input DC 0.5u and I0 at i0_high
 alterparam i0_set = {i0_high}
@@ -360,14 +376,17 @@ echo "i0_top.mc2_1.vds = $&vd" >> margin_op.txt
 alter Vrs_quad dc = $vs_m2_1
 alter Vrg_quad dc = $vg_m2_1
 dc Vrd_quad 0 0.6 0.005
-wrdata margin_i0_top_m2_1.txt i(Vrd_quad)
+let id = i(Vrd_quad)
+wrdata margin_i0_top_m2_1.txt id
 alter Vrs_quad dc = $vs_m2_2
 alter Vrg_quad dc = $vg_m2_2
 dc Vrd_quad 0 0.6 0.005
-wrdata margin_i0_top_m2_2.txt i(Vrd_quad)
+let id = i(Vrd_quad)
+wrdata margin_i0_top_m2_2.txt id
 alter Vrs_cascode dc = $vs_mc2_1
 alter Vrg_cascode dc = $vg_mc2_1
 dc Vrd_cascode 0 0.6 0.005
-wrdata margin_i0_top_mc2_1.txt i(Vrd_cascode)
+let id = i(Vrd_cascode)
+wrdata margin_i0_top_mc2_1.txt id
 .endc
 .end

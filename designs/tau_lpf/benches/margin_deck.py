@@ -88,7 +88,7 @@ def deck():
             sign = "" if REPLICAS[replica][1] == "n" else "-"
             lines += [f"alter Vrs_{replica} dc = $vs_{device}", f"alter Vrg_{replica} dc = $vg_{device}",
                       f"dc Vrd_{replica} 0 {sign}0.6 {sign}0.005",
-                      f"wrdata margin_{condition}_{device}.txt i(Vrd_{replica})"]
+                      f"let id = i(Vrd_{replica})", f"wrdata margin_{condition}_{device}.txt id"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
