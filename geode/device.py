@@ -1,4 +1,4 @@
-"""MOS unit"""
+"""MOS and MIM units"""
 
 import dataclasses
 import math
@@ -29,14 +29,19 @@ class MosUnit:
         if not whole(self.fingers) or self.fingers < 1:
             raise DescriptionError(f"a MOS unit needs a whole number of fingers of at least 1, not {self.fingers!r}")
 
+    pins = ("D", "G", "S", "B")
+
     def check(self, kit):
         device = kit.device(self.kind)
+        if device.get("family") != "mos":
+            raise DescriptionError(f"a MOS unit needs a MOS device kind, and {self.kind!r} of kit {kit.name} is not one")
         if self.w < device["wmin"] or self.l < device["lmin"]:
             raise DescriptionError(f"{device['model']} needs W >= {device['wmin']} and L >= {device['lmin']} um, "
                                    f"not W={self.w} L={self.l}")
-        for name, value in (("W", self.w), ("L", self.l)):
-            if abs(value * 1000 - kit.nm(value)) > 1e-6:
-                raise DescriptionError(f"{name}={value} um is off the {kit.grid} nm grid")
+        on_grid(kit, W=self.w, L=self.l)
+
+    def describe(self):
+        return f"{self.kind} unit W={um(self.w)} L={um(self.l)} fingers={self.fingers}"
 
     @property
     def area(self):
@@ -50,6 +55,51 @@ class MosUnit:
 
     def layout(self, kit):
         return MosLayout(self, kit)
+
+
+@dataclasses.dataclass(frozen=True)
+class MimUnit:
+    """One slot of a capacitor array: a MIM capacitor of W by L um, top plate first."""
+
+    w: float
+    l: float
+
+    kind = "mim"
+    pins = ("TOP", "BOTTOM")
+
+    def __post_init__(self):
+        if not all(size(value) for value in (self.w, self.l)) or not self.w > 0 or not self.l > 0:
+            raise DescriptionError(f"a MIM unit needs a positive W and L in um, as finite numbers, "
+                                   f"not W={self.w!r} L={self.l!r}")
+
+    def check(self, kit):
+        device = kit.device(self.kind)
+        if self.w < device["wmin"] or self.l < device["lmin"]:
+            raise DescriptionError(f"{device['model']} needs W >= {device['wmin']} and L >= {device['lmin']} um, "
+                                   f"not W={self.w} L={self.l}")
+        for name, value, most in (("W", self.w, device["wmax"]), ("L", self.l, device["lmax"])):
+            if most is not None and value > most:
+                raise DescriptionError(f"{device['model']} needs {name} <= {most} um, not {name}={value}")
+        on_grid(kit, W=self.w, L=self.l)
+
+    @property
+    def area(self):
+        return self.w * self.l
+
+    def describe(self):
+        return f"{self.kind} unit W={um(self.w)} L={um(self.l)}"
+
+    def spice(self, kit):
+        """The unit subcircuit's body: one capacitor between its pins."""
+        device = kit.device(self.kind)
+        return [f"{device['prefix']}C0 TOP BOTTOM {device['model']} W={um(self.w)} L={um(self.l)}"]
+
+
+def on_grid(kit, **lengths):
+    """Stop on a length in um that is off the kit's grid."""
+    for name, value in lengths.items():
+        if abs(value * 1000 - kit.nm(value)) > 1e-6:
+            raise DescriptionError(f"{name}={value} um is off the {kit.grid} nm grid")
 
 
 def size(value):

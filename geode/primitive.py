@@ -142,6 +142,11 @@ class Primitive:
         return list(self.tracks) or self.channel_nets()
 
 
+def unit_name(cell):
+    """The name of a cell's unit subcircuit and unit cell."""
+    return f"{cell.name}_unit"
+
+
 def sequence(value, what):
     """A list or tuple as a tuple; anything else stops."""
     if not isinstance(value, (list, tuple)):

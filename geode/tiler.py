@@ -6,14 +6,20 @@ import hashlib
 import klayout.db as db
 
 from . import ring as rings
+from .block import Block
+from .caparray import CapArray
 from .device import DescriptionError
-from .netlist import unit_name
+from .primitive import Primitive, unit_name
 
 # Lanes of the met2 drops in a slot, by row and terminal
 LANES = ({"S": 0, "D": 1, "G": 2}, {"G": 3, "D": 4, "S": 5})
 
 # Meta information that ties a drawn cell to its description; it is not written to the GDS
 DESCRIPTION = "geode.description"
+
+
+class NotDrawn(DescriptionError):
+    pass
 
 
 @dataclasses.dataclass
@@ -37,8 +43,9 @@ def tile(primitive, layout=None):
     """Draw the primitive as a top cell of its own name; returns (layout, cell, placement).
 
     The layout keeps its database unit. A cell that an earlier call drew from the same description is
-    used again, so every instance of a primitive shares one cell.
+    used again, so every instance of a primitive shares one cell. Blocks and capacitor arrays are not drawn yet.
     """
+    refuse_undrawn(primitive)
     primitive.check()
     kit, k = primitive.technology, primitive.technology.nm
     layout = layout if layout is not None else db.Layout()
@@ -127,6 +134,16 @@ def tile(primitive, layout=None):
             x, y = unit.margin + strap, tracks[net][0]
         label(top, layout, kit, kit.strap, net, x, y, strap)
     return layout, top, placement
+
+
+def refuse_undrawn(cell):
+    """Stop on a description that the tiler cannot draw yet."""
+    kinds = {Block: "block", CapArray: "capacitor array"}
+    for kind, what in kinds.items():
+        if isinstance(cell, kind):
+            raise NotDrawn(f"{cell.name}: the layout of a {what} is not drawn yet, only primitives are tiled")
+    if not isinstance(cell, Primitive):
+        raise DescriptionError(f"{cell!r} is not a Primitive")
 
 
 def description(*parts):

@@ -18,6 +18,11 @@ LAYERS = {
     "met1": (68, 20),
     "via1": (68, 44),
     "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
     "boundary": (235, 4),
 }
 
@@ -70,14 +75,27 @@ RULES = {
     "m2.1": 0.14,             # met2 width
     "m2.2": 0.14,             # met2 spacing
     "m2.5": 0.085,            # met2 enclosure of via1, adjacent edges
+    "capm.1": 1.0,            # capm width
+    "capm.2a": 0.84,          # capm spacing
+    "capm.2b": 1.2,           # spacing of the met3 bottom plates
+    "capm.3": 0.14,           # met3 enclosure of capm
+    "capm.4": 0.14,           # capm enclosure of via3
+    "capm.5": 0.14,           # capm spacing to via3
+    "capm.11": 0.5,           # capm spacing to met3 that it does not overlap
 }
 
 # Devices and their models
 DEVICES = {
-    "nmos": {"model": "sky130_fd_pr__nfet_01v8", "prefix": "X", "implant": "nsdm", "well": None,
+    "nmos": {"family": "mos", "model": "sky130_fd_pr__nfet_01v8", "prefix": "X", "implant": "nsdm", "well": None,
              "tap_implant": "psdm", "wmin": 0.42, "lmin": 0.15},
-    "pmos": {"model": "sky130_fd_pr__pfet_01v8", "prefix": "X", "implant": "psdm", "well": "nwell",
+    "pmos": {"family": "mos", "model": "sky130_fd_pr__pfet_01v8", "prefix": "X", "implant": "psdm", "well": "nwell",
              "tap_implant": "nsdm", "wmin": 0.42, "lmin": 0.15},
+    # The model's first terminal (c0) is the top plate, capm reached from met4 through via3, and the second
+    # (c1) the met3 bottom plate, as Magic extracts them. No maximum side is set, because the rule manual
+    # gives capm.6 (an aspect ratio) no value and neither Magic's deck nor sky130A_mr.drc checks it.
+    "mim": {"family": "mim", "model": "sky130_fd_pr__cap_mim_m3_1", "prefix": "X", "plate": "capm",
+            "top": "met4", "cut": "via3", "bottom": "met3", "wmin": RULES["capm.1"], "lmin": RULES["capm.1"],
+            "wmax": None, "lmax": None},
 }
 
 # Wiring roles: the metal of straps and channel tracks, the metal of drops, and the cut between them
