@@ -6,6 +6,7 @@ import math
 import pytest
 
 from geode import kit
+from geode.centroid import centroid
 from geode.device import DescriptionError, MosUnit
 from geode.mirror import mirror
 from geode.primitive import DUMMY, Device, Primitive, Ring, common_centroid, interleave
@@ -166,3 +167,23 @@ def test_tracks_must_name_the_channel_nets():
     with pytest.raises(DescriptionError, match="tracks"):
         dataclasses.replace(cell, tracks=("IN", "OUT1"))
     assert dataclasses.replace(cell, tracks=("VSS", "OUT1", "IN", "VSS")).channel() == ["VSS", "OUT1", "IN", "VSS"]
+
+
+def test_centroid_of_two_devices_has_its_ports_and_rail():
+    devices = [Device("MA", "DA", "G", "S"), Device("MB", "DB", "G", "S")]
+    cell = centroid("pair", "sky130", MosUnit("pmos", 2.0, 0.5, 2), devices, [1, 2])
+    print(f"ports {cell.ports}, rows {cell.rows}")
+    assert cell.ports == ("DA", "G", "S", "DB", "VDD")
+    assert cell.rail == "VDD"
+    assert cell.rows == ((DUMMY, "MB", "MA", "MB", DUMMY), (DUMMY, "MB", "MA", "MB", DUMMY))
+    assert {cell.terminals(name)[3] for _, _, name in cell.slots()} == {"VDD"}
+
+
+@pytest.mark.parametrize("devices, counts, message", [
+    ([], [], "non-empty list"),
+    ([Device("MA", "DA", "G", "S")], [1, 2], "1 devices need as many ratios"),
+    ([("MA", "DA", "G", "S")], [1], "is not a Device"),
+])
+def test_garbled_centroid_stops(devices, counts, message):
+    with pytest.raises(DescriptionError, match=message):
+        centroid("pair", "sky130", UNIT, devices, counts)

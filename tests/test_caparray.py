@@ -1,0 +1,177 @@
+"""MIM unit and capacitor array"""
+
+import math
+import re
+from collections import Counter
+
+import pytest
+
+from geode import kit, netlist, tiler
+from geode.build import build
+from geode.caparray import CapArray, Capacitor, caparray
+from geode.device import DescriptionError, MimUnit, MosUnit
+from geode.primitive import DUMMY, Device, Primitive, Ring
+
+SKY130 = kit.load("sky130")
+UNIT = MimUnit(5.0, 5.0)
+CAPS = [("C1", "X1", "R", 4), ("C2", "X2", "R", 4)]
+
+
+@pytest.fixture(scope="module")
+def filter_array():
+    return caparray("cap", "sky130", UNIT, CAPS, "R")
+
+
+@pytest.fixture(scope="module")
+def instances(filter_array):
+    body = netlist.subcircuit(filter_array).split(".subckt cap ")[1]
+    return [line.split() for line in body.splitlines()[1:] if line.startswith("X")]
+
+
+def test_ports_are_the_tops_then_the_bottom(filter_array):
+    assert filter_array.ports == ("X1", "X2", "R")
+
+
+def test_grid_is_abba_over_baab_in_a_ring_of_dummies(filter_array):
+    for row in filter_array.rows:
+        print(" ".join(f"{slot:5}" for slot in row))
+    assert len(filter_array.rows) == 4 and {len(row) for row in filter_array.rows} == {6}
+    assert filter_array.rows[1] == (DUMMY, "C1", "C2", "C2", "C1", DUMMY)
+    assert filter_array.rows[2] == (DUMMY, "C2", "C1", "C1", "C2", DUMMY)
+    assert set(filter_array.rows[0]) == set(filter_array.rows[3]) == {DUMMY}
+
+
+def test_netlist_has_a_unit_subcircuit_of_one_mim_device(filter_array):
+    text = netlist.subcircuit(filter_array)
+    unit = re.search(r"^\.subckt cap_unit TOP BOTTOM\n(.*?)\n\.ends$", text, re.M | re.S)[1]
+    assert unit.splitlines() == ["XC0 TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 W=5 L=5"]
+    assert re.search(r"^\.subckt cap X1 X2 R$", text, re.M)
+    assert not re.search(r"\bm\s*=", text, re.I)
+
+
+def test_netlist_has_24_instances(instances):
+    assert len(instances) == 24
+    assert all(line[-1] == "cap_unit" for line in instances)
+
+
+def test_netlist_has_4_units_of_each_capacitor(instances):
+    kinds = Counter(re.match(r"X(\w+)_\d+$", line[0])[1] for line in instances)
+    print(dict(kinds))
+    assert kinds == {"C1": 4, "C2": 4, "DUMMY": 16}
+    plates = {line[0]: line[1:3] for line in instances}
+    assert all(plates[f"XC1_{i}"] == ["X1", "R"] and plates[f"XC2_{i}"] == ["X2", "R"] for i in range(1, 5))
+
+
+def test_dummies_have_both_plates_on_r(instances):
+    dummies = [line[1:3] for line in instances if line[0].startswith("XDUMMY_")]
+    assert len(dummies) == 16 and all(nets == ["R", "R"] for nets in dummies)
+
+
+def test_every_centroid_at_the_array_centre(filter_array):
+    for capacitor in filter_array.capacitors:
+        print(f"{capacitor.name}: centroid {filter_array.centroid(capacitor.name)}, centre {filter_array.centre()}")
+        assert filter_array.centroid(capacitor.name) == filter_array.centre()
+
+
+@pytest.mark.parametrize("counts", [[1], [1, 2], [2, 2], [1, 3], [3, 5], [1, 1, 1], [6, 6], [8, 4], [5, 5, 2]])
+def test_other_counts_stay_within_half_a_slot(counts):
+    caps = [(f"C{i}", f"T{i}", "B", count) for i, count in enumerate(counts)]
+    array = caparray("cap", "sky130", UNIT, caps, "B")
+    middle = array.centre()
+    for name, *_, count in caps:
+        row, column = array.centroid(name)
+        assert array.units(name) == count
+        assert abs(row - middle[0]) <= 0.5 and abs(column - middle[1]) <= 0.5, name
+    print(f"counts {counts}: {len(array.rows)} x {len(array.rows[0])} slots")
+
+
+def test_grid_off_centre_is_refused():
+    rows = [[DUMMY] * 6, [DUMMY, "C1", "C1", "C2", "C2", DUMMY], [DUMMY, "C1", "C1", "C2", "C2", DUMMY], [DUMMY] * 6]
+    with pytest.raises(DescriptionError, match="centroid of C1 .* more than half a slot from the centre"):
+        CapArray("cap", "sky130", UNIT, ["X1", "X2", "R"],
+                 [Capacitor("C1", "X1", "R"), Capacitor("C2", "X2", "R")], rows, "R")
+
+
+def test_unit_inside_the_dummy_ring_is_refused():
+    rows = [[DUMMY] * 3, [DUMMY, "C1", DUMMY], [DUMMY, DUMMY, "C1"]]
+    with pytest.raises(DescriptionError, match="every slot on the edge of the grid must be a dummy"):
+        CapArray("cap", "sky130", UNIT, ["X1", "R"], [Capacitor("C1", "X1", "R")], rows, "R")
+
+
+@pytest.mark.parametrize("caps, message", [
+    ([("C1", "X1", "R", 0)], "whole number of at least 1, not 0"),
+    ([("C1", "X1", "R", 1.5)], "whole number of at least 1, not 1.5"),
+    ([("C1", "X1", "R", True)], "whole number of at least 1, not True"),
+    ([("C1", "X1", "R")], "each capacitor is"),
+    ([], "non-empty list"),
+    ([("1C", "X1", "R", 4)], "'1C' is not a capacitor name"),
+    ([("C1", "X1", "R", 4), ("c1", "X2", "R", 4)], "'C1' and 'c1' differ only in case"),
+    ([("C1", "X1", "R", 4), ("C2", "x1", "R", 4)], "'X1' and 'x1' differ only in case"),
+    ([("C1", "R", "R", 4)], "C1 has both plates on R"),
+])
+def test_garbled_array_stops(caps, message):
+    with pytest.raises(DescriptionError, match=message):
+        caparray("cap", "sky130", UNIT, caps, "R")
+
+
+def test_tiling_a_capacitor_array_fails_with_a_clear_message(filter_array):
+    with pytest.raises(tiler.NotDrawn, match="cap: the layout of a capacitor array is not drawn yet"):
+        tiler.tile(filter_array)
+
+
+def test_build_writes_only_the_netlist_of_an_array(tmp_path, capsys, filter_array):
+    build([filter_array], tmp_path)
+    printed = capsys.readouterr().out
+    print(printed)
+    written = [path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*") if path.is_file()]
+    assert written == ["spice/cap.spice"]
+    assert "the layout of a capacitor array is not drawn yet" in printed
+
+
+def test_mim_unit_at_the_capm_width_passes():
+    least = SKY130.rules["capm.1"]
+    MimUnit(least, least).check(SKY130)
+    caparray("cap", "sky130", MimUnit(least, least), CAPS, "R")
+
+
+@pytest.mark.parametrize("side", ["w", "l"])
+def test_mim_unit_just_below_the_capm_width_fails(side):
+    least = SKY130.rules["capm.1"]
+    below = least - SKY130.grid / 1000
+    sizes = {"w": least, "l": least, side: below}
+    print(f"{side} = {below} um against capm.1 = {least} um")
+    with pytest.raises(DescriptionError, match=rf"needs W >= {least} and L >= {least}"):
+        MimUnit(**sizes).check(SKY130)
+    with pytest.raises(DescriptionError, match=rf"needs W >= {least}"):
+        caparray("cap", "sky130", MimUnit(**sizes), CAPS, "R")
+
+
+@pytest.mark.parametrize("w, l, message", [
+    (True, 5.0, "W=True"),
+    (5.0, math.nan, "L=nan"),
+    (-5.0, 5.0, "W=-5.0"),
+    (5.0, 0.0, "L=0.0"),
+    (math.inf, 5.0, "W=inf"),
+    ("5", 5.0, "W='5'"),
+])
+def test_garbled_mim_unit_stops(w, l, message):
+    with pytest.raises(DescriptionError, match=message):
+        MimUnit(w, l)
+
+
+def test_mim_unit_off_the_grid_stops():
+    with pytest.raises(DescriptionError, match="W=5.002 um is off the 5 nm grid"):
+        MimUnit(5.002, 5.0).check(SKY130)
+
+
+def test_mim_is_no_mos_unit():
+    with pytest.raises(DescriptionError, match="'mim' of kit sky130 is not one"):
+        Primitive("m", "sky130", MosUnit("mim", w=2.0, l=1.0), ["D", "VSS"], [Device("M", "D", "D", "VSS")],
+                  [[DUMMY, "M", DUMMY]], Ring("VSS"))
+
+
+def test_mim_device_in_the_kit():
+    device = SKY130.device("mim")
+    assert device["model"] == "sky130_fd_pr__cap_mim_m3_1" and device["prefix"] == "X"
+    assert device["wmin"] == device["lmin"] == SKY130.rules["capm.1"]
+    assert SKY130.layers[device["plate"]] == (89, 44)
