@@ -20,6 +20,8 @@ class MosUnit:
     l: float
     fingers: int = 1
 
+    pins = ("D", "G", "S", "B")
+
     def __post_init__(self):
         if not isinstance(self.kind, str):
             raise DescriptionError(f"a MOS unit's kind is a device name such as 'nmos', not {self.kind!r}")
@@ -29,12 +31,11 @@ class MosUnit:
         if not whole(self.fingers) or self.fingers < 1:
             raise DescriptionError(f"a MOS unit needs a whole number of fingers of at least 1, not {self.fingers!r}")
 
-    pins = ("D", "G", "S", "B")
-
     def check(self, kit):
         device = kit.device(self.kind)
         if device.get("family") != "mos":
-            raise DescriptionError(f"a MOS unit needs a MOS device kind, and {self.kind!r} of kit {kit.name} is not one")
+            raise DescriptionError(f"a MOS unit needs a MOS device kind, and {self.kind!r} of kit {kit.name} "
+                                   f"is not one")
         if self.w < device["wmin"] or self.l < device["lmin"]:
             raise DescriptionError(f"{device['model']} needs W >= {device['wmin']} and L >= {device['lmin']} um, "
                                    f"not W={self.w} L={self.l}")

@@ -122,7 +122,8 @@ def test_each_primitive_once_and_no_multiplier():
     inner = chain()
     ports = {"IN": "IN", "VDD": "VDD", "VSS": "VSS"}
     top = Block("top", "sky130", ["IN", "OUT", "VDD", "VSS"],
-                [Instance("A", inner, {**ports, "OUT": "MID"}), Instance("B", inner, {**ports, "IN": "MID", "OUT": "OUT"}),
+                [Instance("A", inner, {**ports, "OUT": "MID"}),
+                 Instance("B", inner, {**ports, "IN": "MID", "OUT": "OUT"}),
                  Instance("S", SINK, {"IN": "IN", "OUT1": "OUT", "VSS": "VSS"})],
                 [["A", "B"], ["S"]])
     text = netlist.subcircuit(top)

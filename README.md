@@ -61,6 +61,41 @@ The ports must be exactly the nets of the devices and the ring. The ring's net i
 
 A description is checked when it is made and frozen after that: its lists become tuples and its fields cannot be set. Each writer checks it again before it writes anything, and the build makes both views in memory before it writes either. The check stops with a `DescriptionError` (or a `KitError` for a kit or device kind) that names the bad value, for example a kit that does not exist, a size that is negative, infinite, off the grid or not a number, a finger count or ratio that is not a whole number (`True` is refused too), an empty ratio list, or two names that differ only in case (`IN` and `in`), which SPICE would read as one net. `designs/tau_lpf/build.py --kit nokit` prints one line that names the kits and exits with code 2.
 
+## Blocks and capacitor arrays
+
+A block is a circuit made of instances of primitives, capacitor arrays and smaller blocks. Each `Instance` joins every port of its cell to a net of the block, and the block lists its own ports and a floorplan.
+
+```python
+from geode.block import Block, Instance
+
+sink = mirror("nsink", "sky130", MosUnit("nmos", w=2.0, l=1.0, fingers=2), [1, 1])
+source = mirror("psource", "sky130", MosUnit("pmos", w=2.0, l=1.0, fingers=2), [1, 1])
+chain = Block("chain", "sky130", ["IN", "OUT", "VDD", "VSS"],
+              [Instance("N", sink, {"IN": "IN", "OUT1": "MID", "VSS": "VSS"}),
+               Instance("P", source, {"IN": "MID", "OUT1": "OUT", "VDD": "VDD"})],
+              floorplan=[["N", "P"]])
+netlist.write(chain, pathlib.Path("build/chain.spice"))
+```
+
+The netlist of a block holds every primitive and capacitor array below it once, each with its unit subcircuit, then the blocks below it, and last the block's own subcircuit with one `X` line per instance. `chain.cells()` lists the cells below in that order. The floorplan holds rows of instance names, each instance exactly once. It is only recorded, because blocks are not tiled yet.
+
+A block is checked when it is made, like a primitive. The check stops on a cell port that is joined to no net, on a key that is not a port of the cell, on a net that reaches only one instance port and is not a block port, on a block port that no instance reaches, on a cell of another kit and on a floorplan that leaves out, repeats or does not know an instance. Two cells of one name anywhere below the block must have equal descriptions. Instance names, nets and cell names (unit subcircuits included) must not differ only in case.
+
+A capacitor array is a common-centroid grid of MIM units with one ring of dummy units around it. The unit `MimUnit(w, l)` is one `sky130_fd_pr__cap_mim_m3_1` of W by L um. Its top plate (capm, reached from met4 through via3) is the first terminal and its met3 bottom plate the second. Each side must be on the 5 nm grid and at least the 1 um of rule capm.1. The kit gives no maximum side.
+
+```python
+from geode.caparray import caparray
+from geode.device import MimUnit
+
+caps = caparray("cap", "sky130", MimUnit(5.0, 5.0), [("C1", "X1", "R", 4), ("C2", "X2", "R", 4)], dummy_net="R")
+```
+
+Each capacitor is given as its name, top net, bottom net and unit count. The units go four at a time into two rows, the first row's half mirrored about its middle and the second row the same halves swapped, so the array above is ABBA over BAAB inside 16 dummies, 4 by 6 slots in all. Units left over are paired about the centre. The check holds every capacitor's centroid within half a slot of the array's centre. Both plates of a dummy are on the dummy net. The ports are the top nets, then the bottom nets and the dummy net where each is first used (X1 X2 R). The netlist holds the unit subcircuit `cap_unit TOP BOTTOM` and one instance per slot, for example `XC1_1 X1 R cap_unit` and `XDUMMY_1 R R cap_unit`.
+
+The layouts of blocks and capacitor arrays are not drawn yet. `tiler.tile()` refuses them with a `NotDrawn` error, which is a `DescriptionError`, and `make` writes only their netlists and prints a line that says so.
+
+Two more helpers describe primitives. `quad()` takes the optional `counts`, the ratio units of M1 to M4 (`[2, 5, 5, 2]` gives 4, 10, 10 and 4 slots), and `drains`, which gives a device a drain net of its own in place of M1's A, M2's rail, M3's B or M4's OUT (`{"M4": "Y"}`, for example). Its ports are then A, B, R and X, OUT while M4 keeps it, the new drain nets in the order M1 to M4, and VDD and VSS where a device still reaches them. Without these arguments the quad is the one described above. `centroid(name, kit, unit, devices, counts)` places any list of `Device`s of one unit size in two rows of common centroid with a dummy at both ends of each row, as a mirror does. Every bulk and the ring are on the rail of the unit's kind, and the ports are the devices' nets in order of first use, then the rail.
+
 ## Adding a cell to sign-off
 
 Describe the cell in the `cells()` list of `designs/tau_lpf/cells.py` (a cell of the filter) or `designs/library/cells.py` (a library cell that the filter does not use), so that `make` builds it. Then name it in the configuration. In `signoff/tau_lpf_sky130.toml` each cell is a `[[cell]]` entry with its `layout` and `schematic` paths under `build/sky130/`. In `signoff/geode_sky130.toml` you add its name to the `cells` list of `[library]`, which finds both files by the cell's name. A cell that fails a check stays in the configuration with a row in `signoff/pending`, as `nmirror_big` does.
