@@ -9,8 +9,10 @@ import pytest
 from geode import netlist, tiler
 from geode.block import Block, Instance
 from geode.build import build
-from geode.device import DescriptionError, MosUnit
+from geode.caparray import caparray
+from geode.device import DescriptionError, MimUnit, MosUnit
 from geode.mirror import mirror
+from geode.quad import quad
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "block"
 SINK = mirror("nsink", "sky130", MosUnit("nmos", w=2.0, l=1.0, fingers=2), [1, 1])
@@ -146,3 +148,16 @@ def test_build_writes_only_the_netlist_of_a_block(tmp_path, capsys):
     written = [path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*") if path.is_file()]
     assert written == ["spice/chain.spice"]
     assert re.fullmatch(r"built chain: netlist only, the layout of a block is not drawn yet, \S+ s\n", printed)
+
+
+def test_block_of_a_quad_and_a_capacitor_array():
+    loop = quad("quad", "sky130", MosUnit("nmos", w=1.5, l=1.0, fingers=2))
+    cap = caparray("cap", "sky130", MimUnit(5.0, 5.0), [("C", "X", "R", 4)], "R")
+    tau = Block("tau", "sky130", ["A", "B", "R", "X", "OUT", "VDD", "VSS"],
+                [Instance("Q", loop, {port: port for port in loop.ports}), Instance("C", cap, {"X": "X", "R": "R"})],
+                [["Q", "C"]])
+    text = netlist.subcircuit(tau)
+    print(text.split("\n\n")[-1])
+    assert re.findall(r"^\.subckt (\S+)", text, re.M) == ["quad_unit", "quad", "cap_unit", "cap", "tau"]
+    assert re.search(r"^XQ A B R X OUT VDD VSS quad$", text, re.M)
+    assert re.search(r"^XC X R cap$", text, re.M)
