@@ -6,31 +6,29 @@ import sys
 import time
 
 from . import netlist, tiler
-from .block import Block
 from .device import DescriptionError
 from .kit import KitError
-from .primitive import Primitive
 
 
 def build(cells, out):
     """Write each cell's netlist and layout under out; both views are made before either is written.
 
-    A block or a capacitor array has its netlist only, because its layout is not drawn yet.
+    A block, a capacitor array or a primitive of low-threshold units has its netlist only, because the tiler
+    cannot draw it yet; the line printed for it says so.
     """
     for cell in cells:
         start = time.perf_counter()
         text = netlist.subcircuit(cell)
         spice = out / "spice" / f"{cell.name}.spice"
 
-        # write only the netlist of a block or an array
-        if not isinstance(cell, Primitive):
+        # write only the netlist of what the tiler cannot draw yet
+        try:
+            layout, _, placement = tiler.tile(cell)
+        except tiler.NotDrawn as reason:
             netlist.save(text, spice)
-            what = "block" if isinstance(cell, Block) else "capacitor array"
-            print(f"built {cell.name}: netlist only, the layout of a {what} is not drawn yet, "
-                  f"{time.perf_counter() - start:.2f} s", flush=True)
+            print(f"built {cell.name}: netlist only ({reason}), {time.perf_counter() - start:.2f} s", flush=True)
             continue
 
-        layout, _, placement = tiler.tile(cell)
         netlist.save(text, spice)
         tiler.save(layout, out / "gds" / f"{cell.name}.gds")
         left, bottom, right, top = placement.box

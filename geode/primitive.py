@@ -170,10 +170,10 @@ def rails(kit, unit):
     """The bulk rail of a unit's kind and the rail across from it."""
     if not isinstance(unit, MosUnit):
         raise DescriptionError(f"the unit must be a MosUnit, not {unit!r}")
-    kits.load(kit).device(unit.kind)
-    if unit.kind not in RAILS:
+    device = kits.load(kit).device(unit.kind)
+    if device.get("family") != "mos":
         raise DescriptionError(f"no bulk rail is known for device kind {unit.kind!r}")
-    return RAILS[unit.kind]
+    return RAILS["nmos" if device["well"] is None else "pmos"]
 
 
 def ratio_list(ratios):

@@ -144,6 +144,10 @@ def refuse_undrawn(cell):
             raise NotDrawn(f"{cell.name}: the layout of a {what} is not drawn yet, only primitives are tiled")
     if not isinstance(cell, Primitive):
         raise DescriptionError(f"{cell!r} is not a Primitive")
+    threshold = cell.technology.device(cell.unit.kind).get("threshold")
+    if threshold:
+        raise NotDrawn(f"{cell.name}: a {cell.unit.kind} unit needs the {threshold} layer, which the tiler does not "
+                       "draw yet")
 
 
 def description(*parts):

@@ -20,8 +20,17 @@ cells = described("tau_lpf")
 library_cells = described("library")
 
 
+# Cells of the filter that are netlisted only: blocks, the capacitor array and the low-threshold cascodes
+UNDRAWN = {"tau_cascode", "stage_cascode", "tau_caps", "tau_cell", "regulator", "tau_lpf"}
+
+
+def drawn(kit="sky130"):
+    """The filter's and the library's cells that the tiler draws."""
+    return [cell for cell in cells(kit) + library_cells(kit) if cell.name not in UNDRAWN]
+
+
 @pytest.fixture(scope="session")
 def built():
-    """Every cell of the filter and of the library on sky130, tiled in memory: {name: (primitive, layout, cell, placement)}."""
+    """Every drawn cell of the filter and of the library on sky130, tiled in memory: {name: (primitive, layout, cell, placement)}."""
     from geode import tiler
-    return {primitive.name: (primitive, *tiler.tile(primitive)) for primitive in cells("sky130") + library_cells("sky130")}
+    return {primitive.name: (primitive, *tiler.tile(primitive)) for primitive in drawn()}

@@ -147,7 +147,8 @@ def test_build_writes_only_the_netlist_of_a_block(tmp_path, capsys):
     print(printed)
     written = [path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*") if path.is_file()]
     assert written == ["spice/chain.spice"]
-    assert re.fullmatch(r"built chain: netlist only, the layout of a block is not drawn yet, \S+ s\n", printed)
+    assert re.fullmatch(r"built chain: netlist only \(chain: the layout of a block is not drawn yet, only primitives "
+                        r"are tiled\), \S+ s\n", printed)
 
 
 def test_block_of_a_quad_and_a_capacitor_array():

@@ -8,18 +8,24 @@ import pytest
 from conftest import cells, library_cells
 from geode import netlist
 
-PORTS = {"nmirror": "IN OUT1 OUT2 OUT3 VSS", "pmirror": "IN OUT1 OUT2 VDD", "quad": "A B R X OUT VDD VSS"}
+PORTS = {"nmirror": "IN OUT1 OUT2 OUT3 VSS", "pmirror": "IN OUT1 OUT2 VDD", "quad": "A B R X OUT VDD VSS",
+         "tau_quad": "A B R X D1 D2 D3 D4 VSS", "tau_cascode": "A D1 OUT D4 B D3 VDD D2 VSS"}
 UNITS = {"nmirror": {"M0": 2, "M1": 4, "M2": 4, "M3": 2, "DUMMY": 4},
          "pmirror": {"M0": 2, "M1": 2, "M2": 2, "DUMMY": 4},
-         "quad": {"M1": 2, "M2": 2, "M3": 2, "M4": 2, "DUMMY": 4}}
-MODELS = {"nmirror": "sky130_fd_pr__nfet_01v8", "pmirror": "sky130_fd_pr__pfet_01v8", "quad": "sky130_fd_pr__nfet_01v8"}
-RAIL = {"nmirror": "VSS", "pmirror": "VDD", "quad": "VSS"}
-SIZES = {"nmirror": ("3", "4", 2), "pmirror": ("3", "4", 2), "quad": ("1.5", "1", 2)}
+         "quad": {"M1": 2, "M2": 2, "M3": 2, "M4": 2, "DUMMY": 4},
+         "tau_quad": {"M1": 4, "M2": 10, "M3": 10, "M4": 4, "DUMMY": 4},
+         "tau_cascode": {"MC1": 2, "MC4": 2, "MC3": 2, "MC2": 2, "DUMMY": 4}}
+MODELS = {"nmirror": "sky130_fd_pr__nfet_01v8", "pmirror": "sky130_fd_pr__pfet_01v8", "quad": "sky130_fd_pr__nfet_01v8",
+          "tau_quad": "sky130_fd_pr__nfet_01v8", "tau_cascode": "sky130_fd_pr__nfet_01v8_lvt"}
+RAIL = {"nmirror": "VSS", "pmirror": "VDD", "quad": "VSS", "tau_quad": "VSS", "tau_cascode": "VSS"}
+SIZES = {"nmirror": ("5", "10", 1), "pmirror": ("5", "10", 1), "quad": ("1.5", "1", 2), "tau_quad": ("2", "1", 1),
+         "tau_cascode": ("5", "0.5", 2)}
 
 
 @pytest.fixture(scope="module")
 def texts():
-    return {primitive.name: (primitive, netlist.subcircuit(primitive)) for primitive in cells("sky130")}
+    return {primitive.name: (primitive, netlist.subcircuit(primitive))
+            for primitive in cells("sky130") + library_cells("sky130") if primitive.name in PORTS}
 
 
 @pytest.mark.parametrize("name", sorted(PORTS))
@@ -70,3 +76,10 @@ def test_pmos_quad_netlist():
     assert re.findall(r"^XM\d+ D G S B (\S+) ", text, re.M) == ["sky130_fd_pr__pfet_01v8"] * 2
     bulks = {line.split()[4] for line in text.splitlines() if re.match(r"X(M\d|DUMMY)_\d+ ", line)}
     assert bulks == {"VDD"}
+
+
+def test_filter_loop_sizes():
+    loop = next(cell for cell in cells("sky130") if cell.name == "tau_quad")
+    widths = {name: loop.units(name) * loop.unit.w * loop.unit.fingers for name in ("M1", "M2", "M3", "M4")}
+    assert widths == {"M1": 8.0, "M2": 20.0, "M3": 20.0, "M4": 8.0}
+    assert loop.unit.l == 1.0

@@ -43,6 +43,8 @@ def vdsat(vds, current):
     if low <= 0:
         raise ResponseError(f"the replica carries no current at {LINE_VDS[0]:g} V")
     line = low + (high - low) / (LINE_VDS[1] - LINE_VDS[0]) * (vds - LINE_VDS[0])
+    if np.any(line <= 0):
+        raise ResponseError("the saturation line falls to zero within the sweep, so the replica never saturates")
     ratio = current / line
 
     # interpolate across the first point at the droop
@@ -114,8 +116,8 @@ def margins(run):
         sat = saturation(run, "in_high", f"src_{cell}")
         figures.append((f"node_b{cell}_margin_v", vdd - value(f"in_high.b{cell}") - sat - BUDGET_ROOM))
 
-    # at node X: the sinks at 47 nA, at the 1 MHz and the highest I0
-    for condition, tag in (("in_low", "in_low"), ("in_low_top", "top")):
+    # at node X: the sinks at 47 nA and the 1 MHz setting, and at 0.5 uA and the highest I0
+    for condition, tag in (("in_low", "in_low"), ("i0_top", "i0_top")):
         for cell in (1, 2):
             sat = saturation(run, condition, f"sink_{cell}")
             figures.append((f"sink{cell}_{tag}_margin_v", value(f"{condition}.x{cell}") - sat))

@@ -8,6 +8,7 @@ from geode.quad import quad
 
 def cells(kit):
     return [
+        quad("quad", kit, MosUnit("nmos", w=1.5, l=1.0, fingers=2)),
         quad("pquad", kit, MosUnit("pmos", w=2.0, l=0.5, fingers=2)),
         mirror("nmirror_min", kit, MosUnit("nmos", w=0.42, l=0.15, fingers=1), [1, 3]),
         mirror("nmirror_21", kit, MosUnit("nmos", w=3.0, l=0.5, fingers=3), [2, 1]),

@@ -1,18 +1,104 @@
-"""Tau Cell filter primitives"""
+"""Tau Cell low-pass: cells and the filter block"""
 
-from geode.device import MosUnit
+from geode.block import Block, Instance
+from geode.caparray import caparray
+from geode.centroid import centroid
+from geode.device import MimUnit, MosUnit
 from geode.mirror import mirror
+from geode.primitive import Device
 from geode.quad import quad
 
-# Bias units near 50 um2 a ratio unit (two slots), in moderate inversion at the plan's currents
-BIAS_N = MosUnit("nmos", w=3.0, l=4.0, fingers=2)
-BIAS_P = MosUnit("pmos", w=3.0, l=4.0, fingers=2)
-QUAD = MosUnit("nmos", w=1.5, l=1.0, fingers=2)
+# Bias mirrors: a ratio unit (two slots) is 10/10 um
+BIAS_N = MosUnit("nmos", w=10.0, l=10.0)
+BIAS_P = MosUnit("pmos", w=5.0, l=10.0)
+
+# Loop: M1 and M4 8/1 um, M2 and M3 20/1 um
+LOOP = MosUnit("nmos", w=2.0, l=1.0)
+LOOP_COUNTS = [2, 5, 5, 2]
+
+# Cascodes gated by A and by B, 20/0.5 um. Low-threshold, because with nfet_01v8 the diode M1 keeps too little
+# VDS under its cascode (designs/tau_lpf/study).
+CASCODE = MosUnit("nmos_lvt", w=5.0, l=0.5, fingers=2)
+
+# Interstage mirror 50/0.5 um, its cascodes 50/0.35 um
+STAGE = MosUnit("pmos", w=6.25, l=0.5, fingers=2)
+STAGE_CASCODE = MosUnit("pmos_lvt", w=6.25, l=0.35, fingers=2)
+STAGE_COUNTS = [2, 2]
+
+# Regulator at R: reference mirrors 10/5 um, follower gate 1/8 um, follower 10/1 um, shunt 20/0.5 um
+REF_N = MosUnit("nmos", w=5.0, l=5.0)
+REF_P = MosUnit("pmos", w=5.0, l=5.0)
+FOLLOWER_GATE = MosUnit("nmos", w=0.5, l=8.0)
+FOLLOWER = MosUnit("nmos", w=5.0, l=1.0)
+SHUNT = MosUnit("nmos", w=5.0, l=0.5, fingers=2)
+
+# Capacitor: four units of about 0.5 pF a cell
+CAP = MimUnit(w=15.5, l=15.5)
+CAP_UNITS = 4
+
+
+def tau_cell(kit):
+    """The loop M1 to M4 of one cell with its cascodes; the capacitor, sink and source are in shared arrays.
+
+    MC1 over the diode M1 and MC4 over M4 share gate A, so M4's drain follows M1's. MC3 over the diode M3 and MC2
+    over M2 share gate B in the same way.
+    """
+    loop = quad("tau_quad", kit, LOOP, counts=LOOP_COUNTS,
+                drains={"M1": "D1", "M2": "D2", "M3": "D3", "M4": "D4"})
+    cascode = centroid("tau_cascode", kit, CASCODE, [
+        Device("MC1", "A", "A", "D1"), Device("MC4", "OUT", "A", "D4"),
+        Device("MC3", "B", "B", "D3"), Device("MC2", "VDD", "B", "D2")], [1, 1, 1, 1],
+        title="Tau Cell cascodes gated by A and B")
+    nets = {port: port for port in ("A", "B", "R", "X", "D1", "D2", "D3", "D4", "VSS")}
+    return Block("tau_cell", kit, ["A", "B", "R", "X", "OUT", "VDD", "VSS"], [
+        Instance("loop", loop, {port: nets[port] for port in loop.ports}),
+        Instance("cascode", cascode, {port: port for port in cascode.ports}),
+    ], [["cascode"], ["loop"]], "Tau Cell loop with cascodes")
+
+
+def regulator(kit):
+    """Flipped voltage follower that holds R, biased from IREF."""
+    reference = mirror("refmirror", kit, REF_N, [1, 1])
+    sources = mirror("refsource", kit, REF_P, [1, 1, 1])
+    gate = centroid("follower_gate", kit, FOLLOWER_GATE, [Device("MG", "G", "G", "VSS")], [1])
+    follower = centroid("follower", kit, FOLLOWER, [Device("MF", "F", "G", "R")], [1])
+    shunt = centroid("shunt", kit, SHUNT, [Device("MS", "R", "F", "VSS")], [1])
+    return Block("regulator", kit, ["IREF", "R", "VDD", "VSS"], [
+        Instance("reference", reference, {"IN": "IREF", "OUT1": "PR", "VSS": "VSS"}),
+        Instance("sources", sources, {"IN": "PR", "OUT1": "G", "OUT2": "F", "VDD": "VDD"}),
+        Instance("gate", gate, {"G": "G", "VSS": "VSS"}),
+        Instance("follower", follower, {"F": "F", "G": "G", "R": "R", "VSS": "VSS"}),
+        Instance("shunt", shunt, {"R": "R", "F": "F", "VSS": "VSS"}),
+    ], [["reference", "sources"], ["gate", "follower", "shunt"]], "Regulator at R")
+
+
+def tau_lpf(kit):
+    """Two Tau Cells in cascade with a cascoded PMOS mirror between them."""
+    cell = tau_cell(kit)
+    caps = caparray("tau_caps", kit, CAP, [("C1", "X1", "R", CAP_UNITS), ("C2", "X2", "R", CAP_UNITS)], "R",
+                    title="Tau Cell capacitors, common centroid with a ring of dummies on R")
+    sinks = mirror("nmirror", kit, BIAS_N, [1, 2, 2, 1])
+    sources = mirror("pmirror", kit, BIAS_P, [1, 1, 1])
+    stage = centroid("stage", kit, STAGE, [Device("MD", "P1", "O1", "VDD"), Device("MO", "P2", "O1", "VDD")],
+                     STAGE_COUNTS, title="Interstage PMOS mirror")
+    stage_cascode = centroid("stage_cascode", kit, STAGE_CASCODE, [
+        Device("MCD", "O1", "O1", "P1"), Device("MCO", "A2", "O1", "P2")], STAGE_COUNTS,
+        title="Interstage cascodes gated by the diode node")
+    rails = {"VDD": "VDD", "VSS": "VSS"}
+    return Block("tau_lpf", kit, ["VDD", "VSS", "IIN", "IOUT", "IBIAS", "IREF"], [
+        Instance("cell1", cell, {"A": "IIN", "B": "B1", "R": "R", "X": "X1", "OUT": "O1", **rails}),
+        Instance("cell2", cell, {"A": "A2", "B": "B2", "R": "R", "X": "X2", "OUT": "IOUT", **rails}),
+        Instance("caps", caps, {"X1": "X1", "X2": "X2", "R": "R"}),
+        Instance("sinks", sinks, {"IN": "IBIAS", "OUT1": "X1", "OUT2": "X2", "OUT3": "PB", "VSS": "VSS"}),
+        Instance("sources", sources, {"IN": "PB", "OUT1": "B1", "OUT2": "B2", "VDD": "VDD"}),
+        Instance("stage", stage, {"P1": "P1", "O1": "O1", "P2": "P2", "VDD": "VDD"}),
+        Instance("stage_cascode", stage_cascode, {"O1": "O1", "P1": "P1", "A2": "A2", "P2": "P2", "VDD": "VDD"}),
+        Instance("regulator", regulator(kit), {"IREF": "IREF", "R": "R", **rails}),
+    ], [["caps"], ["cell1", "cell2"], ["sinks", "sources"], ["stage", "stage_cascode", "regulator"]],
+        "Second-order Tau Cell low-pass")
 
 
 def cells(kit):
-    return [
-        mirror("nmirror", kit, BIAS_N, [1, 2, 2, 1]),
-        mirror("pmirror", kit, BIAS_P, [1, 1, 1]),
-        quad("quad", kit, QUAD),
-    ]
+    """Every cell of the filter, leaves first, then the filter."""
+    top = tau_lpf(kit)
+    return [*top.cells(), top]

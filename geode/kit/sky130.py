@@ -90,6 +90,12 @@ DEVICES = {
              "tap_implant": "psdm", "wmin": 0.42, "lmin": 0.15},
     "pmos": {"family": "mos", "model": "sky130_fd_pr__pfet_01v8", "prefix": "X", "implant": "psdm", "well": "nwell",
              "tap_implant": "nsdm", "wmin": 0.42, "lmin": 0.15},
+    # Low-threshold devices for the cascodes of the Tau Cell. They need the lvtn layer, which the tiler does not
+    # draw yet, so they are netlisted only.
+    "nmos_lvt": {"family": "mos", "model": "sky130_fd_pr__nfet_01v8_lvt", "prefix": "X", "implant": "nsdm",
+                 "well": None, "tap_implant": "psdm", "threshold": "lvtn", "wmin": 0.42, "lmin": 0.15},
+    "pmos_lvt": {"family": "mos", "model": "sky130_fd_pr__pfet_01v8_lvt", "prefix": "X", "implant": "psdm",
+                 "well": "nwell", "tap_implant": "nsdm", "threshold": "lvtn", "wmin": 0.42, "lmin": 0.35},
     # The model's first terminal (c0) is the top plate, capm reached from met4 through via3, and the second
     # (c1) the met3 bottom plate, as Magic extracts them. No maximum side is set, because the rule manual
     # gives capm.6 (an aspect ratio) no value and neither Magic's deck nor sky130A_mr.drc checks it.

@@ -119,42 +119,42 @@ echo "in_high.src_2.vds = $&vd" >> margin_op.txt
 * sweep each replica at the device's VGS
 alter Vrs_quad dc = $vs_m4_1
 alter Vrg_quad dc = $vg_m4_1
-dc Vrd_quad 0 0.6 0.005
+dc Vrd_quad 0 0.6 0.02
 let id = i(Vrd_quad)
 wrdata margin_in_high_m4_1.txt id
 alter Vrs_cascode dc = $vs_mc4_1
 alter Vrg_cascode dc = $vg_mc4_1
-dc Vrd_cascode 0 0.6 0.005
+dc Vrd_cascode 0 0.6 0.02
 let id = i(Vrd_cascode)
 wrdata margin_in_high_mc4_1.txt id
 alter Vrs_quad dc = $vs_m4_2
 alter Vrg_quad dc = $vg_m4_2
-dc Vrd_quad 0 0.6 0.005
+dc Vrd_quad 0 0.6 0.02
 let id = i(Vrd_quad)
 wrdata margin_in_high_m4_2.txt id
 alter Vrs_cascode dc = $vs_mc4_2
 alter Vrg_cascode dc = $vg_mc4_2
-dc Vrd_cascode 0 0.6 0.005
+dc Vrd_cascode 0 0.6 0.02
 let id = i(Vrd_cascode)
 wrdata margin_in_high_mc4_2.txt id
 alter Vrs_stage dc = $vs_mpo
 alter Vrg_stage dc = $vg_mpo
-dc Vrd_stage 0 -0.6 -0.005
+dc Vrd_stage 0 -0.6 -0.02
 let id = i(Vrd_stage)
 wrdata margin_in_high_mpo.txt id
 alter Vrs_stagecas dc = $vs_mpco
 alter Vrg_stagecas dc = $vg_mpco
-dc Vrd_stagecas 0 -0.6 -0.005
+dc Vrd_stagecas 0 -0.6 -0.02
 let id = i(Vrd_stagecas)
 wrdata margin_in_high_mpco.txt id
 alter Vrs_source dc = $vs_src_1
 alter Vrg_source dc = $vg_src_1
-dc Vrd_source 0 -0.6 -0.005
+dc Vrd_source 0 -0.6 -0.02
 let id = i(Vrd_source)
 wrdata margin_in_high_src_1.txt id
 alter Vrs_source dc = $vs_src_2
 alter Vrg_source dc = $vg_src_2
-dc Vrd_source 0 -0.6 -0.005
+dc Vrd_source 0 -0.6 -0.02
 let id = i(Vrd_source)
 wrdata margin_in_high_src_2.txt id
 
@@ -193,58 +193,14 @@ echo "in_low.sink_2.vds = $&vd" >> margin_op.txt
 * sweep each replica at the device's VGS
 alter Vrs_sink dc = $vs_sink_1
 alter Vrg_sink dc = $vg_sink_1
-dc Vrd_sink 0 0.6 0.005
+dc Vrd_sink 0 0.6 0.02
 let id = i(Vrd_sink)
 wrdata margin_in_low_sink_1.txt id
 alter Vrs_sink dc = $vs_sink_2
 alter Vrg_sink dc = $vg_sink_2
-dc Vrd_sink 0 0.6 0.005
+dc Vrd_sink 0 0.6 0.02
 let id = i(Vrd_sink)
 wrdata margin_in_low_sink_2.txt id
-
-* set input DC 47n and I0 at i0_high
-alterparam i0_set = {i0_high}
-reset
-alter Iin dc = 47n
-op
-echo "in_low_top.vr = $&v(xdut.r)" >> margin_op.txt
-echo "in_low_top.a1 = $&v(iin)" >> margin_op.txt
-echo "in_low_top.a2 = $&v(xdut.a2)" >> margin_op.txt
-echo "in_low_top.b1 = $&v(xdut.b1)" >> margin_op.txt
-echo "in_low_top.b2 = $&v(xdut.b2)" >> margin_op.txt
-echo "in_low_top.x1 = $&v(xdut.x1)" >> margin_op.txt
-echo "in_low_top.x2 = $&v(xdut.x2)" >> margin_op.txt
-echo "in_low_top.o1 = $&v(xdut.o1)" >> margin_op.txt
-echo "in_low_top.p2 = $&v(xdut.p2)" >> margin_op.txt
-echo "in_low_top.d2_1 = $&v(xdut.xcell1.d2)" >> margin_op.txt
-echo "in_low_top.d3_1 = $&v(xdut.xcell1.d3)" >> margin_op.txt
-echo "in_low_top.d4_1 = $&v(xdut.xcell1.d4)" >> margin_op.txt
-echo "in_low_top.d2_2 = $&v(xdut.xcell2.d2)" >> margin_op.txt
-echo "in_low_top.d3_2 = $&v(xdut.xcell2.d3)" >> margin_op.txt
-echo "in_low_top.d4_2 = $&v(xdut.xcell2.d4)" >> margin_op.txt
-let vs = 0
-let vg = v(ibias)
-let vd = v(xdut.x1)
-set vs_sink_1 = $&vs
-set vg_sink_1 = $&vg
-echo "in_low_top.sink_1.vds = $&vd" >> margin_op.txt
-let vs = 0
-let vg = v(ibias)
-let vd = v(xdut.x2)
-set vs_sink_2 = $&vs
-set vg_sink_2 = $&vg
-echo "in_low_top.sink_2.vds = $&vd" >> margin_op.txt
-* sweep each replica at the device's VGS
-alter Vrs_sink dc = $vs_sink_1
-alter Vrg_sink dc = $vg_sink_1
-dc Vrd_sink 0 0.6 0.005
-let id = i(Vrd_sink)
-wrdata margin_in_low_top_sink_1.txt id
-alter Vrs_sink dc = $vs_sink_2
-alter Vrg_sink dc = $vg_sink_2
-dc Vrd_sink 0 0.6 0.005
-let id = i(Vrd_sink)
-wrdata margin_in_low_top_sink_2.txt id
 
 * set input DC 0.5u and I0 at i0_low
 alterparam i0_set = {i0_low}
@@ -281,12 +237,12 @@ echo "i0_low.m2_2.vds = $&vd" >> margin_op.txt
 * sweep each replica at the device's VGS
 alter Vrs_quad dc = $vs_m2_1
 alter Vrg_quad dc = $vg_m2_1
-dc Vrd_quad 0 0.6 0.005
+dc Vrd_quad 0 0.6 0.02
 let id = i(Vrd_quad)
 wrdata margin_i0_low_m2_1.txt id
 alter Vrs_quad dc = $vs_m2_2
 alter Vrg_quad dc = $vg_m2_2
-dc Vrd_quad 0 0.6 0.005
+dc Vrd_quad 0 0.6 0.02
 let id = i(Vrd_quad)
 wrdata margin_i0_low_m2_2.txt id
 
@@ -325,12 +281,12 @@ echo "i0_mid.m2_2.vds = $&vd" >> margin_op.txt
 * sweep each replica at the device's VGS
 alter Vrs_quad dc = $vs_m2_1
 alter Vrg_quad dc = $vg_m2_1
-dc Vrd_quad 0 0.6 0.005
+dc Vrd_quad 0 0.6 0.02
 let id = i(Vrd_quad)
 wrdata margin_i0_mid_m2_1.txt id
 alter Vrs_quad dc = $vs_m2_2
 alter Vrg_quad dc = $vg_m2_2
-dc Vrd_quad 0 0.6 0.005
+dc Vrd_quad 0 0.6 0.02
 let id = i(Vrd_quad)
 wrdata margin_i0_mid_m2_2.txt id
 
@@ -372,21 +328,43 @@ let vd = v(vdd) - v(xdut.xcell1.d2)
 set vs_mc2_1 = $&vs
 set vg_mc2_1 = $&vg
 echo "i0_top.mc2_1.vds = $&vd" >> margin_op.txt
+let vs = 0
+let vg = v(ibias)
+let vd = v(xdut.x1)
+set vs_sink_1 = $&vs
+set vg_sink_1 = $&vg
+echo "i0_top.sink_1.vds = $&vd" >> margin_op.txt
+let vs = 0
+let vg = v(ibias)
+let vd = v(xdut.x2)
+set vs_sink_2 = $&vs
+set vg_sink_2 = $&vg
+echo "i0_top.sink_2.vds = $&vd" >> margin_op.txt
 * sweep each replica at the device's VGS
 alter Vrs_quad dc = $vs_m2_1
 alter Vrg_quad dc = $vg_m2_1
-dc Vrd_quad 0 0.6 0.005
+dc Vrd_quad 0 0.6 0.02
 let id = i(Vrd_quad)
 wrdata margin_i0_top_m2_1.txt id
 alter Vrs_quad dc = $vs_m2_2
 alter Vrg_quad dc = $vg_m2_2
-dc Vrd_quad 0 0.6 0.005
+dc Vrd_quad 0 0.6 0.02
 let id = i(Vrd_quad)
 wrdata margin_i0_top_m2_2.txt id
 alter Vrs_cascode dc = $vs_mc2_1
 alter Vrg_cascode dc = $vg_mc2_1
-dc Vrd_cascode 0 0.6 0.005
+dc Vrd_cascode 0 0.6 0.02
 let id = i(Vrd_cascode)
 wrdata margin_i0_top_mc2_1.txt id
+alter Vrs_sink dc = $vs_sink_1
+alter Vrg_sink dc = $vg_sink_1
+dc Vrd_sink 0 0.6 0.02
+let id = i(Vrd_sink)
+wrdata margin_i0_top_sink_1.txt id
+alter Vrs_sink dc = $vs_sink_2
+alter Vrg_sink dc = $vg_sink_2
+dc Vrd_sink 0 0.6 0.02
+let id = i(Vrd_sink)
+wrdata margin_i0_top_sink_2.txt id
 .endc
 .end

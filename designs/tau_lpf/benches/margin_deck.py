@@ -36,11 +36,14 @@ NODES = {"vr": "xdut.r", "a1": "iin", "a2": "xdut.a2", "b1": "xdut.b1", "b2": "x
 CONDITIONS = [
     ("in_high", "6.4u", "i0_1mhz", ["m4_1", "mc4_1", "m4_2", "mc4_2", "mpo", "mpco", "src_1", "src_2"]),
     ("in_low", "47n", "i0_1mhz", ["sink_1", "sink_2"]),
-    ("in_low_top", "47n", "i0_high", ["sink_1", "sink_2"]),
     ("i0_low", "0.5u", "i0_low", ["m2_1", "m2_2"]),
     ("i0_mid", "0.5u", "i0_1mhz", ["m2_1", "m2_2"]),
-    ("i0_top", "0.5u", "i0_high", ["m2_1", "m2_2", "mc2_1"]),
+    ("i0_top", "0.5u", "i0_high", ["m2_1", "m2_2", "mc2_1", "sink_1", "sink_2"]),
 ]
+
+# Sweep step in V. Under the kit's compatibility mode each point of a sweep falls back to gmin stepping (about
+# 0.1 s a point), so the step is coarse and vdsat() interpolates between points.
+STEP = 0.02
 
 HEAD = """* Tau Cell low-pass: headroom margins, with VDSsat from device replicas
 * written by margin_deck.py
@@ -87,7 +90,7 @@ def deck():
             replica = DEVICES[device][0]
             sign = "" if REPLICAS[replica][1] == "n" else "-"
             lines += [f"alter Vrs_{replica} dc = $vs_{device}", f"alter Vrg_{replica} dc = $vg_{device}",
-                      f"dc Vrd_{replica} 0 {sign}0.6 {sign}0.005",
+                      f"dc Vrd_{replica} 0 {sign}0.6 {sign}{STEP}",
                       f"let id = i(Vrd_{replica})", f"wrdata margin_{condition}_{device}.txt id"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
