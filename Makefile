@@ -22,7 +22,10 @@ cells:
 # unit tests, then sign-off on each configuration
 test: all
 	$(PYTHON) -m pytest
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	for config in $(CONFIGS); do \
+		start=$$(date +%s); signoff run $$config || exit 1; \
+		echo "make: signoff run $$config took $$(( $$(date +%s) - start )) s"; \
+	done
 
 clean:
 	rm -rf $(BUILD)

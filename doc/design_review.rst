@@ -4,9 +4,10 @@ Design review
 The plan of the Tau Cell low-pass was reviewed before any design work by working concrete cases through it at
 their worst corners. The table keeps each fault that was shown, the fix that the plan took, and the test or run
 that covers it. Rows DR1 to DR9 come from the first review of the plan. DR10 comes from a second review and was
-checked here with a probe simulation.
+checked here with a probe simulation. DR12 comes from the review of the changed plan.
 
-Only the library core and three cells (``nmirror``, ``pmirror`` and ``quad`` on SKY130) are built so far. A row
+The filter is built on SKY130 as a netlisted block at schematic level, and every figure below comes from
+``signoff run signoff/tau_lpf_sky130.toml`` on that schematic at commit 1cba4e2. Its layout is not drawn yet. A row
 whose part is not built says so, and its item stands in ``signoff/pending``.
 
 .. list-table::
@@ -24,41 +25,45 @@ whose part is not built says so, and its item stands in ``signoff/pending``.
        corner.
      - high
      - Every bench takes the cutoff against the gain at 10 Hz.
-     - The cutoff extraction of ``tools/response.py`` and its tests in ``tests/test_bench_post.py``, on two equal
-       poles at 5 kHz and at 15.5 kHz, where a reference at 10 kHz reads 15.5 kHz instead of 9.95 kHz. The ``tune``
-       bench (spec:tune_low) is not built yet.
+     - The cutoff extraction of ``tools/response.py`` is tested on two equal poles at 5 kHz (cutoff 3.218 kHz
+       by hand, within 0.5 %) and on an ngspice run of two buffered RC poles at 4 kHz (within 1 %), in
+       ``tests/test_bench_post.py``. A test also shows that a reference at 10 kHz reads wrong. Every bench
+       takes its cutoff against 10 Hz, and spec:tune_low reads 4.26 to 5.73 kHz over the five corners on the
+       schematic.
    * - DR2
      - A lowest I0 of about 5 nA gives 10 kHz at tt, 11.1 to 11.4 kHz at the low MIM corner, and 2 to 8 % more
        from junction leakage at X at 125 °C.
      - high
      - The lowest setting is at most 3 nA at 27 °C, about 6 kHz at tt, and the leakage at X is budgeted.
-     - Not built yet. spec:tune_low at fast_cold and fast_hot, once the I0 parameter file and the ``tune`` bench
-       exist.
+     - spec:tune_low at every corner on the schematic with the lowest setting at 3 nA: 5.06 kHz at fast_cold and
+       5.73 kHz at fast_hot, where the junctions at X leak most. The capacitor is the kit MIM device at the
+       corner's capacitor corner. The row stays open until the layout is extracted.
    * - DR3
      - A strong-inversion 2·I0 sink at X leaves saturation. At SKY130 slow_hot and 47 nA, M2 carries 0.26 uA
        instead of 0.665 uA, one cell gains 4.4 dB, and the pole stalls at the top I0.
      - high
      - Sink and PMOS I0 source in moderate inversion with VDSsat of at most 0.1 V at the highest I0 and 125 °C,
        matching bought with area. Budget line VX − VDSsat ≥ 50 mV.
-     - Not built yet. The ``margin`` bench at every corner, and spec:gain_dcin, tune_high and fc_corners. The
-       mirror units drawn so far (48 um² a ratio unit) run in moderate inversion at tt and 27 °C in
-       ``designs/tau_lpf/study/inversion_sky130.sp`` (NMOS gm/Id 22.5 to 16.3 /V from 0.5 to 4 uA). No other
-       corner was run on them.
+     - The ``margin`` bench at every corner takes the sink's VDSsat by droop. After the sink units went to 20/10
+       um the sink keeps 59 mV over its VDSsat at 47 nA and 62 mV at the highest I0, both at fast_hot, and
+       spec:gain_dcin, tune_high and fc_corners are met on the schematic.
    * - DR4
      - The headroom formula tested the wrong node. The binding node is M4 of cell 1 under the interstage PMOS
        diode. At SKY130 slow_cold and 6.4 uA a 20/1 diode leaves M4 0.05 V and a 6 dB gain change.
      - high
      - Three checks at their binding corners, VR fixed for each kit, and an interstage diode of at least 50/1 um
        with a short channel.
-     - Not built yet. The ``margin`` bench and spec:gain_dcin at slow_cold.
+     - The ``margin`` bench prints the three lines at every corner, with the cascodes of M4 counted. The line
+       under the interstage diode keeps 7 mV at slow_cold with a 50/0.5 diode, and spec:gain_dcin reads
+       0.91 dB at slow_cold on the schematic.
    * - DR5
      - Output conductance moves the gain on SG13G2. sg13_lv_nmos changes its current by 61 % between VDS of
        0.15 V and 0.65 V, and a one-cell probe changes its gain by 5.2 to 6.4 dB over the input DC range.
      - high
      - The drains of M2, M4 and the sink are cascoded or held at their diode partners' voltages where they fit,
        with a schematic ``dcin`` sweep at all five corners on both kits before any filter layout.
-     - Not built yet. Schematic ``dcin`` on both kits and spec:gain_dcin. See DR10 for SKY130, where the
-       cascodes do not fit.
+     - On SKY130 the schematic ``dcin`` runs at all five corners: 0.88 to 1.62 dB (spec:gain_dcin, met on the
+       schematic). SG13G2 is not built yet.
    * - DR6
      - A symbolic study with gm, gds and capacitances only puts the pole at 0.850 MHz against 1.015 MHz in
        ``.ac``, because M2's source is X and its bulk is VSS.
@@ -86,17 +91,30 @@ whose part is not built says so, and its item stands in ``signoff/pending``.
      - low
      - The budget says so. The cost falls on the stretch row fc_dcin, because the binding rows are taken at
        0.5 uA or at 10 Hz.
-     - Not built yet. The stretch row fc_dcin, printed at every corner.
+     - The stretch row fc_dcin is printed at every corner: 49 % at slow_cold to 125 % at fast_hot on the
+       schematic, missed, and listed in ``signoff/pending`` with its cause (the gate capacitance at A and at the
+       interstage gate).
    * - DR10
      - The cascodes of DR5 do not fit under the interstage mirror on SKY130. At ss, −40 °C, 1.62 V and 6.4 uA a
        50/1 diode needs VSG 1.153 V. With M4 (2/1) and the sink (10/5) both cascoded the sum is 1.692 V against
        the 1.52 V limit, above the supply itself. A 35/0.35 diode over a 4/1 M4 still reaches 1.542 V. Holding M4
        at its partner's VGS gives 2.05 to 2.18 V.
      - high
-     - Every cascode is counted in the headroom sums and in the ``margin`` bench. On SKY130 M4 of cell 1 and the
-       sink stay uncascoded, and the gain row is met with channel length. Cascodes stay on SG13G2 where they fit.
-       Note that the same probe finds an uncascoded M4 at L = 1 um already 5 % below its current at VDS = VGS
-       when VDS is 0.34 to 0.38 V, so channel length is not yet shown to be enough.
-     - The probe deck ``designs/tau_lpf/study/headroom_sky130.sp`` and its report, single devices at one corner.
-       The Tau Cell is not built yet, so the case stands in ``signoff/pending`` as ``tau_lpf:headroom:cascodes``
-       until the ``margin`` and ``dcin`` benches cover it.
+     - Every cascode is counted in the headroom sums and in the ``margin`` bench. Cascodes whose gates follow
+       their own cell (A for M1 and M4, B for M3 and M2, the interstage diode node for its mirror) replace the
+       fixed ones, because they need no room beyond the VGS of the pair they serve. The sink stays uncascoded
+       and gets its output resistance from a 10 um channel.
+     - Cascodes gated by each pair's own diode node fit where fixed ones did not: low-threshold cascodes over
+       M1 and M4 (gate A) and over M3 and M2 (gate B), and a low-voltage cascode on the interstage pair.
+       Every cascode is counted in the ``margin`` bench, whose line under the interstage diode keeps 7 mV at
+       slow_cold, and the sink keeps at least 59 mV over its VDSsat, so ``tau_lpf:headroom:cascodes`` and
+       ``tau_lpf:headroom:sink_vdsat`` are closed. The attempts are in ``designs/tau_lpf/study/README.md``.
+   * - DR12
+     - Bias levels derived from I0 move with the tuning. An M2 cascode biased from I0 leaves M2 0.2 mV of VDS at
+       fast_hot and the lowest I0, and the cutoff there reads 87 kHz.
+     - high
+     - No level is derived from I0. VR comes from a follower biased from IREF, and the M2 cascode is gated by B
+       of its own cell.
+     - The ``margin`` bench prints M2's VDS margin and VR at the lowest, 1 MHz and highest I0 at every corner
+       (VR 180 to 292 mV, constant within 1 mV over the tuning at each corner; M2 within 1 mV of its droop
+       VDSsat or above it), and spec:tune_low reads 5.73 kHz at fast_hot on the schematic.

@@ -220,14 +220,32 @@ def trim(v, folder):
     return i0
 
 
+def table(out):
+    """One line a variant and corner from every results.json under out."""
+    lines = ["# variant corner I0_nA fc_MHz gain_change_dB fc_change_pct fc_low_kHz fc_high_MHz supply_uA",
+             "# written by explore.py --table from the results of its runs"]
+    for path in sorted(pathlib.Path(out).glob("*/results.json")):
+        data = json.loads(path.read_text())
+        for corner, r in data["results"].items():
+            gains, fcs = list(r["gain"].values()), list(r["fcin"].values())
+            lines.append(f"{path.parent.name} {corner} {data['i0'] * 1e9:.1f} {r['fc'] / 1e6:.3f} "
+                         f"{max(gains) - min(gains):.2f} {100 * (max(fcs) - min(fcs)) / min(fcs):.1f} "
+                         f"{r['tune']['low'][1] / 1e3:.2f} {r['tune']['high'][1] / 1e6:.2f} {r['supply_ua']:.1f}")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("variants", help="JSON file of variants, each a dict of changes to BASE")
+    parser.add_argument("variants", nargs="?", help="JSON file of variants, each a dict of changes to BASE")
+    parser.add_argument("--table", action="store_true", help="print the results found under --out and stop")
     parser.add_argument("names", nargs="*")
     parser.add_argument("--out", default="/tmp/tau_explore")
     parser.add_argument("--jobs", type=int, default=5)
     parser.add_argument("--corners", default=",".join(CORNERS))
     args = parser.parse_args()
+    if args.table:
+        print(table(args.out), end="")
+        return 0
     variants = json.loads(pathlib.Path(args.variants).read_text())
     for name in args.names or variants:
         v = {**BASE, **variants[name]}

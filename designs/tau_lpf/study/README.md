@@ -1,0 +1,52 @@
+# Sizing study of the Tau Cell low-pass on SKY130
+
+The filter is two Tau Cells in cascade with a PMOS mirror between them, and its passband gain must change by at most 3 dB while the input DC steps from 47 nA to 6.4 uA. Every pair of the loop mirrors its partner (M4 mirrors the diode M1, M2 mirrors the diode M3, the interstage output mirrors its diode), so any difference between the drain voltages within a pair tilts the gain over the input range. This study looked for a structure that keeps at least 0.5 dB of the limit at every corner at schematic level, because extraction and mismatch will take some of it, with every voltage made on chip.
+
+## How the study was run
+
+`explore.py` writes a flat netlist of the whole filter for a set of sizes, trims I0 at tt to a 1.00 MHz cutoff, and runs the five corners of the specification in parallel, one ngspice thread each. Each corner deck takes the cutoff at 0.5 uA input, the gain at 10 Hz and the cutoff at nine inputs from 47 nA to 6.4 uA, the cutoff at I0 = 3 nA and 2 uA (27 °C values, PTAT), and the supply at 6.4 uA and 2 uA. It uses the kit models through the same files as `signoff` and the kit's compatibility mode (`ngbehavior=hsa`). VR comes from a flipped voltage follower biased from IREF = 1 uA, the bias mirrors are real, and only the testbench sources (input, I0, IREF and the load at 0.9 V) are ideal. The supply figure of these runs also counts the input current.
+
+```
+python3 designs/tau_lpf/study/explore.py designs/tau_lpf/study/variants.json --out /tmp/tau_explore
+python3 designs/tau_lpf/study/explore.py --table --out /tmp/tau_explore > designs/tau_lpf/study/explore_results.txt
+```
+
+`variants.json` holds every variant as changes to the first sizes in `explore.py`, and `explore_results.txt` holds one line a variant and corner from the runs made for this record. The cascodes there are written as `[W, L, model]`. With `cas_a` M1 and M4 get cascodes gated by A (MC1 a diode from A over M1, MC4 over M4), with `cas_b` M3 and M2 get cascodes gated by B in the same way, and with `stage_cas` the interstage pair gets a low-voltage cascode gated by its diode node. `cas_b_stack` instead stacks a diode over B, so that M2's cascode holds M2's drain at B.
+
+## Attempts on the gain change
+
+Worst gain change over the five corners, with the explore runs above. Every variant met the tuning range at these sizes except where noted.
+
+| variant | change | gain change (dB), least to worst | worst corner | I0 for 1 MHz (nA) |
+|---|---|---|---|---|
+| `base` | no cascodes, M2 drain at VDD, interstage 25/0.5 | 2.95 to 4.82 | fast_cold | 711.9 |
+| `ab_std` | nfet_01v8 cascodes 40/0.5 gated by A and by B | 1.92 to 3.24 | fast_cold | 1022.8 |
+| `abis_std` | as `ab_std`, with pfet_01v8 interstage cascodes 25/0.35 | 1.69 to 2.98 | fast_cold | 1028.5 |
+| `a20_bstack` | nfet_01v8_lvt 20/0.5 gated by A, a diode stacked over B | 1.34 to 21.03 | slow_cold | 723.0 |
+| `ab_lvt` | nfet_01v8_lvt cascodes 40/0.5 gated by A and by B | 0.94 to 1.87 | fast_cold | 751.1 |
+| `abis_lvt` | as `ab_lvt`, with pfet_01v8_lvt interstage cascodes 25/0.35 | 0.59 to 1.44 | fast_cold | 753.5 |
+| `a20_b20lvt` | nfet_01v8_lvt cascodes 20/0.5 | 0.98 to 1.91 | fast_cold | 743.0 |
+| `L2` | as `a20_b20lvt`, with pfet_01v8_lvt interstage cascodes 25/0.35 | 0.63 to 1.48 | fast_cold | 744.9 |
+| `L3` | as `L2`, bias units 12/4 in place of 10/10 | 1.25 to 2.14 | fast_cold | 747.2 |
+| `L5` | as `L2`, bias units 12/8 | 0.71 to 1.70 | fast_cold | 740.3 |
+
+The standard-threshold cascodes (`ab_std`, `abis_std`) are the structure that the requirement's device list gives, and they were tried first. A cascode gated by A sets the diode M1 at VDS = VGS(M1) − VGS(MC1). With nfet_01v8 on both, that difference is only the weak-inversion step between W/L of 8 and 80 less the body effect of MC1, so M1 and M4 run below saturation and the I0 for 1 MHz rises by 40 %. The gain change stayed at 2.98 dB or more at fast_cold, which is not the margin this study looked for. Stacking a diode over B (`a20_bstack`) holds M2 exactly, but the PMOS I0 source then has no room at 1.62 V, and the gain changes by 13 to 21 dB at the slow corners. Low-threshold cascodes (nfet_01v8_lvt and pfet_01v8_lvt, both in sky130A) give M1 to M4 about 0.1 V of VDS under gates at A and B, and they are kept for that reason. Each pair still sees equal drain voltages by construction.
+
+Cascodes of 20/0.5 in place of 40/0.5 cost 0.04 dB and halve the gate capacitance at A, whose pole lowers the cutoff at 47 nA (the stretch row fc_dcin). Shorter bias units (`L3`, `L5`) lose output resistance at X and raise the gain change, so the 10/10 units stay.
+
+## The block on the benches
+
+The chosen structure was then described as the block `tau_lpf` in `designs/tau_lpf/cells.py`, netlisted from that description (loop devices of 2/1 units, cascodes of 10/0.5 units) and run through `signoff run signoff/tau_lpf_sky130.toml` with the project's benches. Four steps were needed on the block.
+
+| step | change | result that moved it |
+|---|---|---|
+| 1 | interstage 25/0.5 with 25/0.35 cascodes, sink and source units 10/10, highest I0 2.0 uA | tune_high read 1.93 MHz at slow_cold, so the highest I0 went to 2.4 uA (2.25 MHz) |
+| 2 | the same at 2.4 uA, with the margin bench | the interstage headroom line missed by 24 mV at slow_cold |
+| 3 | interstage 50/0.5 with 50/0.35 cascodes | interstage headroom +7 mV at slow_cold, gain change 1.45 dB at fast_cold; the sink kept only 40 mV (47 nA) and 32 mV (highest I0) over its VDSsat at fast_hot, under the 50 mV of the budget |
+| 4 | sink units 20/10, the 1 MHz setting trimmed to 787 nA and the highest I0 raised to 2.6 uA | sink margins 59 and 62 mV at fast_hot, gain change 1.62 dB at fast_cold, 2.23 MHz at slow_cold for the top setting |
+
+Step 4 is the design. Its figures are in the filter's README.
+
+## Other decks
+
+`headroom_sky130.sp` (with `headroom_sky130.md`) is the earlier single-device probe of the interstage sum at slow_cold, and `inversion_sky130.sp` the gm/Id of the first mirror units at tt.
