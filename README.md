@@ -2,7 +2,7 @@
 
 geode-ladder is a Python library of matched analog primitives for the open PDKs. You describe each primitive once, as a Python object that holds its ports, its devices, a grid of unit slots with dummies and its guard ring. From that one description the library's own netlister writes the SPICE subcircuit and its own tiler writes the GDS through `klayout.db`, so the schematic and the layout cannot drift apart. The kit's PCells are not used. The MOS unit is drawn from the kit's layers and rules, which `geode/kit/sky130.py` holds under the names of the rule manual.
 
-SKY130 (sky130A) is the kit that is built so far. SG13G2 (ihp-sg13g2) follows. The first block is the second-order Tau Cell log-domain low-pass in `designs/tau_lpf`, of which the current mirrors and the translinear quad exist now.
+SKY130 (sky130A) is the kit that is built so far. SG13G2 (ihp-sg13g2) follows. The first block is the second-order Tau Cell log-domain low-pass in `designs/tau_lpf`. It is described as one block of the library's primitives and netlisted from that description, and its benches run on that schematic at every corner of the specification. Its layout is not drawn yet. `designs/tau_lpf/README.md` is its design note.
 
 ## Getting started
 
@@ -92,13 +92,13 @@ caps = caparray("cap", "sky130", MimUnit(5.0, 5.0), [("C1", "X1", "R", 4), ("C2"
 
 Each capacitor is given as its name, top net, bottom net and unit count. The units go four at a time into two rows, the first row's half mirrored about its middle and the second row the same halves swapped, so the array above is ABBA over BAAB inside 16 dummies, 4 by 6 slots in all. Units left over are paired about the centre. The check holds every capacitor's centroid within half a slot of the array's centre. Both plates of a dummy are on the dummy net. The ports are the top nets, then the bottom nets and the dummy net where each is first used (X1 X2 R). The netlist holds the unit subcircuit `cap_unit TOP BOTTOM` and one instance per slot, for example `XC1_1 X1 R cap_unit` and `XDUMMY_1 R R cap_unit`.
 
-The layouts of blocks and capacitor arrays are not drawn yet. `tiler.tile()` refuses them with a `NotDrawn` error, which is a `DescriptionError`, and `make` writes only their netlists and prints a line that says so.
+The layouts of blocks and capacitor arrays are not drawn yet. `tiler.tile()` refuses them with a `NotDrawn` error, which is a `DescriptionError`, and `make` writes only their netlists and prints a line that says so. The same holds for a primitive of the low-threshold kinds `nmos_lvt` and `pmos_lvt` (sky130_fd_pr__nfet_01v8_lvt and pfet_01v8_lvt), because the tiler does not draw the lvtn layer yet. The filter's cascodes are of these kinds.
 
 Two more helpers describe primitives. `quad()` takes the optional `counts`, the ratio units of M1 to M4 (`[2, 5, 5, 2]` gives 4, 10, 10 and 4 slots), and `drains`, which gives a device a drain net of its own in place of M1's A, M2's rail, M3's B or M4's OUT (`{"M4": "Y"}`, for example). Its ports are then A, B, R and X, OUT while M4 keeps it, the new drain nets in the order M1 to M4, and VDD and VSS where a device still reaches them. Without these arguments the quad is the one described above. `centroid(name, kit, unit, devices, counts)` places any list of `Device`s of one unit size in two rows of common centroid with a dummy at both ends of each row, as a mirror does. Every bulk and the ring are on the rail of the unit's kind, and the ports are the devices' nets in order of first use, then the rail.
 
 ## Adding a cell to sign-off
 
-Describe the cell in the `cells()` list of `designs/tau_lpf/cells.py` (a cell of the filter) or `designs/library/cells.py` (a library cell that the filter does not use), so that `make` builds it. Then name it in the configuration. In `signoff/tau_lpf_sky130.toml` each cell is a `[[cell]]` entry with its `layout` and `schematic` paths under `build/sky130/`. In `signoff/geode_sky130.toml` you add its name to the `cells` list of `[library]`, which finds both files by the cell's name. A cell that fails a check stays in the configuration with a row in `signoff/pending`, as `nmirror_big` does.
+A cell of the filter is an instance in the block that `tau_lpf()` in `designs/tau_lpf/cells.py` describes, and `make` builds every cell below that block. A library cell that the filter does not use goes into the `cells()` list of `designs/library/cells.py`. Then name it in the configuration. In `signoff/tau_lpf_sky130.toml` each cell is a `[[cell]]` entry with its `layout` and `schematic` paths under `build/sky130/`. In `signoff/geode_sky130.toml` you add its name to the `cells` list of `[library]`, which finds both files by the cell's name. A cell that fails a check stays in the configuration with a row in `signoff/pending`, as `nmirror_big` does.
 
 ## Bench post scripts
 
@@ -152,29 +152,27 @@ The tiler can draw into a layout that you pass in. It keeps that layout's databa
 
 ## Results
 
-The figures below come from `signoff run signoff/tau_lpf_sky130.toml` and `signoff run signoff/geode_sky130.toml` on the cells that `make` builds from this source. The filter's run ends SIGNOFF OPEN, with drc, lvs and pex passing on its three cells and the filter's rows open. The library run ends SIGNOFF OPEN, with lvs, pex and the ratio rows passing on every cell and drc passing on all but `nmirror_big`.
+The figures below come from `signoff run signoff/tau_lpf_sky130.toml` (139 s) and `signoff run signoff/geode_sky130.toml` (6 s) in `make test` at commit 1cba4e2 plus its documents. The filter's run ends SIGNOFF OPEN: drc, lvs and pex pass on its nine drawn cells, every row of the specification is met on the schematic at every corner, and the rows stay open because the filter has no layout. Its figures are in `designs/tau_lpf/README.md`. The library run ends SIGNOFF OPEN, with lvs, pex and the ratio rows passing on every cell and drc passing on all but `nmirror_big`.
 
-| cell | devices (fingers) | area (um²) | wiring capacitance (fF) |
+| cell of the filter | what it is | area (um²) | wiring capacitance (fF) |
 |---|---|---|---|
-| `nmirror` | 32, of which 8 dummies | 1040.8 | 129.3 |
-| `pmirror` | 20, of which 8 dummies | 665.9 | 142.4 |
-| `quad` | 24, of which 8 dummies | 247.5 | 47.5 |
+| `tau_quad` | loop M1 to M4, 2/1 um units 2:5:5:2 | 624.5 | 153.2 |
+| `nmirror` | NMOS 1:2:2:1, 10/10 um units, the sinks | 2483.0 | 178.0 |
+| `pmirror` | PMOS 1:1:1, 5/10 um units, the I0 sources | 1011.7 | 197.9 |
+| `stage` | interstage PMOS pair, 50/0.5 um | 366.0 | 85.2 |
+| `refmirror` | NMOS 1:1 at IREF, 5/5 um units | 430.4 | 28.7 |
+| `refsource` | PMOS 1:1:1 from IREF, 5/5 um units | 565.5 | 113.4 |
+| `follower_gate` | follower gate diode, 1/8 um | 210.6 | 13.7 |
+| `follower` | follower, 10/1 um | 172.5 | 14.4 |
+| `shunt` | shunt, 20/0.5 um | 167.9 | 11.0 |
 
-The couplings that `signoff extract` gives for the mirrors' outputs of equal ratio are these.
-
-| cell | IN to OUT1 (fF) | IN to OUT2 (fF) | OUT1 to rail (fF) | OUT2 to rail (fF) |
-|---|---|---|---|---|
-| `nmirror` | 18.25 | 18.29 | 4.06 | 12.71 |
-| `pmirror` | 10.27 | 10.20 | 7.38 | 7.46 |
-
-`tools/coupling.py` sums these from the extracted netlist, and a unit test holds the IN couplings of each pair within 10 % of each other. As a second look at the figure, `tools/drawn_coupling.py` estimates IN to OUT1 of `nmirror` from the drawn geometry and the coefficients of Magic's sky130A tech file, and gives 18.65 fF against the 18.25 fF extracted (+2.2 %). Its one fitted constant is the fringe spread factor, which was matched to Magic on single strips.
-
-In `nmirror` the unpaired OUT3 lies beside OUT1 and the rail beside OUT2, so only their couplings to IN are matched, and OUT2 has 8.7 fF more to VSS than OUT1.
+The couplings that `signoff extract` gives from IN to the outputs of equal ratio are 22.93 and 22.96 fF in `nmirror` (OUT1, OUT2) and 11.87 and 11.79 fF in `pmirror`. `tools/coupling.py` sums these from the extracted netlist, and a unit test holds the IN couplings of each pair within 10 % of each other. As a second look at the figure, `tools/drawn_coupling.py` estimates IN to OUT1 of `nmirror` from the drawn geometry and the coefficients of Magic's sky130A tech file, and gives 23.35 fF against the 22.93 fF extracted (+1.9 %). Its one fitted constant is the fringe spread factor, which was matched to Magic on single strips. In `nmirror` the unpaired OUT3 lies beside OUT1 and the rail beside OUT2, so only their couplings to IN are matched.
 
 The library cells are held to DRC and LVS, and `designs/library/benches/ratio.sp` measures the current ratio of three of the mirrors with each output held at its diode's voltage. The rows hold each ratio within 1 % at tt, slow_cold and fast_hot.
 
 | cell | what it is | area (um²) | wiring capacitance (fF) | ratio at every corner |
 |---|---|---|---|---|
+| `quad` | NMOS quad, 1.5 / 1 um, 2 fingers | 247.5 | 47.5 | |
 | `pquad` | PMOS quad, 2 / 0.5 um, 2 fingers | 235.0 | 76.8 | |
 | `nmirror_min` | NMOS 1:3 of minimum units, 0.42 / 0.15 um | 140.1 | 19.1 | 3.00 |
 | `nmirror_21` | NMOS 2:1, 3 / 0.5 um, 3 fingers | 216.3 | 27.4 | 0.500 |
