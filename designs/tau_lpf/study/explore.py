@@ -193,6 +193,13 @@ def parse(text):
             out["tune"][line.split()[1]] = (number(fields["g10"]), number(fields["fc"]))
         elif line.startswith("SUPPLY "):
             out["supply_ua"] = -number(fields["idd"]) * 1e6
+
+    # refuse a run that left out a figure or printed one that is not a number
+    values = [out.get("fc"), out.get("g10"), out.get("supply_ua"), *out["gain"].values(), *out["fcin"].values(),
+              *(value for pair in out["tune"].values() for value in pair)]
+    if len(out["gain"]) != len(INPUTS) or set(out["tune"]) != {"low", "high"} or \
+            not all(isinstance(value, float) and math.isfinite(value) for value in values):
+        raise ValueError("the run printed an incomplete or unreadable set of figures")
     return out
 
 

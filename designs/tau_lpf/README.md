@@ -57,6 +57,8 @@ The cascodes are low-threshold devices, because with nfet_01v8 the diode M1 keep
 | IREF | 1 uA |
 | input DC of the cutoff and THD benches | 0.5 uA |
 
+The 1 MHz setting was trimmed at tt. The highest setting must reach 2 MHz at every corner, and slow_cold is the lowest of them (2.23 MHz), while the sink still keeps 62 mV over its VDSsat at fast_hot.
+
 ## Benches
 
 | bench | prints | rows |
