@@ -26,7 +26,7 @@ whose part is not built says so, and its item stands in ``signoff/pending``.
      - high
      - Every bench takes the cutoff against the gain at 10 Hz.
      - The cutoff extraction of ``tools/response.py`` is tested on two equal poles at 5 kHz (cutoff 3.218 kHz
-       by hand, within 0.5 %) and on an ngspice run of two buffered RC poles at 4 kHz (within 1 %), in
+       from the closed form, within 0.5 %) and on an ngspice run of two buffered RC poles at 4 kHz (within 1 %), in
        ``tests/test_bench_post.py``. A test also shows that a reference at 10 kHz reads wrong. Every bench
        takes its cutoff against 10 Hz, and spec:tune_low reads 4.26 to 5.73 kHz over the five corners on the
        schematic.

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import response  # noqa: E402
 from response import ResponseError  # noqa: E402
 
-# Half-power point of two equal real poles, by hand: (1 + x^2)^2 = 2
+# Half-power point of two equal real poles, from (1 + x^2)^2 = 2
 EQUAL_POLES = math.sqrt(math.sqrt(2) - 1)
 
 # Exactly 3 dB down, which lies 0.19 % below the half-power point
@@ -132,7 +132,7 @@ def test_committed_response_gives_the_hand_cutoff():
     columns = response.read(CASES / "ac.txt", ["frequency", "gain"])
     found = response.cutoff(columns["frequency"], columns["gain"])
     hand = 5e3 * EQUAL_POLES
-    print(f"ac.txt, 10 points a decade: cutoff {found:.1f} Hz against {hand:.1f} Hz by hand")
+    print(f"ac.txt, 10 points a decade: cutoff {found:.1f} Hz against {hand:.1f} Hz from the closed form")
     assert found == pytest.approx(hand, rel=0.01)
 
 
@@ -255,7 +255,7 @@ wrdata ac.txt gain
     assert done.returncode == 0
     values = figures(done)
     hand = pole * EQUAL_POLES
-    print(f"ngspice: cutoff {values['fc_hz']:.1f} Hz against {hand:.1f} Hz by hand")
+    print(f"ngspice: cutoff {values['fc_hz']:.1f} Hz against {hand:.1f} Hz from the closed form")
     assert values["fc_hz"] == pytest.approx(hand, rel=0.01)
     assert values["gain_10hz_db"] == pytest.approx(-60.0, abs=0.01)
 
@@ -363,7 +363,7 @@ def test_thd_of_known_harmonics(tmp_path):
     write_thd(tmp_path, *tone(amplitudes))
     values = figures(post("thd", tmp_path, "--f0", "100e3"))
     hand = hand_thd_db(amplitudes)
-    print(f"A1 1, A2 0.01, A3 0.003: {values['thd_db']:.3f} dB against {hand:.3f} dB by hand")
+    print(f"A1 1, A2 0.01, A3 0.003: {values['thd_db']:.3f} dB against {hand:.3f} dB from the closed form")
     assert values["thd_db"] == pytest.approx(hand, abs=0.05)
 
 

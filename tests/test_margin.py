@@ -18,7 +18,7 @@ from response import ResponseError  # noqa: E402
 UT = 0.0259
 LAMBDA = 0.1
 
-# Weak inversion: the current reaches 95 % of its saturation line at UT ln 20, by hand
+# Weak inversion: the current reaches 95 % of its saturation line at UT ln 20
 HAND_VDSAT = UT * math.log(20)
 
 SWEPT = ["in_high.m4_1", "in_high.mc4_1", "in_high.m4_2", "in_high.mc4_2", "in_high.mpo", "in_high.mpco",
@@ -62,7 +62,7 @@ def run(tmp_path):
 
 
 def test_vdsat_against_the_hand_value():
-    print(f"hand value {HAND_VDSAT * 1e3:.2f} mV")
+    print(f"closed form {HAND_VDSAT * 1e3:.2f} mV")
     assert margin.vdsat(*weak(0.001)) == pytest.approx(HAND_VDSAT, abs=1e-4)
 
 
