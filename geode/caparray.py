@@ -5,7 +5,7 @@ import functools
 
 from . import kit as kits
 from .device import DescriptionError, MimUnit, whole
-from .primitive import DUMMY, NAME, distinct, interleave, sequence
+from .primitive import DUMMY, NAME, Grid, distinct, interleave, sequence
 
 
 @dataclasses.dataclass(frozen=True)
@@ -18,7 +18,7 @@ class Capacitor:
 
 
 @dataclasses.dataclass(frozen=True)
-class CapArray:
+class CapArray(Grid):
     """Ports, capacitors and a grid of MIM unit slots whose every edge slot is a dummy.
 
     A dummy has both plates on dummy_net. Each capacitor's centroid must lie within half a slot of the grid's
@@ -81,14 +81,7 @@ class CapArray:
                 raise DescriptionError(f"{self.name}: {capacitor.name} has both plates on {capacitor.top}")
 
         # slot grid
-        if not self.rows or not all(self.rows) or len({len(row) for row in self.rows}) != 1:
-            raise DescriptionError(f"{self.name}: the slot grid must have rows of equal, non-zero length")
-        placed = {slot for row in self.rows for slot in row}
-        if placed - set(names) - {DUMMY}:
-            unknown = sorted(map(repr, placed - set(names) - {DUMMY}))
-            raise DescriptionError(f"{self.name}: slots name unknown capacitors {', '.join(unknown)}")
-        if set(names) - placed:
-            raise DescriptionError(f"{self.name}: capacitors without a slot {sorted(set(names) - placed)}")
+        self.check_grid(names, "capacitors")
         edge = [*self.rows[0], *self.rows[-1], *(row[0] for row in self.rows), *(row[-1] for row in self.rows)]
         if any(slot != DUMMY for slot in edge):
             raise DescriptionError(f"{self.name}: every slot on the edge of the grid must be a dummy")
@@ -101,13 +94,6 @@ class CapArray:
                 raise DescriptionError(f"{self.name}: the centroid of {name} lies at row {row:g}, column {column:g}, "
                                        f"more than half a slot from the centre at row {middle[0]:g}, "
                                        f"column {middle[1]:g}")
-
-    def units(self, name):
-        return sum(row.count(name) for row in self.rows)
-
-    def slots(self):
-        """Every slot as (row, column, capacitor name or DUMMY)."""
-        return [(r, c, name) for r, row in enumerate(self.rows) for c, name in enumerate(row)]
 
     def terminals(self, name):
         """The nets of a slot, top plate first; a dummy has both plates on the dummy net."""

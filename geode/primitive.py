@@ -31,8 +31,30 @@ class Ring:
     net: str
 
 
+class Grid:
+    """Slots of a description's rows, each naming one of its members or DUMMY."""
+
+    def units(self, name):
+        return sum(row.count(name) for row in self.rows)
+
+    def slots(self):
+        """Every slot as (row, column, member name or DUMMY)."""
+        return [(r, c, name) for r, row in enumerate(self.rows) for c, name in enumerate(row)]
+
+    def check_grid(self, names, what):
+        """Stop on rows of unequal or no length, on a slot naming no member, and on a member with no slot."""
+        if not self.rows or not all(self.rows) or len({len(row) for row in self.rows}) != 1:
+            raise DescriptionError(f"{self.name}: the slot grid must have rows of equal, non-zero length")
+        placed = {slot for row in self.rows for slot in row}
+        if placed - set(names) - {DUMMY}:
+            unknown = sorted(map(repr, placed - set(names) - {DUMMY}))
+            raise DescriptionError(f"{self.name}: slots name unknown {what} {', '.join(unknown)}")
+        if set(names) - placed:
+            raise DescriptionError(f"{self.name}: {what} without a slot {sorted(set(names) - placed)}")
+
+
 @dataclasses.dataclass(frozen=True)
-class Primitive:
+class Primitive(Grid):
     """Ports, devices, a grid of unit slots with dummies, and the ring. Both views are written from this alone.
 
     The description is frozen once it is checked: its lists become tuples, and the writers check it again.
@@ -98,16 +120,9 @@ class Primitive:
             raise DescriptionError(f"{self.name}: the ports {sorted(self.ports)} are not the nets {sorted(set(nets))}")
 
         # slot grid
-        if not self.rows or not all(self.rows) or len({len(row) for row in self.rows}) != 1:
-            raise DescriptionError(f"{self.name}: the slot grid must have rows of equal, non-zero length")
+        self.check_grid(names, "devices")
         if len(self.rows) > 2:
             raise DescriptionError(f"{self.name}: the tiler routes one or two rows, not {len(self.rows)}")
-        placed = {slot for row in self.rows for slot in row}
-        if placed - set(names) - {DUMMY}:
-            unknown = sorted(map(repr, placed - set(names) - {DUMMY}))
-            raise DescriptionError(f"{self.name}: slots name unknown devices {', '.join(unknown)}")
-        if set(names) - placed:
-            raise DescriptionError(f"{self.name}: devices without a slot {sorted(set(names) - placed)}")
 
         # channel tracks
         if self.tracks:
@@ -117,13 +132,6 @@ class Primitive:
                     or (self.rail in needed) != (self.rail in self.tracks):
                 raise DescriptionError(f"{self.name}: the tracks {list(self.tracks)} must name each of "
                                        f"{sorted(needed)} once, only the rail {self.rail} more than once")
-
-    def units(self, device):
-        return sum(row.count(device) for row in self.rows)
-
-    def slots(self):
-        """Every slot as (row, column, device name or DUMMY)."""
-        return [(r, c, name) for r, row in enumerate(self.rows) for c, name in enumerate(row)]
 
     def terminals(self, name):
         """The nets of a slot, drain, gate, source and bulk; a dummy has every terminal on the rail."""
