@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from response import ResponseError, read
+from response import ResponseError, arrays, read
 
 # Droop criterion: VDSsat is where the current falls this far below the saturation line
 DROOP = 0.05
@@ -27,12 +27,7 @@ def vdsat(vds, current):
     magnitudes, so a PMOS sweep reads as an NMOS one. The line runs through the currents at 0.4 V and 0.6 V, so
     channel-length modulation does not count as droop.
     """
-    vds = np.abs(np.asarray(vds, dtype=float))
-    current = np.abs(np.asarray(current, dtype=float))
-    if vds.ndim != 1 or len(vds) != len(current) or len(vds) < 3:
-        raise ResponseError(f"a sweep needs matching VDS and current arrays of three points or more")
-    if not (np.all(np.isfinite(vds)) and np.all(np.isfinite(current))):
-        raise ResponseError("the sweep holds a value that is not finite")
+    vds, current = np.abs(arrays(vds, current, ("VDS values", "currents"), "sweep", least=3))
     if np.any(np.diff(vds) <= 0):
         raise ResponseError("the sweep's VDS does not rise from point to point")
     if vds[0] > 1e-9 or vds[-1] < LINE_VDS[1] - 1e-9:

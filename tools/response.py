@@ -69,16 +69,25 @@ def read(path, names):
     return {name: table[:, header.index(name)] for name in names}
 
 
+COUNTS = {2: "two", 3: "three"}
+
+
+def arrays(first, second, names, what, least=2, unit="points"):
+    """Two 1-D float arrays of equal length, at least least points, every value finite."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or second.ndim != 1 or len(first) != len(second):
+        raise ResponseError(f"{np.size(first)} {names[0]} against {np.size(second)} {names[1]}")
+    if len(first) < least:
+        raise ResponseError(f"a {what} needs {COUNTS.get(least, least)} {unit} or more, not {len(first)}")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise ResponseError(f"the {what} holds a value that is not finite")
+    return first, second
+
+
 def checked(frequency, gain_db, reference_hz=REFERENCE_HZ):
     """Both arrays of an AC response after checking them, its first point being the reference frequency."""
-    frequency = np.asarray(frequency, dtype=float)
-    gain_db = np.asarray(gain_db, dtype=float)
-    if frequency.ndim != 1 or gain_db.ndim != 1 or len(frequency) != len(gain_db):
-        raise ResponseError(f"{np.size(frequency)} frequencies against {np.size(gain_db)} gains")
-    if len(frequency) < 2:
-        raise ResponseError(f"a response needs two points or more, not {len(frequency)}")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain_db))):
-        raise ResponseError("the response holds a value that is not finite")
+    frequency, gain_db = arrays(frequency, gain_db, ("frequencies", "gains"), "response")
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise ResponseError("the frequencies are not positive and rising")
     if abs(frequency[0] / reference_hz - 1) > REFERENCE_TOLERANCE:
@@ -112,14 +121,7 @@ def cutoff(frequency, gain_db, reference_hz=REFERENCE_HZ):
 
 def window(time, signal, f0, periods):
     """The last whole periods of a uniformly sampled signal, less the final sample, with the step."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or signal.ndim != 1 or len(time) != len(signal):
-        raise ResponseError(f"{np.size(time)} times against {np.size(signal)} samples")
-    if len(time) < 2:
-        raise ResponseError(f"a transient needs two samples or more, not {len(time)}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise ResponseError("the transient holds a value that is not finite")
+    time, signal = arrays(time, signal, ("times", "samples"), "transient", unit="samples")
     if not (math.isfinite(f0) and f0 > 0):
         raise ResponseError(f"the fundamental must be a positive frequency, not {f0}")
     if isinstance(periods, bool) or int(periods) != periods or periods < 1:
