@@ -51,8 +51,8 @@ class MosUnit:
     def spice(self, kit):
         """The lines of the unit's subcircuit body, one device a finger."""
         device = kit.device(self.kind)
-        return [f"{device['prefix']}M{finger} D G S B {device['model']} W={um(self.w)} L={um(self.l)} nf=1"
-                for finger in range(self.fingers)]
+        sizes = device["sizes"].format(w=um(self.w), l=um(self.l))
+        return [f"{device['prefix']}M{finger} D G S B {device['model']} {sizes}" for finger in range(self.fingers)]
 
     def layout(self, kit):
         return MosLayout(self, kit)
@@ -81,6 +81,9 @@ class MimUnit:
         for name, value, most in (("W", self.w, device["wmax"]), ("L", self.l, device["lmax"])):
             if most is not None and value > most:
                 raise DescriptionError(f"{device['model']} needs {name} <= {most} um, not {name}={value}")
+        if device["amax"] is not None and self.area > device["amax"]:
+            raise DescriptionError(f"{device['model']} needs an area of at most {device['amax']:g} um2, "
+                                   f"not {self.area:g}")
         on_grid(kit, W=self.w, L=self.l)
 
     @property
@@ -93,7 +96,8 @@ class MimUnit:
     def spice(self, kit):
         """The unit subcircuit's body: one capacitor between its pins."""
         device = kit.device(self.kind)
-        return [f"{device['prefix']}C0 TOP BOTTOM {device['model']} W={um(self.w)} L={um(self.l)}"]
+        sizes = device["sizes"].format(w=um(self.w), l=um(self.l))
+        return [f"{device['prefix']}C0 TOP BOTTOM {device['model']} {sizes}"]
 
 
 def on_grid(kit, **lengths):

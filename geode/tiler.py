@@ -144,6 +144,9 @@ def refuse_undrawn(cell):
             raise NotDrawn(f"{cell.name}: the layout of a {what} is not drawn yet, only primitives are tiled")
     if not isinstance(cell, Primitive):
         raise DescriptionError(f"{cell!r} is not a Primitive")
+    kit = cell.technology
+    if not kit.drawn:
+        raise NotDrawn(f"{cell.name}: kit {kit.name} has no drawing rules yet, so its cells are netlisted only")
     threshold = cell.technology.device(cell.unit.kind).get("threshold")
     if threshold:
         raise NotDrawn(f"{cell.name}: a {cell.unit.kind} unit needs the {threshold} layer, which the tiler does not "

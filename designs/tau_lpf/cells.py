@@ -4,37 +4,57 @@ from geode.block import Block, Instance
 from geode.caparray import caparray
 from geode.centroid import centroid
 from geode.device import MimUnit, MosUnit
+from geode.kit import KitError
 from geode.mirror import mirror
 from geode.primitive import Device
 from geode.quad import quad
 
-# Bias mirrors: a ratio unit (two slots) is 10/10 um
-BIAS_N = MosUnit("nmos", w=10.0, l=10.0)
-BIAS_P = MosUnit("pmos", w=5.0, l=10.0)
-
-# Loop: M1 and M4 8/1 um, M2 and M3 20/1 um
-LOOP = MosUnit("nmos", w=2.0, l=1.0)
+# Sizes a kit, W and L in um. The loop's M1 and M4 are 2 units and M2 and M3 are 5; bias mirror units are whole
+# ratio units of two slots.
+SIZES = {
+    "sky130": {
+        "bias_n": MosUnit("nmos", w=10.0, l=10.0),
+        "bias_p": MosUnit("pmos", w=5.0, l=10.0),
+        "loop": MosUnit("nmos", w=2.0, l=1.0),
+        # low-threshold, because with nfet_01v8 the diode M1 keeps too little VDS under its cascode
+        # (designs/tau_lpf/study)
+        "cascode": MosUnit("nmos_lvt", w=5.0, l=0.5, fingers=2),
+        "stage": MosUnit("pmos", w=6.25, l=0.5, fingers=2),
+        "stage_cascode": MosUnit("pmos_lvt", w=6.25, l=0.35, fingers=2),
+        "ref_n": MosUnit("nmos", w=5.0, l=5.0),
+        "ref_p": MosUnit("pmos", w=5.0, l=5.0),
+        "follower_gate": MosUnit("nmos", w=0.5, l=8.0),
+        "follower": MosUnit("nmos", w=5.0, l=1.0),
+        "shunt": MosUnit("nmos", w=5.0, l=0.5, fingers=2),
+        "cap": MimUnit(w=15.5, l=15.5),
+    },
+    "sg13g2": {
+        "bias_n": MosUnit("nmos", w=10.0, l=10.0),
+        "bias_p": MosUnit("pmos", w=5.0, l=10.0),
+        "loop": MosUnit("nmos", w=4.0, l=4.0),
+        "cascode": MosUnit("nmos", w=5.0, l=0.13, fingers=4),
+        "stage": MosUnit("pmos", w=6.25, l=2.0, fingers=2),
+        "stage_cascode": MosUnit("pmos", w=6.25, l=0.13, fingers=2),
+        "ref_n": MosUnit("nmos", w=5.0, l=5.0),
+        "ref_p": MosUnit("pmos", w=5.0, l=5.0),
+        "follower_gate": MosUnit("nmos", w=0.5, l=8.0),
+        "follower": MosUnit("nmos", w=5.0, l=1.0),
+        "shunt": MosUnit("nmos", w=5.0, l=0.5, fingers=2),
+        "cap": MimUnit(w=18.25, l=18.25),
+    },
+}
 LOOP_COUNTS = [2, 5, 5, 2]
-
-# Cascodes gated by A and by B, 20/0.5 um. Low-threshold, because with nfet_01v8 the diode M1 keeps too little
-# VDS under its cascode (designs/tau_lpf/study).
-CASCODE = MosUnit("nmos_lvt", w=5.0, l=0.5, fingers=2)
-
-# Interstage mirror 50/0.5 um, its cascodes 50/0.35 um
-STAGE = MosUnit("pmos", w=6.25, l=0.5, fingers=2)
-STAGE_CASCODE = MosUnit("pmos_lvt", w=6.25, l=0.35, fingers=2)
 STAGE_COUNTS = [2, 2]
 
-# Regulator at R: reference mirrors 10/5 um, follower gate 1/8 um, follower 10/1 um, shunt 20/0.5 um
-REF_N = MosUnit("nmos", w=5.0, l=5.0)
-REF_P = MosUnit("pmos", w=5.0, l=5.0)
-FOLLOWER_GATE = MosUnit("nmos", w=0.5, l=8.0)
-FOLLOWER = MosUnit("nmos", w=5.0, l=1.0)
-SHUNT = MosUnit("nmos", w=5.0, l=0.5, fingers=2)
-
-# Capacitor: four units of about 0.5 pF a cell
-CAP = MimUnit(w=15.5, l=15.5)
+# Capacitor units of about 0.5 pF a cell
 CAP_UNITS = 4
+
+
+def sizes(kit):
+    """The sizes of the filter on that kit."""
+    if kit not in SIZES:
+        raise KitError(f"the Tau Cell low-pass has no sizes for kit {kit!r}; it has {', '.join(sorted(SIZES))}")
+    return SIZES[kit]
 
 
 def tau_cell(kit):
@@ -43,9 +63,9 @@ def tau_cell(kit):
     MC1 over the diode M1 and MC4 over M4 share gate A, so M4's drain follows M1's. MC3 over the diode M3 and MC2
     over M2 share gate B in the same way.
     """
-    loop = quad("tau_quad", kit, LOOP, counts=LOOP_COUNTS,
+    loop = quad("tau_quad", kit, sizes(kit)["loop"], counts=LOOP_COUNTS,
                 drains={"M1": "D1", "M2": "D2", "M3": "D3", "M4": "D4"})
-    cascode = centroid("tau_cascode", kit, CASCODE, [
+    cascode = centroid("tau_cascode", kit, sizes(kit)["cascode"], [
         Device("MC1", "A", "A", "D1"), Device("MC4", "OUT", "A", "D4"),
         Device("MC3", "B", "B", "D3"), Device("MC2", "VDD", "B", "D2")], [1, 1, 1, 1],
         title="Tau Cell cascodes gated by A and B")
@@ -58,11 +78,11 @@ def tau_cell(kit):
 
 def regulator(kit):
     """Flipped voltage follower that holds R, biased from IREF."""
-    reference = mirror("refmirror", kit, REF_N, [1, 1])
-    sources = mirror("refsource", kit, REF_P, [1, 1, 1])
-    gate = centroid("follower_gate", kit, FOLLOWER_GATE, [Device("MG", "G", "G", "VSS")], [1])
-    follower = centroid("follower", kit, FOLLOWER, [Device("MF", "F", "G", "R")], [1])
-    shunt = centroid("shunt", kit, SHUNT, [Device("MS", "R", "F", "VSS")], [1])
+    reference = mirror("refmirror", kit, sizes(kit)["ref_n"], [1, 1])
+    sources = mirror("refsource", kit, sizes(kit)["ref_p"], [1, 1, 1])
+    gate = centroid("follower_gate", kit, sizes(kit)["follower_gate"], [Device("MG", "G", "G", "VSS")], [1])
+    follower = centroid("follower", kit, sizes(kit)["follower"], [Device("MF", "F", "G", "R")], [1])
+    shunt = centroid("shunt", kit, sizes(kit)["shunt"], [Device("MS", "R", "F", "VSS")], [1])
     return Block("regulator", kit, ["IREF", "R", "VDD", "VSS"], [
         Instance("reference", reference, {"IN": "IREF", "OUT1": "PR", "VSS": "VSS"}),
         Instance("sources", sources, {"IN": "PR", "OUT1": "G", "OUT2": "F", "VDD": "VDD"}),
@@ -75,13 +95,13 @@ def regulator(kit):
 def tau_lpf(kit):
     """Two Tau Cells in cascade with a cascoded PMOS mirror between them."""
     cell = tau_cell(kit)
-    caps = caparray("tau_caps", kit, CAP, [("C1", "X1", "R", CAP_UNITS), ("C2", "X2", "R", CAP_UNITS)], "R",
+    caps = caparray("tau_caps", kit, sizes(kit)["cap"], [("C1", "X1", "R", CAP_UNITS), ("C2", "X2", "R", CAP_UNITS)], "R",
                     title="Tau Cell capacitors, common centroid with a ring of dummies on R")
-    sinks = mirror("nmirror", kit, BIAS_N, [1, 2, 2, 1])
-    sources = mirror("pmirror", kit, BIAS_P, [1, 1, 1])
-    stage = centroid("stage", kit, STAGE, [Device("MD", "P1", "O1", "VDD"), Device("MO", "P2", "O1", "VDD")],
+    sinks = mirror("nmirror", kit, sizes(kit)["bias_n"], [1, 2, 2, 1])
+    sources = mirror("pmirror", kit, sizes(kit)["bias_p"], [1, 1, 1])
+    stage = centroid("stage", kit, sizes(kit)["stage"], [Device("MD", "P1", "O1", "VDD"), Device("MO", "P2", "O1", "VDD")],
                      STAGE_COUNTS, title="Interstage PMOS mirror")
-    stage_cascode = centroid("stage_cascode", kit, STAGE_CASCODE, [
+    stage_cascode = centroid("stage_cascode", kit, sizes(kit)["stage_cascode"], [
         Device("MCD", "O1", "O1", "P1"), Device("MCO", "A2", "O1", "P2")], STAGE_COUNTS,
         title="Interstage cascodes gated by the diode node")
     rails = {"VDD": "VDD", "VSS": "VSS"}

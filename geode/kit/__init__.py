@@ -5,7 +5,7 @@ import math
 
 import klayout.db as db
 
-KITS = {"sky130": "geode.kit.sky130"}
+KITS = {"sky130": "geode.kit.sky130", "sg13g2": "geode.kit.sg13g2"}
 
 
 class KitError(ValueError):
@@ -16,6 +16,8 @@ class Kit:
     def __init__(self, module):
         self.name = module.NAME
         self.pdk = module.PDK
+        self.signoff = module.SIGNOFF
+        self.supply = module.SUPPLY
         self.layers = dict(module.LAYERS)
         self.labels = dict(module.LABELS)
         self.pins = dict(module.PINS)
@@ -25,6 +27,7 @@ class Kit:
         self.drop = module.DROP
         self.cut = module.CUT
         self.grid = round(self.rules["grid"] * 1000)
+        self.drawn = bool(self.layers)
 
     def nm(self, rule):
         """A rule, or a length in um, in whole nm on the manufacturing grid (rounded up)."""

@@ -2,6 +2,8 @@
 
 NAME = "sky130"
 PDK = "sky130A"
+SIGNOFF = "sky130"
+SUPPLY = 1.8
 
 # GDS layers as (layer, datatype)
 LAYERS = {
@@ -86,22 +88,22 @@ RULES = {
 
 # Devices and their models
 DEVICES = {
-    "nmos": {"family": "mos", "model": "sky130_fd_pr__nfet_01v8", "prefix": "X", "implant": "nsdm", "well": None,
+    "nmos": {"family": "mos", "model": "sky130_fd_pr__nfet_01v8", "prefix": "X", "sizes": "W={w} L={l} nf=1", "implant": "nsdm", "well": None,
              "tap_implant": "psdm", "wmin": 0.42, "lmin": 0.15},
-    "pmos": {"family": "mos", "model": "sky130_fd_pr__pfet_01v8", "prefix": "X", "implant": "psdm", "well": "nwell",
+    "pmos": {"family": "mos", "model": "sky130_fd_pr__pfet_01v8", "prefix": "X", "sizes": "W={w} L={l} nf=1", "implant": "psdm", "well": "nwell",
              "tap_implant": "nsdm", "wmin": 0.42, "lmin": 0.15},
     # Low-threshold devices for the cascodes of the Tau Cell. They need the lvtn layer, which the tiler does not
     # draw yet, so they are netlisted only.
-    "nmos_lvt": {"family": "mos", "model": "sky130_fd_pr__nfet_01v8_lvt", "prefix": "X", "implant": "nsdm",
+    "nmos_lvt": {"family": "mos", "model": "sky130_fd_pr__nfet_01v8_lvt", "prefix": "X", "sizes": "W={w} L={l} nf=1", "implant": "nsdm",
                  "well": None, "tap_implant": "psdm", "threshold": "lvtn", "wmin": 0.42, "lmin": 0.15},
-    "pmos_lvt": {"family": "mos", "model": "sky130_fd_pr__pfet_01v8_lvt", "prefix": "X", "implant": "psdm",
+    "pmos_lvt": {"family": "mos", "model": "sky130_fd_pr__pfet_01v8_lvt", "prefix": "X", "sizes": "W={w} L={l} nf=1", "implant": "psdm",
                  "well": "nwell", "tap_implant": "nsdm", "threshold": "lvtn", "wmin": 0.42, "lmin": 0.35},
     # The model's first terminal (c0) is the top plate, capm reached from met4 through via3, and the second
     # (c1) the met3 bottom plate, as Magic extracts them. No maximum side is set, because the rule manual
     # gives capm.6 (an aspect ratio) no value and neither Magic's deck nor sky130A_mr.drc checks it.
-    "mim": {"family": "mim", "model": "sky130_fd_pr__cap_mim_m3_1", "prefix": "X", "plate": "capm",
+    "mim": {"family": "mim", "model": "sky130_fd_pr__cap_mim_m3_1", "prefix": "X", "sizes": "W={w} L={l}", "plate": "capm",
             "top": "met4", "cut": "via3", "bottom": "met3", "wmin": RULES["capm.1"], "lmin": RULES["capm.1"],
-            "wmax": None, "lmax": None},
+            "wmax": None, "lmax": None, "amax": None},
 }
 
 # Wiring roles: the metal of straps and channel tracks, the metal of drops, and the cut between them

@@ -1,5 +1,4 @@
 * Tau Cell low-pass: cutoff at the 1 MHz setting, input DC 0.5 uA
-.include designs/tau_lpf/benches/sky130.sp
 .param i0_set = {i0_1mhz}
 
 * supply, input, references and load

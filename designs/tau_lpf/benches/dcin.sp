@@ -1,5 +1,4 @@
 * Tau Cell low-pass: gain and cutoff over the input DC, 1 MHz setting
-.include designs/tau_lpf/benches/sky130.sp
 .param i0_set = {i0_1mhz}
 
 * supply, input, references and load

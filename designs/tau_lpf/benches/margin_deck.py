@@ -47,7 +47,6 @@ STEP = 0.02
 
 HEAD = """* Tau Cell low-pass: headroom margins, with VDSsat from device replicas
 * written by margin_deck.py
-.include designs/tau_lpf/benches/sky130.sp
 .param i0_set = {i0_1mhz}
 
 * supply, input, references and load

@@ -1,5 +1,4 @@
 * Tau Cell low-pass: supply current at input DC 6.4 uA and the highest setting of I0
-.include designs/tau_lpf/benches/sky130.sp
 .param i0_set = {i0_high}
 
 * supply, input, references and load

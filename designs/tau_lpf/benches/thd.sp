@@ -1,5 +1,4 @@
 * Tau Cell low-pass: distortion at 11.5 % signal-to-DC ratio, input DC 0.5 uA, 100 kHz
-.include designs/tau_lpf/benches/sky130.sp
 .param i0_set = {i0_1mhz}
 .param f0 = 100k
 

@@ -1,5 +1,4 @@
 * Tau Cell low-pass: cutoff at the lowest and highest setting of I0
-.include designs/tau_lpf/benches/sky130.sp
 .param i0_set = {i0_1mhz}
 
 * supply, input, references and load
