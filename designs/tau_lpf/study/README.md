@@ -50,3 +50,5 @@ Step 4 is the design. Its figures are in the filter's README.
 ## Other decks
 
 `headroom_sky130.sp` (with `headroom_sky130.md`) is the earlier single-device probe of the interstage sum at slow_cold, and `inversion_sky130.sp` the gm/Id of the first mirror units at tt.
+
+`offstate_sg13g2.sp` is the single-device probe of the zero-gate current on SG13G2. `offstate.py` runs it at the corners tt, ff and ss and at three temperatures and writes `offstate_sg13g2.md` with its figures.
