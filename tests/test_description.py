@@ -22,7 +22,7 @@ def test_known_kit_loads():
 
 
 def test_unknown_kit_names_the_kits():
-    with pytest.raises(kit.KitError, match=r"unknown kit 'nokit'; the kits are sky130"):
+    with pytest.raises(kit.KitError, match=r"unknown kit 'nokit'; the kits are sg13g2, sky130"):
         kit.load("nokit")
 
 

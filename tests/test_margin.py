@@ -39,7 +39,7 @@ def write_sweep(path, vds, current):
 
 
 def operating_point():
-    values = {"vdd": 1.62}
+    values = {"vdd": 1.62, "stage_cascoded": 1}
     for condition in ("in_high", "in_low", "i0_low", "i0_mid", "i0_top"):
         values.update({f"{condition}.vr": 0.2, f"{condition}.a2": 0.9, f"{condition}.b1": 0.8,
                        f"{condition}.b2": 0.81, f"{condition}.x1": 0.15, f"{condition}.x2": 0.16,
@@ -124,7 +124,18 @@ def test_margin_that_goes_negative_is_printed_negative(run):
     assert dict(margin.margins(run))["stage_sum_margin_v"] < 0
 
 
-@pytest.mark.parametrize("damage", ["missing_value", "garbled_line", "missing_sweep", "empty_op"])
+def test_plain_interstage_counts_its_output_alone(run):
+    path = run / "margin_op.txt"
+    path.write_text(path.read_text().replace("stage_cascoded = 1", "stage_cascoded = 0"))
+    (run / "margin_in_high_mpco.txt").unlink()
+    figures = dict(margin.margins(run))
+    vdsat = margin.vdsat(*weak(0.02))
+    assert figures["node_a2_margin_v"] == pytest.approx(1.62 - 0.9 - vdsat - 0.1, abs=1e-7)
+    assert "mpco_margin_v" not in figures and len(figures) == 27
+
+
+@pytest.mark.parametrize("damage", ["missing_value", "garbled_line", "missing_sweep", "empty_op", "no_stage_kind",
+                                    "stage_kind_not_0_or_1", "cascoded_without_its_sweep"])
 def test_margins_refuse_damaged_runs(run, damage):
     path = run / "margin_op.txt"
     if damage == "missing_value":
@@ -135,6 +146,12 @@ def test_margins_refuse_damaged_runs(run, damage):
         (run / "margin_in_low_sink_2.txt").unlink()
     elif damage == "empty_op":
         path.write_text("")
+    elif damage == "no_stage_kind":
+        path.write_text(path.read_text().replace("stage_cascoded = 1\n", ""))
+    elif damage == "stage_kind_not_0_or_1":
+        path.write_text(path.read_text().replace("stage_cascoded = 1", "stage_cascoded = 0.5"))
+    elif damage == "cascoded_without_its_sweep":
+        (run / "margin_in_high_mpco.txt").unlink()
     with pytest.raises(ResponseError):
         margin.margins(run)
 

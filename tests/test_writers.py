@@ -45,7 +45,7 @@ def test_unknown_kit_stops_the_build_with_one_line(tmp_path):
                             capture_output=True, text=True, env=environment())
     print(result.stderr)
     assert result.returncode != 0
-    assert result.stderr.strip().splitlines() == ["build: unknown kit 'nokit'; the kits are sky130"]
+    assert result.stderr.strip().splitlines() == ["build: unknown kit 'nokit'; the kits are sg13g2, sky130"]
     assert not list(tmp_path.iterdir())
 
 

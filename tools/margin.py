@@ -93,6 +93,9 @@ def margins(run):
         return abs(value(f"{condition}.{device}.vds")) - saturation(run, condition, device)
 
     vdd = value("vdd")
+    stage_cascoded = value("stage_cascoded")
+    if stage_cascoded not in (0.0, 1.0):
+        raise ResponseError(f"margin_op.txt gives stage_cascoded = {stage_cascoded:g}, not 0 or 1")
     figures = []
 
     # under the interstage diode: VSG + VR + M4 and its cascode, against VDD - 0.1 V
@@ -101,10 +104,11 @@ def margins(run):
     for device in ("m4_1", "mc4_1", "m4_2", "mc4_2"):
         figures.append((f"{device}_margin_v", room("in_high", device)))
 
-    # over node A of cell 2: the interstage output and its cascode
-    sat_mpo, sat_mpco = saturation(run, "in_high", "mpo"), saturation(run, "in_high", "mpco")
-    figures.append(("node_a2_margin_v", vdd - value("in_high.a2") - sat_mpo - sat_mpco - BUDGET_ROOM))
-    figures += [("mpo_margin_v", room("in_high", "mpo")), ("mpco_margin_v", room("in_high", "mpco"))]
+    # over node A of cell 2: the interstage output, and its cascode where there is one
+    output = ["mpo", "mpco"] if stage_cascoded else ["mpo"]
+    sat_output = sum(saturation(run, "in_high", device) for device in output)
+    figures.append(("node_a2_margin_v", vdd - value("in_high.a2") - sat_output - BUDGET_ROOM))
+    figures += [(f"{device}_margin_v", room("in_high", device)) for device in output]
 
     # over node B: the I0 sources
     for cell in (1, 2):

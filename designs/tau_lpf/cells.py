@@ -4,7 +4,7 @@ from geode.block import Block, Instance
 from geode.caparray import caparray
 from geode.centroid import centroid
 from geode.device import MimUnit, MosUnit
-from geode.kit import KitError
+from geode.kit import KitError, load
 from geode.mirror import mirror
 from geode.primitive import Device
 from geode.quad import quad
@@ -29,17 +29,20 @@ SIZES = {
         "cap": MimUnit(w=15.5, l=15.5),
     },
     "sg13g2": {
-        "bias_n": MosUnit("nmos", w=10.0, l=10.0),
-        "bias_p": MosUnit("pmos", w=5.0, l=10.0),
-        "loop": MosUnit("nmos", w=4.0, l=4.0),
-        "cascode": MosUnit("nmos", w=5.0, l=0.13, fingers=4),
-        "stage": MosUnit("pmos", w=6.25, l=2.0, fingers=2),
-        "stage_cascode": MosUnit("pmos", w=6.25, l=0.13, fingers=2),
+        # Thick-oxide loop, sinks, sources and shunt, because the thin-oxide devices conduct more than the lowest
+        # I0 at zero gate voltage at 125 C. The cascodes stay thin-oxide, so that the diodes keep their VDS
+        # under them. The interstage mirror has no cascode (designs/tau_lpf/study).
+        "bias_n": MosUnit("nmos_hv", w=10.0, l=4.0),
+        "bias_p": MosUnit("pmos_hv", w=10.0, l=1.0, fingers=2),
+        "loop": MosUnit("nmos_hv", w=10.0, l=0.45, fingers=2),
+        "cascode": MosUnit("nmos", w=10.0, l=0.5, fingers=4),
+        "stage": MosUnit("pmos", w=6.25, l=1.0, fingers=2),
+        "stage_cascode": None,
         "ref_n": MosUnit("nmos", w=5.0, l=5.0),
         "ref_p": MosUnit("pmos", w=5.0, l=5.0),
         "follower_gate": MosUnit("nmos", w=0.5, l=8.0),
         "follower": MosUnit("nmos", w=5.0, l=1.0),
-        "shunt": MosUnit("nmos", w=5.0, l=0.5, fingers=2),
+        "shunt": MosUnit("nmos_hv", w=10.0, l=0.5, fingers=8),
         "cap": MimUnit(w=18.25, l=18.25),
     },
 }
@@ -52,6 +55,7 @@ CAP_UNITS = 4
 
 def sizes(kit):
     """The sizes of the filter on that kit."""
+    load(kit)
     if kit not in SIZES:
         raise KitError(f"the Tau Cell low-pass has no sizes for kit {kit!r}; it has {', '.join(sorted(SIZES))}")
     return SIZES[kit]
@@ -92,18 +96,34 @@ def regulator(kit):
     ], [["reference", "sources"], ["gate", "follower", "shunt"]], "Regulator at R")
 
 
+def interstage(kit):
+    """The PMOS mirror from cell 1's output to A of cell 2, with its instances and their nets.
+
+    Where the kit has no cascode size the mirror is plain, because a cascoded output does not fit under A of
+    cell 2 at the lowest supply.
+    """
+    unit, cascode = sizes(kit)["stage"], sizes(kit)["stage_cascode"]
+    if cascode is None:
+        stage = centroid("stage", kit, unit, [Device("MD", "O1", "O1", "VDD"), Device("MO", "A2", "O1", "VDD")],
+                         STAGE_COUNTS, title="Interstage PMOS mirror")
+        return [Instance("stage", stage, {"O1": "O1", "A2": "A2", "VDD": "VDD"})]
+    stage = centroid("stage", kit, unit, [Device("MD", "P1", "O1", "VDD"), Device("MO", "P2", "O1", "VDD")],
+                     STAGE_COUNTS, title="Interstage PMOS mirror")
+    stage_cascode = centroid("stage_cascode", kit, cascode, [
+        Device("MCD", "O1", "O1", "P1"), Device("MCO", "A2", "O1", "P2")], STAGE_COUNTS,
+        title="Interstage cascodes gated by the diode node")
+    return [Instance("stage", stage, {"P1": "P1", "O1": "O1", "P2": "P2", "VDD": "VDD"}),
+            Instance("stage_cascode", stage_cascode, {"O1": "O1", "P1": "P1", "A2": "A2", "P2": "P2", "VDD": "VDD"})]
+
+
 def tau_lpf(kit):
-    """Two Tau Cells in cascade with a cascoded PMOS mirror between them."""
+    """Two Tau Cells in cascade with a PMOS mirror between them."""
     cell = tau_cell(kit)
     caps = caparray("tau_caps", kit, sizes(kit)["cap"], [("C1", "X1", "R", CAP_UNITS), ("C2", "X2", "R", CAP_UNITS)], "R",
                     title="Tau Cell capacitors, common centroid with a ring of dummies on R")
     sinks = mirror("nmirror", kit, sizes(kit)["bias_n"], [1, 2, 2, 1])
     sources = mirror("pmirror", kit, sizes(kit)["bias_p"], [1, 1, 1])
-    stage = centroid("stage", kit, sizes(kit)["stage"], [Device("MD", "P1", "O1", "VDD"), Device("MO", "P2", "O1", "VDD")],
-                     STAGE_COUNTS, title="Interstage PMOS mirror")
-    stage_cascode = centroid("stage_cascode", kit, sizes(kit)["stage_cascode"], [
-        Device("MCD", "O1", "O1", "P1"), Device("MCO", "A2", "O1", "P2")], STAGE_COUNTS,
-        title="Interstage cascodes gated by the diode node")
+    stage = interstage(kit)
     rails = {"VDD": "VDD", "VSS": "VSS"}
     return Block("tau_lpf", kit, ["VDD", "VSS", "IIN", "IOUT", "IBIAS", "IREF"], [
         Instance("cell1", cell, {"A": "IIN", "B": "B1", "R": "R", "X": "X1", "OUT": "O1", **rails}),
@@ -111,10 +131,9 @@ def tau_lpf(kit):
         Instance("caps", caps, {"X1": "X1", "X2": "X2", "R": "R"}),
         Instance("sinks", sinks, {"IN": "IBIAS", "OUT1": "X1", "OUT2": "X2", "OUT3": "PB", "VSS": "VSS"}),
         Instance("sources", sources, {"IN": "PB", "OUT1": "B1", "OUT2": "B2", "VDD": "VDD"}),
-        Instance("stage", stage, {"P1": "P1", "O1": "O1", "P2": "P2", "VDD": "VDD"}),
-        Instance("stage_cascode", stage_cascode, {"O1": "O1", "P1": "P1", "A2": "A2", "P2": "P2", "VDD": "VDD"}),
+        *stage,
         Instance("regulator", regulator(kit), {"IREF": "IREF", "R": "R", **rails}),
-    ], [["caps"], ["cell1", "cell2"], ["sinks", "sources"], ["stage", "stage_cascode", "regulator"]],
+    ], [["caps"], ["cell1", "cell2"], ["sinks", "sources"], [part.name for part in stage] + ["regulator"]],
         "Second-order Tau Cell low-pass")
 
 

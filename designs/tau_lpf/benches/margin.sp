@@ -8,10 +8,11 @@ Vsig sig 0 {vdd}
 Iin sig iin dc {iin_dc}
 Bbias vdd ibias I = {i0_set} * (temper + 273.15) / 300.15
 Iref vdd iref dc {iref}
-Vhold hold 0 {vdd / 2}
+Vhold hold 0 {vdd * out_level}
 Vout hold iout 0
 
 Xdut vdd 0 iin iout ibias iref tau_lpf
+Vcascoded cascoded 0 {stage_cascoded}
 
 * one replica unit a kind, biased from the filter's operating point and swept in VDS
 Xrep_quad rd_quad rg_quad rs_quad 0 tau_quad_unit
@@ -34,7 +35,7 @@ Xrep_stage rd_stage rg_stage rs_stage vdd stage_unit
 Vrs_stage rs_stage 0 0
 Vrg_stage rg_stage rs_stage 0
 Vrd_stage rd_stage rs_stage 0
-Xrep_stagecas rd_stagecas rg_stagecas rs_stagecas vdd stage_cascode_unit
+Xrep_stagecas rd_stagecas rg_stagecas rs_stagecas vdd stage_cascode_replica
 Vrs_stagecas rs_stagecas 0 0
 Vrg_stagecas rg_stagecas rs_stagecas 0
 Vrd_stagecas rd_stagecas rs_stagecas 0
@@ -43,9 +44,12 @@ Vrd_stagecas rd_stagecas rs_stagecas 0
 set wr_singlescale
 set wr_vecnames
 
-* record the supply
+* record the supply and the interstage kind
 op
+let flag = v(cascoded)
+set cascoded = $&flag
 echo "vdd = $&v(vdd)" > margin_op.txt
+echo "stage_cascoded = $&v(cascoded)" >> margin_op.txt
 
 * set input DC 6.4u and I0 at i0_1mhz
 alterparam i0_set = {i0_1mhz}
@@ -60,7 +64,9 @@ echo "in_high.b2 = $&v(xdut.b2)" >> margin_op.txt
 echo "in_high.x1 = $&v(xdut.x1)" >> margin_op.txt
 echo "in_high.x2 = $&v(xdut.x2)" >> margin_op.txt
 echo "in_high.o1 = $&v(xdut.o1)" >> margin_op.txt
+if $cascoded > 0.5
 echo "in_high.p2 = $&v(xdut.p2)" >> margin_op.txt
+end
 echo "in_high.d2_1 = $&v(xdut.xcell1.d2)" >> margin_op.txt
 echo "in_high.d3_1 = $&v(xdut.xcell1.d3)" >> margin_op.txt
 echo "in_high.d4_1 = $&v(xdut.xcell1.d4)" >> margin_op.txt
@@ -91,18 +97,29 @@ let vd = v(iout) - v(xdut.xcell2.d4)
 set vs_mc4_2 = $&vs
 set vg_mc4_2 = $&vg
 echo "in_high.mc4_2.vds = $&vd" >> margin_op.txt
+if $cascoded > 0.5
 let vs = v(vdd)
 let vg = v(xdut.o1) - v(vdd)
 let vd = v(xdut.p2) - v(vdd)
 set vs_mpo = $&vs
 set vg_mpo = $&vg
 echo "in_high.mpo.vds = $&vd" >> margin_op.txt
+else
+let vs = v(vdd)
+let vg = v(xdut.o1) - v(vdd)
+let vd = v(xdut.a2) - v(vdd)
+set vs_mpo = $&vs
+set vg_mpo = $&vg
+echo "in_high.mpo.vds = $&vd" >> margin_op.txt
+end
+if $cascoded > 0.5
 let vs = v(xdut.p2)
 let vg = v(xdut.o1) - v(xdut.p2)
 let vd = v(xdut.a2) - v(xdut.p2)
 set vs_mpco = $&vs
 set vg_mpco = $&vg
 echo "in_high.mpco.vds = $&vd" >> margin_op.txt
+end
 let vs = v(vdd)
 let vg = v(xdut.pb) - v(vdd)
 let vd = v(xdut.b1) - v(vdd)
@@ -141,11 +158,13 @@ alter Vrg_stage dc = $vg_mpo
 dc Vrd_stage 0 -0.6 -0.02
 let id = i(Vrd_stage)
 wrdata margin_in_high_mpo.txt id
+if $cascoded > 0.5
 alter Vrs_stagecas dc = $vs_mpco
 alter Vrg_stagecas dc = $vg_mpco
 dc Vrd_stagecas 0 -0.6 -0.02
 let id = i(Vrd_stagecas)
 wrdata margin_in_high_mpco.txt id
+end
 alter Vrs_source dc = $vs_src_1
 alter Vrg_source dc = $vg_src_1
 dc Vrd_source 0 -0.6 -0.02
@@ -170,7 +189,9 @@ echo "in_low.b2 = $&v(xdut.b2)" >> margin_op.txt
 echo "in_low.x1 = $&v(xdut.x1)" >> margin_op.txt
 echo "in_low.x2 = $&v(xdut.x2)" >> margin_op.txt
 echo "in_low.o1 = $&v(xdut.o1)" >> margin_op.txt
+if $cascoded > 0.5
 echo "in_low.p2 = $&v(xdut.p2)" >> margin_op.txt
+end
 echo "in_low.d2_1 = $&v(xdut.xcell1.d2)" >> margin_op.txt
 echo "in_low.d3_1 = $&v(xdut.xcell1.d3)" >> margin_op.txt
 echo "in_low.d4_1 = $&v(xdut.xcell1.d4)" >> margin_op.txt
@@ -214,7 +235,9 @@ echo "i0_low.b2 = $&v(xdut.b2)" >> margin_op.txt
 echo "i0_low.x1 = $&v(xdut.x1)" >> margin_op.txt
 echo "i0_low.x2 = $&v(xdut.x2)" >> margin_op.txt
 echo "i0_low.o1 = $&v(xdut.o1)" >> margin_op.txt
+if $cascoded > 0.5
 echo "i0_low.p2 = $&v(xdut.p2)" >> margin_op.txt
+end
 echo "i0_low.d2_1 = $&v(xdut.xcell1.d2)" >> margin_op.txt
 echo "i0_low.d3_1 = $&v(xdut.xcell1.d3)" >> margin_op.txt
 echo "i0_low.d4_1 = $&v(xdut.xcell1.d4)" >> margin_op.txt
@@ -258,7 +281,9 @@ echo "i0_mid.b2 = $&v(xdut.b2)" >> margin_op.txt
 echo "i0_mid.x1 = $&v(xdut.x1)" >> margin_op.txt
 echo "i0_mid.x2 = $&v(xdut.x2)" >> margin_op.txt
 echo "i0_mid.o1 = $&v(xdut.o1)" >> margin_op.txt
+if $cascoded > 0.5
 echo "i0_mid.p2 = $&v(xdut.p2)" >> margin_op.txt
+end
 echo "i0_mid.d2_1 = $&v(xdut.xcell1.d2)" >> margin_op.txt
 echo "i0_mid.d3_1 = $&v(xdut.xcell1.d3)" >> margin_op.txt
 echo "i0_mid.d4_1 = $&v(xdut.xcell1.d4)" >> margin_op.txt
@@ -302,7 +327,9 @@ echo "i0_top.b2 = $&v(xdut.b2)" >> margin_op.txt
 echo "i0_top.x1 = $&v(xdut.x1)" >> margin_op.txt
 echo "i0_top.x2 = $&v(xdut.x2)" >> margin_op.txt
 echo "i0_top.o1 = $&v(xdut.o1)" >> margin_op.txt
+if $cascoded > 0.5
 echo "i0_top.p2 = $&v(xdut.p2)" >> margin_op.txt
+end
 echo "i0_top.d2_1 = $&v(xdut.xcell1.d2)" >> margin_op.txt
 echo "i0_top.d3_1 = $&v(xdut.xcell1.d3)" >> margin_op.txt
 echo "i0_top.d4_1 = $&v(xdut.xcell1.d4)" >> margin_op.txt

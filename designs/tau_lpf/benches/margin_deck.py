@@ -2,11 +2,11 @@
 
 import pathlib
 
-# Replica of each unit kind: unit subcircuit, polarity
+# Replica of each unit kind: unit subcircuit, polarity. Each kit's settings file gives stage_cascode_replica.
 REPLICAS = {
     "quad": ("tau_quad_unit", "n"), "cascode": ("tau_cascode_unit", "n"),
     "sink": ("nmirror_unit", "n"), "source": ("pmirror_unit", "p"),
-    "stage": ("stage_unit", "p"), "stagecas": ("stage_cascode_unit", "p"),
+    "stage": ("stage_unit", "p"), "stagecas": ("stage_cascode_replica", "p"),
 }
 
 # Devices whose margin is taken: replica, drain, gate, source
@@ -25,6 +25,10 @@ DEVICES = {
     "m2_2": ("quad", "xdut.xcell2.d2", "xdut.a2", "xdut.x2"),
     "mc2_1": ("cascode", "vdd", "xdut.b1", "xdut.xcell1.d2"),
 }
+
+# Replicas, devices and nodes that only a cascoded interstage has, and the drain of its output where it is plain
+CASCODED = {"mpco", "p2"}
+PLAIN_DRAIN = {"mpo": "xdut.a2"}
 
 # Node voltages recorded at each condition
 NODES = {"vr": "xdut.r", "a1": "iin", "a2": "xdut.a2", "b1": "xdut.b1", "b2": "xdut.b2",
@@ -55,10 +59,11 @@ Vsig sig 0 {vdd}
 Iin sig iin dc {iin_dc}
 Bbias vdd ibias I = {i0_set} * (temper + 273.15) / 300.15
 Iref vdd iref dc {iref}
-Vhold hold 0 {vdd / 2}
+Vhold hold 0 {vdd * out_level}
 Vout hold iout 0
 
 Xdut vdd 0 iin iout ibias iref tau_lpf
+Vcascoded cascoded 0 {stage_cascoded}
 
 * one replica unit a kind, biased from the filter's operating point and swept in VDS"""
 
@@ -70,29 +75,50 @@ def deck():
         lines += [f"Xrep_{name} rd_{name} rg_{name} rs_{name} {bulk} {unit}",
                   f"Vrs_{name} rs_{name} 0 0", f"Vrg_{name} rg_{name} rs_{name} 0", f"Vrd_{name} rd_{name} rs_{name} 0"]
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "",
-              "* record the supply", "op", 'echo "vdd = $&v(vdd)" > margin_op.txt']
+              "* record the supply and the interstage kind", "op", "let flag = v(cascoded)", "set cascoded = $&flag",
+              'echo "vdd = $&v(vdd)" > margin_op.txt', 'echo "stage_cascoded = $&v(cascoded)" >> margin_op.txt']
     for condition, iin, i0, devices in CONDITIONS:
         lines += ["", f"* set input DC {iin} and I0 at {i0}", f"alterparam i0_set = {{{i0}}}", "reset",
                   f"alter Iin dc = {iin}", "op"]
-        lines += [f'echo "{condition}.{key} = $&v({node})" >> margin_op.txt' for key, node in NODES.items()]
+        for key, node in NODES.items():
+            line = f'echo "{condition}.{key} = $&v({node})" >> margin_op.txt'
+            lines += cascoded([line]) if key in CASCODED else [line]
         for device in devices:
-            _, drain, gate, source = DEVICES[device]
-            ground = source is None
-            # keep the bias in shell variables, because the sweeps below change the current plot
-            lines += [f"let vs = {'0' if ground else f'v({source})'}",
-                      f"let vg = v({gate}){'' if ground else f' - v({source})'}",
-                      f"let vd = v({drain}){'' if ground else f' - v({source})'}",
-                      f"set vs_{device} = $&vs", f"set vg_{device} = $&vg",
-                      f'echo "{condition}.{device}.vds = $&vd" >> margin_op.txt']
+            lines += bias(condition, device)
         lines.append("* sweep each replica at the device's VGS")
         for device in devices:
             replica = DEVICES[device][0]
             sign = "" if REPLICAS[replica][1] == "n" else "-"
-            lines += [f"alter Vrs_{replica} dc = $vs_{device}", f"alter Vrg_{replica} dc = $vg_{device}",
-                      f"dc Vrd_{replica} 0 {sign}0.6 {sign}{STEP}",
-                      f"let id = i(Vrd_{replica})", f"wrdata margin_{condition}_{device}.txt id"]
+            sweep = [f"alter Vrs_{replica} dc = $vs_{device}", f"alter Vrg_{replica} dc = $vg_{device}",
+                     f"dc Vrd_{replica} 0 {sign}0.6 {sign}{STEP}",
+                     f"let id = i(Vrd_{replica})", f"wrdata margin_{condition}_{device}.txt id"]
+            lines += cascoded(sweep) if device in CASCODED else sweep
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def bias(condition, device):
+    """Control lines that keep a device's bias in shell variables, because the sweeps change the current plot."""
+    _, drain, gate, source = DEVICES[device]
+    ground = source is None
+
+    def lines(drain):
+        return [f"let vs = {'0' if ground else f'v({source})'}",
+                f"let vg = v({gate}){'' if ground else f' - v({source})'}",
+                f"let vd = v({drain}){'' if ground else f' - v({source})'}",
+                f"set vs_{device} = $&vs", f"set vg_{device} = $&vg",
+                f'echo "{condition}.{device}.vds = $&vd" >> margin_op.txt']
+
+    if device in CASCODED:
+        return cascoded(lines(drain))
+    if device in PLAIN_DRAIN:
+        return ["if $cascoded > 0.5", *lines(drain), "else", *lines(PLAIN_DRAIN[device]), "end"]
+    return lines(drain)
+
+
+def cascoded(lines):
+    """Control lines run only where the interstage is cascoded."""
+    return ["if $cascoded > 0.5", *lines, "end"]
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ Vsig sig 0 {vdd}
 Iin sig iin dc 6.4u
 Bbias vdd ibias I = {i0_set} * (temper + 273.15) / 300.15
 Iref vdd iref dc {iref}
-Vhold hold 0 {vdd / 2}
+Vhold hold 0 {vdd * out_level}
 Vout hold iout 0
 
 Xdut vdd 0 iin iout ibias iref tau_lpf
