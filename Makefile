@@ -1,7 +1,7 @@
 # geode-ladder
 PYTHON ?= python3
 BUILD ?= build
-CONFIGS = signoff/tau_lpf_sky130.toml signoff/geode_sky130.toml
+CONFIGS = signoff/tau_lpf_sky130.toml signoff/tau_lpf_sg13g2.toml signoff/geode_sky130.toml
 
 # Take the package from this tree even where another checkout was installed last
 export PYTHONPATH := $(CURDIR)
@@ -17,6 +17,7 @@ install:
 # write every netlist and layout
 cells:
 	$(PYTHON) designs/tau_lpf/build.py --kit sky130 --out $(BUILD)/sky130
+	$(PYTHON) designs/tau_lpf/build.py --kit sg13g2 --out $(BUILD)/sg13g2
 	$(PYTHON) designs/library/build.py --kit sky130 --out $(BUILD)/sky130/library
 
 # unit tests, then sign-off on each configuration
