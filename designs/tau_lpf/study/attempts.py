@@ -72,14 +72,19 @@ def run(config, benches, corners, folder):
     command = ["signoff", "sim", str(config), *benches, "--corner", ",".join(corners), "--schematic",
                "--samples", "0", "-j", "2", "--out", str(folder / "sim")]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    return parse(result.stdout + result.stderr, benches, corners, folder / "sim" / "spec")
+
+
+def parse(output, benches, corners, spec):
+    """The figures of signoff sim's output, with the offsets that the post scripts noted under spec."""
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         match = FIGURE.match(line)
         if not match or match.group(1) not in benches or match.group(2) not in corners:
             continue
         bench, corner, text = match.groups()
         found = figures.setdefault(corner, {})
-        found.update(offsets(folder / "sim" / "spec" / bench / corner / "post.log", bench))
+        found.update(offsets(spec / bench / corner / "post.log", bench))
 
         # record a bench that printed nothing
         if text == NONE:
@@ -93,8 +98,7 @@ def run(config, benches, corners, folder):
     missing = [(bench, corner) for bench in benches for corner in corners
                if not any(key.startswith(bench + ".") for key in figures.get(corner, {}))]
     if missing:
-        raise SystemExit(f"attempts: signoff sim printed no figures for {missing}:\n{result.stdout[-3000:]}"
-                         f"{result.stderr[-2000:]}")
+        raise SystemExit(f"attempts: signoff sim printed no figures for {missing}:\n{output[-3000:]}")
     return figures
 
 
