@@ -1,8 +1,10 @@
-# Sizing study of the Tau Cell low-pass on SKY130
+# Sizing study of the Tau Cell low-pass
 
 The filter is two Tau Cells in cascade with a PMOS mirror between them, and its passband gain must change by at most 3 dB while the input DC steps from 47 nA to 6.4 uA. Every pair of the loop mirrors its partner (M4 mirrors the diode M1, M2 mirrors the diode M3, the interstage output mirrors its diode), so any difference between the drain voltages within a pair tilts the gain over the input range. This study looked for a structure that keeps at least 0.5 dB of the limit at every corner at schematic level, because extraction and mismatch will take some of it, with every voltage made on chip.
 
-## How the study was run
+## SKY130
+
+### How the study was run
 
 `explore.py` writes a flat netlist of the whole filter for a set of sizes, trims I0 at tt to a 1.00 MHz cutoff, and runs the five corners of the specification in parallel, one ngspice thread each. Each corner deck takes the cutoff at 0.5 uA input, the gain at 10 Hz and the cutoff at nine inputs from 47 nA to 6.4 uA, the cutoff at I0 = 3 nA and 2 uA (27 °C values, PTAT), and the supply at 6.4 uA and 2 uA. It uses the kit models through the same files as `signoff` and the kit's compatibility mode (`ngbehavior=hsa`). VR comes from a flipped voltage follower biased from IREF = 1 uA, the bias mirrors are real, and only the testbench sources (input, I0, IREF and the load at 0.9 V) are ideal. The supply figure of these runs also counts the input current.
 
@@ -13,7 +15,7 @@ python3 designs/tau_lpf/study/explore.py --table --out /tmp/tau_explore > design
 
 `variants.json` holds every variant as changes to the first sizes in `explore.py`, and `explore_results.txt` holds one line a variant and corner from the runs made for this record. The cascodes there are written as `[W, L, model]`. With `cas_a` M1 and M4 get cascodes gated by A (MC1 a diode from A over M1, MC4 over M4), with `cas_b` M3 and M2 get cascodes gated by B in the same way, and with `stage_cas` the interstage pair gets a low-voltage cascode gated by its diode node. `cas_b_stack` instead stacks a diode over B, so that M2's cascode holds M2's drain at B.
 
-## Attempts on the gain change
+### Attempts on the gain change
 
 Worst gain change over the five corners, with the explore runs above. Every variant met the tuning range at these sizes except where noted.
 
@@ -34,7 +36,7 @@ The standard-threshold cascodes (`ab_std`, `abis_std`) are the structure that th
 
 Cascodes of 20/0.5 in place of 40/0.5 cost 0.04 dB and halve the gate capacitance at A, whose pole lowers the cutoff at 47 nA (the stretch row fc_dcin). Shorter bias units (`L3`, `L5`) lose output resistance at X and raise the gain change, so the 10/10 units stay.
 
-## The block on the benches
+### The block on the benches
 
 The chosen structure was then described as the block `tau_lpf` in `designs/tau_lpf/cells.py`, netlisted from that description (loop devices of 2/1 units, cascodes of 10/0.5 units) and run through `signoff run signoff/tau_lpf_sky130.toml` with the project's benches. Four steps were needed on the block.
 
@@ -46,6 +48,49 @@ The chosen structure was then described as the block `tau_lpf` in `designs/tau_l
 | 4 | sink units 20/10, the 1 MHz setting trimmed to 787 nA and the highest I0 raised to 2.6 uA | sink margins 59 and 62 mV at fast_hot, gain change 1.62 dB at fast_cold, 2.23 MHz at slow_cold for the top setting |
 
 Step 4 is the design. Its figures are in the filter's README.
+
+## SG13G2
+
+The same block was netlisted for SG13G2 and run with the project's benches. With the first SG13G2 sizes in the SKY130 structure (variant `kit_first`: thin-oxide loop 16/4 and 40/4 um, thin-oxide cascodes, sinks and sources) the two rows that the plan marks at risk failed. The gain changed by 2.74 dB (slow_cold) to 12.9 dB (fast_hot) over the input DC, over the limit at four corners, and the cutoff at the lowest setting read 317 kHz (fast_hot) to 1.93 MHz (fast_cold). The fc rows and tune_high failed as well, because the loop was not working as a translinear loop.
+
+### How the study was run
+
+`attempts.py` builds the filter from `cells.py` with the sizes of one variant of `sg13g2_variants.json` and runs the project's `ac`, `dcin`, `tune` and `op` benches at the five corners through `signoff sim` on that netlist. Each variant lists only what it changes against `kit_first`, whose sizes and settings are complete. With `--trim` the 1 MHz setting is first trimmed at tt (three steps), and the highest setting is four times the 1 MHz setting. `--table` writes `sg13g2_attempts.md`, one line a variant and corner, from the runs. A tuning setting whose gain at 10 Hz moved more than 3 dB prints no cutoff, and the table then gives that gain offset from the tune bench's note.
+
+```
+python3 designs/tau_lpf/study/attempts.py VARIANT --trim
+python3 designs/tau_lpf/study/attempts.py --table
+```
+
+The variant `chosen` is the design, and a test holds its sizes equal to the SG13G2 sizes of `cells.py`. The zero-gate currents quoted below are from `offstate_sg13g2.md`.
+
+### Causes
+
+Gain change. Every pair of the loop mirrors its partner, and the SKY130 structure keeps each pair at equal drain voltages with cascodes gated by the pair's own diode node. The diode then keeps VDS = VGS(diode) − VGS(cascode). sg13_lv_nmos has so low a threshold that its diodes sit at a small VGS at low current, and at the hot corners a small fraction of the thin-oxide cascode's VGS, so M1 and M3 were pressed out of saturation. Their VDS then differs from their partners' with the current, and the gain tilts over the input range. The sinks add to it: a thin-oxide sink output sits at X, which follows the input, while its diode sits at VGS, and I2 = 2·I0 − I3 carries that error twice into each cell. The interstage cascodes had to share the 0.17 V between A of cell 2 (0.91 V at 6.4 uA at slow_hot and slow_cold in the design's margin run) and the 1.08 V supply with the output itself.
+
+Tuning low end. The lowest I0 is 5.3 nA at 125 °C for the 4 nA setting. sg13_lv_nmos conducts 111 nA per square (10/10 um) and 51 nA per square (10/1 um) at zero gate voltage at ff and 125 °C, sg13_lv_pmos 1.4 nA per square, and the thick-oxide devices 11 to 52 pA per square. A thin-oxide sink, shunt or loop device at the lowest setting therefore works with its gate below its source, and a diode-connected one loses its VDS, so the mirrors and the loop no longer copy I0. At fast_hot and 3 nA with the SKY130 structure and thin-oxide sizes the cutoff read 317 kHz (`kit_first`).
+
+### Attempts
+
+Worst figures over the five corners from `sg13g2_attempts.md`. "No cutoff" means that the tune bench printed none at the corners named, because the gain at 10 Hz moved more than 3 dB.
+
+| variant | change | gain change, worst (dB) | tune low | tune high |
+|---|---|---|---|---|
+| `kit_first` | first SG13G2 sizes, SKY130 structure | 12.9 (fast_hot) | 317 kHz to 1.93 MHz | 0.89 MHz at fast_hot |
+| `long_diodes` | loop 4/10 units, cascodes 80/1 a slot | 11.1 (fast_cold) | no cutoff at slow_hot and fast_hot | no cutoff |
+| `hv_bias_l4` | thick-oxide sinks 10/10 and sources 5/10 | 6.50 (slow_hot) | no cutoff at four corners | no cutoff |
+| `hvn` | thick-oxide sinks 10/2, thin-oxide sources | 5.88 (slow_cold) | no cutoff at slow_hot and fast_hot | no cutoff at slow_hot and fast_hot |
+| `stage_cascode` | as `hvn`, interstage cascodes 80/0.5 | 4.47 (fast_cold) | no cutoff at slow_hot and fast_hot | no cutoff at slow_hot and fast_hot |
+| `small_loop_stage1` | as `stage_cascode`, loop 2/1 units, interstage 25/1 | 4.04 (fast_cold) | no cutoff at slow_hot and fast_hot | no cutoff at fast_hot |
+| `hv_loop_wide` | as `small_loop_stage1`, thick-oxide loop 20/0.45 units | 3.26 (slow_hot) | no cutoff at fast_hot (+10.2 dB) | no cutoff at fast_hot (−3.8 dB) |
+| `high_out_lv_shunt` | thick-oxide sinks 10/4, IOUT held at 0.85 VDD | 3.06 (fast_hot) | no cutoff at fast_hot (+11.1 dB) | at least 2.06 MHz |
+| `plain_stage` | as `high_out_lv_shunt`, interstage mirror without cascodes | 3.06 (fast_hot) | no cutoff at fast_hot (+10.8 dB) | no cutoff at fast_hot (−3.0 dB) |
+| `plain_stage_shunt` | as `plain_stage`, thick-oxide shunt 80/0.5 | 4.50 (slow_hot) | no cutoff at fast_hot | at least 2.06 MHz |
+| `hv_sources` | as `plain_stage`, thick-oxide sources 20/1 units | 3.01 (fast_hot) | no cutoff at fast_hot | at least 2.73 MHz |
+| `hv_sources_shunt` | thick-oxide sources and shunt, plain interstage | 2.00 (slow_hot) | 3.85 kHz at most, no cutoff at fast_hot (+3.2 dB) | at least 2.21 MHz |
+| `chosen` | as `hv_sources_shunt`, lowest setting 4 nA | 2.00 (slow_hot) | 5.14 kHz at most (fast_cold) | at least 2.21 MHz |
+
+Several variants also fail the supply row at the highest setting, which is four times their 1 MHz setting, and the table gives the supply at every corner. Sizes and cascodes on thin-oxide devices (`long_diodes` to `small_loop_stage1`, and the other variants of the table) brought the gain change down to about 4 dB and no further, and the tuning low end never read at the hot corners. The thick-oxide loop (`hv_loop_wide`) is the step that gave the diodes their VDS under thin-oxide cascodes: the gain change fell to 3.26 dB and the low end read at every corner but fast_hot. Holding IOUT at 0.85 VDD gave MC4 of cell 2 its VDS. The thick-oxide shunt alone raised VR at the hot corners and cost the slow_hot gain (`plain_stage_shunt`, 4.50 dB), and thick-oxide sources alone left fast_hot at 3.01 dB (`hv_sources`). With both, the gain change is at most 2.00 dB and the I0 sources no longer leak against the lowest setting. The last 3.2 dB of gain offset at fast_hot and 3 nA went with a lowest setting of 4 nA, which reads 4.58 to 5.14 kHz and so keeps the margin that the 3 nA setting was chosen for. The plan had judged tune_low out of reach by any sizing of thin-oxide devices, and that holds in this record. The thick-oxide devices, which that judgement did not count, are what met it.
 
 ## Other decks
 
