@@ -4,11 +4,13 @@ Design review
 The plan of the Tau Cell low-pass was reviewed before any design work by working concrete cases through it at
 their worst corners. The table keeps each fault that was shown, the fix that the plan took, and the test or run
 that covers it. Rows DR1 to DR9 come from the first review of the plan. DR10 comes from a second review and was
-checked here with a probe simulation. DR12 comes from the review of the changed plan.
+checked here with a probe simulation. DR11 to DR13 come from the review of the changed plan.
 
-The filter is built on SKY130 as a netlisted block at schematic level, and every figure below comes from
-``signoff run signoff/tau_lpf_sky130.toml`` on that schematic at commit 1cba4e2. Its layout is not drawn yet. A row
-whose part is not built says so, and its item stands in ``signoff/pending``.
+The filter is built on SKY130 and on SG13G2 as a netlisted block at schematic level. The SKY130 figures below
+come from ``signoff run signoff/tau_lpf_sky130.toml`` on that schematic at commit f47862b (the same figures as at
+commit 1cba4e2), and the SG13G2 figures from ``signoff run signoff/tau_lpf_sg13g2.toml`` at commit 2cb652b. The
+layout is not drawn yet on either kit. A row whose part is not built says so, and its item stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +39,10 @@ whose part is not built says so, and its item stands in ``signoff/pending``.
      - The lowest setting is at most 3 nA at 27 °C, about 6 kHz at tt, and the leakage at X is budgeted.
      - spec:tune_low at every corner on the schematic with the lowest setting at 3 nA: 5.06 kHz at fast_cold and
        5.73 kHz at fast_hot, where the junctions at X leak most. The capacitor is the kit MIM device at the
-       corner's capacitor corner. The row stays open until the layout is extracted.
+       corner's capacitor corner. On SG13G2 the lowest setting is 4 nA, because at 3 nA the gain at fast_hot
+       moved 3.2 dB and no cutoff was printed (``designs/tau_lpf/study/README.md``); at 4 nA spec:tune_low reads
+       4.58 to 5.14 kHz, inside the margin that the 3 nA setting was chosen for. The rows stay open until the
+       layout is extracted.
    * - DR3
      - A strong-inversion 2·I0 sink at X leaves saturation. At SKY130 slow_hot and 47 nA, M2 carries 0.26 uA
        instead of 0.665 uA, one cell gains 4.4 dB, and the pole stalls at the top I0.
@@ -62,8 +67,10 @@ whose part is not built says so, and its item stands in ``signoff/pending``.
      - high
      - The drains of M2, M4 and the sink are cascoded or held at their diode partners' voltages where they fit,
        with a schematic ``dcin`` sweep at all five corners on both kits before any filter layout.
-     - On SKY130 the schematic ``dcin`` runs at all five corners: 0.88 to 1.62 dB (spec:gain_dcin, met on the
-       schematic). SG13G2 is not built yet.
+     - The schematic ``dcin`` runs at all five corners on both kits: 0.88 to 1.62 dB on SKY130 and 0.63 to
+       2.00 dB on SG13G2 (spec:gain_dcin, met on the schematic). On SG13G2 the loop devices are thick-oxide, so
+       each diode keeps its VDS under a thin-oxide cascode gated by its own node, and the sinks are thick-oxide
+       10 um wide by 4 um long. The attempts are recorded in ``designs/tau_lpf/study/README.md``.
    * - DR6
      - A symbolic study with gm, gds and capacitances only puts the pole at 0.850 MHz against 1.015 MHz in
        ``.ac``, because M2's source is X and its bulk is VSS.
@@ -109,6 +116,20 @@ whose part is not built says so, and its item stands in ``signoff/pending``.
        Every cascode is counted in the ``margin`` bench, whose line under the interstage diode keeps 7 mV at
        slow_cold, and the sink keeps at least 59 mV over its VDSsat, so ``tau_lpf:headroom:cascodes`` and
        ``tau_lpf:headroom:sink_vdsat`` are closed. The attempts are in ``designs/tau_lpf/study/README.md``.
+   * - DR11
+     - tune_low on SG13G2 cannot be met by any sizing of thin-oxide devices. A device must carry the lowest I0
+       at fast_hot and the highest I0 in saturation, a ratio of 4,240 to 6,870 between its top current and its
+       zero-gate current, while sg13_lv_nmos offers 20 to 260 and sg13_lv_pmos 580 to 2,960.
+     - high
+     - A structural change, or three recorded attempts at fast_hot and the row listed as unmet.
+     - ``designs/tau_lpf/study/offstate_sg13g2.sp`` measures the zero-gate currents in the project: at ff and
+       125 °C sg13_lv_nmos conducts 111 nA per square and sg13_hv_nmos 52 pA, and the 6.9 uA to zero-gate ratio
+       of a 10/10 um device is 73 for sg13_lv_nmos and 1.3·10⁵ for sg13_hv_nmos. None of the 17 variants with a
+       thin-oxide loop met the row at fast_hot (317 kHz, or a gain offset of 10.7 to 32.1 dB and no cutoff, in
+       ``designs/tau_lpf/study/sg13g2_attempts.md``). The design
+       takes thick-oxide devices for the loop, sinks, I0 sources and the shunt at R, which the judgement above
+       did not count, and a lowest setting of 4 nA. SG13G2 ``tune`` reads 5.08 kHz at fast_hot and ``margin``
+       gives M3 167 mV of VDS at the lowest I0 there.
    * - DR12
      - Bias levels derived from I0 move with the tuning. An M2 cascode biased from I0 leaves M2 0.2 mV of VDS at
        fast_hot and the lowest I0, and the cutoff there reads 87 kHz.
@@ -116,5 +137,20 @@ whose part is not built says so, and its item stands in ``signoff/pending``.
      - No level is derived from I0. VR comes from a follower biased from IREF, and the M2 cascode is gated by B
        of its own cell.
      - The ``margin`` bench prints M2's VDS margin and VR at the lowest, 1 MHz and highest I0 at every corner
-       (VR 180 to 292 mV, constant within 1 mV over the tuning at each corner; M2 within 1 mV of its droop
-       VDSsat or above it), and spec:tune_low reads 5.73 kHz at fast_hot on the schematic.
+       on both kits. On SKY130 VR is 180 to 292 mV, constant within 1 mV over the tuning at each corner, M2 is
+       within 1 mV of its droop VDSsat or above it, and spec:tune_low reads 5.73 kHz at fast_hot. On SG13G2 VR
+       is 176 to 290 mV, constant within 1 mV over the tuning, M2 keeps 233 mV or more over its VDSsat, and
+       spec:tune_low reads 5.08 kHz at fast_hot.
+   * - DR13
+     - SG13G2 cascodes with gates that track A do not fit at slow_cold and 6.4 uA: M4 of cell 1 had −7 mV
+       before VDSsat, the interstage output −6 mV and M4 of cell 2 −72 mV under a load at VDD/2.
+     - high
+     - One headroom line a cascode in the margin bench at slow_cold, the lowest VR that the sink allows, an
+       IOUT load level chosen for SG13G2, and ``dcin`` at every corner.
+     - The SG13G2 ``margin`` bench prints a line for every cascode and device at 6.4 uA at every corner. At
+       slow_cold M4 of cell 1 keeps 319 mV and its cascode 36 mV over their VDSsat, M4 of cell 2 332 mV and
+       its cascode 315 mV under the load, now at 0.85 VDD, and the interstage output, without a cascode on
+       SG13G2, 78 mV. VR is 176 mV at slow_cold and the sink keeps 62 mV over its VDSsat there. At slow_hot
+       the cascode of M4 in cell 1 is 35 mV under its droop VDSsat and the budget lines over A of cell 2 and
+       over B miss their 100 mV of room by 50 and 41 mV (listed in ``signoff/pending``), while spec:gain_dcin
+       reads 2.00 dB there and 0.63 to 1.46 dB at the other corners.

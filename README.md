@@ -1,8 +1,8 @@
 # geode-ladder
 
-geode-ladder is a Python library of matched analog primitives for the open PDKs. You describe each primitive once, as a Python object that holds its ports, its devices, a grid of unit slots with dummies and its guard ring. From that one description the library's own netlister writes the SPICE subcircuit and its own tiler writes the GDS through `klayout.db`, so the schematic and the layout cannot drift apart. The kit's PCells are not used. The MOS unit is drawn from the kit's layers and rules, which `geode/kit/sky130.py` holds under the names of the rule manual.
+geode-ladder is a Python library of matched analog primitives for the open PDKs. You describe each primitive once, as a Python object that holds its ports, its devices, a grid of unit slots with dummies and its guard ring. From that one description the library's own netlister writes the SPICE subcircuit and its own tiler writes the GDS through `klayout.db`, so the schematic and the layout cannot drift apart. The kit's PCells are not used. The MOS unit is drawn from the kit's layers and rules, which `geode/kit/sky130.py` holds under the names of the rule manual. `geode/kit/sg13g2.py` names the SG13G2 devices and the way the netlist instantiates them (sizes in metres, fingers as `ng`), but it has no drawing roles yet.
 
-SKY130 (sky130A) is the kit that is built so far. SG13G2 (ihp-sg13g2) follows. The first block is the second-order Tau Cell log-domain low-pass in `designs/tau_lpf`. It is described as one block of the library's primitives and netlisted from that description, and its benches run on that schematic at every corner of the specification. Its layout is not drawn yet. `designs/tau_lpf/README.md` is its design note.
+SKY130 (sky130A) is the kit that is drawn so far. On SG13G2 (ihp-sg13g2) the library writes netlists only, and the tiler refuses an SG13G2 cell with a `NotDrawn` error that says so. The first block is the second-order Tau Cell log-domain low-pass in `designs/tau_lpf`. It is described as one block of the library's primitives, with one table of sizes for each kit, and netlisted for both kits from that description. Its benches run on those schematics at every corner of each kit's specification. Its layout is not drawn yet. `designs/tau_lpf/README.md` is its design note.
 
 ## Getting started
 
@@ -20,6 +20,7 @@ CI calls `.ci/run`, which runs `make test` and prints `signoff/pending`.
 | path | what `make` writes there |
 |---|---|
 | `build/sky130/spice/CELL.spice`, `build/sky130/gds/CELL.gds` | the filter's cells, from `designs/tau_lpf/cells.py` |
+| `build/sg13g2/spice/CELL.spice` | the filter's cells on SG13G2, netlists only |
 | `build/sky130/library/spice/`, `build/sky130/library/gds/` | the library's own cells, from `designs/library/cells.py` |
 | `build/signoff/CONFIG/` | the report and logs of each `signoff run` |
 
@@ -92,7 +93,7 @@ caps = caparray("cap", "sky130", MimUnit(5.0, 5.0), [("C1", "X1", "R", 4), ("C2"
 
 Each capacitor is given as its name, top net, bottom net and unit count. The units go four at a time into two rows, the first row's half mirrored about its middle and the second row the same halves swapped, so the array above is ABBA over BAAB inside 16 dummies, 4 by 6 slots in all. Units left over are paired about the centre. The check holds every capacitor's centroid within half a slot of the array's centre. Both plates of a dummy are on the dummy net. The ports are the top nets, then the bottom nets and the dummy net where each is first used (X1 X2 R). The netlist holds the unit subcircuit `cap_unit TOP BOTTOM` and one instance per slot, for example `XC1_1 X1 R cap_unit` and `XDUMMY_1 R R cap_unit`.
 
-The layouts of blocks and capacitor arrays are not drawn yet. `tiler.tile()` refuses them with a `NotDrawn` error, which is a `DescriptionError`, and `make` writes only their netlists and prints a line that says so. The same holds for a primitive of the low-threshold kinds `nmos_lvt` and `pmos_lvt` (sky130_fd_pr__nfet_01v8_lvt and pfet_01v8_lvt), because the tiler does not draw the lvtn layer yet. The filter's cascodes are of these kinds.
+The layouts of blocks and capacitor arrays are not drawn yet. `tiler.tile()` refuses them with a `NotDrawn` error, which is a `DescriptionError`, and `make` writes only their netlists and prints a line that says so. The same holds for a primitive of the low-threshold kinds `nmos_lvt` and `pmos_lvt` (sky130_fd_pr__nfet_01v8_lvt and pfet_01v8_lvt), because the tiler does not draw the lvtn layer yet. The filter's cascodes on SKY130 are of these kinds. The thick-oxide kinds `nmos_hv` and `pmos_hv` of SG13G2 (sg13_hv_nmos, sg13_hv_pmos) are netlisted in the same way.
 
 Two more helpers describe primitives. `quad()` takes the optional `counts`, the ratio units of M1 to M4 (`[2, 5, 5, 2]` gives 4, 10, 10 and 4 slots), and `drains`, which gives a device a drain net of its own in place of M1's A, M2's rail, M3's B or M4's OUT (`{"M4": "Y"}`, for example). Its ports are then A, B, R and X, OUT while M4 keeps it, the new drain nets in the order M1 to M4, and VDD and VSS where a device still reaches them. Without these arguments the quad is the one described above. `centroid(name, kit, unit, devices, counts)` places any list of `Device`s of one unit size in two rows of common centroid with a dummy at both ends of each row, as a mirror does. Every bulk and the ring are on the rail of the unit's kind, and the ports are the devices' nets in order of first use, then the rail.
 
@@ -102,7 +103,7 @@ A cell of the filter is an instance in the block that `tau_lpf()` in `designs/ta
 
 ## Bench post scripts
 
-The filter's testbenches are plain ngspice decks. After each run of a deck, signoff runs the bench's post command in the project's root with `SIGNOFF_DIR` naming the run's folder. `tools/bench_post.py` reads the files that the deck wrote there and prints its figures as `name = number` lines, which signoff holds against the rows of `signoff/tau_lpf_sky130.limits.toml`. Its functions are in `tools/response.py`. A bench names its subcommand in the configuration, for example `post = "python3 tools/bench_post.py thd --f0 100e3"`.
+The filter's testbenches are plain ngspice decks. After each run of a deck, signoff runs the bench's post command in the project's root with `SIGNOFF_DIR` naming the run's folder. `tools/bench_post.py` reads the files that the deck wrote there and prints its figures as `name = number` lines, which signoff holds against the rows of each kit's limits file. The benches are the same on both kits. Each configuration includes its kit's settings file (`designs/tau_lpf/benches/sky130.sp` or `sg13g2.sp`) in every bench through `[spice] include`. Its functions are in `tools/response.py`. A bench names its subcommand in the configuration, for example `post = "python3 tools/bench_post.py thd --f0 100e3"`.
 
 | command | reads | prints |
 |---|---|---|
