@@ -24,7 +24,8 @@ FIRST = "kit_first"
 CORNERS = ["tt", "slow_hot", "fast_cold", "slow_cold", "fast_hot"]
 FIGURE = re.compile(r"^(\w+) (\w+): (.*)$")
 PAIR = re.compile(r"^(\w+)=(-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
-# Highest setting against the 1 MHz setting
+# First guess of the 1 MHz setting, and the highest setting against it
+START_I0 = 600e-9
 HIGH = 4
 NONE = "no line 'name = number' was printed"
 OFFSET = re.compile(r"^note: the (lowest|highest) setting's gain at 10 Hz is ([0-9.]+) dB (above|below) ")
@@ -156,14 +157,15 @@ def main():
         (HERE / "sg13g2_attempts.md").write_text(TITLE + table(variants))
         print(f"attempts: wrote {HERE / 'sg13g2_attempts.md'}")
         return
-    variant = variants[args.variant]
+    if args.variant not in variants:
+        parser.error(f"no variant {args.variant!r} in sg13g2_variants.json")
     folder = ROOT / "build" / "study" / "sg13g2" / args.variant
     folder.mkdir(parents=True, exist_ok=True)
     config = build(variants, args.variant, folder)
 
-    # trim the 1 MHz setting at tt, twice, since the cutoff is nearly linear in I0
+    # trim the 1 MHz setting at tt in three steps, scaling I0 by the cutoff's error
     if args.trim:
-        i0 = float(variant.get("settings", {}).get("i0_1mhz", "600e-9").replace("n", "e-9").replace("u", "e-6"))
+        i0 = START_I0
         for _ in range(3):
             fc = run(config, ["ac"], ["tt"], folder)["tt"]["ac.fc_hz"]
             i0 *= 1e6 / fc
