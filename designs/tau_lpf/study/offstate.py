@@ -37,9 +37,11 @@ WORKERS = 2
 FIGURES = ["minus", "zero", "plus", "zero_low", "drive"]
 EXPECTED = {"target"} | {f"{figure}_{device}" for figure in FIGURES for device in DEVICES}
 
-# set the leak level from the lowest I0
-# A device that carries the lowest I0, 3 nA at 27 C and PTAT to 125 C, may leak a tenth of it.
-LOWEST_I0_HOT = 3e-9 * 398.15 / 300.15
+# set the leak level from the filter's lowest I0 on SG13G2
+# A device that carries the lowest setting, PTAT from 27 C to 125 C, may leak a tenth of it.
+SETTINGS = ROOT / "designs" / "tau_lpf" / "benches" / "sg13g2.sp"
+LOWEST_I0 = float(re.search(r"^\.param i0_low = (\d+(?:\.\d+)?)n$", SETTINGS.read_text(), re.M).group(1)) * 1e-9
+LOWEST_I0_HOT = LOWEST_I0 * 398.15 / 300.15
 LEAK_LIMIT = LOWEST_I0_HOT / 10
 
 LINE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?\d+\.\d+e[-+]\d+)$")
@@ -197,31 +199,15 @@ def report(results, seconds, total, command):
         f"{total:.1f} s in all, the longest {seconds[label(*slowest)]:.1f} s ({heading_of(*slowest)}), and every run ended with code 0 "
         f"and printed every figure.", ""]
 
-    # tabulate the zero-gate current per square at every corner
-    lines += ["## Zero-gate current per square at 0.6 V", "",
-              "Each value is the drain current at zero drive and 0.6 V on the drain, times L/W.", ""]
-    lines += ["| device | W/L (um) | " + " | ".join(heading_of(*pair) for pair in order) + " |",
-              "|---|---|" + "---|" * len(order)]
-    for device in DEVICES:
-        w, l = size(device)
-        cells = [amps(square(results[label(*pair)][f"zero_{device}"], device)) for pair in order]
-        lines.append(f"| sg13_{kind(device)} | {w}/{l} | " + " | ".join(cells) + " |")
-    lines.append("")
-
-    # tabulate the raw zero-gate current at every corner
-    lines += ["## Zero-gate current of each device at 0.6 V", "",
-              "These are the same runs without the scaling to one square.", ""]
-    lines += ["| device | W/L (um) | " + " | ".join(heading_of(*pair) for pair in order) + " |",
-              "|---|---|" + "---|" * len(order)]
-    for device in DEVICES:
-        w, l = size(device)
-        cells = [amps(results[label(*pair)][f"zero_{device}"]) for pair in order]
-        lines.append(f"| sg13_{kind(device)} | {w}/{l} | " + " | ".join(cells) + " |")
-    lines.append("")
+    # tabulate the zero-gate current at every corner, per square and raw
+    lines += corner_table(results, order, "Zero-gate current per square at 0.6 V",
+                          "Each value is the drain current at zero drive and 0.6 V on the drain, times L/W.", True)
+    lines += corner_table(results, order, "Zero-gate current of each device at 0.6 V",
+                          "These are the same runs without the scaling to one square.", False)
 
     # tabulate the drive steps at ff and 125 C against the leak limit
     lines += [f"## Gate drive steps at {heading_of(*WORST)}", "",
-              f"The lowest I0 of the filter is 3 nA at 27 °C, which is {amps(LOWEST_I0_HOT)} at 125 °C when it is "
+              f"The lowest I0 of the filter on SG13G2 is {amps(LOWEST_I0)} at 27 °C, which is {amps(LOWEST_I0_HOT)} at 125 °C when it is "
               f"scaled PTAT. A device that carries it should leak less than a tenth of that, {amps(LEAK_LIMIT)}. "
               f"The last column compares the raw zero-gate current at 0.6 V with that level.", ""]
     lines += ["| device | W/L (um) | drive −0.1 V | drive 0 | drive +0.1 V | drive 0 per square | below "
@@ -286,6 +272,19 @@ def report(results, seconds, total, command):
               "bench of the project was simulated.", ""]
     return "\n".join(lines)
 
+
+
+def corner_table(results, order, title, note, per_square):
+    """One table of the zero-gate current of every device at every corner and temperature."""
+    lines = [f"## {title}", "", note, ""]
+    lines += ["| device | W/L (um) | " + " | ".join(heading_of(*pair) for pair in order) + " |",
+              "|---|---|" + "---|" * len(order)]
+    for device in DEVICES:
+        w, l = size(device)
+        values = [results[label(*pair)][f"zero_{device}"] for pair in order]
+        cells = [amps(square(value, device) if per_square else value) for value in values]
+        lines.append(f"| sg13_{kind(device)} | {w}/{l} | " + " | ".join(cells) + " |")
+    return lines + [""]
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)

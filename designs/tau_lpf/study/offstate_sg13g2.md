@@ -3,7 +3,7 @@
 
 This page gives the drain current of single devices of the IHP SG13G2 kit with the gate at the source potential, which this page calls the zero-gate current. It covers sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos at W/L of 10/10, 4/4 and 10/1 um, at the corners tt, ff and ss of the kit's MOS corner libraries and at −40, 27 and 125 °C. Each NMOS has its source and bulk at 0 V and each PMOS has them at a 1.2 V supply. The gate drive is VGS for an NMOS and VSG for a PMOS, so a positive drive turns either one on. The drain sits 0.6 V from the source unless a table says 0.2 V. The figure is the current in the drain terminal, so it also holds the model's drain junction, GIDL and gate-to-drain tunnelling currents. A current per square is the current times L/W.
 
-The deck `offstate_sg13g2.sp` holds all twelve devices at tt and 27 °C. The script `offstate.py` writes one copy of it for each of the 9 corners and temperatures, with the corner section and the temperature replaced, and runs each with ngspice in its own folder under `build/study/offstate/`, two at a time with one thread each and the kit's PSP models loaded through OSDI from /opt/pdk. The 9 runs took 2.9 s in all, the longest 0.8 s (ff 125 °C), and every run ended with code 0 and printed every figure.
+The deck `offstate_sg13g2.sp` holds all twelve devices at tt and 27 °C. The script `offstate.py` writes one copy of it for each of the 9 corners and temperatures, with the corner section and the temperature replaced, and runs each with ngspice in its own folder under `build/study/offstate/`, two at a time with one thread each and the kit's PSP models loaded through OSDI from /opt/pdk. The 9 runs took 2.4 s in all, the longest 0.8 s (ff 27 °C), and every run ended with code 0 and printed every figure.
 
 ## Zero-gate current per square at 0.6 V
 
@@ -45,9 +45,9 @@ These are the same runs without the scaling to one square.
 
 ## Gate drive steps at ff 125 °C
 
-The lowest I0 of the filter is 3 nA at 27 °C, which is 3.98 nA at 125 °C when it is scaled PTAT. A device that carries it should leak less than a tenth of that, 398 pA. The last column compares the raw zero-gate current at 0.6 V with that level.
+The lowest I0 of the filter on SG13G2 is 4 nA at 27 °C, which is 5.31 nA at 125 °C when it is scaled PTAT. A device that carries it should leak less than a tenth of that, 531 pA. The last column compares the raw zero-gate current at 0.6 V with that level.
 
-| device | W/L (um) | drive −0.1 V | drive 0 | drive +0.1 V | drive 0 per square | below 398 pA |
+| device | W/L (um) | drive −0.1 V | drive 0 | drive +0.1 V | drive 0 per square | below 531 pA |
 |---|---|---|---|---|---|---|
 | sg13_lv_nmos | 10/10 | 11.2 nA | 111 nA | 709 nA | 111 nA | no |
 | sg13_lv_nmos | 4/4 | 5.89 nA | 60.3 nA | 450 nA | 60.3 nA | no |
@@ -75,7 +75,7 @@ The highest I0 of the filter is 2.6 uA at 27 °C, 3.45 uA at 125 °C. The top cu
 
 ## What the runs say
 
-At ff 125 °C with 0.6 V on the drain, the sg13_lv_nmos leaks more than 398 pA at every size, up to 514 nA at 10/1, which is 129 times the lowest I0 at 125 °C. The sg13_lv_pmos leaks more than 398 pA at every size, up to 6.74 nA at 10/1, which is 1.69 times the lowest I0 at 125 °C. The sg13_hv_nmos stays below 398 pA at every size that was run. The sg13_hv_pmos stays below 398 pA at every size that was run. Of the devices above that level, a drive of −0.1 V brings only sg13_lv_pmos at 4/4 below it. The smallest top to zero-gate ratio at 10/10 is 73.4, for sg13_lv_nmos.
+At ff 125 °C with 0.6 V on the drain, the sg13_lv_nmos leaks more than 531 pA at every size, up to 514 nA at 10/1, which is 97 times the lowest I0 at 125 °C. The sg13_lv_pmos leaks more than 531 pA at every size, up to 6.74 nA at 10/1, which is 1.27 times the lowest I0 at 125 °C. The sg13_hv_nmos stays below 531 pA at every size that was run. The sg13_hv_pmos stays below 531 pA at every size that was run. Of the devices above that level, a drive of −0.1 V brings only sg13_lv_pmos at 4/4 below it. The smallest top to zero-gate ratio at 10/10 is 73.4, for sg13_lv_nmos.
 
 ## What was not run
 
