@@ -153,7 +153,7 @@ The tiler can draw into a layout that you pass in. It keeps that layout's databa
 
 ## Results
 
-The figures below come from `signoff run signoff/tau_lpf_sky130.toml` (139 s) and `signoff run signoff/geode_sky130.toml` (6 s) in `make test` at commit 1cba4e2 plus its documents. The filter's run ends SIGNOFF OPEN: drc, lvs and pex pass on its nine drawn cells, every row of the specification is met on the schematic at every corner, and the rows stay open because the filter has no layout. Its figures are in `designs/tau_lpf/README.md`. The library run ends SIGNOFF OPEN, with lvs, pex and the ratio rows passing on every cell and drc passing on all but `nmirror_big`.
+The figures below come from `.ci/run` on a clean clone of commit 1758d44 with an empty HOME, which took 4 min 2 s in all. Its `make test` ran `signoff run signoff/tau_lpf_sky130.toml` (121 s), `signoff run signoff/tau_lpf_sg13g2.toml` (91 s) and `signoff run signoff/geode_sky130.toml` (5 s). The SKY130 filter run ends SIGNOFF OPEN: drc, lvs and pex pass on its nine drawn cells, every row of the specification is met on the schematic at every corner, and the rows stay open because the filter has no layout. The SG13G2 filter run ends SIGNOFF OPEN in the same way, with every row met on the schematic at every corner and no cell drawn. The filter's figures on both kits are in `designs/tau_lpf/README.md`. The library run ends SIGNOFF OPEN, with lvs, pex and the ratio rows passing on every cell and drc passing on all but `nmirror_big`.
 
 | cell of the filter | what it is | area (um²) | wiring capacitance (fF) |
 |---|---|---|---|
