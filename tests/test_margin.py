@@ -170,3 +170,9 @@ def test_command_fails_without_a_run(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "tools" / "bench_post.py"), "margin"], capture_output=True,
                             text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode != 0 and "margin_op.txt" in result.stderr
+
+
+def test_margin_deck_is_its_generator_output():
+    sys.path.insert(0, str(ROOT / "designs" / "tau_lpf" / "benches"))
+    import margin_deck
+    assert (ROOT / "designs" / "tau_lpf" / "benches" / "margin.sp").read_text() == margin_deck.deck()

@@ -26,7 +26,7 @@ DEVICES = {
     "mc2_1": ("cascode", "vdd", "xdut.b1", "xdut.xcell1.d2"),
 }
 
-# Replicas, devices and nodes that only a cascoded interstage has, and the drain of its output where it is plain
+# Devices and nodes that only a cascoded interstage has, and the drain of its output where it is plain
 CASCODED = {"mpco", "p2"}
 PLAIN_DRAIN = {"mpo": "xdut.a2"}
 

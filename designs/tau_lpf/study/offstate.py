@@ -40,7 +40,17 @@ EXPECTED = {"target"} | {f"{figure}_{device}" for figure in FIGURES for device i
 # set the leak level from the filter's lowest I0 on SG13G2
 # A device that carries the lowest setting, PTAT from 27 C to 125 C, may leak a tenth of it.
 SETTINGS = ROOT / "designs" / "tau_lpf" / "benches" / "sg13g2.sp"
-LOWEST_I0 = float(re.search(r"^\.param i0_low = (\d+(?:\.\d+)?)n$", SETTINGS.read_text(), re.M).group(1)) * 1e-9
+
+
+def lowest_i0(text):
+    """The lowest I0 setting in A, from a settings file that gives it in nA."""
+    found = re.findall(r"^\.param i0_low = (\d+(?:\.\d+)?)n$", text, re.M)
+    if len(found) != 1:
+        raise ValueError(f"the settings give {len(found)} readable lines '.param i0_low = <number>n', not one")
+    return float(found[0]) * 1e-9
+
+
+LOWEST_I0 = lowest_i0(SETTINGS.read_text())
 LOWEST_I0_HOT = LOWEST_I0 * 398.15 / 300.15
 LEAK_LIMIT = LOWEST_I0_HOT / 10
 
