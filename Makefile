@@ -10,9 +10,22 @@ export PYTHONPATH := $(CURDIR)
 
 all: install cells
 
-# install the package and its test tools
+# The sys.prefix of the last Python installed into. It lies outside $(BUILD) so that make clean keeps it.
+STAMP = .installed
+
+# install the package and its test tools where this Python lacks them or pyproject.toml changed
+# Look the package up without the tree on sys.path, because pip leaves geode_ladder.egg-info here and
+# any Python would take that for an install.
 install:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	@prefix=$$($(PYTHON) -c 'import sys; print(sys.prefix)') || exit 1; \
+	if [ "$$(cat $(STAMP) 2>/dev/null)" = "$$prefix" ] && [ $(STAMP) -nt pyproject.toml ] && \
+		PYTHONPATH= $(PYTHON) -P -c 'import importlib.metadata as m; m.distribution("geode-ladder")' 2>/dev/null; then \
+		echo "make: geode-ladder is installed in $$prefix and pyproject.toml is unchanged, pip skipped"; \
+	else \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]' || exit 1; \
+		echo "$$prefix" > $(STAMP); \
+		echo "make: installed geode-ladder[test] into $$prefix"; \
+	fi
 
 # write every netlist and layout
 cells:

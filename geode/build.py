@@ -2,38 +2,72 @@
 
 import argparse
 import pathlib
+import shutil
 import sys
+import tempfile
 import time
 
 from . import netlist, tiler
+from .block import Block
 from .device import DescriptionError
 from .kit import KitError
 
+# Folders of the views under a build's output folder
+VIEWS = ("spice", "gds")
+
+
+def expand(cells):
+    """The cells and every cell below each block, leaves first, each name once.
+
+    Two cells of one name must have equal descriptions.
+    """
+    found = {}
+    for top in cells:
+        for cell in [*top.cells(), top] if isinstance(top, Block) else [top]:
+            other = found.setdefault(cell.name, cell)
+            if other != cell:
+                raise DescriptionError(f"two cells named {cell.name} have different descriptions")
+    return list(found.values())
+
 
 def build(cells, out):
-    """Write each cell's netlist and layout under out; both views are made before either is written.
+    """Write the netlist and layout of each cell and of every cell below it into fresh view folders under out.
 
-    A block, a capacitor array or a primitive of low-threshold units has its netlist only, because the tiler
-    cannot draw it yet; the line printed for it says so.
+    Every view is made in memory before any is written, and the folders replace the old ones whole, so no view of
+    a cell that is no longer drawn stays behind. A block, a capacitor array or a primitive of low-threshold units
+    has its netlist only, because the tiler cannot draw it yet; the line printed for it says so.
     """
-    for cell in cells:
+    views = []
+    for cell in expand(cells):
         start = time.perf_counter()
         text = netlist.subcircuit(cell)
-        spice = out / "spice" / f"{cell.name}.spice"
 
-        # write only the netlist of what the tiler cannot draw yet
+        # keep only the netlist of what the tiler cannot draw yet
         try:
             layout, _, placement = tiler.tile(cell)
         except tiler.NotDrawn as reason:
-            netlist.save(text, spice)
-            print(f"built {cell.name}: netlist only ({reason}), {time.perf_counter() - start:.2f} s", flush=True)
+            views.append((cell, text, None))
+            print(f"made {cell.name}: netlist only ({reason}), {time.perf_counter() - start:.2f} s", flush=True)
             continue
-
-        netlist.save(text, spice)
-        tiler.save(layout, out / "gds" / f"{cell.name}.gds")
+        views.append((cell, text, layout))
         left, bottom, right, top = placement.box
-        print(f"built {cell.name}: {len(cell.slots())} slots, {right - left:.2f} x {top - bottom:.2f} um, "
+        print(f"made {cell.name}: {len(cell.slots())} slots, {right - left:.2f} x {top - bottom:.2f} um, "
               f"{time.perf_counter() - start:.2f} s", flush=True)
+
+    # write into a new folder, then put it in place of the old views
+    out.mkdir(parents=True, exist_ok=True)
+    fresh = pathlib.Path(tempfile.mkdtemp(prefix=".build-", dir=out))
+    for cell, text, layout in views:
+        netlist.save(text, fresh / "spice" / f"{cell.name}.spice")
+        if layout is not None:
+            tiler.save(layout, fresh / "gds" / f"{cell.name}.gds")
+    for view in VIEWS:
+        shutil.rmtree(out / view, ignore_errors=True)
+        if (fresh / view).is_dir():
+            (fresh / view).rename(out / view)
+    shutil.rmtree(fresh)
+    drawn = sum(layout is not None for _, _, layout in views)
+    print(f"wrote {len(views)} netlists and {drawn} layouts under {out}", flush=True)
 
 
 def main(cells, description):

@@ -49,10 +49,33 @@ class MosUnit:
         return self.w * self.l * self.fingers
 
     def spice(self, kit):
-        """The lines of the unit's subcircuit body, one device a finger."""
+        """The lines of the unit's subcircuit body, one device a finger, each with its junctions."""
         device = kit.device(self.kind)
-        sizes = device["sizes"].format(w=um(self.w), l=um(self.l))
-        return [f"{device['prefix']}M{finger} D G S B {device['model']} {sizes}" for finger in range(self.fingers)]
+        lines = []
+        for finger, junction in enumerate(self.junctions(kit)):
+            sizes = device["sizes"].format(w=um(self.w), l=um(self.l), **{key: area(value) if key.endswith("area")
+                                                                          else um(value) for key, value in junction.items()})
+            lines.append(f"{device['prefix']}M{finger} D G S B {device['model']} {sizes}")
+        return lines
+
+    def junctions(self, kit):
+        """Drain and source area (um2) and perimeter (um) of each finger, as drawn.
+
+        Regions alternate source and drain from the left, each one region wide by W. An end region belongs to its
+        finger alone, and a region between two fingers gives each of them half its area and half its perimeter,
+        as Magic splits it. A perimeter counts every edge, the gate edge too, as Magic does.
+        """
+        length, width = region(kit), kit.nm(self.w)
+        whole = {"area": length * width / 1e6, "perimeter": 2 * (length + width) / 1e3}
+        fingers = []
+        for finger in range(self.fingers):
+            sides = {}
+            for index in (finger, finger + 1):
+                share = 1 if index in (0, self.fingers) else 0.5
+                terminal = "source" if index % 2 == 0 else "drain"
+                sides.update({f"{terminal}_{key}": value * share for key, value in whole.items()})
+            fingers.append(sides)
+        return fingers
 
     def layout(self, kit):
         return MosLayout(self, kit)
@@ -117,6 +140,19 @@ def um(value):
     return f"{value:.3f}".rstrip("0").rstrip(".")
 
 
+def area(value):
+    """An area in um2 as SPICE text, exact to a hundredth of a square nm."""
+    return f"{value:.8f}".rstrip("0").rstrip(".")
+
+
+def region(kit):
+    """Length in nm of a source or drain region along the channel: room for a contact between two gates, or at
+    an end of the diffusion."""
+    contact, to_gate = kit.nm(kit.role("contact")), kit.nm(kit.role("contact_to_gate"))
+    return max(2 * to_gate + contact, kit.nm(kit.role("diffusion_enclosure")) + contact + to_gate,
+               kit.nm(kit.role("diffusion_past_gate")))
+
+
 def whole(value):
     """An integer that is not a bool."""
     return isinstance(value, numbers.Integral) and not isinstance(value, bool)
@@ -138,7 +174,7 @@ class MosLayout:
         self.width = k(unit.w)
         self.length = k(unit.l)
         contact = k("licon.1")
-        self.region = max(2 * k("licon.11") + contact, k("licon.5a") + contact + k("licon.11"), k("poly.7"))
+        self.region = region(kit)
         self.diff_width = 2 * self.region + unit.fingers * self.length + (unit.fingers - 1) * self.region
         self.strap = k("via.1a") + 2 * k("via.5a")
         self.lane_pitch = k("m2.5") * 2 + k("via.1a") + k("m2.2")

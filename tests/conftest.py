@@ -2,10 +2,14 @@
 
 import importlib.util
 import pathlib
+import shutil
+import subprocess
+import time
 
 import pytest
 
-DESIGNS = pathlib.Path(__file__).resolve().parents[1] / "designs"
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+DESIGNS = ROOT / "designs"
 
 
 def described(design):
@@ -34,3 +38,31 @@ def built():
     """Every drawn cell of the filter and of the library on sky130, tiled in memory: {name: (primitive, layout, cell, placement)}."""
     from geode import tiler
     return {primitive.name: (primitive, *tiler.tile(primitive)) for primitive in drawn()}
+
+
+def extract(config, names, built):
+    """Run signoff's extraction of built cells and return {name: fresh extracted netlist}.
+
+    built maps each name to its layout and schematic, which make must have written.
+    """
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH, so the cells cannot be extracted")
+    for name in names:
+        for path in built[name]:
+            if not (ROOT / path).is_file():
+                pytest.fail(f"{path} is missing: run make first")
+
+    print(f"running signoff extract {config} {' '.join(names)}")
+    start = time.time()
+    done = subprocess.run(["signoff", "extract", config, *names], cwd=ROOT, capture_output=True, text=True,
+                          timeout=900)
+    if done.returncode != 0:
+        pytest.fail(f"signoff extract exited with {done.returncode}:\n{done.stdout}\n{done.stderr}")
+
+    # refuse a netlist left over from an earlier run
+    netlists = {name: ROOT / f"build/extracted/{name}.spice" for name in names}
+    for name, path in netlists.items():
+        if not path.is_file() or path.stat().st_mtime < start - 1:
+            pytest.fail(f"signoff extract wrote no fresh {path.relative_to(ROOT)}")
+    print(f"extracted {', '.join(names)} in {time.time() - start:.1f} s")
+    return netlists

@@ -54,4 +54,8 @@ def test_chosen_variant_is_the_sg13g2_design():
     assert attempts.sizes(variants, "chosen") == cells.SIZES["sg13g2"]
     settings = (ROOT / "designs" / "tau_lpf" / "benches" / "sg13g2.sp").read_text()
     for key, value in {**variants["kit_first"]["settings"], **variants["chosen"]["settings"]}.items():
+        # the recorded runs held IOUT at a level; the benches now drive a diode load instead
+        if key == "out_level":
+            assert ".param out_level" not in settings
+            continue
         assert f".param {key} = {value}\n" in settings

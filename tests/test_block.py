@@ -141,14 +141,37 @@ def test_tiling_a_block_fails_with_a_clear_message():
         tiler.tile(chain())
 
 
-def test_build_writes_only_the_netlist_of_a_block(tmp_path, capsys):
+def test_build_writes_the_cells_below_a_block(tmp_path, capsys):
     build([chain()], tmp_path)
     printed = capsys.readouterr().out
     print(printed)
-    written = [path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*") if path.is_file()]
-    assert written == ["spice/chain.spice"]
-    assert re.fullmatch(r"built chain: netlist only \(chain: the layout of a block is not drawn yet, only primitives "
-                        r"are tiled\), \S+ s\n", printed)
+    written = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*") if path.is_file())
+    assert written == ["gds/nsink.gds", "gds/psource.gds", "spice/chain.spice", "spice/nsink.spice",
+                       "spice/psource.spice"]
+    assert re.search(r"^made chain: netlist only \(chain: the layout of a block is not drawn yet, only primitives "
+                     r"are tiled\), \S+ s$", printed, re.M)
+
+
+def test_build_replaces_views_that_it_no_longer_makes(tmp_path, capsys):
+    build([chain()], tmp_path)
+    (tmp_path / "gds" / "stale.gds").write_text("left by an older build")
+    (tmp_path / "library").mkdir()
+    (tmp_path / "library" / "other.spice").write_text("another build's output")
+
+    # the same names, now of low-threshold units, which the tiler does not draw
+    sink = mirror("nsink", "sky130", MosUnit("nmos_lvt", w=2.0, l=1.0, fingers=2), [1, 1])
+    source = mirror("psource", "sky130", MosUnit("pmos_lvt", w=2.0, l=1.0, fingers=2), [1, 1])
+    build([sink, source], tmp_path)
+    print(capsys.readouterr().out)
+    written = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*") if path.is_file())
+    assert written == ["library/other.spice", "spice/nsink.spice", "spice/psource.spice"]
+
+
+def test_build_refuses_two_cells_of_one_name(tmp_path):
+    other = mirror("nsink", "sky130", MosUnit("nmos", w=4.0, l=1.0, fingers=2), [1, 1])
+    with pytest.raises(DescriptionError, match="two cells named nsink have different descriptions"):
+        build([chain(), other], tmp_path)
+    assert not list(tmp_path.iterdir())
 
 
 def test_block_of_a_quad_and_a_capacitor_array():

@@ -1,12 +1,12 @@
 """Coupling of matched outputs to the gate net"""
 
 import pathlib
-import shutil
 import subprocess
 import sys
-import time
 
 import pytest
+
+import conftest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "extracted"
@@ -29,27 +29,8 @@ def run_tool(*args):
 
 def extract():
     """Run signoff's extraction of the mirrors and return their fresh netlists."""
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH, so the mirrors cannot be extracted")
-    for cell in CELLS:
-        for built in (ROOT / f"build/sky130/gds/{cell}.gds", ROOT / f"build/sky130/spice/{cell}.spice"):
-            if not built.is_file():
-                pytest.fail(f"{built.relative_to(ROOT)} is missing: run make first")
-
-    print(f"running signoff extract {CONFIG} {' '.join(CELLS)}")
-    start = time.time()
-    done = subprocess.run(["signoff", "extract", CONFIG, *CELLS], cwd=ROOT, capture_output=True, text=True,
-                          timeout=900)
-    if done.returncode != 0:
-        pytest.fail(f"signoff extract exited with {done.returncode}:\n{done.stdout}\n{done.stderr}")
-
-    # refuse a netlist left over from an earlier run
-    netlists = {cell: ROOT / f"build/extracted/{cell}.spice" for cell in CELLS}
-    for cell, path in netlists.items():
-        if not path.is_file() or path.stat().st_mtime < start - 1:
-            pytest.fail(f"signoff extract wrote no fresh {path.relative_to(ROOT)}")
-    print(f"extracted {', '.join(CELLS)} in {time.time() - start:.1f} s")
-    return netlists
+    return conftest.extract(CONFIG, CELLS, {cell: (f"build/sky130/gds/{cell}.gds", f"build/sky130/spice/{cell}.spice")
+                                            for cell in CELLS})
 
 
 # reader

@@ -46,7 +46,7 @@ def test_units_by_device(texts, name):
 def test_devices_by_kind_and_size(texts, name):
     _, text = texts[name]
     w, l, fingers = SIZES[name]
-    devices = re.findall(r"^XM\d+ D G S B (\S+) W=(\S+) L=(\S+) nf=1$", text, re.M)
+    devices = re.findall(r"^XM\d+ D G S B (\S+) W=(\S+) L=(\S+) nf=1 ad=\S+ as=\S+ pd=\S+ ps=\S+$", text, re.M)
     assert devices == [(MODELS[name], w, l)] * fingers
 
 

@@ -9,6 +9,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from margin import margins  # noqa: E402
+from pole import capacitance, conditions, conductance, error_pct, gms_per_i0_ut, pole_from_gms, thermal_voltage  # noqa: E402
 from response import REFERENCE_HZ, ResponseError, cutoff, harmonics, read, reference_gain, thd_db  # noqa: E402
 
 # Gain at 10 Hz that a tuning setting may stray from the 1 MHz setting's before its cutoff is withheld
@@ -118,6 +119,38 @@ def margin(run, args):
         figure(name, value)
 
 
+def pole(run, args):
+    """Pole of cell 1 against gms and the capacitance at X1."""
+    frequency, gain = response(run / "pole_x.txt")
+    pole_hz = cutoff(frequency, gain)
+
+    # read the admittance at X1 and the MIM units alone
+    admittance = read(run / "pole_y.txt", ["frequency", "conductance", "susceptance"])
+    print(f"read pole_y.txt: {len(admittance['frequency'])} points")
+    gms = conductance(admittance["frequency"], admittance["conductance"])
+    cx = capacitance(admittance["frequency"], admittance["susceptance"], pole_hz)
+    mim = read(run / "pole_mim.txt", ["frequency", "susceptance"])
+    print(f"read pole_mim.txt: {len(mim['frequency'])} points")
+    cmim = capacitance(mim["frequency"], mim["susceptance"], pole_hz)
+
+    # read I0 and the temperature of the run
+    i0, temp_c = conditions(run / "pole_op.txt")
+    ratio = gms_per_i0_ut(gms, i0, temp_c)
+    print(f"I0 {i0 * 1e9:.2f} nA at {temp_c:g} C, UT {thermal_voltage(temp_c) * 1e3:.3f} mV")
+
+    # print once every figure is through
+    estimate = pole_from_gms(gms, cx)
+    offset = error_pct(estimate, pole_hz)
+    figure("pole_hz", pole_hz)
+    figure("gms_us", gms * 1e6)
+    figure("cx_pf", cx * 1e12)
+    figure("cmim_pf", cmim * 1e12)
+    figure("pole_from_gms_hz", estimate)
+    figure("pole_error_pct", offset)
+    figure("gms_per_i0_ut", ratio)
+    figure("cx_over_mim", cx / cmim)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of the filter benches from the data in $SIGNOFF_DIR")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -125,6 +158,8 @@ def main(argv=None):
     commands.add_parser("tune", help="fc_min_hz and fc_max_hz from tune_ref.txt, tune_low.txt and tune_high.txt")
     commands.add_parser("dcin", help="gain_change_db and fc_change_pct from dcin_0.txt, dcin_1.txt and on")
     commands.add_parser("margin", help="headroom margins from margin_op.txt and the replica sweeps")
+    commands.add_parser("pole", help="pole of cell 1 against gms and C_X from pole_x.txt, pole_y.txt, pole_mim.txt "
+                        "and pole_op.txt")
     distortion = commands.add_parser("thd", help="thd_db from thd.txt")
     distortion.add_argument("--f0", type=float, required=True, help="fundamental in Hz")
     distortion.add_argument("--periods", type=int, default=5, help="whole periods at the end to analyse")
@@ -133,7 +168,7 @@ def main(argv=None):
     try:
         run = folder()
         print(f"bench_post {args.command}: reading {run}")
-        {"ac": ac, "tune": tune, "dcin": dcin, "thd": thd, "margin": margin}[args.command](run, args)
+        {"ac": ac, "tune": tune, "dcin": dcin, "thd": thd, "margin": margin, "pole": pole}[args.command](run, args)
     except ResponseError as error:
         print(f"bench_post {args.command}: {error}", file=sys.stderr)
         return 2

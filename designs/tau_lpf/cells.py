@@ -52,6 +52,11 @@ STAGE_COUNTS = [2, 2]
 # Capacitor units of about 0.5 pF a cell
 CAP_UNITS = 4
 
+# Ratio units of loop-sized devices that leak at PB, two slots each. At 125 C the junctions of the loop and its
+# cascodes leak about 1 nA out of X and D3 of each cell against a lowest I0 of 4 nA. An equal leak out of PB raises
+# the I0 sources by as much, because the PMOS diode at PB then carries it too. None where the kit needs none.
+LEAK_UNITS = {"sky130": 8, "sg13g2": 0}
+
 
 def sizes(kit):
     """The sizes of the filter on that kit."""
@@ -124,6 +129,7 @@ def tau_lpf(kit):
     sinks = mirror("nmirror", kit, sizes(kit)["bias_n"], [1, 2, 2, 1])
     sources = mirror("pmirror", kit, sizes(kit)["bias_p"], [1, 1, 1])
     stage = interstage(kit)
+    replica = leak_replica(kit)
     rails = {"VDD": "VDD", "VSS": "VSS"}
     return Block("tau_lpf", kit, ["VDD", "VSS", "IIN", "IOUT", "IBIAS", "IREF"], [
         Instance("cell1", cell, {"A": "IIN", "B": "B1", "R": "R", "X": "X1", "OUT": "O1", **rails}),
@@ -131,10 +137,20 @@ def tau_lpf(kit):
         Instance("caps", caps, {"X1": "X1", "X2": "X2", "R": "R"}),
         Instance("sinks", sinks, {"IN": "IBIAS", "OUT1": "X1", "OUT2": "X2", "OUT3": "PB", "VSS": "VSS"}),
         Instance("sources", sources, {"IN": "PB", "OUT1": "B1", "OUT2": "B2", "VDD": "VDD"}),
+        *replica,
         *stage,
         Instance("regulator", regulator(kit), {"IREF": "IREF", "R": "R", **rails}),
-    ], [["caps"], ["cell1", "cell2"], ["sinks", "sources"], [part.name for part in stage] + ["regulator"]],
-        "Second-order Tau Cell low-pass")
+    ], [["caps"], ["cell1", "cell2"], ["sinks", "sources", *[part.name for part in replica]],
+        [part.name for part in stage] + ["regulator"]], "Second-order Tau Cell low-pass")
+
+
+def leak_replica(kit):
+    """Loop-sized devices with drain and source on PB and the gate on VSS, so that only their junctions conduct."""
+    if not LEAK_UNITS[kit]:
+        return []
+    replica = centroid("leak_replica", kit, sizes(kit)["loop"], [Device("ML", "PB", "VSS", "PB")],
+                       [LEAK_UNITS[kit]], title="Junction leakage replica at PB")
+    return [Instance("replica", replica, {"PB": "PB", "VSS": "VSS"})]
 
 
 def cells(kit):

@@ -22,6 +22,7 @@ class Kit:
         self.labels = dict(module.LABELS)
         self.pins = dict(module.PINS)
         self.rules = dict(module.RULES)
+        self.roles = dict(module.ROLES)
         self.devices = dict(module.DEVICES)
         self.strap = module.STRAP
         self.drop = module.DROP
@@ -45,6 +46,12 @@ class Kit:
             raise KitError(f"a layout with a database unit of {layout.dbu:g} um cannot hold the {self.grid} nm grid "
                            f"of kit {self.name}")
         return db.ICplxTrans(0.001 / layout.dbu)
+
+    def role(self, name):
+        """The value in um of the rule that plays a drawing role."""
+        if name not in self.roles:
+            raise KitError(f"kit {self.name} names no rule for the role '{name}'")
+        return self.rules[self.roles[name]]
 
     def device(self, kind):
         if kind not in self.devices:

@@ -14,6 +14,10 @@ PINS = {}
 RULES = {
     "grid": 0.005,
     "Act_a": 0.15,            # Activ width
+    "Act_c": 0.23,            # Activ extension past GatPoly, drain and source
+    "Cnt_a": 0.16,            # Cont size
+    "Cnt_c": 0.07,            # Activ enclosure of Cont
+    "Cnt_f": 0.11,            # Cont on Activ to GatPoly
     "Gat_a": 0.13,            # GatPoly width over Activ
     "Gat_a3": 0.45,           # GatPoly width over Activ, thick-oxide NMOS
     "Gat_a4": 0.4,            # GatPoly width over Activ, thick-oxide PMOS
@@ -23,16 +27,26 @@ RULES = {
     "Mim_g": 5625.0,          # MIM area, at most, in um2
 }
 
+# Drawing roles, each the name of a rule above
+ROLES = {
+    "contact": "Cnt_a",
+    "contact_to_gate": "Cnt_f",
+    "diffusion_enclosure": "Cnt_c",
+    "diffusion_past_gate": "Act_c",
+}
+
 # Devices and their models. The MOS models are subcircuits whose sizes are in metres and whose fingers are ng.
+# The models compute junctions of their own only where as is 0, so every instance gives all four.
+MOS_SIZES = "w={w}u l={l}u ng=1 ad={drain_area}p as={source_area}p pd={drain_perimeter}u ps={source_perimeter}u"
 DEVICES = {
     "nmos": {"family": "mos", "model": "sg13_lv_nmos", "prefix": "X", "well": None,
-             "sizes": "w={w}u l={l}u ng=1", "wmin": RULES["Act_a"], "lmin": RULES["Gat_a"]},
+             "sizes": MOS_SIZES, "wmin": RULES["Act_a"], "lmin": RULES["Gat_a"]},
     "pmos": {"family": "mos", "model": "sg13_lv_pmos", "prefix": "X", "well": "nwell",
-             "sizes": "w={w}u l={l}u ng=1", "wmin": RULES["Act_a"], "lmin": RULES["Gat_a"]},
+             "sizes": MOS_SIZES, "wmin": RULES["Act_a"], "lmin": RULES["Gat_a"]},
     "nmos_hv": {"family": "mos", "model": "sg13_hv_nmos", "prefix": "X", "well": None, "oxide": "ThickGateOx",
-                "sizes": "w={w}u l={l}u ng=1", "wmin": RULES["nmosHV_minW"], "lmin": RULES["Gat_a3"]},
+                "sizes": MOS_SIZES, "wmin": RULES["nmosHV_minW"], "lmin": RULES["Gat_a3"]},
     "pmos_hv": {"family": "mos", "model": "sg13_hv_pmos", "prefix": "X", "well": "nwell", "oxide": "ThickGateOx",
-                "sizes": "w={w}u l={l}u ng=1", "wmin": RULES["pmosHV_minW"], "lmin": RULES["Gat_a4"]},
+                "sizes": MOS_SIZES, "wmin": RULES["pmosHV_minW"], "lmin": RULES["Gat_a4"]},
     "mim": {"family": "mim", "model": "cap_cmim", "prefix": "X", "sizes": "w={w}u l={l}u",
             "wmin": RULES["Mim_a"], "lmin": RULES["Mim_a"], "wmax": None, "lmax": None, "amax": RULES["Mim_g"]},
 }

@@ -86,18 +86,27 @@ RULES = {
     "capm.11": 0.5,           # capm spacing to met3 that it does not overlap
 }
 
-# Devices and their models
+# Drawing roles, each the name of a rule above
+ROLES = {
+    "contact": "licon.1",
+    "contact_to_gate": "licon.11",
+    "diffusion_enclosure": "licon.5a",
+    "diffusion_past_gate": "poly.7",
+}
+
+# Devices and their models. Junction areas and perimeters are in um2 and um, as Magic writes them.
+MOS_SIZES = "W={w} L={l} nf=1 ad={drain_area} as={source_area} pd={drain_perimeter} ps={source_perimeter}"
 DEVICES = {
-    "nmos": {"family": "mos", "model": "sky130_fd_pr__nfet_01v8", "prefix": "X", "sizes": "W={w} L={l} nf=1", "implant": "nsdm", "well": None,
-             "tap_implant": "psdm", "wmin": 0.42, "lmin": 0.15},
-    "pmos": {"family": "mos", "model": "sky130_fd_pr__pfet_01v8", "prefix": "X", "sizes": "W={w} L={l} nf=1", "implant": "psdm", "well": "nwell",
-             "tap_implant": "nsdm", "wmin": 0.42, "lmin": 0.15},
+    "nmos": {"family": "mos", "model": "sky130_fd_pr__nfet_01v8", "prefix": "X", "sizes": MOS_SIZES, "implant": "nsdm",
+             "well": None, "tap_implant": "psdm", "wmin": 0.42, "lmin": 0.15},
+    "pmos": {"family": "mos", "model": "sky130_fd_pr__pfet_01v8", "prefix": "X", "sizes": MOS_SIZES, "implant": "psdm",
+             "well": "nwell", "tap_implant": "nsdm", "wmin": 0.42, "lmin": 0.15},
     # Low-threshold devices for the cascodes of the Tau Cell. They need the lvtn layer, which the tiler does not
     # draw yet, so they are netlisted only.
-    "nmos_lvt": {"family": "mos", "model": "sky130_fd_pr__nfet_01v8_lvt", "prefix": "X", "sizes": "W={w} L={l} nf=1", "implant": "nsdm",
-                 "well": None, "tap_implant": "psdm", "threshold": "lvtn", "wmin": 0.42, "lmin": 0.15},
-    "pmos_lvt": {"family": "mos", "model": "sky130_fd_pr__pfet_01v8_lvt", "prefix": "X", "sizes": "W={w} L={l} nf=1", "implant": "psdm",
-                 "well": "nwell", "tap_implant": "nsdm", "threshold": "lvtn", "wmin": 0.42, "lmin": 0.35},
+    "nmos_lvt": {"family": "mos", "model": "sky130_fd_pr__nfet_01v8_lvt", "prefix": "X", "sizes": MOS_SIZES,
+                 "implant": "nsdm", "well": None, "tap_implant": "psdm", "threshold": "lvtn", "wmin": 0.42, "lmin": 0.15},
+    "pmos_lvt": {"family": "mos", "model": "sky130_fd_pr__pfet_01v8_lvt", "prefix": "X", "sizes": MOS_SIZES,
+                 "implant": "psdm", "well": "nwell", "tap_implant": "nsdm", "threshold": "lvtn", "wmin": 0.42, "lmin": 0.35},
     # The model's first terminal (c0) is the top plate, capm reached from met4 through via3, and the second
     # (c1) the met3 bottom plate, as Magic extracts them. No maximum side is set, because the rule manual
     # gives capm.6 (an aspect ratio) no value and neither Magic's deck nor sky130A_mr.drc checks it.

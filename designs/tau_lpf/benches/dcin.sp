@@ -7,8 +7,9 @@ Vsig sig 0 {vdd}
 Iin sig iin dc {iin_dc} ac 1
 Bbias vdd ibias I = {i0_set} * (temper + 273.15) / 300.15
 Iref vdd iref dc {iref}
-Vhold hold 0 {vdd * out_level}
-Vout hold iout 0
+Vload vload 0 {vdd}
+Xload load vload out_load
+Vout load iout 0
 
 Xdut vdd 0 iin iout ibias iref tau_lpf
 

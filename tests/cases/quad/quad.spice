@@ -1,8 +1,8 @@
 * NMOS Tau Cell translinear quad
 * nmos unit W=1.5 L=1 fingers=2, written by geode from its description
 .subckt quad_unit D G S B
-XM0 D G S B sky130_fd_pr__nfet_01v8 W=1.5 L=1 nf=1
-XM1 D G S B sky130_fd_pr__nfet_01v8 W=1.5 L=1 nf=1
+XM0 D G S B sky130_fd_pr__nfet_01v8 W=1.5 L=1 nf=1 ad=0.21 as=0.42 pd=1.78 ps=3.56
+XM1 D G S B sky130_fd_pr__nfet_01v8 W=1.5 L=1 nf=1 ad=0.21 as=0.42 pd=1.78 ps=3.56
 .ends
 
 .subckt quad A B R X OUT VDD VSS

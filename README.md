@@ -6,16 +6,35 @@ SKY130 (sky130A) is the kit that is drawn so far. On SG13G2 (ihp-sg13g2) the lib
 
 ## Getting started
 
-On a fresh machine you need Python 3.11 with the `klayout` module, GNU make, Magic, Netgen and ngspice, and `PDK_ROOT` pointing at the kits. The project also needs `signoff`, the sign-off command that is installed on the machine. It runs the kit's DRC, LVS and extraction and holds every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, so `make test` passing on SIGNOFF OPEN is not sign-off.
+On a fresh machine you need Python 3.11 or newer with its `venv` module (the `python3-venv` package on Debian), GNU make, Magic, Netgen and ngspice, and `PDK_ROOT` pointing at the kits. The project also needs `signoff`, the sign-off command that is installed on the machine. It runs the kit's DRC, LVS and extraction and holds every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, so `make test` passing on SIGNOFF OPEN is not sign-off.
+
+On a clean clone, these two commands make and activate a virtual environment, then install, build and test.
+
+```sh
+python3 -m venv .venv && . .venv/bin/activate
+make && make test
+```
+
+You need the virtual environment wherever `python3` is the system's own Python. On Debian and Ubuntu that Python is externally managed (PEP 668), so `pip install` refuses to write into it.
 
 | command | what it does |
 |---|---|
-| `make` | installs the package into the Python that it finds and builds every netlist and layout into `build/` |
-| `make test` | runs the unit tests, then `signoff run` on each configuration |
+| `make` | installs the package into `python3` (or the Python that you name with `PYTHON=`) where it is needed, then builds every netlist and layout into `build/` |
+| `make test` | does what `make` does, runs the unit tests, then `signoff run` on each configuration |
 
-`make` runs `pip install -e` on the `python3` first on your path. To keep the package apart from the rest of that Python, make and activate a virtual environment first (`python3 -m venv .venv && . .venv/bin/activate`). The Makefile also puts its own tree first on `PYTHONPATH`, so a build always takes the library from the checkout that it runs in.
+`make` installs the package in editable mode with its `test` extra, so pip fetches what `pyproject.toml` declares.
 
-CI calls `.ci/run`, which runs `make test` and prints `signoff/pending`.
+| distribution | what needs it |
+|---|---|
+| `klayout` | the tiler and the layout tests, through `klayout.db` |
+| `numpy` | the bench post scripts in `tools/` and their tests |
+| `pytest` | the unit tests, from the `test` extra |
+
+That install needs PyPI, because pip also fetches setuptools to build the package. `make` skips it when `geode-ladder` is already installed in that Python and `pyproject.toml` has not changed since the last install into it, and it prints one line that says which it did. The file `.installed` records which Python that was (its `sys.prefix`). `make clean` leaves it in place, so you can rebuild without a network. Delete `.installed` to force a fresh install. When you import a new package, declare it in `pyproject.toml`, because `tests/test_setup.py` fails on any import that is not declared and on any declared package that nothing imports.
+
+The Makefile also puts its own tree first on `PYTHONPATH`, so a build always takes the library from the checkout that it runs in.
+
+CI calls `.ci/run`. It makes its own virtual environment `.venv` in the checkout with `python3 -m venv`, and installs `python3-venv` through apt first where the image lacks it. It then runs `make test` in that environment and prints `signoff/pending`. Because the packages go into `.venv`, CI works with any `python3` on the path and needs nothing from your home directory. The next run reuses `.venv` and skips the install.
 
 | path | what `make` writes there |
 |---|---|
