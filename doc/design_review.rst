@@ -4,13 +4,14 @@ Design review
 The plan of the Tau Cell low-pass was reviewed before any design work by working concrete cases through it at
 their worst corners. The table keeps each fault that was shown, the fix that the plan took, and the test or run
 that covers it. Rows DR1 to DR9 come from the first review of the plan. DR10 comes from a second review and was
-checked here with a probe simulation. DR11 to DR13 come from the review of the changed plan.
+checked here with a probe simulation. DR11 to DR13 come from the review of the changed plan, and DR14 to DR17
+from the review of the layout plan.
 
-The filter is built on SKY130 and on SG13G2 as a netlisted block at schematic level. The SKY130 figures below
-come from ``signoff run signoff/tau_lpf_sky130.toml`` on that schematic at commit f47862b (the same figures as at
-commit 1cba4e2), and the SG13G2 figures from ``signoff run signoff/tau_lpf_sg13g2.toml`` at commit 2cb652b. The
-layout is not drawn yet on either kit. A row whose part is not built says so, and its item stands in
-``signoff/pending``.
+The filter is built on SKY130 and on SG13G2 as a netlisted block at schematic level, with junction area and
+perimeter on every MOS line and IOUT driving a PMOS diode load in every bench. The figures below come from
+``signoff run signoff/tau_lpf_sky130.toml`` and ``signoff run signoff/tau_lpf_sg13g2.toml`` on that schematic,
+with the design of commit ebb450e. The layout is not drawn yet on either kit. A row whose part is not built says
+so, and its item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -30,18 +31,24 @@ layout is not drawn yet on either kit. A row whose part is not built says so, an
      - The cutoff extraction of ``tools/response.py`` is tested on two equal poles at 5 kHz (cutoff 3.218 kHz
        from the closed form, within 0.5 %) and on an ngspice run of two buffered RC poles at 4 kHz (within 1 %), in
        ``tests/test_bench_post.py``. A test also shows that a reference at 10 kHz reads wrong. Every bench
-       takes its cutoff against 10 Hz, and spec:tune_low reads 4.26 to 5.73 kHz over the five corners on the
+       takes its cutoff against 10 Hz, and spec:tune_low reads 4.12 to 5.89 kHz over the five corners on the
        schematic.
    * - DR2
      - A lowest I0 of about 5 nA gives 10 kHz at tt, 11.1 to 11.4 kHz at the low MIM corner, and 2 to 8 % more
        from junction leakage at X at 125 °C.
      - high
      - The lowest setting is at most 3 nA at 27 °C, about 6 kHz at tt, and the leakage at X is budgeted.
-     - spec:tune_low at every corner on the schematic with the lowest setting at 3 nA: 5.06 kHz at fast_cold and
-       5.73 kHz at fast_hot, where the junctions at X leak most. The capacitor is the kit MIM device at the
-       corner's capacitor corner. On SG13G2 the lowest setting is 4 nA, because at 3 nA the gain at fast_hot
+     - spec:tune_low at every corner on the schematic with the lowest setting at 3 nA: 4.87 kHz at fast_cold and
+       5.89 kHz at fast_hot. The capacitor is the kit MIM device at the corner's capacitor corner. Once the
+       netlists carried junction geometry, the junctions of the loop and its cascodes leaked about 0.5 nA out of
+       X and as much out of D3 of each cell at 125 °C. That moved the gain of the lowest setting 4.4 dB below the
+       1 MHz setting's at slow_hot and fast_hot, so no cutoff was printed there, and a higher setting crossed
+       10 kHz before the gain came back. A replica of 16 loop units whose junctions leak out of PB raises the
+       I0 sources by as much. The gain of the lowest setting then stays within 0.5 to 0.9 dB at every corner
+       (``designs/tau_lpf/study/README.md``). On SG13G2 the lowest setting is 4 nA, because at 3 nA the gain at fast_hot
        moved 3.2 dB and no cutoff was printed (``designs/tau_lpf/study/README.md``); at 4 nA spec:tune_low reads
-       4.58 to 5.14 kHz, inside the margin that the 3 nA setting was chosen for. The rows stay open until the
+       4.68 to 5.25 kHz, inside the margin that the 3 nA setting was chosen for, and its gain moves 2.57 dB at
+       fast_hot with no replica. The rows stay open until the
        layout is extracted.
    * - DR3
      - A strong-inversion 2·I0 sink at X leaves saturation. At SKY130 slow_hot and 47 nA, M2 carries 0.26 uA
@@ -50,7 +57,7 @@ layout is not drawn yet on either kit. A row whose part is not built says so, an
      - Sink and PMOS I0 source in moderate inversion with VDSsat of at most 0.1 V at the highest I0 and 125 °C,
        matching bought with area. Budget line VX − VDSsat ≥ 50 mV.
      - The ``margin`` bench at every corner takes the sink's VDSsat by droop. After the sink units went to 20/10
-       um the sink keeps 59 mV over its VDSsat at 47 nA and 62 mV at the highest I0, both at fast_hot, and
+       um the sink keeps 55 mV over its VDSsat at 47 nA and 62 mV at the highest I0, both at fast_hot, and
        spec:gain_dcin, tune_high and fc_corners are met on the schematic.
    * - DR4
      - The headroom formula tested the wrong node. The binding node is M4 of cell 1 under the interstage PMOS
@@ -60,15 +67,15 @@ layout is not drawn yet on either kit. A row whose part is not built says so, an
        with a short channel.
      - The ``margin`` bench prints the three lines at every corner, with the cascodes of M4 counted. The line
        under the interstage diode keeps 7 mV at slow_cold with a 50/0.5 diode, and spec:gain_dcin reads
-       0.91 dB at slow_cold on the schematic.
+       0.94 dB at slow_cold on the schematic.
    * - DR5
      - Output conductance moves the gain on SG13G2. sg13_lv_nmos changes its current by 61 % between VDS of
        0.15 V and 0.65 V, and a one-cell probe changes its gain by 5.2 to 6.4 dB over the input DC range.
      - high
      - The drains of M2, M4 and the sink are cascoded or held at their diode partners' voltages where they fit,
        with a schematic ``dcin`` sweep at all five corners on both kits before any filter layout.
-     - The schematic ``dcin`` runs at all five corners on both kits: 0.88 to 1.62 dB on SKY130 and 0.63 to
-       2.00 dB on SG13G2 (spec:gain_dcin, met on the schematic). On SG13G2 the loop devices are thick-oxide, so
+     - The schematic ``dcin`` runs at all five corners on both kits: 0.89 to 1.63 dB on SKY130 and 0.67 to
+       2.14 dB on SG13G2 (spec:gain_dcin, met on the schematic). On SG13G2 the loop devices are thick-oxide, so
        each diode keeps its VDS under a thin-oxide cascode gated by its own node, and the sinks are thick-oxide
        10 um wide by 4 um long. The attempts are recorded in ``designs/tau_lpf/study/README.md``.
    * - DR6
@@ -77,7 +84,9 @@ layout is not drawn yet on either kit. A row whose part is not built says so, an
      - medium
      - A four-terminal device model (gm, gmbs, gds and the capacitance matrix). The pole must agree within 5 %
        and the DC gain within 0.5 dB.
-     - Not built yet. The study's comparison with ``.ac`` and a test on a hand-solved circuit.
+     - Not built yet. The study's comparison with ``.ac`` and a test on a hand-solved circuit. The study deck
+       ``designs/tau_lpf/study/pole.sp`` already measures gms and C_X at X1 by injection, with a test on a
+       hand-solved RC circuit, and puts the pole of the SKY130 cell within 3.4 % of gms / C_X at every corner.
    * - DR7
      - LU.b cannot catch the deleted substrate ring around the quad, because the neighbouring rings stay within
        20 um of every N+ point.
@@ -98,7 +107,7 @@ layout is not drawn yet on either kit. A row whose part is not built says so, an
      - low
      - The budget says so. The cost falls on the stretch row fc_dcin, because the binding rows are taken at
        0.5 uA or at 10 Hz.
-     - The stretch row fc_dcin is printed at every corner: 49 % at slow_cold to 125 % at fast_hot on the
+     - The stretch row fc_dcin is printed at every corner: 63 % at slow_cold to 155 % at fast_hot on the
        schematic, missed, and listed in ``signoff/pending`` with its cause (the gate capacitance at A and at the
        interstage gate).
    * - DR10
@@ -114,7 +123,7 @@ layout is not drawn yet on either kit. A row whose part is not built says so, an
      - Cascodes gated by each pair's own diode node fit where fixed ones did not: low-threshold cascodes over
        M1 and M4 (gate A) and over M3 and M2 (gate B), and a low-voltage cascode on the interstage pair.
        Every cascode is counted in the ``margin`` bench, whose line under the interstage diode keeps 7 mV at
-       slow_cold, and the sink keeps at least 59 mV over its VDSsat, so ``tau_lpf:headroom:cascodes`` and
+       slow_cold, and the sink keeps at least 55 mV over its VDSsat, so ``tau_lpf:headroom:cascodes`` and
        ``tau_lpf:headroom:sink_vdsat`` are closed. The attempts are in ``designs/tau_lpf/study/README.md``.
    * - DR11
      - tune_low on SG13G2 cannot be met by any sizing of thin-oxide devices. A device must carry the lowest I0
@@ -128,7 +137,7 @@ layout is not drawn yet on either kit. A row whose part is not built says so, an
        thin-oxide loop met the row at fast_hot (317 kHz, or a gain offset of 10.7 to 32.1 dB and no cutoff, in
        ``designs/tau_lpf/study/sg13g2_attempts.md``). The design
        takes thick-oxide devices for the loop, sinks, I0 sources and the shunt at R, which the judgement above
-       did not count, and a lowest setting of 4 nA. SG13G2 ``tune`` reads 5.08 kHz at fast_hot and ``margin``
+       did not count, and a lowest setting of 4 nA. SG13G2 ``tune`` reads 5.21 kHz at fast_hot and ``margin``
        gives M3 167 mV of VDS at the lowest I0 there.
    * - DR12
      - Bias levels derived from I0 move with the tuning. An M2 cascode biased from I0 leaves M2 0.2 mV of VDS at
@@ -138,9 +147,9 @@ layout is not drawn yet on either kit. A row whose part is not built says so, an
        of its own cell.
      - The ``margin`` bench prints M2's VDS margin and VR at the lowest, 1 MHz and highest I0 at every corner
        on both kits. On SKY130 VR is 180 to 292 mV, constant within 1 mV over the tuning at each corner, M2 is
-       within 1 mV of its droop VDSsat or above it, and spec:tune_low reads 5.73 kHz at fast_hot. On SG13G2 VR
+       within 1 mV of its droop VDSsat or above it, and spec:tune_low reads 5.89 kHz at fast_hot. On SG13G2 VR
        is 176 to 290 mV, constant within 1 mV over the tuning, M2 keeps 233 mV or more over its VDSsat, and
-       spec:tune_low reads 5.08 kHz at fast_hot.
+       spec:tune_low reads 5.21 kHz at fast_hot.
    * - DR13
      - SG13G2 cascodes with gates that track A do not fit at slow_cold and 6.4 uA: M4 of cell 1 had −7 mV
        before VDSsat, the interstage output −6 mV and M4 of cell 2 −72 mV under a load at VDD/2.
@@ -148,9 +157,42 @@ layout is not drawn yet on either kit. A row whose part is not built says so, an
      - One headroom line a cascode in the margin bench at slow_cold, the lowest VR that the sink allows, an
        IOUT load level chosen for SG13G2, and ``dcin`` at every corner.
      - The SG13G2 ``margin`` bench prints a line for every cascode and device at 6.4 uA at every corner. At
-       slow_cold M4 of cell 1 keeps 319 mV and its cascode 36 mV over their VDSsat, M4 of cell 2 332 mV and
-       its cascode 315 mV under the load, now at 0.85 VDD, and the interstage output, without a cascode on
-       SG13G2, 78 mV. VR is 176 mV at slow_cold and the sink keeps 62 mV over its VDSsat there. At slow_hot
-       the cascode of M4 in cell 1 is 35 mV under its droop VDSsat and the budget lines over A of cell 2 and
-       over B miss their 100 mV of room by 50 and 41 mV (listed in ``signoff/pending``), while spec:gain_dcin
-       reads 2.00 dB there and 0.63 to 1.46 dB at the other corners.
+       slow_cold M4 of cell 1 keeps 319 mV and its cascode 36 mV over their VDSsat, M4 of cell 2 319 mV and
+       its cascode 39 mV under the PMOS diode load (50/1 um), and the interstage output, without a cascode on
+       SG13G2, 78 mV. VR is 176 mV at slow_cold and the sink keeps 60 mV over its VDSsat there. At slow_hot
+       the cascodes of M4 in cell 1 and cell 2 are 35 and 32 mV under their droop VDSsat and the budget lines
+       over A of cell 2 and over B miss their 100 mV of room by 50 and 41 mV (listed in ``signoff/pending``),
+       while spec:gain_dcin reads 2.14 dB there and 0.67 to 1.50 dB at the other corners.
+   * - DR14
+     - On SKY130 the MIM's bottom plate is met3 and its top plate is reached through via3 and met4, so a met3
+       branch under the array shorts to the plate, and the array cannot lie over routed device rows. On SG13G2
+       the MIM lies between Metal5 and TopMetal1.
+     - low
+     - The kit file names the channel metals and the layers that a MIM footprint blocks; on SKY130 the array
+       stands beside the device rows.
+     - Not built yet. The SKY130 filter layout's DRC and LVS, and spec:area.
+   * - DR15
+     - The kit's rule capm.10 forbids capm over nwell, diff, tap, poly, li or met1, and the sign-off deck does not
+       hold it, so an array over the bias cells would pass sign-off while breaking a rule of the kit. Beside the
+       rows with full-size dummies the block comes to about 19,700 um².
+     - high
+     - The array stands beside the rows with narrow dummy strips at the capm.2a space, about 70 x 38 um, and the
+       project holds capm.10 with a check of its own on every SKY130 layout.
+     - Not built yet. A test in which capm over a met1 line fails the own check, that check on the whole
+       filter, and spec:area.
+   * - DR16
+     - The poles at O1, A2 and IIN follow the input DC, not I0. With 120 fF more on O1 and A2 and 60 fF more on
+       IIN, tune_high read 1.99 MHz at SKY130 slow_cold and 1.81 MHz at SG13G2 slow_hot.
+     - high
+     - A capacitance budget for those nets, read from the extracted netlist, and less gate area on O1 or a
+       standing current in the interstage where the budget cannot hold.
+     - Not built yet. ``tune`` on the extracted filter and a schematic run with the extracted capacitance of
+       those nets added. The junctions and the diode load already took the schematic's tune_high to 2.11 MHz at
+       SKY130 slow_cold and 2.16 MHz at SG13G2 slow_hot.
+   * - DR17
+     - The planted capacitor fault set C1 to 3 units, and the centroid placement then rearranged the whole
+       array, so a strap plan for the intact pattern cannot draw it or changes the wiring of X2 as well.
+     - medium
+     - The patch turns one C1 unit into a dummy in its place, and every other slot stays.
+     - Not built yet. A unit test that tiles the faulted array and finds every other slot where it was, and
+       the ``[[fault]]`` entry on spec:fc_typical.

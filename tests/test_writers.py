@@ -1,6 +1,7 @@
 """Netlist and layout writers"""
 
 import pathlib
+import re
 import subprocess
 import sys
 import time
@@ -148,3 +149,21 @@ def test_equal_outputs_lie_symmetric_about_the_gate_track(built):
         assert below == pytest.approx(above) and below > 0
         every = [y for ys in tracks.values() for y in ys]
         assert gate - min(every) == pytest.approx(max(every) - gate), "the gate track is the channel's middle"
+
+
+def readme_example():
+    """The first Python example of the README, the one that writes views."""
+    text = (ROOT / "README.md").read_text()
+    return re.search(r"```python\n(.*?)```", text, re.S)[1]
+
+
+@pytest.mark.parametrize("kit, layouts", [("sky130", ["nmirror.gds", "quad.gds"]), ("sg13g2", [])])
+def test_readme_example_writes_both_views_or_only_the_netlists(tmp_path, monkeypatch, kit, layouts):
+    monkeypatch.chdir(tmp_path)
+    code = readme_example().replace('"sky130"', f'"{kit}"')
+    print(f"running the README example on {kit}")
+    exec(compile(code, "README.md", "exec"), {})
+    out = tmp_path / "build" / "example"
+    assert sorted(path.name for path in (out / "spice").iterdir()) == ["nmirror.spice", "quad.spice"]
+    written = sorted(path.name for path in (out / "gds").iterdir()) if (out / "gds").exists() else []
+    assert written == layouts

@@ -50,18 +50,20 @@ Two builds of the same source give byte-identical files, because the GDS is writ
 ```python
 import pathlib
 
+from geode.build import build
 from geode.device import MosUnit
 from geode.mirror import mirror
 from geode.quad import quad
-from geode import netlist, tiler
 
 unit = MosUnit("nmos", w=3.0, l=4.0, fingers=2)
 cell = mirror("nmirror", "sky130", unit, [1, 2, 2, 1])
-netlist.write(cell, pathlib.Path("build/nmirror.spice"))
-tiler.write(cell, pathlib.Path("build/nmirror.gds"))
-
 loop = quad("quad", "sky130", MosUnit("nmos", w=1.5, l=1.0, fingers=2))
+build([cell, loop], pathlib.Path("build/example"))
 ```
+
+`build()` makes every netlist and layout in memory first and writes them only when all are made, into fresh `spice/` and `gds/` folders that replace the old ones under the folder you give. A cell that the tiler cannot draw gets its netlist alone and a printed line that says why, and no layout of an earlier build stays behind. A block in the list brings every cell below it. `netlist.write()` and `tiler.write()` write one view each, for a look at a single cell.
+
+Every MOS line of a netlist carries the drain and source area and perimeter of its finger (ad, as, pd, ps), from the regions that the tiler draws. A region between two fingers gives each half its area and perimeter, and a perimeter counts the gate edge too, as Magic's extraction does, so `tests/test_junctions.py` finds the same values in the netlists that `signoff extract` writes for `nmirror`, `stage` and `nmirror_21`. On SG13G2 the models compute these values themselves only where as is 0, so they are given there too, from the same kind of region.
 
 Each ratio unit of a mirror takes one slot in each of two rows. The second row is the first reversed, so every device's centroid lies at the array's centre for any ratio list, and a dummy closes both ends of each row. Dummies are in the netlist too, with every terminal on the rail. Units are repeated as instances and never carry `m=`.
 
@@ -120,6 +122,8 @@ Two more helpers describe primitives. `quad()` takes the optional `counts`, the 
 
 A cell of the filter is an instance in the block that `tau_lpf()` in `designs/tau_lpf/cells.py` describes, and `make` builds every cell below that block. A library cell that the filter does not use goes into the `cells()` list of `designs/library/cells.py`. Then name it in the configuration. In `signoff/tau_lpf_sky130.toml` each cell is a `[[cell]]` entry with its `layout` and `schematic` paths under `build/sky130/`. In `signoff/geode_sky130.toml` you add its name to the `cells` list of `[library]`, which finds both files by the cell's name. A cell that fails a check stays in the configuration with a row in `signoff/pending`, as `nmirror_big` does.
 
+To start a configuration of your own, copy one of the existing ones. It must include a limits file with at least one `[[spec]]` row, because signoff has nothing to judge without one, and each of its `[[bench]]` decks is run on every cell that the deck instantiates. A bench deck that instantiates a block whose layout is not drawn yet is run on its schematic, and the row then stays open for that block, so the rows of the drawn cells in the same configuration stay open with it. Keep such a block in a configuration of its own until it is laid out.
+
 ## Bench post scripts
 
 The filter's testbenches are plain ngspice decks. After each run of a deck, signoff runs the bench's post command in the project's root with `SIGNOFF_DIR` naming the run's folder. `tools/bench_post.py` reads the files that the deck wrote there and prints its figures as `name = number` lines, which signoff holds against the rows of each kit's limits file. The benches are the same on both kits. Each configuration includes its kit's settings file (`designs/tau_lpf/benches/sky130.sp` or `sg13g2.sp`) in every bench through `[spice] include`. Its functions are in `tools/response.py`. A bench names its subcommand in the configuration, for example `post = "python3 tools/bench_post.py thd --f0 100e3"`.
@@ -172,7 +176,7 @@ The tiler can draw into a layout that you pass in. It keeps that layout's databa
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 1758d44 with an empty HOME, which took 4 min 2 s in all. Its `make test` ran `signoff run signoff/tau_lpf_sky130.toml` (121 s), `signoff run signoff/tau_lpf_sg13g2.toml` (91 s) and `signoff run signoff/geode_sky130.toml` (5 s). The SKY130 filter run ends SIGNOFF OPEN: drc, lvs and pex pass on its nine drawn cells, every row of the specification is met on the schematic at every corner, and the rows stay open because the filter has no layout. The SG13G2 filter run ends SIGNOFF OPEN in the same way, with every row met on the schematic at every corner and no cell drawn. The filter's figures on both kits are in `designs/tau_lpf/README.md`. The library run ends SIGNOFF OPEN, with lvs, pex and the ratio rows passing on every cell and drc passing on all but `nmirror_big`.
+The figures below come from `signoff run signoff/tau_lpf_sky130.toml` with the design of commit ebb450e, and the library's from `signoff run signoff/geode_sky130.toml` at commit 1758d44, whose cells have not changed since. The SKY130 filter run ends SIGNOFF OPEN: drc, lvs and pex pass on its ten drawn cells, every row of the specification is met on the schematic at every corner, and the rows stay open because the filter has no layout. The SG13G2 filter run ends SIGNOFF OPEN in the same way, with every row met on the schematic at every corner and no cell drawn. The filter's figures on both kits are in `designs/tau_lpf/README.md`. The library run ends SIGNOFF OPEN, with lvs, pex and the ratio rows passing on every cell and drc passing on all but `nmirror_big`.
 
 | cell of the filter | what it is | area (um²) | wiring capacitance (fF) |
 |---|---|---|---|
@@ -185,8 +189,18 @@ The figures below come from `.ci/run` on a clean clone of commit 1758d44 with an
 | `follower_gate` | follower gate diode, 1/8 um | 210.6 | 13.7 |
 | `follower` | follower, 10/1 um | 172.5 | 14.4 |
 | `shunt` | shunt, 20/0.5 um | 167.9 | 11.0 |
+| `leak_replica` | 16 loop units whose junctions leak out of PB | 304.3 | 32.0 |
 
 The couplings that `signoff extract` gives from IN to the outputs of equal ratio are 22.93 and 22.96 fF in `nmirror` (OUT1, OUT2) and 11.87 and 11.79 fF in `pmirror`. `tools/coupling.py` sums these from the extracted netlist, and a unit test holds the IN couplings of each pair within 10 % of each other. As a second look at the figure, `tools/drawn_coupling.py` estimates IN to OUT1 of `nmirror` from the drawn geometry and the coefficients of Magic's sky130A tech file, and gives 23.35 fF against the 22.93 fF extracted (+1.9 %). Its one fitted constant is the fringe spread factor, which was matched to Magic on single strips. In `nmirror` the unpaired OUT3 lies beside OUT1 and the rail beside OUT2, so only their couplings to IN are matched.
+
+These commands, run after `make` in the project's root, give the coupling figures above:
+
+```sh
+signoff extract signoff/tau_lpf_sky130.toml nmirror pmirror
+python3 tools/coupling.py build/extracted/nmirror.spice IN OUT1 OUT2
+python3 tools/coupling.py build/extracted/pmirror.spice IN OUT1 OUT2
+python3 tools/drawn_coupling.py build/sky130/gds/nmirror.gds IN OUT1
+```
 
 The library cells are held to DRC and LVS, and `designs/library/benches/ratio.sp` measures the current ratio of three of the mirrors with each output held at its diode's voltage. The rows hold each ratio within 1 % at tt, slow_cold and fast_hot.
 

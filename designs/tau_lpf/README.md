@@ -1,8 +1,20 @@
 # Tau Cell low-pass
 
-`tau_lpf` is a second-order log-domain low-pass made of two first-order Tau Cells in cascade. Each cell is the translinear loop M1 to M4 with a MIM capacitor from X to R, so tau = C · UT / I0 (Symbolic Analysis of the Tau Cell Log-Domain Filter using Affine MOSFET Models, section II.D). A cascoded PMOS mirror carries the output of cell 1 into cell 2. Every voltage is made on chip: R is held by a flipped voltage follower biased from IREF, and every cascode gate is a node of its own cell.
+`tau_lpf` is a second-order log-domain low-pass made of two first-order Tau Cells in cascade. Each cell is the translinear loop M1 to M4 with a MIM capacitor from X to R. For an ideal exponential device the pole is I0 / (C · UT) (Symbolic Analysis of the Tau Cell Log-Domain Filter using Affine MOSFET Models, section II.D). A cascoded PMOS mirror carries the output of cell 1 into cell 2. Every voltage is made on chip: R is held by a flipped voltage follower biased from IREF, and every cascode gate is a node of its own cell.
 
-The filter is described once, as a block of the library's primitives, in `cells.py`, with one table of sizes for each kit. `make` writes its netlists to `build/sky130/spice/tau_lpf.spice` and `build/sg13g2/spice/tau_lpf.spice`. Its layout is not drawn yet on either kit, so `signoff` holds the schematic to every row and the rows themselves stay open in `signoff/pending`.
+In the kits' devices the pole of a cell is gms / C_X. Here gms = gm + gmbs + gds of M2 seen at its source X, because M2's bulk is VSS and not X, and C_X is the MIM array plus the device and junction capacitance at X. Both are measured at X1 by the study deck `study/pole.sp` (below), so the pole is about 1.6 times slower than I0 / (C · UT) on both kits, and the I0 settings are trimmed on the benches rather than taken from the formula.
+
+| at the 1 MHz setting, tt | SKY130 | SG13G2 |
+|---|---|---|
+| gms against I0 / UT | 0.70 | 0.88 |
+| C_X against the four MIM units | 1.14 | 1.34 |
+| pole of cell 1, measured | 1.56 MHz | 1.52 MHz |
+| gms / (2π C_X) | 1.60 MHz (+2.2 %) | 1.63 MHz (+7.2 %) |
+| I0 / (2π C UT) with the MIM alone | 2.59 MHz | 2.48 MHz |
+
+On SKY130 gms / C_X gives the measured pole within 3.4 % at every corner. On SG13G2 it reads 4 to 25 % high (fast_hot worst), because node A has a pole of its own near 5 MHz from the gate capacitance of the 200/0.45 um thick-oxide M2 and the cascodes. The pole of v(X1) then falls below gms / C_X, most where gms is largest.
+
+The filter is described once, as a block of the library's primitives, in `cells.py`, with one table of sizes for each kit. `make` writes its netlists to `build/sky130/spice/tau_lpf.spice` and `build/sg13g2/spice/tau_lpf.spice`. Every MOS line carries its drain and source area and perimeter (ad, as, pd, ps) from the geometry that the tiler draws, so the schematic has the junction capacitance and leakage that extraction will find. Its layout is not drawn yet on either kit, so `signoff` holds the schematic to every row and the rows themselves stay open in `signoff/pending`.
 
 ## Pins
 
@@ -11,7 +23,7 @@ The filter is described once, as a block of the library's primitives, in `cells.
 | VDD | supply | 1.8 V ±10 % on SKY130, 1.2 V ±10 % on SG13G2 |
 | VSS | supply | ground and substrate |
 | IIN | input | input current, DC plus signal, sourced into the pin (node A of cell 1) |
-| IOUT | output | output current, sunk from a load held at 0.5 VDD on SKY130 and 0.85 VDD on SG13G2 |
+| IOUT | output | output current, sunk from the load. The benches use the diode of a next stage's mirror (four interstage units of the kit's PMOS) on a supply of its own |
 | IBIAS | input | tuning current I0, sourced into the pin, PTAT |
 | IREF | input | fixed 1 uA reference for the regulator at R, sourced into the pin |
 
@@ -25,6 +37,7 @@ In each cell M1 (diode at A) and M2 share gate A, M3 (diode at B) and M4 share g
 | `caps` | `tau_caps` | C1 and C2, four MIM units each in common centroid (ABBA over BAAB), with a ring of 16 dummy units on R |
 | `sinks` | `nmirror` 1:2:2:1 | the diode at IBIAS, 2·I0 into X1 and X2, and I0 into the PMOS diode PB |
 | `sources` | `pmirror` 1:1:1 | the diode at PB, I0 into B1 and B2 |
+| `replica` | `leak_replica` | SKY130 only: loop-sized NMOS with drain and source on PB and the gate on VSS, whose junctions leak out of PB as much as the loops leak out of X and D3 |
 | `stage`, `stage_cascode` | `stage`, `stage_cascode` | the interstage pair MD, MO and, on SKY130, its cascodes MCD (diode at O1) and MCO |
 | `regulator` | `regulator` (block) | IREF mirror, follower gate diode MG, follower MF and shunt MS that hold R |
 
@@ -32,39 +45,79 @@ On SG13G2 the same block is built from other devices. The loop, the sinks, the I
 
 ## Sizes
 
+The tables below are written from `cells.py` by `sizes.py --write`, and a test holds them to it. W/L is the total of a device, the unit is one slot, and a slot holds the unit's fingers. Every ratio unit of a mirror or array takes one slot in each of its two rows.
+
 ### SKY130
 
-| device | model | W/L (um) | unit of the description |
-|---|---|---|---|
-| M1, M4 | nfet_01v8 | 8/1 | 2/1, 4 slots |
-| M2, M3 | nfet_01v8 | 20/1 | 2/1, 10 slots |
-| MC1 to MC4 | nfet_01v8_lvt | 20/0.5 | 5/0.5 × 2 fingers, 2 slots |
-| sink, per I0 | nfet_01v8 | 20/10 | 10/10, 2 slots |
-| I0 source | pfet_01v8 | 10/10 | 5/10, 2 slots |
-| MD, MO | pfet_01v8 | 50/0.5 | 6.25/0.5 × 2 fingers, 4 slots |
-| MCD, MCO | pfet_01v8_lvt | 50/0.35 | 6.25/0.35 × 2 fingers, 4 slots |
-| IREF mirror, n and p | nfet_01v8, pfet_01v8 | 10/5 | 5/5, 2 slots |
-| MG, MF, MS | nfet_01v8 | 1/8, 10/1, 20/0.5 | 0.5/8, 5/1, 5/0.5 × 2 |
-| C1, C2 | cap_mim_m3_1 | 4 × 15.5 × 15.5 | about 2 pF a cell |
+<!-- sky130 sizes, written by designs/tau_lpf/sizes.py --write from cells.py -->
+| cell | devices | model | W/L (um) | unit W/L (um) | slots |
+|---|---|---|---|---|---|
+| `tau_quad` | M1, M4 | nfet_01v8 | 8/1 | 2/1 | 4 |
+| `tau_quad` | M2, M3 | nfet_01v8 | 20/1 | 2/1 | 10 |
+| `tau_quad` | dummies | nfet_01v8 |  | 2/1 | 4 |
+| `tau_cascode` | MC1, MC4, MC3, MC2 | nfet_01v8_lvt | 20/0.5 | 5/0.5 × 2 fingers | 2 |
+| `tau_cascode` | dummies | nfet_01v8_lvt |  | 5/0.5 × 2 fingers | 4 |
+| `tau_caps` | C1 | cap_mim_m3_1 | 4 × 15.5 × 15.5 | 15.5 × 15.5 | 4 |
+| `tau_caps` | C2 | cap_mim_m3_1 | 4 × 15.5 × 15.5 | 15.5 × 15.5 | 4 |
+| `tau_caps` | dummies | cap_mim_m3_1 |  | 15.5 × 15.5 | 16 |
+| `nmirror` | M0, M3 | nfet_01v8 | 20/10 | 10/10 | 2 |
+| `nmirror` | M1, M2 | nfet_01v8 | 40/10 | 10/10 | 4 |
+| `nmirror` | dummies | nfet_01v8 |  | 10/10 | 4 |
+| `pmirror` | M0, M1, M2 | pfet_01v8 | 10/10 | 5/10 | 2 |
+| `pmirror` | dummies | pfet_01v8 |  | 5/10 | 4 |
+| `leak_replica` | ML | nfet_01v8 | 32/1 | 2/1 | 16 |
+| `leak_replica` | dummies | nfet_01v8 |  | 2/1 | 4 |
+| `stage` | MD, MO | pfet_01v8 | 50/0.5 | 6.25/0.5 × 2 fingers | 4 |
+| `stage` | dummies | pfet_01v8 |  | 6.25/0.5 × 2 fingers | 4 |
+| `stage_cascode` | MCD, MCO | pfet_01v8_lvt | 50/0.35 | 6.25/0.35 × 2 fingers | 4 |
+| `stage_cascode` | dummies | pfet_01v8_lvt |  | 6.25/0.35 × 2 fingers | 4 |
+| `refmirror` | M0, M1 | nfet_01v8 | 10/5 | 5/5 | 2 |
+| `refmirror` | dummies | nfet_01v8 |  | 5/5 | 4 |
+| `refsource` | M0, M1, M2 | pfet_01v8 | 10/5 | 5/5 | 2 |
+| `refsource` | dummies | pfet_01v8 |  | 5/5 | 4 |
+| `follower_gate` | MG | nfet_01v8 | 1/8 | 0.5/8 | 2 |
+| `follower_gate` | dummies | nfet_01v8 |  | 0.5/8 | 4 |
+| `follower` | MF | nfet_01v8 | 10/1 | 5/1 | 2 |
+| `follower` | dummies | nfet_01v8 |  | 5/1 | 4 |
+| `shunt` | MS | nfet_01v8 | 20/0.5 | 5/0.5 × 2 fingers | 2 |
+| `shunt` | dummies | nfet_01v8 |  | 5/0.5 × 2 fingers | 4 |
 
-The cascodes are low-threshold devices, because with nfet_01v8 the diode M1 keeps too little VDS under a cascode gated by A and the gain change stayed near 3 dB. The attempts are recorded in `study/README.md`.
+In `nmirror` M0 is the diode at IBIAS, M1 and M2 sink 2·I0 from X1 and X2, and M3 sinks I0 from PB. In `pmirror` M0 is the diode at PB. The cascodes are low-threshold devices, because with nfet_01v8 the diode M1 keeps too little VDS under a cascode gated by A and the gain change stayed near 3 dB. The attempts are recorded in `study/README.md`.
+
+`leak_replica` holds 16 units of the loop's size, each with drain and source on PB and the gate on VSS, so no channel current flows and only their junctions conduct. At 125 °C the junctions of each loop and its cascodes leak about 0.5 nA out of X and as much out of D3 against a lowest I0 of 4 nA there, which moved the gain at the lowest setting 4.4 dB below the 1 MHz setting's, so the tune bench printed no cutoff at slow_hot and fast_hot. The same leak out of PB makes the PMOS diode there carry it as well, which raises the I0 sources into B1 and B2 by as much. Below 60 °C its leakage is negligible. The attempts are in `study/README.md`.
 
 ### SG13G2
 
-| device | model | W/L (um) | unit of the description |
-|---|---|---|---|
-| M1, M4 | sg13_hv_nmos | 80/0.45 | 10/0.45 × 2 fingers, 4 slots |
-| M2, M3 | sg13_hv_nmos | 200/0.45 | 10/0.45 × 2 fingers, 10 slots |
-| MC1 to MC4 | sg13_lv_nmos | 80/0.5 | 10/0.5 × 4 fingers, 2 slots |
-| sink, per I0 | sg13_hv_nmos | 20/4 | 10/4, 2 slots |
-| I0 source | sg13_hv_pmos | 40/1 | 10/1 × 2 fingers, 2 slots |
-| MD, MO | sg13_lv_pmos | 50/1 | 6.25/1 × 2 fingers, 4 slots |
-| IREF mirror, n and p | sg13_lv_nmos, sg13_lv_pmos | 10/5 | 5/5, 2 slots |
-| MG, MF | sg13_lv_nmos | 1/8, 10/1 | 0.5/8, 5/1 |
-| MS | sg13_hv_nmos | 80/0.5 | 10/0.5 × 8 fingers |
-| C1, C2 | cap_cmim | 4 × 18.25 × 18.25 | about 2 pF a cell |
+<!-- sg13g2 sizes, written by designs/tau_lpf/sizes.py --write from cells.py -->
+| cell | devices | model | W/L (um) | unit W/L (um) | slots |
+|---|---|---|---|---|---|
+| `tau_quad` | M1, M4 | sg13_hv_nmos | 80/0.45 | 10/0.45 × 2 fingers | 4 |
+| `tau_quad` | M2, M3 | sg13_hv_nmos | 200/0.45 | 10/0.45 × 2 fingers | 10 |
+| `tau_quad` | dummies | sg13_hv_nmos |  | 10/0.45 × 2 fingers | 4 |
+| `tau_cascode` | MC1, MC4, MC3, MC2 | sg13_lv_nmos | 80/0.5 | 10/0.5 × 4 fingers | 2 |
+| `tau_cascode` | dummies | sg13_lv_nmos |  | 10/0.5 × 4 fingers | 4 |
+| `tau_caps` | C1 | cap_cmim | 4 × 18.25 × 18.25 | 18.25 × 18.25 | 4 |
+| `tau_caps` | C2 | cap_cmim | 4 × 18.25 × 18.25 | 18.25 × 18.25 | 4 |
+| `tau_caps` | dummies | cap_cmim |  | 18.25 × 18.25 | 16 |
+| `nmirror` | M0, M3 | sg13_hv_nmos | 20/4 | 10/4 | 2 |
+| `nmirror` | M1, M2 | sg13_hv_nmos | 40/4 | 10/4 | 4 |
+| `nmirror` | dummies | sg13_hv_nmos |  | 10/4 | 4 |
+| `pmirror` | M0, M1, M2 | sg13_hv_pmos | 40/1 | 10/1 × 2 fingers | 2 |
+| `pmirror` | dummies | sg13_hv_pmos |  | 10/1 × 2 fingers | 4 |
+| `stage` | MD, MO | sg13_lv_pmos | 50/1 | 6.25/1 × 2 fingers | 4 |
+| `stage` | dummies | sg13_lv_pmos |  | 6.25/1 × 2 fingers | 4 |
+| `refmirror` | M0, M1 | sg13_lv_nmos | 10/5 | 5/5 | 2 |
+| `refmirror` | dummies | sg13_lv_nmos |  | 5/5 | 4 |
+| `refsource` | M0, M1, M2 | sg13_lv_pmos | 10/5 | 5/5 | 2 |
+| `refsource` | dummies | sg13_lv_pmos |  | 5/5 | 4 |
+| `follower_gate` | MG | sg13_lv_nmos | 1/8 | 0.5/8 | 2 |
+| `follower_gate` | dummies | sg13_lv_nmos |  | 0.5/8 | 4 |
+| `follower` | MF | sg13_lv_nmos | 10/1 | 5/1 | 2 |
+| `follower` | dummies | sg13_lv_nmos |  | 5/1 | 4 |
+| `shunt` | MS | sg13_hv_nmos | 160/0.5 | 10/0.5 × 8 fingers | 2 |
+| `shunt` | dummies | sg13_hv_nmos |  | 10/0.5 × 8 fingers | 4 |
 
-sg13_lv_nmos has a low threshold. It conducts 111 nA per square at zero gate voltage at ff and 125 °C, and sg13_hv_nmos 52 pA (`study/offstate_sg13g2.md`), against the lowest I0 of 5.3 nA at 125 °C. A thin-oxide loop, sink or shunt therefore cannot carry the lowest setting at the hot corners, and a thin-oxide diode at low current keeps too little VDS under a cascode gated by its own node. The thick-oxide loop devices have the larger VGS that the thin-oxide cascodes need: M3 keeps 167 mV or more of VDS at the lowest I0 (margin table below). A cascoded interstage output did not fit between A of cell 2 and the 1.08 V supply, so the mirror is plain. The attempts and their figures at every corner are recorded in `study/README.md`.
+sg13_lv_nmos has a low threshold. It conducts 111 nA per square at zero gate voltage at ff and 125 °C, and sg13_hv_nmos 52 pA (`study/offstate_sg13g2.md`), against the lowest I0 of 5.3 nA at 125 °C. A thin-oxide loop, sink or shunt therefore cannot carry the lowest setting at the hot corners, and a thin-oxide diode at low current keeps too little VDS under a cascode gated by its own node. The thick-oxide loop devices have the larger VGS that the thin-oxide cascodes need: M3 keeps 167 mV or more of VDS at the lowest I0 (margin table below). A cascoded interstage output did not fit between A of cell 2 and the 1.08 V supply, so the mirror is plain. SG13G2 needs no leakage replica, because its lowest setting is 4 nA at 27 °C and its gain at that setting stays within 2.6 dB of the 1 MHz setting's at fast_hot. The attempts and their figures at every corner are recorded in `study/README.md`.
 
 ## Settings
 
@@ -72,17 +125,19 @@ sg13_lv_nmos has a low threshold. It conducts 111 nA per square at zero gate vol
 
 | setting | SKY130 | SG13G2 |
 |---|---|---|
-| I0 for 1 MHz (`i0_1mhz`) | 787 nA | 822 nA |
+| I0 for 1 MHz (`i0_1mhz`) | 823 nA | 811 nA |
 | lowest I0 (`i0_low`) | 3 nA | 4 nA |
 | highest I0 (`i0_high`) | 2.6 uA | 3.29 uA |
 | IREF (`iref`) | 1 uA | 1 uA |
 | input DC of the cutoff and THD benches (`iin_dc`) | 0.5 uA | 0.5 uA |
-| IOUT load level, a fraction of VDD (`out_level`) | 0.5 | 0.85 |
+| IOUT load, the diode of a next stage's mirror (`out_load`) | pfet_01v8 50/0.5 um | sg13_lv_pmos 50/1 um |
 | interstage cascoded (`stage_cascoded`) | 1 | 0 |
 
-The 1 MHz setting was trimmed at tt on each kit. The highest setting must reach 2 MHz at every corner: slow_cold is the lowest on SKY130 (2.23 MHz), while the sink still keeps 62 mV over its VDSsat at fast_hot, and slow_hot is the lowest on SG13G2 (2.21 MHz).
+The 1 MHz setting was trimmed at tt on each kit with the junctions in the netlist and the diode load on IOUT. Both moved the cutoff at tt, on SKY130 from 0.997 to 0.962 MHz at 787 nA and on SG13G2 from 0.999 to 1.012 MHz at 822 nA, so the settings became 823 nA (1.0004 MHz) and 811 nA (1.0001 MHz). The highest setting must reach 2 MHz at every corner: slow_cold is the lowest on SKY130 (2.11 MHz), while the sink still keeps 62 mV over its VDSsat at fast_hot, and slow_hot is the lowest on SG13G2 (2.16 MHz).
 
-On SG13G2 the lowest setting is 4 nA. At 3 nA the gain at 10 Hz at fast_hot moved 3.2 dB from the 1 MHz setting's, so the tune bench printed no cutoff there, while at 4 nA the cutoff reads at most 5.14 kHz at every corner. The IOUT load sits at 0.85 VDD because MC4 of cell 2 holds M4's drain at the level of M1's drain, which reaches 0.70 V at 6.4 uA at slow_hot, and a load at 0.5 VDD (0.54 V at 1.08 V) left that cascode no VDS. The settings file also gives the margin bench its replica of the interstage cascode (`stage_cascode_replica`), which the bench sweeps only where `stage_cascoded` is 1.
+On SG13G2 the lowest setting is 4 nA. At 3 nA the gain at 10 Hz at fast_hot moved 3.2 dB from the 1 MHz setting's, so the tune bench printed no cutoff there, while at 4 nA the cutoff reads at most 5.25 kHz at every corner. On SKY130 the lowest setting stays at 3 nA with the leakage replica at PB. Without it the junctions moved the gain at that setting 4.4 dB at slow_hot and fast_hot. With it the gain stays within 0.5 to 0.9 dB of the 1 MHz setting's at every corner.
+
+Every bench drives IOUT into `out_load`, four units of the interstage PMOS as a diode, the input that a next stage's mirror would present. The load has a supply of its own (`Vload`), so the supply row counts only the filter's VDD with IBIAS and IREF. The settings file also gives the margin bench its replica of the interstage cascode (`stage_cascode_replica`), which the bench sweeps only where `stage_cascoded` is 1.
 
 ## Benches
 
@@ -91,42 +146,51 @@ On SG13G2 the lowest setting is 4 nA. At 3 nA the gain at 10 Hz at fast_hot move
 | `ac` | `fc_hz`, `gain_10hz_db` | fc_corners, fc_typical, fc_sigma |
 | `tune` | `fc_min_hz`, `fc_max_hz`, withheld where the gain at 10 Hz is more than 3 dB from the 1 MHz setting's | tune_low, tune_high |
 | `dcin` | `gain_change_db`, `fc_change_pct` over nine inputs from 47 nA to 6.4 uA | gain_dcin, fc_dcin (stretch) |
-| `op` | `idd_ua`, the VDD current with IBIAS and IREF, at 6.4 uA input and the highest I0 | supply |
+| `op` | `idd_ua`, the VDD current with IBIAS and IREF, and `idd_with_output_ua`, the same with the output current that the load draws, at 6.4 uA input and the highest I0 | supply (`idd_ua`) |
 | `thd` | `thd_db`, harmonics 2 to 9 over the last five periods of 100 kHz at 11.5 % | thd (stretch) |
 | `margin` | every headroom margin below | the project's stretch rows headroom_* |
 
 Every cutoff is taken against the gain at 10 Hz by `tools/bench_post.py`. The margin bench takes VDSsat by a droop criterion: a replica of the device's unit, at the device's VGS and source voltage, is swept in VDS, and VDSsat is the VDS at which its current falls 5 % below its saturation line (the line through its currents at 0.4 V and 0.6 V). The model's `vdsat` is not used, because it reads low in moderate inversion.
 
+The study deck `study/pole.sp` is a bench of both configurations that no row reads, so `signoff run` skips it. `signoff sim signoff/tau_lpf_sky130.toml pole --corner tt --schematic` runs it. It takes the pole of cell 1 as the −3 dB point of v(X1) against the input, then injects a current into X1 with A and R held at AC to read gms (the conductance at 10 Hz) and C_X (the susceptance at the pole), and drives four MIM units alone for their capacitance. `tools/bench_post.py pole` prints the figures of the table at the top, and a test holds it to a hand-solved RC circuit run through the same control lines.
+
 ## Results
 
-Worst figure of each row over the five corners, on the schematic. The SKY130 column is from `signoff run signoff/tau_lpf_sky130.toml` at commit f47862b and the SG13G2 column from `signoff run signoff/tau_lpf_sg13g2.toml` at commit 2cb652b, each the design as described here. fc_sigma is the 30-sample mismatch run at tt. Every binding row is met on the schematic on both kits, and each stays open in `signoff/pending` until the filter is laid out and extracted.
+Worst figure of each row over the five corners, on the schematic. Both columns are from `signoff run` on each configuration with the design of commit ebb450e, the design as described here, and the supply with the output current is from `signoff sim CONFIG op` at every corner at the same commit. fc_sigma is the 30-sample mismatch run at tt. Every binding row is met on the schematic on both kits, and each stays open in `signoff/pending` until the filter is laid out and extracted.
 
 | row | limit | SKY130 worst | corner | SG13G2 worst | corner |
 |---|---|---|---|---|---|
-| fc_corners | 0.7 to 1.4 MHz | 0.821 MHz (greatest 1.178 MHz) | slow_cold (fast_hot) | 0.929 MHz (greatest 1.055 MHz) | slow_cold (fast_hot) |
-| fc_typical | 0.95 to 1.05 MHz | 0.997 MHz | tt | 0.999 MHz | tt |
-| fc_sigma | at most 10 % | 1.10 % | tt | 2.19 % | tt |
-| tune_low | at most 10 kHz | 5.73 kHz | fast_hot | 5.14 kHz | fast_cold |
-| tune_high | at least 2 MHz | 2.23 MHz | slow_cold | 2.21 MHz | slow_hot |
-| gain_dcin | at most 3 dB | 1.62 dB | fast_cold | 2.00 dB | slow_hot |
+| fc_corners | 0.7 to 1.4 MHz | 0.824 MHz (greatest 1.172 MHz) | slow_cold (fast_hot) | 0.933 MHz (greatest 1.055 MHz) | slow_cold (fast_hot) |
+| fc_typical | 0.95 to 1.05 MHz | 0.999 MHz | tt | 1.000 MHz | tt |
+| fc_sigma | at most 10 % | 1.06 % | tt | 3.04 % | tt |
+| tune_low | at most 10 kHz | 5.89 kHz | fast_hot | 5.25 kHz | fast_cold |
+| tune_high | at least 2 MHz | 2.11 MHz | slow_cold | 2.16 MHz | slow_hot |
+| gain_dcin | at most 3 dB | 1.63 dB | fast_cold | 2.14 dB | slow_hot |
 | supply | at most 50 uA | 37.5 uA | fast_hot | 44.1 uA | fast_hot |
+| supply with the output current (datasheet) | | 43.9 uA | fast_hot | 50.8 uA | fast_hot |
 | area | at most 20,000 um² | not measured, no layout | | not measured, no layout | |
-| thd (stretch) | at most −40 dB | −53.3 dB | fast_hot | −46.0 dB | fast_hot |
-| fc_dcin (stretch) | at most 10 % | 124.5 %, missed | fast_hot | 384 %, missed | slow_hot |
+| thd (stretch) | at most −40 dB | −52.7 dB | fast_hot | −45.9 dB | fast_hot |
+| fc_dcin (stretch) | at most 10 % | 154.5 %, missed | fast_hot | 395 %, missed | slow_hot |
+
+The junctions and the diode load took 0.12 MHz from tune_high at SKY130 slow_cold and 0.05 MHz at SG13G2 slow_hot, where the wiring of the layout will take more (DR16 in `doc/design_review.rst`).
 
 ### SKY130 at each corner
 
-Gain change and cutoff spread over the input DC at each corner, from the SKY130 run.
+From the SKY130 run.
 
 | figure | tt | slow_hot | fast_cold | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| gain_dcin (dB) | 1.14 | 0.88 | 1.62 | 0.91 | 1.01 |
-| fc_dcin (%) | 68.0 | 84.9 | 61.2 | 48.8 | 124.5 |
-| tune_low (kHz) | 4.82 | 4.54 | 5.06 | 4.26 | 5.73 |
-| tune_high (MHz) | 2.56 | 2.50 | 2.50 | 2.23 | 2.74 |
+| fc_corners (MHz) | 0.999 | 0.960 | 0.987 | 0.824 | 1.172 |
+| gain_dcin (dB) | 1.15 | 0.89 | 1.63 | 0.94 | 1.01 |
+| fc_dcin (%) | 84.4 | 108.2 | 74.5 | 63.3 | 154.5 |
+| tune_low (kHz) | 4.66 | 4.66 | 4.87 | 4.12 | 5.89 |
+| gain of the lowest setting against the 1 MHz setting (dB) | +0.90 | +0.58 | +0.93 | +0.53 | +0.67 |
+| tune_high (MHz) | 2.41 | 2.32 | 2.38 | 2.11 | 2.55 |
 | supply (uA) | 32.5 | 37.4 | 29.4 | 28.5 | 37.5 |
+| supply with the output current (uA) | 39.1 | 43.8 | 36.4 | 34.8 | 43.9 |
+| thd (dB) | −54.3 | −53.2 | −54.4 | −54.7 | −52.7 |
 
-The cutoff spread over the input DC misses its stretch row at every corner (49 % at slow_cold to 125 % at fast_hot). At 47 nA the input node A of each cell and the interstage gate O1 carry the gate capacitance of the cascodes and of the 50/0.5 pair, and their poles fall near the filter's. The binding rows are taken at 0.5 uA or at 10 Hz and do not see it.
+The cutoff spread over the input DC misses its stretch row at every corner (63 % at slow_cold to 155 % at fast_hot). At 47 nA the input node A of each cell and the interstage gate O1 carry the gate capacitance of the cascodes and of the 50/0.5 pair, and their poles fall near the filter's. The junctions added to those nodes widened the spread from 49 to 125 % before. The binding rows are taken at 0.5 uA or at 10 Hz and do not see it.
 
 Headroom margins in mV from the SKY130 run's `margin` bench. The budget lines keep 100 mV over the VDSsat sum, so a positive figure meets them. The sink lines are VX less the sink's VDSsat, against 50 mV.
 
@@ -134,19 +198,19 @@ Headroom margins in mV from the SKY130 run's `margin` bench. The budget lines ke
 |---|---|---|---|---|---|
 | under the interstage diode: VDD − 0.1 V − VSG(MD) − VR − VDSsat(M4) − VDSsat(MC4), cell 1, 6.4 uA | 298 | 195 | 423 | 7 | 267 |
 | over A of cell 2: VDD − 0.1 V − VA2 − VSDsat(MO) − VSDsat(MCO), 6.4 uA | 523 | 266 | 757 | 325 | 343 |
-| over B of cell 1: VDD − 0.1 V − VB1 − VSDsat(I0 source), 6.4 uA | 625 | 363 | 864 | 437 | 443 |
-| sink of cell 1 at 47 nA, 1 MHz setting | 78 | 91 | 64 | 88 | 59 |
+| over B of cell 1: VDD − 0.1 V − VB1 − VSDsat(I0 source), 6.4 uA | 623 | 360 | 862 | 435 | 441 |
+| sink of cell 1 at 47 nA, 1 MHz setting | 76 | 88 | 62 | 86 | 55 |
 | sink of cell 1 at 0.5 uA, highest I0 | 86 | 94 | 74 | 98 | 62 |
 | M4 of cell 1, VDS − VDSsat, 6.4 uA | 15 | 6 | 25 | 13 | 17 |
 | MC4 of cell 1, 6.4 uA | 382 | 289 | 498 | 94 | 350 |
-| MC4 of cell 2 under the load at VDD/2, 6.4 uA | 421 | 243 | 566 | 371 | 268 |
+| MC4 of cell 2 under the diode load, 6.4 uA | 383 | 291 | 497 | 98 | 350 |
 | MCO, 6.4 uA | 158 | 10 | 295 | 45 | −52 |
-| M2 of cell 1 at the lowest, 1 MHz and highest I0 | 22, 19, 14 | 15, 8, −1 | 27, 28, 26 | 13, 14, 12 | 26, 18, 10 |
-| VDS of M3 at the lowest I0 | 102 | 106 | 100 | 90 | 116 |
+| M2 of cell 1 at the lowest, 1 MHz and highest I0 | 22, 19, 14 | 15, 7, −1 | 28, 28, 26 | 13, 14, 12 | 26, 18, 10 |
+| VDS of M3 at the lowest I0 | 102 | 103 | 100 | 90 | 113 |
 | VR at the lowest and highest input DC | 226, 227 | 291, 293 | 179, 180 | 205, 206 | 258, 260 |
-| VR at the lowest, 1 MHz and highest I0 | 227, 227, 227 | 292, 292, 292 | 180, 180, 180 | 206, 206, 206 | 259, 258, 259 |
+| VR at the lowest, 1 MHz and highest I0 | 227, 227, 227 | 292, 292, 292 | 180, 180, 180 | 206, 206, 206 | 259, 259, 259 |
 
-M1 to M4 sit at about 0.1 V of VDS, close to their droop VDSsat, which is the price of cascodes that fit under the interstage diode. That does not tilt the gain, because each of them shares its drain voltage with its partner. The interstage output cascode MCO leaves saturation at fast_hot and 6.4 uA (−52 mV), where the low-threshold MCD sets MO's drain too low. The gain change there is still 1.0 dB. M2 at the highest I0 at slow_hot is 1 mV short of its droop VDSsat, and M3 shares that VDS.
+M1 to M4 sit at about 0.1 V of VDS, close to their droop VDSsat, which is the price of cascodes that fit under the interstage diode. That does not tilt the gain, because each of them shares its drain voltage with its partner. The interstage output cascode MCO leaves saturation at fast_hot and 6.4 uA (−52 mV), where the low-threshold MCD sets MO's drain too low. The gain change there is still 1.0 dB. M2 at the highest I0 at slow_hot is 1 mV short of its droop VDSsat, and M3 shares that VDS. Under the diode load MC4 of cell 2 keeps 98 mV at slow_cold, where the load's VSG is largest, against 371 mV under the level of 0.5 VDD that the benches held before.
 
 ### SG13G2 at each corner
 
@@ -154,15 +218,17 @@ From the SG13G2 run.
 
 | figure | tt | slow_hot | fast_cold | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| fc_corners (MHz) | 0.999 | 0.933 | 1.043 | 0.929 | 1.055 |
-| gain_dcin (dB) | 0.99 | 2.00 | 0.92 | 1.46 | 0.63 |
-| fc_dcin (%) | 250.8 | 384.1 | 173.9 | 161.4 | 318.5 |
-| tune_low (kHz) | 4.91 | 4.68 | 5.14 | 4.58 | 5.08 |
-| tune_high (MHz) | 2.72 | 2.21 | 3.16 | 2.90 | 2.34 |
+| fc_corners (MHz) | 1.000 | 0.934 | 1.045 | 0.933 | 1.055 |
+| gain_dcin (dB) | 1.03 | 2.14 | 0.95 | 1.50 | 0.67 |
+| fc_dcin (%) | 264.2 | 394.9 | 184.1 | 170.9 | 309.5 |
+| tune_low (kHz) | 5.03 | 4.79 | 5.25 | 4.68 | 5.21 |
+| gain of the lowest setting against the 1 MHz setting (dB) | −0.01 | +0.33 | −0.25 | −0.09 | +2.57 |
+| tune_high (MHz) | 2.67 | 2.16 | 3.12 | 2.87 | 2.29 |
 | supply (uA) | 37.4 | 42.7 | 33.9 | 31.6 | 44.1 |
-| thd (dB) | −49.5 | −46.6 | −51.9 | −51.1 | −46.0 |
+| supply with the output current (uA) | 44.1 | 48.4 | 41.4 | 37.4 | 50.8 |
+| thd (dB) | −49.2 | −46.3 | −51.6 | −50.7 | −45.9 |
 
-The gain change is worst at slow_hot, where A of cell 2 reaches 0.91 V at 6.4 uA and leaves the interstage output 50 mV over its VSDsat. The cutoff spread over the input DC misses its stretch row by more than on SKY130, because the 200/0.45 um thick-oxide M2 and the 80/0.5 um cascodes put more gate capacitance on A.
+The gain change is worst at slow_hot, where A of cell 2 reaches 0.91 V at 6.4 uA and leaves the interstage output 50 mV over its VSDsat, and where MC4 of cell 2 now sits under the diode load (below). The cutoff spread over the input DC misses its stretch row by more than on SKY130, because the 200/0.45 um thick-oxide M2 and the 80/0.5 um cascodes put more gate capacitance on A.
 
 Headroom margins in mV from the SG13G2 run's `margin` bench, every cascode counted, at the corner's supply (1.08 V at the slow corners and at fast_hot). The interstage has no cascode, so its line counts MO alone.
 
@@ -170,24 +236,24 @@ Headroom margins in mV from the SG13G2 run's `margin` bench, every cascode count
 |---|---|---|---|---|---|
 | under the interstage diode: VDD − 0.1 V − VSG(MD) − VR − VDSsat(M4) − VDSsat(MC4), cell 1, 6.4 uA | 368 | 144 | 577 | 255 | 234 |
 | over A of cell 2: VDD − 0.1 V − VA2 − VSDsat(MO), 6.4 uA | 153 | −50 | 349 | −22 | 89 |
-| over B of cell 1: VDD − 0.1 V − VB1 − VSDsat(I0 source), 6.4 uA | 173 | −41 | 383 | 8 | 101 |
-| sink of cell 1 at 47 nA, 1 MHz setting | 75 | 91 | 66 | 62 | 79 |
+| over B of cell 1: VDD − 0.1 V − VB1 − VSDsat(I0 source), 6.4 uA | 174 | −41 | 383 | 8 | 101 |
+| sink of cell 1 at 47 nA, 1 MHz setting | 76 | 92 | 66 | 63 | 80 |
 | sink of cell 1 at 0.5 uA, highest I0 | 76 | 90 | 65 | 60 | 87 |
 | M4 of cell 1, VDS − VDSsat, 6.4 uA | 298 | 280 | 291 | 319 | 255 |
 | MC4 of cell 1, 6.4 uA | 171 | −35 | 386 | 36 | 80 |
-| M4 of cell 2, 6.4 uA | 306 | 299 | 295 | 332 | 260 |
-| MC4 of cell 2 under the load at 0.85 VDD, 6.4 uA | 353 | 129 | 544 | 315 | 159 |
+| M4 of cell 2, 6.4 uA | 297 | 281 | 290 | 319 | 254 |
+| MC4 of cell 2 under the diode load, 6.4 uA | 169 | −32 | 383 | 39 | 78 |
 | MO, 6.4 uA | 253 | 50 | 449 | 78 | 189 |
-| M2 of cell 1 at the lowest, 1 MHz and highest I0 | 288, 288, 287 | 262, 271, 271 | 288, 286, 284 | 315, 317, 317 | 235, 234, 233 |
+| M2 of cell 1 at the lowest, 1 MHz and highest I0 | 288, 288, 287 | 262, 271, 271 | 288, 286, 284 | 315, 317, 317 | 236, 234, 233 |
 | MC2 of cell 1 at the highest I0 | 586 | 371 | 777 | 516 | 406 |
 | VDS of M3 at the lowest I0 | 327 | 295 | 309 | 349 | 167 |
 | VR at the lowest and highest input DC | 221, 225 | 288, 296 | 177, 180 | 175, 177 | 273, 293 |
 | VR at the lowest, 1 MHz and highest I0 | 222, 222, 222 | 290, 290, 290 | 178, 178, 178 | 176, 176, 176 | 284, 283, 283 |
 
-The loop devices are well saturated on SG13G2, because their thick oxide gives them the VGS that the thin-oxide cascodes need. The room is short above them instead. At slow_hot the budget lines over A of cell 2 and over B miss their 100 mV of room by 50 and 41 mV, and MC4 of cell 1 is 35 mV under its droop VDSsat at 6.4 uA, while every binding row is still met there. These project stretch rows are listed in `signoff/pending`. VR follows the follower's VGS and rises from 176 mV at slow_cold to 290 mV at slow_hot, and it stays within 1 mV over the tuning range at each corner.
+The loop devices are well saturated on SG13G2, because their thick oxide gives them the VGS that the thin-oxide cascodes need. The room is short above them instead. At slow_hot the budget lines over A of cell 2 and over B miss their 100 mV of room by 50 and 41 mV, MC4 of cell 1 is 35 mV under its droop VDSsat at 6.4 uA, and MC4 of cell 2 is 32 mV under it now that IOUT sits on the diode load (129 mV over it under the level of 0.85 VDD before). The gain change there rose from 2.00 to 2.14 dB, and every binding row is still met. These project stretch rows are listed in `signoff/pending`. VR follows the follower's VGS and rises from 176 mV at slow_cold to 290 mV at slow_hot, and it stays within 1 mV over the tuning range at each corner.
 
 ## Cells
 
-`cells.py` describes the cells and `build.py` writes their netlists and layouts. On SKY130 every primitive of normal-threshold devices is drawn and held to DRC and LVS in `signoff/tau_lpf_sky130.toml`, and the blocks, the capacitor array and the two low-threshold cascode arrays are netlisted only. On SG13G2 the kit file has no drawing roles yet, so every cell is netlisted only and `signoff/tau_lpf_sg13g2.toml` lists the filter alone. `make` says which cells have no layout and why.
+`cells.py` describes the cells and `build.py` writes their netlists and layouts. On SKY130 every primitive of normal-threshold devices, the leakage replica among them, is drawn and held to DRC and LVS in `signoff/tau_lpf_sky130.toml`, and the blocks, the capacitor array and the two low-threshold cascode arrays are netlisted only. On SG13G2 the kit file has no drawing roles yet, so every cell is netlisted only and `signoff/tau_lpf_sg13g2.toml` lists the filter alone. `make` says which cells have no layout and why.
 
 `study/inversion_sky130.sp` runs one ratio unit of the first mirror units (3/4 um, two fingers) as a diode at tt and 27 °C, and `study/headroom_sky130.md` is the first probe of the interstage headroom.

@@ -49,6 +49,25 @@ The chosen structure was then described as the block `tau_lpf` in `designs/tau_l
 
 Step 4 is the design. Its figures are in the filter's README.
 
+### Junction leakage at the lowest setting
+
+Once every MOS line carried its junction area and perimeter, the tune bench printed no cutoff at slow_hot and fast_hot, because the gain of the lowest setting (3 nA, 3.98 nA at 125 °C) lay 4.4 dB below that of the 1 MHz setting. The device currents of an operating point at slow_hot give the cause. Each 2/1 um loop unit leaks about 24 pA from each of its regions, so the sources of M2 and M3 leak about 0.47 nA out of X and the drains of M3 with the sources of MC3 about 0.46 nA out of D3. That current is lost from M3 and added to M2, so I3/I2 and the gain fall. The sink's drains at X leak as well, but its diode at IBIAS leaks in the same ratio, so those cancel. An ideal 0.2 nA drawn from one node at a time, in the same deck with the junctions taken out, moved the output by −4 % at X1, −8 % at D3 or B1 and +17 % at PB, where a leak makes the PMOS diode carry more and so raises both I0 sources.
+
+Variants A, B, C and the replica were run with `signoff sim` on copies of `cells.py` changed as the table says, the replica at all five corners. The settings of 4 and 5 nA alone were run with ngspice on the tune decks that signoff had written for slow_hot and fast_hot. Those copies and their runner are not kept, and the replica's row is the configuration's own run.
+
+| variant | change | gain of the lowest setting, slow_hot / fast_hot (dB) | lowest cutoff at fast_hot |
+|---|---|---|---|
+| as built | | −4.43 / −4.33 | not printed |
+| A | sink units 5/10 × 2 fingers, so that X sees one shared drain a slot | −4.35 / −4.24 | not printed |
+| B | MC3 with D3 on its shared middle region | −4.45 / −4.34 | not printed |
+| C | A and B | −4.37 / −4.26 | not printed |
+| C, 4 nA | C with the lowest setting at 4 nA | −3.16 / −3.07 | not printed |
+| 4 nA | lowest setting at 4 nA | −3.19 / −3.14 | 8.71 kHz, read without the gain window |
+| 5 nA | lowest setting at 5 nA | −2.46 / −2.41 | 10.51 kHz, over the row |
+| replica | 16 loop units with drain and source on PB and the gate on VSS, 3 nA | +0.58 / +0.67 | 5.89 kHz |
+
+A higher lowest setting cannot help, because the leakage also raises the lowest cutoff at fast_hot, and 5 nA already crosses 10 kHz while the gain is still 2.4 dB down. Sharing regions takes too little off the loop's perimeter. The replica, which leaks from the same kind of junction at the same temperature, holds the gain of the lowest setting within 0.5 to 0.9 dB of the 1 MHz setting's at all five corners in the configuration's run, and is kept.
+
 ## SG13G2
 
 The same block was netlisted for SG13G2 and run with the project's benches. With the first SG13G2 sizes in the SKY130 structure (variant `kit_first`: thin-oxide loop 16/4 and 40/4 um, thin-oxide cascodes, sinks and sources) the two rows that the plan marks at risk failed. The gain changed by 2.74 dB (slow_cold) to 12.9 dB (fast_hot) over the input DC, over the limit at four corners, and the cutoff at the lowest setting read 317 kHz (fast_hot) to 1.93 MHz (fast_cold). The fc rows and tune_high failed as well, because the loop was not working as a translinear loop.
