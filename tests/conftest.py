@@ -1,9 +1,11 @@
 """Shared test set-up"""
 
 import importlib.util
+import os
 import pathlib
 import shutil
 import subprocess
+import sys
 import time
 
 import pytest
@@ -66,3 +68,38 @@ def extract(config, names, built):
             pytest.fail(f"signoff extract wrote no fresh {path.relative_to(ROOT)}")
     print(f"extracted {', '.join(names)} in {time.time() - start:.1f} s")
     return netlists
+
+
+# bench post scripts
+
+def write(path, columns):
+    """A file laid out as ngspice's wrdata writes it with wr_singlescale and wr_vecnames."""
+    names = list(columns)
+    lines = ["".join(f" {name:<15}" for name in names)]
+    for row in zip(*columns.values()):
+        lines.append("".join(f"{value: .8e} " for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def post(command, run, *extra):
+    """Run the post script in the project's root on the folder run, or with SIGNOFF_DIR unset for None."""
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if run is not None:
+        environment["SIGNOFF_DIR"] = str(run)
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "bench_post.py"), command, *map(str, extra)],
+                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    print(f"bench_post {command}: exit {done.returncode}\n{done.stdout}{done.stderr}")
+    return done
+
+
+def figures(done):
+    """The figures that a run printed, each line being a figure or free of '='."""
+    values = {}
+    for line in done.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            values[name] = float(value)
+        else:
+            assert "=" not in line, f"a line that is not a figure holds '=': {line}"
+    return values

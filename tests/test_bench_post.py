@@ -1,7 +1,6 @@
 """Post scripts of the filter benches"""
 
 import math
-import os
 import pathlib
 import re
 import shutil
@@ -10,6 +9,8 @@ import sys
 
 import numpy as np
 import pytest
+
+from conftest import figures, post, write
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "wrdata"
@@ -35,15 +36,6 @@ def two_pole(pole_hz, gain_db=0.0, start=10.0, stop=10e6, per_decade=50):
     return frequency, gain_db - 20 * np.log10(1 + (frequency / pole_hz) ** 2)
 
 
-def write(path, columns):
-    """A file laid out as ngspice's wrdata writes it with wr_singlescale and wr_vecnames."""
-    names = list(columns)
-    lines = ["".join(f" {name:<15}" for name in names)]
-    for row in zip(*columns.values()):
-        lines.append("".join(f"{value: .8e} " for value in row))
-    path.write_text("\n".join(lines) + "\n")
-
-
 def write_ac(path, pole_hz, gain_db=0.0):
     frequency, gain = two_pole(pole_hz, gain_db)
     write(path, {"frequency": frequency, "gain": gain})
@@ -60,30 +52,6 @@ def tone(amplitudes, periods=7, offset=0.3):
 
 def hand_thd_db(amplitudes):
     return 20 * math.log10(math.sqrt(sum(value ** 2 for value in amplitudes[1:])) / amplitudes[0])
-
-
-def post(command, run, *extra):
-    """Run the post script in the project's root on the folder run, or with SIGNOFF_DIR unset for None."""
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    if run is not None:
-        environment["SIGNOFF_DIR"] = str(run)
-    done = subprocess.run([sys.executable, str(ROOT / "tools" / "bench_post.py"), command, *map(str, extra)],
-                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
-    print(f"bench_post {command}: exit {done.returncode}\n{done.stdout}{done.stderr}")
-    return done
-
-
-def figures(done):
-    """The figures that a run printed, each line being a figure or free of '='."""
-    values = {}
-    for line in done.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-        else:
-            assert "=" not in line, f"a line that is not a figure holds '=': {line}"
-    return values
 
 
 def ngspice(deck, folder, *outputs):

@@ -1,7 +1,6 @@
 """Pole study of the Tau Cell"""
 
 import math
-import os
 import pathlib
 import re
 import shutil
@@ -10,6 +9,8 @@ import sys
 
 import numpy as np
 import pytest
+
+from conftest import figures, post, write
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "pole"
@@ -26,36 +27,6 @@ POLE_HZ = CONDUCTANCE / (2 * math.pi * CAPACITANCE)
 TEMP_C = 85.0
 I0 = 250e-9 * (TEMP_C + 273.15) / 300.15
 UT = 1.380649e-23 * (TEMP_C + 273.15) / 1.602176634e-19
-
-
-def post(run):
-    """Run the pole subcommand on the folder run."""
-    environment = dict(os.environ)
-    environment["SIGNOFF_DIR"] = str(run)
-    done = subprocess.run([sys.executable, str(ROOT / "tools" / "bench_post.py"), "pole"], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=60)
-    print(f"bench_post pole: exit {done.returncode}\n{done.stdout}{done.stderr}")
-    return done
-
-
-def figures(done):
-    """The figures that a run printed, each line being a figure or free of '='."""
-    values = {}
-    for line in done.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-        else:
-            assert "=" not in line, f"a line that is not a figure holds '=': {line}"
-    return values
-
-
-def write(path, columns):
-    """A file laid out as ngspice's wrdata writes it with wr_singlescale and wr_vecnames."""
-    lines = ["".join(f" {name:<15}" for name in columns)]
-    for row in zip(*columns.values()):
-        lines.append("".join(f"{value: .8e} " for value in row))
-    path.write_text("\n".join(lines) + "\n")
 
 
 def sweep():
@@ -96,7 +67,7 @@ def test_hand_solved_circuit_through_ngspice(tmp_path):
     assert set(levels) == {"x1_dc_v", "x1_dc_injected_v"}
     assert levels["x1_dc_v"] == levels["x1_dc_injected_v"]
 
-    done = post(tmp_path)
+    done = post("pole", tmp_path)
     assert done.returncode == 0
     values = figures(done)
     ratio = CONDUCTANCE * UT / I0
@@ -129,7 +100,7 @@ def test_stand_in_runs_the_study_commands():
 
 def test_hand_solved_files_without_ngspice(tmp_path):
     write_good(tmp_path)
-    values = figures(post(tmp_path))
+    values = figures(post("pole", tmp_path))
     print(f"analytic single pole: {values}")
     assert values["gms_us"] == pytest.approx(10.0, rel=1e-6)
     assert values["cx_pf"] == pytest.approx(1.0, rel=1e-4)
@@ -307,12 +278,12 @@ def swap_sign(path):
 ])
 def test_damaged_inputs_are_refused(tmp_path, target, change, message):
     write_good(tmp_path)
-    good = post(tmp_path)
+    good = post("pole", tmp_path)
     assert good.returncode == 0 and len(figures(good)) == 8
 
     change(tmp_path / target)
     print(f"{target} damaged: expecting '{message}'")
-    done = post(tmp_path)
+    done = post("pole", tmp_path)
     assert done.returncode == 2
     assert message in done.stderr
     assert not figures(done)

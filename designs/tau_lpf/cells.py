@@ -53,8 +53,8 @@ STAGE_COUNTS = [2, 2]
 CAP_UNITS = 4
 
 # Ratio units of loop-sized devices that leak at PB, two slots each. At 125 C the junctions of the loop and its
-# cascodes leak about 1 nA out of X and D3 of each cell against a lowest I0 of 4 nA. An equal leak out of PB raises
-# the I0 sources by as much, because the PMOS diode at PB then carries it too. None where the kit needs none.
+# cascodes leak about 0.5 nA out of X and as much out of D3 of each cell, against a lowest I0 of 4 nA there. A leak
+# out of PB raises the I0 sources by as much, because the PMOS diode at PB then carries it too.
 LEAK_UNITS = {"sky130": 8, "sg13g2": 0}
 
 

@@ -81,7 +81,7 @@ python3 designs/tau_lpf/study/attempts.py VARIANT --trim
 python3 designs/tau_lpf/study/attempts.py --table
 ```
 
-The variant `chosen` is the design, and a test holds its sizes equal to the SG13G2 sizes of `cells.py`. The zero-gate currents quoted below are from `offstate_sg13g2.md`.
+The variant `chosen` is the design, and a test holds its sizes equal to the SG13G2 sizes of `cells.py`. The zero-gate currents quoted below are from `offstate_sg13g2.md`. The recorded runs held IOUT at the level `out_level` of each variant and had no junction geometry in the netlist. The benches now drive IOUT into a PMOS diode load instead, so a rerun of `attempts.py` writes that setting but no bench reads it, and its figures will differ from the record by the amounts that the design note gives for the design itself.
 
 ### Causes
 
