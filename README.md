@@ -176,7 +176,7 @@ The tiler can draw into a layout that you pass in. It keeps that layout's databa
 
 ## Results
 
-The figures below come from `signoff run signoff/tau_lpf_sky130.toml` with the design of commit ebb450e, and the library's from `signoff run signoff/geode_sky130.toml` at commit 1758d44, whose cells have not changed since. The SKY130 filter run ends SIGNOFF OPEN: drc, lvs and pex pass on its ten drawn cells, every row of the specification is met on the schematic at every corner, and the rows stay open because the filter has no layout. The SG13G2 filter run ends SIGNOFF OPEN in the same way, with every row met on the schematic at every corner and no cell drawn. The filter's figures on both kits are in `designs/tau_lpf/README.md`. The library run ends SIGNOFF OPEN, with lvs, pex and the ratio rows passing on every cell and drc passing on all but `nmirror_big`.
+The figures below come from `.ci/run` on a clean clone of commit 716633f with an empty HOME, which took 4 min 37 s in all. Its `make test` ran `signoff run signoff/tau_lpf_sky130.toml` (110 s), `signoff run signoff/tau_lpf_sg13g2.toml` (124 s) and `signoff run signoff/geode_sky130.toml` (6 s). The SKY130 filter run ends SIGNOFF OPEN: drc, lvs and pex pass on its ten drawn cells, every row of the specification is met on the schematic at every corner, and the rows stay open because the filter has no layout. The SG13G2 filter run ends SIGNOFF OPEN in the same way, with every row met on the schematic at every corner and no cell drawn. The filter's figures on both kits are in `designs/tau_lpf/README.md`. The library run ends SIGNOFF OPEN, with lvs, pex and the ratio rows passing on every cell and drc passing on all but `nmirror_big`.
 
 | cell of the filter | what it is | area (um²) | wiring capacitance (fF) |
 |---|---|---|---|
