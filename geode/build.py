@@ -57,15 +57,17 @@ def build(cells, out):
     # write into a new folder, then put it in place of the old views
     out.mkdir(parents=True, exist_ok=True)
     fresh = pathlib.Path(tempfile.mkdtemp(prefix=".build-", dir=out))
-    for cell, text, layout in views:
-        netlist.save(text, fresh / "spice" / f"{cell.name}.spice")
-        if layout is not None:
-            tiler.save(layout, fresh / "gds" / f"{cell.name}.gds")
-    for view in VIEWS:
-        shutil.rmtree(out / view, ignore_errors=True)
-        if (fresh / view).is_dir():
-            (fresh / view).rename(out / view)
-    shutil.rmtree(fresh)
+    try:
+        for cell, text, layout in views:
+            netlist.save(text, fresh / "spice" / f"{cell.name}.spice")
+            if layout is not None:
+                tiler.save(layout, fresh / "gds" / f"{cell.name}.gds")
+        for view in VIEWS:
+            shutil.rmtree(out / view, ignore_errors=True)
+            if (fresh / view).is_dir():
+                (fresh / view).rename(out / view)
+    finally:
+        shutil.rmtree(fresh, ignore_errors=True)
     drawn = sum(layout is not None for _, _, layout in views)
     print(f"wrote {len(views)} netlists and {drawn} layouts under {out}", flush=True)
 

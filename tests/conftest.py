@@ -103,3 +103,10 @@ def figures(done):
         else:
             assert "=" not in line, f"a line that is not a figure holds '=': {line}"
     return values
+
+
+def garble(path):
+    """Spoil the number on the sixth line of a data file."""
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")

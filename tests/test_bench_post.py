@@ -10,7 +10,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import figures, post, write
+from conftest import figures, garble, post, write
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "wrdata"
@@ -507,12 +507,6 @@ def write_good(command, run):
         write_thd(run, *tone([1.0, 0.01]))
         return ["--f0", "100e3"]
     return []
-
-
-def garble(path):
-    lines = path.read_text().splitlines()
-    lines[5] = lines[5].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
 
 
 def rename_column(path):

@@ -10,7 +10,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import figures, post, write
+from conftest import figures, garble, post, write
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "pole"
@@ -230,12 +230,6 @@ def test_conditions(tmp_path, text, message):
 
 
 # damaged inputs
-
-def garble(path):
-    lines = path.read_text().splitlines()
-    lines[5] = lines[5].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
-
 
 def rename_column(path):
     lines = path.read_text().splitlines()
