@@ -19,6 +19,8 @@ class Kit:
         self.signoff = module.SIGNOFF
         self.supply = module.SUPPLY
         self.layers = dict(module.LAYERS)
+        self.layer_roles = dict(module.LAYER_ROLES)
+        self.under_mim = tuple(module.UNDER_MIM)
         self.labels = dict(module.LABELS)
         self.pins = dict(module.PINS)
         self.rules = dict(module.RULES)
@@ -52,6 +54,12 @@ class Kit:
         if name not in self.roles:
             raise KitError(f"kit {self.name} names no rule for the role '{name}'")
         return self.rules[self.roles[name]]
+
+    def layer(self, role):
+        """The (layer, datatype) of the layer that plays a role."""
+        if role not in self.layer_roles:
+            raise KitError(f"kit {self.name} names no layer for the role '{role}'")
+        return self.layers[self.layer_roles[role]]
 
     def device(self, kind):
         if kind not in self.devices:

@@ -7,8 +7,10 @@ SUPPLY = 1.2
 
 # The drawing roles of this kit are not written yet, so its cells are netlisted only
 LAYERS = {}
+LAYER_ROLES = {}
 LABELS = {}
 PINS = {}
+UNDER_MIM = ()
 
 # Design rules in um, under the names of the kit's rule manual
 RULES = {

@@ -25,12 +25,27 @@ LAYERS = {
     "via3": (70, 44),
     "met4": (71, 20),
     "capm": (89, 44),
+    "lvtn": (125, 44),
     "boundary": (235, 4),
 }
 
+# Layers by the part they play in the tiler and the project's checks
+LAYER_ROLES = {
+    "diffusion": "diff",      # MOS source and drain
+    "tap": "tap",             # bulk ties
+    "gate": "poly",
+    "well": "nwell",
+    "p_implant": "psdm",
+    "n_implant": "nsdm",
+    "mim": "capm",            # MIM top plate
+}
+
+# capm.10: the layers that capm may not overlap. Neither deck that signoff runs holds this rule.
+UNDER_MIM = ("nwell", "diff", "tap", "poly", "li", "met1")
+
 # Text layers for port labels, by the metal they name
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5)}
-PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16)}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 
 # Design rules in um, under the names of the kit's rule manual
 RULES = {
