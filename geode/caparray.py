@@ -4,7 +4,7 @@ import dataclasses
 import functools
 
 from . import kit as kits
-from .device import DescriptionError, MimUnit, whole
+from .device import DescriptionError, MimUnit, size, whole
 from .primitive import DUMMY, NAME, Grid, distinct, interleave, sequence
 
 
@@ -22,7 +22,8 @@ class CapArray(Grid):
     """Ports, capacitors and a grid of MIM unit slots whose every edge slot is a dummy.
 
     A dummy has both plates on dummy_net. Each capacitor's centroid must lie within half a slot of the grid's
-    centre in both directions. The netlist is written from this description, and the drawing is not written yet.
+    centre in both directions. edge, in um, narrows the dummies of the grid's edge to strips that wide, which gives
+    every unit the same neighbour at a fraction of the area; left at None they are whole units.
     """
 
     name: str
@@ -33,6 +34,7 @@ class CapArray(Grid):
     rows: tuple
     dummy_net: str
     title: str = ""
+    edge: float = None
 
     def __post_init__(self):
         for field in ("ports", "capacitors"):
@@ -80,6 +82,15 @@ class CapArray(Grid):
             if capacitor.top == capacitor.bottom:
                 raise DescriptionError(f"{self.name}: {capacitor.name} has both plates on {capacitor.top}")
 
+        # edge dummies
+        if self.edge is not None:
+            if not size(self.edge):
+                raise DescriptionError(f"{self.name}: the edge dummies' width must be a number in um, "
+                                       f"not {self.edge!r}")
+            MimUnit(self.edge, self.edge).check(self.technology)
+            if self.edge > min(self.unit.w, self.unit.l):
+                raise DescriptionError(f"{self.name}: edge dummies of {self.edge} um are wider than the unit")
+
         # slot grid
         self.check_grid(names, "capacitors")
         edge = [*self.rows[0], *self.rows[-1], *(row[0] for row in self.rows), *(row[-1] for row in self.rows)]
@@ -102,6 +113,14 @@ class CapArray(Grid):
         capacitor = self.capacitor(name)
         return capacitor.top, capacitor.bottom
 
+    def slot_unit(self, row, column):
+        """The MIM unit drawn in a slot: the array's unit, or a strip on the edge where edge is set."""
+        if self.edge is None:
+            return self.unit
+        w = self.edge if column in (0, len(self.rows[0]) - 1) else self.unit.w
+        l = self.edge if row in (0, len(self.rows) - 1) else self.unit.l
+        return MimUnit(w, l)
+
     def centre(self):
         """The grid's centre as (row, column), counted in slots."""
         return (len(self.rows) - 1) / 2, (len(self.rows[0]) - 1) / 2
@@ -112,11 +131,11 @@ class CapArray(Grid):
         return sum(r for r, _ in places) / len(places), sum(c for _, c in places) / len(places)
 
 
-def caparray(name, kit, unit, caps, dummy_net, title=""):
+def caparray(name, kit, unit, caps, dummy_net, title="", edge=None):
     """A common-centroid array of MIM units, one ring of dummies around it, the dummies' plates on dummy_net.
 
     caps lists each capacitor as (name, top net, bottom net, unit count). The ports are the top nets, then the
-    bottom nets and the dummy net, each where it is first used.
+    bottom nets and the dummy net, each where it is first used. edge narrows the ring's dummies to strips.
     """
     if not isinstance(caps, (list, tuple)) or not caps:
         raise DescriptionError(f"{name}: the capacitors must be a non-empty list, not {caps!r}")
@@ -130,7 +149,7 @@ def caparray(name, kit, unit, caps, dummy_net, title=""):
     ports = list(dict.fromkeys([*(cap.top for cap in capacitors), *(cap.bottom for cap in capacitors), dummy_net]))
     rows = centroid_grid([cap.name for cap in capacitors], counts)
     title = title or f"MIM capacitor array {':'.join(str(count) for count in counts)}"
-    return CapArray(name, kit, unit, ports, capacitors, rows, dummy_net, title)
+    return CapArray(name, kit, unit, ports, capacitors, rows, dummy_net, title, edge)
 
 
 def centroid_grid(names, counts):

@@ -118,9 +118,13 @@ class MimUnit:
 
     def spice(self, kit):
         """The unit subcircuit's body: one capacitor between its pins."""
+        return [self.line(kit, "C0", "TOP", "BOTTOM")]
+
+    def line(self, kit, name, top, bottom):
+        """One capacitor of this size as a device line."""
         device = kit.device(self.kind)
         sizes = device["sizes"].format(w=um(self.w), l=um(self.l))
-        return [f"{device['prefix']}C0 TOP BOTTOM {device['model']} {sizes}"]
+        return f"{device['prefix']}{name} {top} {bottom} {device['model']} {sizes}"
 
 
 def on_grid(kit, **lengths):

@@ -25,7 +25,10 @@ def subcircuit(cell):
 
 
 def leaf(cell):
-    """A primitive's or capacitor array's unit subcircuit, then its own with one instance a slot."""
+    """A primitive's or capacitor array's unit subcircuit, then its own with one instance a slot.
+
+    A capacitor array's narrowed edge dummy is written as a device line of its own size.
+    """
     kit, unit = cell.technology, cell.unit
     lines = [f"* {cell.title or cell.name}",
              f"* {unit.describe()}, written by geode from its description",
@@ -33,10 +36,14 @@ def leaf(cell):
     lines += unit.spice(kit)
     lines += [".ends", "", f".subckt {cell.name} {' '.join(cell.ports)}"]
     counters = {}
-    for _, _, name in cell.slots():
+    for row, column, name in cell.slots():
         counters[name] = counters.get(name, 0) + 1
-        prefix = "XDUMMY" if name == DUMMY else f"X{name}"
-        lines.append(f"{prefix}_{counters[name]} {' '.join(cell.terminals(name))} {unit_name(cell)}")
+        label = f"{'DUMMY' if name == DUMMY else name}_{counters[name]}"
+        drawn = cell.slot_unit(row, column) if isinstance(cell, CapArray) else unit
+        if drawn != unit:
+            lines.append(drawn.line(kit, label, *cell.terminals(name)))
+            continue
+        lines.append(f"X{label} {' '.join(cell.terminals(name))} {unit_name(cell)}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

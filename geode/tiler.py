@@ -43,8 +43,12 @@ def tile(primitive, layout=None):
     """Draw the primitive as a top cell of its own name; returns (layout, cell, placement).
 
     The layout keeps its database unit. A cell that an earlier call drew from the same description is
-    used again, so every instance of a primitive shares one cell. Blocks and capacitor arrays are not drawn yet.
+    used again, so every instance of a primitive shares one cell. A capacitor array goes to the capacitor
+    array tiler, and a block is not drawn yet.
     """
+    if isinstance(primitive, CapArray):
+        from . import captiler
+        return captiler.tile(primitive, layout)
     refuse_undrawn(primitive)
     primitive.check()
     kit, k = primitive.technology, primitive.technology.nm
@@ -118,6 +122,11 @@ def tile(primitive, layout=None):
         for y in (y_strap, y_track):
             box(kit.cut, x - via // 2, y - via // 2, x + via // 2, y + via // 2)
 
+    # threshold implant over every slot and the channel between the rows
+    threshold = kit.device(primitive.unit.kind).get("threshold")
+    if threshold:
+        box(threshold, 0, 0, width, height)
+
     rings.draw(top, layout, kit, primitive.unit.kind, inner)
 
     # tracks, the rail's joined to the ring on both sides
@@ -138,7 +147,7 @@ def tile(primitive, layout=None):
 
 def refuse_undrawn(cell):
     """Stop on a description that the tiler cannot draw yet."""
-    kinds = {Block: "block", CapArray: "capacitor array"}
+    kinds = {Block: "block"}
     for kind, what in kinds.items():
         if isinstance(cell, kind):
             raise NotDrawn(f"{cell.name}: the layout of a {what} is not drawn yet, only primitives are tiled")
@@ -147,10 +156,6 @@ def refuse_undrawn(cell):
     kit = cell.technology
     if not kit.drawn:
         raise NotDrawn(f"{cell.name}: kit {kit.name} has no drawing rules yet, so its cells are netlisted only")
-    threshold = cell.technology.device(cell.unit.kind).get("threshold")
-    if threshold:
-        raise NotDrawn(f"{cell.name}: a {cell.unit.kind} unit needs the {threshold} layer, which the tiler does not "
-                       "draw yet")
 
 
 def description(*parts):

@@ -26,8 +26,8 @@ cells = described("tau_lpf")
 library_cells = described("library")
 
 
-# Cells of the filter that are netlisted only: blocks, the capacitor array and the low-threshold cascodes
-UNDRAWN = {"tau_cascode", "stage_cascode", "tau_caps", "tau_cell", "regulator", "tau_lpf"}
+# Cells of the filter that are netlisted only: the blocks
+UNDRAWN = {"tau_cell", "regulator", "tau_lpf"}
 
 
 def drawn(kit="sky130"):

@@ -158,9 +158,9 @@ def test_build_replaces_views_that_it_no_longer_makes(tmp_path, capsys):
     (tmp_path / "library").mkdir()
     (tmp_path / "library" / "other.spice").write_text("another build's output")
 
-    # the same names, now of low-threshold units, which the tiler does not draw
-    sink = mirror("nsink", "sky130", MosUnit("nmos_lvt", w=2.0, l=1.0, fingers=2), [1, 1])
-    source = mirror("psource", "sky130", MosUnit("pmos_lvt", w=2.0, l=1.0, fingers=2), [1, 1])
+    # the same names on sg13g2, which the tiler does not draw yet
+    sink = mirror("nsink", "sg13g2", MosUnit("nmos", w=2.0, l=1.0, fingers=2), [1, 1])
+    source = mirror("psource", "sg13g2", MosUnit("pmos", w=2.0, l=1.0, fingers=2), [1, 1])
     build([sink, source], tmp_path)
     print(capsys.readouterr().out)
     written = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*") if path.is_file())

@@ -114,18 +114,13 @@ def test_garbled_array_stops(caps, message):
         caparray("cap", "sky130", UNIT, caps, "R")
 
 
-def test_tiling_a_capacitor_array_fails_with_a_clear_message(filter_array):
-    with pytest.raises(tiler.NotDrawn, match="cap: the layout of a capacitor array is not drawn yet"):
-        tiler.tile(filter_array)
-
-
-def test_build_writes_only_the_netlist_of_an_array(tmp_path, capsys, filter_array):
+def test_build_writes_both_views_of_an_array(tmp_path, capsys, filter_array):
     build([filter_array], tmp_path)
     printed = capsys.readouterr().out
     print(printed)
-    written = [path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*") if path.is_file()]
-    assert written == ["spice/cap.spice"]
-    assert "the layout of a capacitor array is not drawn yet" in printed
+    written = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*") if path.is_file())
+    assert written == ["gds/cap.gds", "spice/cap.spice"]
+    assert re.search(r"^made cap: 24 slots, ", printed, re.M)
 
 
 def test_mim_unit_at_the_capm_width_passes():

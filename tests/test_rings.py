@@ -254,4 +254,5 @@ def test_every_built_cell_passes(built, tmp_path):
         cells.append((name, tmp_path / f"{name}.gds"))
     lines = run(SKY130, cells)
     assert len(lines) == len(built)
-    assert all(" diffusions in 1 closed " in line for line in lines)
+    for line in lines:
+        assert " diffusions in 1 closed " in line or line.endswith("tau_caps: no MOS diffusion, so no ring is needed")

@@ -52,6 +52,9 @@ STAGE_COUNTS = [2, 2]
 # Capacitor units of about 0.5 pF a cell
 CAP_UNITS = 4
 
+# Width in um of the capacitor array's edge dummies
+EDGE = 2.0
+
 # Ratio units of loop-sized devices that leak at PB, two slots each. At 125 C the junctions of the loop and its
 # cascodes leak about 0.5 nA out of X and as much out of D3 of each cell, against a lowest I0 of 4 nA there. A leak
 # out of PB raises the I0 sources by as much, because the PMOS diode at PB then carries it too.
@@ -125,7 +128,7 @@ def tau_lpf(kit):
     """Two Tau Cells in cascade with a PMOS mirror between them."""
     cell = tau_cell(kit)
     caps = caparray("tau_caps", kit, sizes(kit)["cap"], [("C1", "X1", "R", CAP_UNITS), ("C2", "X2", "R", CAP_UNITS)], "R",
-                    title="Tau Cell capacitors, common centroid with a ring of dummies on R")
+                    title="Tau Cell capacitors, common centroid with a ring of dummies on R", edge=EDGE)
     sinks = mirror("nmirror", kit, sizes(kit)["bias_n"], [1, 2, 2, 1])
     sources = mirror("pmirror", kit, sizes(kit)["bias_p"], [1, 1, 1])
     stage = interstage(kit)

@@ -61,6 +61,11 @@ class Kit:
             raise KitError(f"kit {self.name} names no layer for the role '{role}'")
         return self.layers[self.layer_roles[role]]
 
+    def role_nm(self, name):
+        """The rule that plays a drawing role, in nm on the grid."""
+        self.role(name)
+        return self.nm(self.roles[name])
+
     def device(self, kind):
         if kind not in self.devices:
             raise KitError(f"kit {self.name} has no device kind '{kind}'; it has {', '.join(sorted(self.devices))}")

@@ -92,13 +92,36 @@ RULES = {
     "m2.1": 0.14,             # met2 width
     "m2.2": 0.14,             # met2 spacing
     "m2.5": 0.085,            # met2 enclosure of via1, adjacent edges
+    "via2.1a": 0.2,           # via2 size
+    "via2.2": 0.2,            # via2 spacing
+    "via2.4": 0.04,           # met2 enclosure of via2
+    "via2.5": 0.085,          # met2 enclosure of via2, adjacent edges
+    "m3.1": 0.3,              # met3 width
+    "m3.2": 0.3,              # met3 spacing
+    "m3.3cd": 0.4,            # met3 spacing to met3 wider than 3 um
+    "m3.4": 0.065,            # met3 enclosure of via2
+    "m3.6": 0.24,             # met3 minimum area, in um2
+    "via3.1": 0.2,            # via3 size
+    "via3.2": 0.2,            # via3 spacing
+    "via3.4": 0.06,           # met3 enclosure of via3
+    "via3.5": 0.09,           # met3 enclosure of via3, adjacent edges
+    "m4.1": 0.3,              # met4 width
+    "m4.2": 0.3,              # met4 spacing
+    "m4.3": 0.065,            # met4 enclosure of via3
+    "m4.4a": 0.24,            # met4 minimum area, in um2
     "capm.1": 1.0,            # capm width
     "capm.2a": 0.84,          # capm spacing
     "capm.2b": 1.2,           # spacing of the met3 bottom plates
     "capm.3": 0.14,           # met3 enclosure of capm
     "capm.4": 0.14,           # capm enclosure of via3
     "capm.5": 0.14,           # capm spacing to via3
-    "capm.11": 0.5,           # capm spacing to met3 that it does not overlap
+    "capm.8": 0.1,            # capm spacing to via2
+    # capm spacing to met3 that it does not overlap. The KLayout deck asks 0.5 um and Magic's rules 1.34 um, and
+    # both run at sign-off, so the larger holds.
+    "capm.11": 1.34,
+    "lvtn.1a": 0.38,          # lvtn width
+    "lvtn.2": 0.38,           # lvtn spacing
+    "lvtn.4b": 0.18,          # lvtn enclosure of a gate; neither deck checks it
 }
 
 # Drawing roles, each the name of a rule above
@@ -107,6 +130,31 @@ ROLES = {
     "contact_to_gate": "licon.11",
     "diffusion_enclosure": "licon.5a",
     "diffusion_past_gate": "poly.7",
+    "threshold_width": "lvtn.1a",
+    "threshold_space": "lvtn.2",
+    "threshold_gate_enclosure": "lvtn.4b",
+    "mim_width": "capm.1",
+    "mim_space": "capm.2a",
+    "mim_bottom_enclosure": "capm.3",
+    "mim_cut_enclosure": "capm.4",
+    "mim_to_cut": "capm.5",
+    "mim_to_lower_cut": "capm.8",
+    "mim_to_metal": "capm.11",
+    "bottom_metal_width": "m3.1",
+    "bottom_metal_space": "m3.2",
+    "bottom_metal_wide_space": "m3.3cd",
+    "bottom_metal_lower_cut_enclosure": "m3.4",
+    "bottom_metal_area": "m3.6",
+    "top_cut": "via3.1",
+    "top_cut_space": "via3.2",
+    "top_cut_enclosure": "via3.5",
+    "top_metal_width": "m4.1",
+    "top_metal_space": "m4.2",
+    "top_metal_cut_enclosure": "m4.3",
+    "top_metal_area": "m4.4a",
+    "lower_cut": "via2.1a",
+    "lower_cut_space": "via2.2",
+    "drop_lower_cut_enclosure": "via2.5",
 }
 
 # Devices and their models. Junction areas and perimeters are in um2 and um, as Magic writes them.
@@ -116,8 +164,7 @@ DEVICES = {
              "well": None, "tap_implant": "psdm", "wmin": 0.42, "lmin": 0.15},
     "pmos": {"family": "mos", "model": "sky130_fd_pr__pfet_01v8", "prefix": "X", "sizes": MOS_SIZES, "implant": "psdm",
              "well": "nwell", "tap_implant": "nsdm", "wmin": 0.42, "lmin": 0.15},
-    # Low-threshold devices for the cascodes of the Tau Cell. They need the lvtn layer, which the tiler does not
-    # draw yet, so they are netlisted only.
+    # Low-threshold devices for the cascodes of the Tau Cell, drawn under one lvtn shape an array
     "nmos_lvt": {"family": "mos", "model": "sky130_fd_pr__nfet_01v8_lvt", "prefix": "X", "sizes": MOS_SIZES,
                  "implant": "nsdm", "well": None, "tap_implant": "psdm", "threshold": "lvtn", "wmin": 0.42, "lmin": 0.15},
     "pmos_lvt": {"family": "mos", "model": "sky130_fd_pr__pfet_01v8_lvt", "prefix": "X", "sizes": MOS_SIZES,
@@ -126,7 +173,7 @@ DEVICES = {
     # (c1) the met3 bottom plate, as Magic extracts them. No maximum side is set, because the rule manual
     # gives capm.6 (an aspect ratio) no value and neither Magic's deck nor sky130A_mr.drc checks it.
     "mim": {"family": "mim", "model": "sky130_fd_pr__cap_mim_m3_1", "prefix": "X", "sizes": "W={w} L={l}", "plate": "capm",
-            "top": "met4", "cut": "via3", "bottom": "met3", "wmin": RULES["capm.1"], "lmin": RULES["capm.1"],
+            "top": "met4", "cut": "via3", "bottom": "met3", "lower_cut": "via2", "wmin": RULES["capm.1"], "lmin": RULES["capm.1"],
             "wmax": None, "lmax": None, "amax": None},
 }
 
