@@ -2,11 +2,12 @@
 PYTHON ?= python3
 BUILD ?= build
 CONFIGS = signoff/tau_lpf_sky130.toml signoff/tau_lpf_sg13g2.toml signoff/geode_sky130.toml
+SKY130_CONFIGS = signoff/tau_lpf_sky130.toml signoff/geode_sky130.toml
 
 # Take the package from this tree even where another checkout was installed last
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all install cells test clean
+.PHONY: all install cells checks test clean
 
 all: install cells
 
@@ -33,9 +34,19 @@ cells:
 	$(PYTHON) designs/tau_lpf/build.py --kit sg13g2 --out $(BUILD)/sg13g2
 	$(PYTHON) designs/library/build.py --kit sky130 --out $(BUILD)/sky130/library
 
-# unit tests, then sign-off on each configuration
+# tie rings on every drawn cell, and capm.10 on every SKY130 layout, which the sign-off decks leave out
+define own_checks
+	$(PYTHON) tools/rings.py $(CONFIGS)
+	$(PYTHON) tools/capm.py $(SKY130_CONFIGS)
+endef
+
+checks: all
+	$(own_checks)
+
+# unit tests, own layout checks, then sign-off on each configuration
 test: all
 	$(PYTHON) -m pytest
+	$(own_checks)
 	for config in $(CONFIGS); do \
 		start=$$(date +%s); signoff run $$config || exit 1; \
 		echo "make: signoff run $$config took $$(( $$(date +%s) - start )) s"; \

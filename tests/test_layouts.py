@@ -113,20 +113,14 @@ def test_kit_given_again_in_an_include(tmp_path):
             "kit is given again")
 
 
-@pytest.mark.xfail(strict=True, reason="layouts.py iterates a [cell] table as an array and fails with an "
-                                       "AttributeError, not a ConfigError (signoff refuses it: write [[cell]])")
 def test_cell_table_instead_of_array(tmp_path):
     refused(tmp_path, 'kit = "sky130"\n\n[cell]\nname = "one"\nlayout = "one.gds"\n', "cell")
 
 
-@pytest.mark.xfail(strict=True, reason="layouts.py takes a string for [library] cells letter by letter, "
-                                       "so cells = \"quad\" gives the cells q, u, a and d")
 def test_library_cells_as_a_string(tmp_path):
-    path = tmp_path / "own.toml"
-    path.write_text('kit = "sky130"\n\n[library]\ncells = "quad"\nlayout = "gds/{cell}.gds"\n')
-    try:
-        _, cells = read(path)
-    except ConfigError as error:
-        print(f"refused: {error}")
-        return
-    assert [name for name, _ in cells] == ["quad"]
+    refused(tmp_path, 'kit = "sky130"\n\n[library]\ncells = "quad"\nlayout = "gds/{cell}.gds"\n', "list of names")
+
+
+def test_cell_listed_twice(tmp_path):
+    refused(tmp_path, 'kit = "sky130"\n\n[[cell]]\nname = "one"\nlayout = "a.gds"\n\n[[cell]]\nname = "one"\n'
+                      'layout = "b.gds"\n', "listed twice")

@@ -45,10 +45,20 @@ def layouts(path):
 
     # library cells, then listed cells, a listed cell taking the place of a library cell of its name
     library = config.get("library", {})
-    cells = {name: library.get("layout", "").format(cell=name) for name in library.get("cells", [])}
-    for cell in config.get("cell", []):
+    names = library.get("cells", [])
+    if not isinstance(library, dict) or not isinstance(names, list):
+        raise ConfigError(f"{path}: [library] cells must be a list of names")
+    listed = config.get("cell", [])
+    if not isinstance(listed, list):
+        raise ConfigError(f"{path}: cells are listed as [[cell]], not [cell]")
+    cells = {name: library.get("layout", "").format(cell=name) for name in names}
+    seen = set()
+    for cell in listed:
         if "name" not in cell:
             raise ConfigError(f"{path}: a [[cell]] has no name")
+        if cell["name"] in seen:
+            raise ConfigError(f"{path}: the [[cell]] {cell['name']} is listed twice")
+        seen.add(cell["name"])
         cells[cell["name"]] = cell.get("layout", library.get("layout", "")).format(cell=cell["name"])
     if not cells:
         raise ConfigError(f"{path}: no cell is listed")
