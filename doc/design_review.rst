@@ -10,7 +10,8 @@ from the review of the layout plan.
 The filter is built on SKY130 and on SG13G2 as a netlisted block at schematic level, with junction area and
 perimeter on every MOS line and IOUT driving a PMOS diode load in every bench. The figures below come from
 ``signoff run signoff/tau_lpf_sky130.toml`` and ``signoff run signoff/tau_lpf_sg13g2.toml`` on that schematic,
-with the design of commit ebb450e. The layout is not drawn yet on either kit. A row whose part is not built says
+with the design of commit ebb450e. On SKY130 the cells below the blocks are drawn, the capacitor array among
+them, but the filter is not laid out whole, and nothing is drawn on SG13G2. A row whose part is not built says
 so, and its item stands in ``signoff/pending``.
 
 .. list-table::
@@ -93,8 +94,11 @@ so, and its item stands in ``signoff/pending``.
      - medium
      - The project's ring check is the catching check on both kits. The LU.b script gets its own case, an NMOS
        more than 20 um from any tie.
-     - Not built yet. The ``[[fault]]`` for the substrate ring and the tests of the LU.b script. Each cell built
-       so far has a unit test that its tap ring is one closed piece around every diffusion.
+     - The ring check ``tools/rings.py`` runs in ``make test`` on every drawn cell of every configuration, with
+       tests of a closed ring, a gap of one grid step, a ring of the wrong tap type, a diffusion outside its ring
+       and two cells in both orders (``tests/test_rings.py``). The ``[[fault]]`` substrate_ring of
+       ``signoff/tau_lpf_sky130.toml`` deletes the ring of ``tau_quad`` and is caught by the ring check. The
+       SG13G2 side and the tests of the LU.b script are not built yet.
    * - DR8
      - The MIM budget counted 4,000 um², but an array of 24 slots takes about 7,000 um² on SKY130 and
        9,600 um² on SG13G2.
@@ -178,8 +182,10 @@ so, and its item stands in ``signoff/pending``.
      - high
      - The array stands beside the rows with narrow dummy strips at the capm.2a space, about 70 x 38 um, and the
        project holds capm.10 with a check of its own on every SKY130 layout.
-     - Not built yet. A test in which capm over a met1 line fails the own check, that check on the whole
-       filter, and spec:area.
+     - ``tools/capm.py`` runs in ``make test`` on every SKY130 layout, with tests in which capm over a met1
+       line and capm over a diff edge by one grid step fail and capm beside them passes (``tests/test_capm.py``).
+       The array ``tau_caps`` is drawn with 2 um strips as dummies, 70.20 x 37.52 um of capm. The check on the
+       whole filter and spec:area wait for the filter's layout.
    * - DR16
      - The poles at O1, A2 and IIN follow the input DC, not I0. With 120 fF more on O1 and A2 and 60 fF more on
        IIN, tune_high read 1.99 MHz at SKY130 slow_cold and 1.81 MHz at SG13G2 slow_hot.
@@ -194,5 +200,6 @@ so, and its item stands in ``signoff/pending``.
        array, so a strap plan for the intact pattern cannot draw it or changes the wiring of X2 as well.
      - medium
      - The patch turns one C1 unit into a dummy in its place, and every other slot stays.
-     - Not built yet. A unit test that tiles the faulted array and finds every other slot where it was, and
-       the ``[[fault]]`` entry on spec:fc_typical.
+     - ``test_faulted_array_keeps_every_other_slot_where_it_was`` in ``tests/test_mimarray.py`` tiles the
+       faulted array and finds every other slot and capm shape where it was. The ``[[fault]]`` capacitor_unit
+       is caught by spec:fc_typical (1.107 MHz at tt on the schematic, run of commit 6c2cce1).

@@ -21,6 +21,38 @@ def test_known_kit_loads():
     assert sky130.nm("licon.1") == 170
 
 
+@pytest.mark.parametrize("name", sorted(kit.KITS))
+def test_every_role_of_a_kit_names_its_own_rule_or_layer(name):
+    loaded = kit.load(name)
+    assert set(loaded.roles.values()) <= set(loaded.rules)
+    assert set(loaded.layer_roles.values()) <= set(loaded.layers)
+    assert set(loaded.under_mim) <= set(loaded.layers)
+    for role in loaded.roles:
+        assert loaded.role_nm(role) == loaded.nm(loaded.roles[role])
+
+
+def test_unknown_roles_stop():
+    sky130 = kit.load("sky130")
+    with pytest.raises(kit.KitError, match="names no rule for the role 'nothing'"):
+        sky130.role_nm("nothing")
+    with pytest.raises(kit.KitError, match="names no layer for the role 'nothing'"):
+        sky130.layer("nothing")
+    with pytest.raises(kit.KitError, match="sg13g2 names no layer for the role 'tap'"):
+        kit.load("sg13g2").layer("tap")
+
+
+def test_a_layer_role_on_a_missing_layer_stops(monkeypatch):
+    sky130 = kit.load("sky130")
+    monkeypatch.setitem(sky130.layer_roles, "tap", "nolayer")
+    with pytest.raises(kit.KitError, match="gives the role 'tap' the layer 'nolayer', which it does not have"):
+        sky130.layer("tap")
+
+
+def test_capm_11_takes_the_larger_of_the_two_decks():
+    # the KLayout deck asks 0.5 um and Magic's rules 1.34 um
+    assert kit.load("sky130").rules["capm.11"] == max(0.5, 1.34)
+
+
 def test_unknown_kit_names_the_kits():
     with pytest.raises(kit.KitError, match=r"unknown kit 'nokit'; the kits are sg13g2, sky130"):
         kit.load("nokit")

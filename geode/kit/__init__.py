@@ -59,6 +59,9 @@ class Kit:
         """The (layer, datatype) of the layer that plays a role."""
         if role not in self.layer_roles:
             raise KitError(f"kit {self.name} names no layer for the role '{role}'")
+        if self.layer_roles[role] not in self.layers:
+            raise KitError(f"kit {self.name} gives the role '{role}' the layer '{self.layer_roles[role]}', "
+                           "which it does not have")
         return self.layers[self.layer_roles[role]]
 
     def role_nm(self, name):

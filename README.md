@@ -2,7 +2,7 @@
 
 geode-ladder is a Python library of matched analog primitives for the open PDKs. You describe each primitive once, as a Python object that holds its ports, its devices, a grid of unit slots with dummies and its guard ring. From that one description the library's own netlister writes the SPICE subcircuit and its own tiler writes the GDS through `klayout.db`, so the schematic and the layout cannot drift apart. The kit's PCells are not used. The MOS unit is drawn from the kit's layers and rules, which `geode/kit/sky130.py` holds under the names of the rule manual. `geode/kit/sg13g2.py` names the SG13G2 devices and the way the netlist instantiates them (sizes in metres, fingers as `ng`), but it has no drawing roles yet.
 
-SKY130 (sky130A) is the kit that is drawn so far. On SG13G2 (ihp-sg13g2) the library writes netlists only, and the tiler refuses an SG13G2 cell with a `NotDrawn` error that says so. The first block is the second-order Tau Cell log-domain low-pass in `designs/tau_lpf`. It is described as one block of the library's primitives, with one table of sizes for each kit, and netlisted for both kits from that description. Its benches run on those schematics at every corner of each kit's specification. Its layout is not drawn yet. `designs/tau_lpf/README.md` is its design note.
+SKY130 (sky130A) is the kit that is drawn so far. On SG13G2 (ihp-sg13g2) the library writes netlists only, and the tiler refuses an SG13G2 cell with a `NotDrawn` error that says so. The first block is the second-order Tau Cell log-domain low-pass in `designs/tau_lpf`. It is described as one block of the library's primitives, with one table of sizes for each kit, and netlisted for both kits from that description. Its benches run on those schematics at every corner of each kit's specification. On SKY130 every cell below its blocks is drawn and signed off, the MIM capacitor array and the low-threshold cascodes among them, and the block itself is not laid out yet. `designs/tau_lpf/README.md` is its design note.
 
 ## Getting started
 
@@ -20,7 +20,8 @@ You need the virtual environment wherever `python3` is the system's own Python. 
 | command | what it does |
 |---|---|
 | `make` | installs the package into `python3` (or the Python that you name with `PYTHON=`) where it is needed, then builds every netlist and layout into `build/` |
-| `make test` | does what `make` does, runs the unit tests, then `signoff run` on each configuration |
+| `make checks` | does what `make` does, then runs the project's own layout checks (tie rings, capm.10) |
+| `make test` | does what `make` does, runs the unit tests and the own layout checks, then `signoff run` on each configuration |
 
 `make` installs the package in editable mode with its `test` extra, so pip fetches what `pyproject.toml` declares.
 
@@ -114,7 +115,9 @@ caps = caparray("cap", "sky130", MimUnit(5.0, 5.0), [("C1", "X1", "R", 4), ("C2"
 
 Each capacitor is given as its name, top net, bottom net and unit count. The units go four at a time into two rows, the first row's half mirrored about its middle and the second row the same halves swapped, so the array above is ABBA over BAAB inside 16 dummies, 4 by 6 slots in all. Units left over are paired about the centre. The check holds every capacitor's centroid within half a slot of the array's centre. Both plates of a dummy are on the dummy net. The ports are the top nets, then the bottom nets and the dummy net where each is first used (X1 X2 R). The netlist holds the unit subcircuit `cap_unit TOP BOTTOM` and one instance per slot, for example `XC1_1 X1 R cap_unit` and `XDUMMY_1 R R cap_unit`.
 
-The layouts of blocks and capacitor arrays are not drawn yet. `tiler.tile()` refuses them with a `NotDrawn` error, which is a `DescriptionError`, and `make` writes only their netlists and prints a line that says so. The same holds for a primitive of the low-threshold kinds `nmos_lvt` and `pmos_lvt` (sky130_fd_pr__nfet_01v8_lvt and pfet_01v8_lvt), because the tiler does not draw the lvtn layer yet. The filter's cascodes on SKY130 are of these kinds. The thick-oxide kinds `nmos_hv` and `pmos_hv` of SG13G2 (sg13_hv_nmos, sg13_hv_pmos) are netlisted in the same way.
+The optional `edge` narrows the ring's dummies to strips of that width in um (`edge=2.0` in the filter), which gives every unit the same neighbour at the capm.2a space at a fraction of the area. Such a dummy is written as a device line of its drawn size, for example `XDUMMY_2 R R sky130_fd_pr__cap_mim_m3_1 W=15.5 L=2`. The strip must be at least capm.1 wide and no wider than the unit.
+
+Blocks are not drawn yet. `tiler.tile()` refuses a block with a `NotDrawn` error, which is a `DescriptionError`, and `make` writes only its netlist and prints a line that says so. A primitive of the low-threshold kinds `nmos_lvt` and `pmos_lvt` (sky130_fd_pr__nfet_01v8_lvt and pfet_01v8_lvt) is drawn like any other, under one lvtn shape over its slots and its channel. The filter's cascodes on SKY130 are of these kinds. The thick-oxide kinds `nmos_hv` and `pmos_hv` of SG13G2 (sg13_hv_nmos, sg13_hv_pmos) are netlisted only, as every SG13G2 cell is.
 
 Two more helpers describe primitives. `quad()` takes the optional `counts`, the ratio units of M1 to M4 (`[2, 5, 5, 2]` gives 4, 10, 10 and 4 slots), and `drains`, which gives a device a drain net of its own in place of M1's A, M2's rail, M3's B or M4's OUT (`{"M4": "Y"}`, for example). Its ports are then A, B, R and X, OUT while M4 keeps it, the new drain nets in the order M1 to M4, and VDD and VSS where a device still reaches them. Without these arguments the quad is the one described above. `centroid(name, kit, unit, devices, counts)` places any list of `Device`s of one unit size in two rows of common centroid with a dummy at both ends of each row, as a mirror does. Every bulk and the ring are on the rail of the unit's kind, and the ports are the devices' nets in order of first use, then the rail.
 
@@ -172,11 +175,35 @@ In a mirror the outputs of equal ratio lie in pairs on either side of the gate t
 
 The tie ring (p+ in the substrate around NMOS, n+ in an n-well around PMOS) is the cell's only bulk tie, and each rail track joins it on both sides. Every port is labelled on its met1 track in the top cell.
 
+A low-threshold array gets one lvtn shape over all its slots and the channel between the rows, inside the ring. It encloses every gate by far more than the 0.18 um of lvtn.4b, which neither deck checks, so a unit test holds it.
+
+### Capacitor array
+
+A capacitor array is drawn on one met3 bottom plate of its bottom net, which every slot shares, and every capm rectangle lies at the capm.2a space from its neighbours. A unit's top plate is reached through a field of 3 by 3 via3 at its outer edge, the bottom edge in the lower row and the top edge in the upper row. A met4 drop runs from that field over the edge dummy to a met3 lane outside the plate. Only the field's patch and the start of the drop lie over a unit (under 1 % of its area), because met4 over a whole 15.5 um unit adds about 21 fF from top to bottom plate. The lanes and side lines keep 1.34 um from capm, which is Magic's capm.11. The first top net takes the inner lane below and the outer lane above, the second net the reverse, and each has a side line of its own, left and right. Turned by 180°, the array maps the wiring of X1 onto that of X2, so both carry equal metal. Each dummy's top plate is tied to the bottom plate through one via3 in the space beside it.
+
+The top nets leave on met2 at the middle of the left and right edges, and the bottom net leaves on met2 at the middle of the bottom edge, from a via2 in the space between the units. The tiler draws two rows of units inside one ring of dummies, at most two top nets, and every bottom plate on the dummy net. It refuses any other array with a `NotDrawn` error.
+
+### Own layout checks
+
+The decks that `signoff` runs leave out two rules, so scripts of the project hold them. `make checks` runs both on every configuration, and `make test` runs them after the unit tests.
+
+| script | rule | fails on |
+|---|---|---|
+| `tools/rings.py` | every MOS diffusion lies inside a closed tie ring of its bulk type: a p-tap ring in the substrate for NMOS, an n-tap ring in the same n-well for PMOS | the first open, missing or wrong ring, naming the cell and the device's place |
+| `tools/capm.py` | capm.10 of SKY130: no capm over nwell, diff, tap, poly, li or met1 | every cell with an overlap, naming the layer and the place of the first |
+
+```sh
+python3 tools/rings.py signoff/tau_lpf_sky130.toml
+python3 tools/capm.py --kit sky130 build/sky130/gds/tau_caps.gds
+```
+
+Both take the layer names from the kit file, and read a configuration or, with `--kit`, bare GDS files. They exit with 2 when they cannot run, for example on a missing or unreadable GDS, a GDS with several top cells or a kit that names no layers. A cell that a configuration lists with `layout = ""` is printed as not drawn. The SG13G2 kit file names no layers yet, so its only cell, the undrawn filter, is all that the ring check prints for it.
+
 The tiler can draw into a layout that you pass in. It keeps that layout's database unit, and refuses one that cannot hold the kit's 5 nm grid (0.002 um, for example). Each primitive becomes one top cell of its own name over one unit cell (`NAME_unit`). Tiling the same description twice returns the cell that is already there, so every instance of a primitive shares one cell, and a different description under a name that is taken is refused.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 716633f with an empty HOME, which took 4 min 37 s in all. Its `make test` ran `signoff run signoff/tau_lpf_sky130.toml` (110 s), `signoff run signoff/tau_lpf_sg13g2.toml` (124 s) and `signoff run signoff/geode_sky130.toml` (6 s). The SKY130 filter run ends SIGNOFF OPEN: drc, lvs and pex pass on its ten drawn cells, every row of the specification is met on the schematic at every corner, and the rows stay open because the filter has no layout. The SG13G2 filter run ends SIGNOFF OPEN in the same way, with every row met on the schematic at every corner and no cell drawn. The filter's figures on both kits are in `designs/tau_lpf/README.md`. The library run ends SIGNOFF OPEN, with lvs, pex and the ratio rows passing on every cell and drc passing on all but `nmirror_big`.
+The figures below come from `.ci/run` on a clean clone of commit 6c2cce1 with an empty HOME, which took 4 min 55 s in all. Its `make test` ran the unit tests, the own layout checks, `signoff run signoff/tau_lpf_sky130.toml` (107 s), `signoff run signoff/tau_lpf_sg13g2.toml` (118 s) and `signoff run signoff/geode_sky130.toml` (6 s). The SKY130 filter run ends SIGNOFF OPEN: drc, lvs and pex pass on its 13 drawn cells, the three planted faults are caught, every row of the specification is met on the schematic at every corner, and the rows stay open because the filter has no layout. The SG13G2 filter run ends SIGNOFF OPEN in the same way, with every row met on the schematic at every corner and no cell drawn. The filter's figures on both kits are in `designs/tau_lpf/README.md`. The library run ends SIGNOFF OPEN, with lvs, pex and the ratio rows passing on every cell and drc passing on all but `nmirror_big`.
 
 | cell of the filter | what it is | area (um²) | wiring capacitance (fF) |
 |---|---|---|---|
@@ -190,6 +217,9 @@ The figures below come from `.ci/run` on a clean clone of commit 716633f with an
 | `follower` | follower, 10/1 um | 172.5 | 14.4 |
 | `shunt` | shunt, 20/0.5 um | 167.9 | 11.0 |
 | `leak_replica` | 16 loop units whose junctions leak out of PB | 304.3 | 32.0 |
+| `tau_cascode` | cascodes MC1 to MC4, 20/0.5 um nfet_01v8_lvt each | 358.1 | 61.9 |
+| `stage_cascode` | interstage cascodes MCD and MCO, 50/0.35 um pfet_01v8_lvt each | 374.4 | 103.4 |
+| `tau_caps` | C1 and C2, four 15.5 um MIM units each, 16 strip dummies on R | 3238.4 | 76.9 |
 
 The couplings that `signoff extract` gives from IN to the outputs of equal ratio are 22.93 and 22.96 fF in `nmirror` (OUT1, OUT2) and 11.87 and 11.79 fF in `pmirror`. `tools/coupling.py` sums these from the extracted netlist, and a unit test holds the IN couplings of each pair within 10 % of each other. As a second look at the figure, `tools/drawn_coupling.py` estimates IN to OUT1 of `nmirror` from the drawn geometry and the coefficients of Magic's sky130A tech file, and gives 23.35 fF against the 22.93 fF extracted (+1.9 %). Its one fitted constant is the fringe spread factor, which was matched to Magic on single strips. In `nmirror` the unpaired OUT3 lies beside OUT1 and the rail beside OUT2, so only their couplings to IN are matched.
 

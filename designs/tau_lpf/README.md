@@ -14,7 +14,7 @@ In the kits' devices the pole of a cell is gms / C_X. Here gms = gm + gmbs + gds
 
 On SKY130 gms / C_X gives the measured pole within 3.4 % at every corner. On SG13G2 it reads 4 to 25 % high (fast_hot worst), because node A has a pole of its own near 5 MHz from the gate capacitance of the 200/0.45 um thick-oxide M2 and the cascodes. The pole of v(X1) then falls below gms / C_X, most where gms is largest.
 
-The filter is described once, as a block of the library's primitives, in `cells.py`, with one table of sizes for each kit. `make` writes its netlists to `build/sky130/spice/tau_lpf.spice` and `build/sg13g2/spice/tau_lpf.spice`. Every MOS line carries its drain and source area and perimeter (ad, as, pd, ps) from the geometry that the tiler draws, so the schematic has the junction capacitance and leakage that extraction will find. Its layout is not drawn yet on either kit, so `signoff` holds the schematic to every row and the rows themselves stay open in `signoff/pending`.
+The filter is described once, as a block of the library's primitives, in `cells.py`, with one table of sizes for each kit. `make` writes its netlists to `build/sky130/spice/tau_lpf.spice` and `build/sg13g2/spice/tau_lpf.spice`. Every MOS line carries its drain and source area and perimeter (ad, as, pd, ps) from the geometry that the tiler draws, so the schematic has the junction capacitance and leakage that extraction will find. On SKY130 every cell below its blocks is drawn and signed off, but the filter is not laid out whole yet, and nothing is drawn on SG13G2. So `signoff` holds the schematic to every row, and the rows themselves stay open in `signoff/pending`.
 
 ## Pins
 
@@ -254,6 +254,34 @@ The loop devices are well saturated on SG13G2, because their thick oxide gives t
 
 ## Cells
 
-`cells.py` describes the cells and `build.py` writes their netlists and layouts. On SKY130 every primitive of normal-threshold devices, the leakage replica among them, is drawn and held to DRC and LVS in `signoff/tau_lpf_sky130.toml`, and the blocks, the capacitor array and the two low-threshold cascode arrays are netlisted only. On SG13G2 the kit file has no drawing roles yet, so every cell is netlisted only and `signoff/tau_lpf_sg13g2.toml` lists the filter alone. `make` says which cells have no layout and why.
+`cells.py` describes the cells and `build.py` writes their netlists and layouts. On SKY130 every primitive, the two low-threshold cascode arrays and the capacitor array are drawn and held to drc, lvs and pex in `signoff/tau_lpf_sky130.toml`. The blocks `tau_cell`, `regulator` and `tau_lpf` are netlisted only. On SG13G2 the kit file has no drawing roles yet, so every cell is netlisted only and `signoff/tau_lpf_sg13g2.toml` lists the filter alone. `make` says which cells have no layout and why.
+
+### Capacitor array
+
+`tau_caps` holds C1 from X1 to R and C2 from X2 to R, four 15.5 um units each, as ABBA over BAAB. The ring of 16 dummies is drawn as 2 um strips at the capm.2a space, so every unit sees the same capm edge on each side. All slots sit on one met3 plate on R.
+
+| figure | value |
+|---|---|
+| capm extent | 70.20 x 37.52 um |
+| cell, with lanes and exits | 74.99 x 43.19 um, 3,238 um² |
+| the same ring of full-size dummies, from the layout probe | 97.48 x 64.80 um, 6,317 um² |
+| X1 to ground, extracted, at tt | 1986.60 fF |
+| X2 to ground, extracted, at tt | 1986.60 fF |
+| four units from the kit's model, plus Magic's wiring at X1 | 1962.84 + 23.76 fF |
+| X1 to X2, in that wiring | 7.31 fF |
+
+The capacitances come from `tests/test_mimarray.py`, which runs `signoff extract` on the array and an ngspice AC run at 1 MHz with one top plate driven and the other nets at ground. The model's unit is camimc · W · L + cpmimc · 2 (W + L), with W and L reduced by m3_dw, which gives 490.71 fF. Most of the 7.3 fF from X1 to X2 is the side of one unit's top plate facing a unit of the other capacitor across the 0.84 um space. It is the price of the common centroid.
+
+### Planted faults
+
+Each fault of the specification is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. The faults check of `signoff run signoff/tau_lpf_sky130.toml` applies it to a copy of the project, rebuilds with `make cells`, and expects the check to fail.
+
+| fault | patch | caught by | seen in the run of commit 6c2cce1 |
+|---|---|---|---|
+| capacitor_unit | the first C1 unit of the lower row becomes a dummy in its place, in both views | spec:fc_typical | 1.107 MHz at tt, against 0.95 to 1.05 MHz |
+| nwell_ring | `stage` keeps its n-well but loses its n-well tie ring | lvs | stage: the well is a net of its own and VDD lacks the two PMOS bodies, and the VDD track, whose label sat on the ring, is left unlabelled |
+| substrate_ring | `tau_quad` loses its substrate tie ring | `tools/rings.py`, printing `rings: tau_quad: NMOS diffusion` | no tap ring around the first NMOS diffusion |
+
+Until the filter is laid out, spec:fc_typical is judged on the schematic, which loses the unit too. A unit test tiles the faulted array and finds every other slot and every capm shape where it was.
 
 `study/inversion_sky130.sp` runs one ratio unit of the first mirror units (3/4 um, two fingers) as a diode at tt and 27 °C, and `study/headroom_sky130.md` is the first probe of the interstage headroom.
