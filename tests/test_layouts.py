@@ -124,3 +124,19 @@ def test_library_cells_as_a_string(tmp_path):
 def test_cell_listed_twice(tmp_path):
     refused(tmp_path, 'kit = "sky130"\n\n[[cell]]\nname = "one"\nlayout = "a.gds"\n\n[[cell]]\nname = "one"\n'
                       'layout = "b.gds"\n', "listed twice")
+
+
+def test_configuration_that_includes_itself(tmp_path):
+    path = tmp_path / "own.toml"
+    path.write_text(f'include = "{path}"\nkit = "sky130"\n')
+    with pytest.raises(ConfigError, match="includes itself"):
+        layouts(path)
+
+
+def test_include_that_is_no_path(tmp_path):
+    refused(tmp_path, 'include = 3\nkit = "sky130"\n\n[[cell]]\nname = "one"\nlayout = "a.gds"\n',
+            "include must be a path")
+
+
+def test_layout_with_another_field(tmp_path):
+    refused(tmp_path, 'kit = "sky130"\n\n[[cell]]\nname = "one"\nlayout = "gds/{name}.gds"\n', "takes no field but")

@@ -14,9 +14,11 @@ class ConfigError(ValueError):
     pass
 
 
-def read(path):
+def read(path, within=()):
     """A configuration with its included files, the first file's keys taking no value twice."""
     path = pathlib.Path(path)
+    if path.resolve() in within:
+        raise ConfigError(f"{path}: includes itself")
     try:
         text = path.read_text()
     except OSError as error:
@@ -26,10 +28,13 @@ def read(path):
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{path}: not TOML ({error})") from None
     includes = config.pop("include", [])
-    for name in [includes] if isinstance(includes, str) else includes:
-        included = read(ROOT / name)
+    includes = [includes] if isinstance(includes, str) else includes
+    if not isinstance(includes, list) or not all(isinstance(name, str) for name in includes):
+        raise ConfigError(f"{path}: include must be a path or a list of paths")
+    for name in includes:
+        included = read(ROOT / name, (*within, path.resolve()))
         for key, value in included.items():
-            if key in config and not isinstance(value, list):
+            if key in config and not (isinstance(value, list) and isinstance(config[key], list)):
                 raise ConfigError(f"{path}: {key} is given again in {name}")
             config[key] = config.get(key, []) + value if isinstance(value, list) else value
     return config
@@ -51,7 +56,13 @@ def layouts(path):
     listed = config.get("cell", [])
     if not isinstance(listed, list):
         raise ConfigError(f"{path}: cells are listed as [[cell]], not [cell]")
-    cells = {name: library.get("layout", "").format(cell=name) for name in names}
+    def fill(template, name):
+        try:
+            return template.format(cell=name)
+        except (KeyError, IndexError, ValueError, AttributeError):
+            raise ConfigError(f"{path}: the layout {template!r} of {name} takes no field but {{cell}}") from None
+
+    cells = {name: fill(library.get("layout", ""), name) for name in names}
     seen = set()
     for cell in listed:
         if "name" not in cell:
@@ -59,7 +70,7 @@ def layouts(path):
         if cell["name"] in seen:
             raise ConfigError(f"{path}: the [[cell]] {cell['name']} is listed twice")
         seen.add(cell["name"])
-        cells[cell["name"]] = cell.get("layout", library.get("layout", "")).format(cell=cell["name"])
+        cells[cell["name"]] = fill(cell.get("layout", library.get("layout", "")), cell["name"])
     if not cells:
         raise ConfigError(f"{path}: no cell is listed")
     return kits.load(matches[0]), [(name, ROOT / layout if layout else None) for name, layout in cells.items()]
