@@ -17,12 +17,14 @@ LEAVES = (Primitive, CapArray)
 class Instance:
     """A cell placed in a block. nets maps each of the cell's ports to a net of the block.
 
-    nets may be given as a dict and is kept as (port, net) pairs in the cell's port order.
+    nets may be given as a dict and is kept as (port, net) pairs in the cell's port order. A mirrored instance is
+    drawn flipped left to right.
     """
 
     name: str
     cell: object
     nets: tuple
+    mirror: bool = False
 
     def __post_init__(self):
         object.__setattr__(self, "nets", pairs(self.name, self.cell, self.nets))
@@ -34,6 +36,8 @@ class Instance:
         if not isinstance(self.cell, (*LEAVES, Block)):
             raise DescriptionError(f"instance {self.name}: the cell must be a Primitive, a CapArray or a Block, "
                                    f"not {self.cell!r}")
+        if not isinstance(self.mirror, bool):
+            raise DescriptionError(f"instance {self.name}: mirror must be True or False, not {self.mirror!r}")
         joined = dict(self.nets)
         for port in joined:
             if port not in self.cell.ports:
@@ -56,8 +60,8 @@ class Instance:
 class Block:
     """A circuit of instances of primitives, capacitor arrays and smaller blocks.
 
-    floorplan holds rows of instance names, each instance exactly once. It is recorded for the block tiler,
-    which is not written yet.
+    floorplan holds rows of instance names from the top row down, each row from the left, each instance exactly
+    once. It is the only source of the block tiler's placement.
     """
 
     name: str

@@ -51,7 +51,8 @@ def build(cells, out):
             continue
         views.append((cell, text, layout))
         left, bottom, right, top = placement.box
-        print(f"made {cell.name}: {len(cell.slots())} slots, {right - left:.2f} x {top - bottom:.2f} um, "
+        parts = f"{len(cell.instances)} instances" if isinstance(cell, Block) else f"{len(cell.slots())} slots"
+        print(f"made {cell.name}: {parts}, {right - left:.2f} x {top - bottom:.2f} um, "
               f"{time.perf_counter() - start:.2f} s", flush=True)
 
     # write into a new folder, then put it in place of the old views

@@ -9,7 +9,7 @@ from . import ring as rings
 from .block import Block
 from .caparray import CapArray
 from .device import DescriptionError
-from .primitive import Primitive, unit_name
+from .primitive import DUMMY, Primitive, unit_name
 
 # Lanes of the met2 drops in a slot, by row and terminal
 LANES = ({"S": 0, "D": 1, "G": 2}, {"G": 3, "D": 4, "S": 5})
@@ -25,11 +25,16 @@ class NotDrawn(DescriptionError):
 @dataclasses.dataclass
 class Placement:
     """Where the tiler put each slot (row, column, device name and diffusion centre in um), the y of each net's
-    tracks in um, and the outline."""
+    tracks in um, the outline, and each port's exits as (net, x in um, "top" or "bottom") on the drop metal."""
 
     slots: list
     tracks: dict
     box: tuple
+    exits: list = dataclasses.field(default_factory=list)
+
+    def exit(self, net, edge):
+        """The x in um of a net's exit on an edge, or None."""
+        return next((x for name, x, side in self.exits if name == net and side == edge), None)
 
     def centres(self, name):
         return [(x, y) for _, _, device, x, y in self.slots if device == name]
@@ -44,11 +49,14 @@ def tile(primitive, layout=None):
 
     The layout keeps its database unit. A cell that an earlier call drew from the same description is
     used again, so every instance of a primitive shares one cell. A capacitor array goes to the capacitor
-    array tiler, and a block is not drawn yet.
+    array tiler, and a block to the block tiler.
     """
     if isinstance(primitive, CapArray):
         from . import captiler
         return captiler.tile(primitive, layout)
+    if isinstance(primitive, Block):
+        from . import blocktiler
+        return blocktiler.tile(primitive, layout)
     refuse_undrawn(primitive)
     primitive.check()
     kit, k = primitive.technology, primitive.technology.nm
@@ -68,7 +76,7 @@ def tile(primitive, layout=None):
 
     # slots, the second row mirrored so its gate strap faces the channel
     width = len(primitive.rows[0]) * unit.pitch
-    slots, instances, drops = [], [], []
+    slots, instances, drops, ties = [], [], [], []
     for r, c, name in primitive.slots():
         x = c * unit.pitch
         if r == 0:
@@ -82,17 +90,30 @@ def tile(primitive, layout=None):
             strap_at = {t: origin - unit.strap_y(t) for t in "SDG"}
             centre = origin - unit.centre()[1]
         slots.append((r, c, name, (x + unit.centre()[0]) / 1000, centre / 1000))
+        # a dummy at the end of a row is tied to the ring beside it, which leaves its lanes to the exits
+        if name == DUMMY and c in (0, len(primitive.rows[0]) - 1):
+            ties.extend((c, strap_at[terminal]) for terminal in "SDG")
+            continue
         drain, gate, source, _ = primitive.terminals(name)
         for terminal, net in (("S", source), ("D", drain), ("G", gate)):
             # a rail with two tracks is reached at the one nearer the row
-            drops.append((x + unit.lane_x(LANES[r][terminal]), strap_at[terminal], tracks[net][-r]))
+            drops.append((x + unit.lane_x(LANES[r][terminal]), strap_at[terminal], tracks[net][-r], net))
 
     height = channel_top + (unit.height if len(primitive.rows) > 1 else 0)
     inner = db.Box(0, 0, width, height).enlarged(k(rings.GAP), k(rings.GAP))
     ring = rings.extent(kit, primitive.unit.kind, inner)
+    outline = ring.outline
+    reach = k("via.1a") // 2 + k("m2.5")
+    exits = route_exits(primitive, unit, tracks, drops, outline, strap, reach, k("m2.2"))
+
+    # rail exits from the ring's corners, outside every lane
+    side = rings.width(kit)
+    for edge, y in (("top", inner.top + side // 2), ("bottom", inner.bottom - side // 2)):
+        for x in (ring.left, ring.right):
+            exits.append((primitive.rail, x, edge, y))
     placement = Placement(slots, {net: tuple(y / 1000 for y in ys) for net, ys in tracks.items()},
-                          tuple(value / 1000 for value in (ring.outline.left, ring.outline.bottom,
-                                                           ring.outline.right, ring.outline.top)))
+                          tuple(value / 1000 for value in (outline.left, outline.bottom, outline.right, outline.top)),
+                          [(net, x / 1000, edge) for net, x, edge, _ in exits])
 
     # a cell already drawn from this description
     top = drawn(layout, primitive.name, description(primitive))
@@ -115,8 +136,8 @@ def tile(primitive, layout=None):
                                                                   scale * trans.disp)))
 
     # drops from each strap to its track, a cut at each end
-    via, reach = k("via.1a"), k("via.1a") // 2 + k("m2.5")
-    for x, y_strap, y_track in drops:
+    via = k("via.1a")
+    for x, y_strap, y_track, _ in drops:
         low, high = min(y_strap, y_track), max(y_strap, y_track)
         box(kit.drop, x - strap // 2, low - reach, x + strap // 2, high + reach)
         for y in (y_strap, y_track):
@@ -129,28 +150,104 @@ def tile(primitive, layout=None):
 
     rings.draw(top, layout, kit, primitive.unit.kind, inner)
 
+    # end dummies' straps into the ring
+    half_ring = rings.width(kit) // 2
+    for c, y in ties:
+        x1, x2 = (inner.left - half_ring, unit.margin) if c == 0 else (width - unit.margin, inner.right + half_ring)
+        box(kit.strap, x1, y - strap // 2, x2, y + strap // 2)
+
     # tracks, the rail's joined to the ring on both sides
     for net, ys in tracks.items():
         x1, x2 = (ring.left, ring.right) if net == primitive.rail else (unit.margin, width - unit.margin)
         for y in ys:
             box(kit.strap, x1, y - strap // 2, x2, y + strap // 2)
 
-    # port labels on metal, in the top cell
-    for net in primitive.ports:
-        if net == primitive.rail:
-            x, y = ring.left, inner.center().y
-        else:
-            x, y = unit.margin + strap, tracks[net][0]
-        label(top, layout, kit, kit.strap, net, x, y, strap)
+    # exits on the drop metal to the edge, each with its pin there
+    for net, x, edge, y in exits:
+        end = outline.top if edge == "top" else outline.bottom
+        box(kit.drop, x - strap // 2, min(y, end) - (reach if end > y else 0), x + strap // 2,
+            max(y, end) + (reach if end < y else 0))
+        box(kit.cut, x - via // 2, y - via // 2, x + via // 2, y + via // 2)
+        label(top, layout, kit, kit.drop, net, x, end - strap // 2 if edge == "top" else end + strap // 2, strap)
+
+    box(kit.layer_roles["boundary"], outline.left, outline.bottom, outline.right, outline.top)
     return layout, top, placement
+
+
+def route_exits(primitive, unit, tracks, drops, outline, strap, reach, space):
+    """Exits of each port but the rail, from its track to the edge in a lane where no met2 of another net lies.
+    Returns (net, x, edge, y of the track) in nm.
+
+    The end columns of dummies carry no met2 of their own, so a port first takes a lane there from edge to edge,
+    which couples it to the rail and not to a signal. A port and the port on the mirrored track (the outputs of a
+    mirror either side of its gate) take lanes mirrored about the middle of the cell, and a port on the middle
+    track takes both, so such pairs see the same neighbours. Lanes a lane apart come first, then side by side.
+    A port left over takes a lane up and one down nearest the middle of the cell, where they are free.
+    """
+    columns = len(primitive.rows[0])
+    width = columns * unit.pitch
+    taken = [(x, min(y_strap, y_track) - reach, max(y_strap, y_track) + reach, net, False)
+             for x, y_strap, y_track, net in drops]
+    lanes = sorted((c * unit.pitch + unit.lane_x(lane) for c in range(columns) for lane in range(unit.lanes)),
+                   key=lambda x: (abs(2 * x - width), x))
+    ends = [x for x in lanes if x // unit.pitch in (0, columns - 1)
+            and all(row[x // unit.pitch] == DUMMY for row in primitive.rows)]
+    ports = [net for net in primitive.ports if net != primitive.rail]
+    order = primitive.channel()
+
+    def span(net, edge):
+        y = tracks[net][0]
+        return {"top": (y - reach, outline.top), "bottom": (outline.bottom, y + reach),
+                "both": (outline.bottom, outline.top)}[edge]
+
+    def free(x, net, edge, clear=0):
+        """No met2 of another net in the lane, nor another exit within clear of it, along the exit."""
+        low, high = span(net, edge)
+        return all(abs(other - x) > (clear if is_exit else 0) or other_net == net or other_high + space <= low
+                   or other_low >= high + space for other, other_low, other_high, other_net, is_exit in taken)
+
+    def take(x, net, edge):
+        taken.append((x, *span(net, edge), net, True))
+        for side in ("top", "bottom") if edge == "both" else (edge,):
+            exits.append((net, x, side, tracks[net][0]))
+
+    # lanes from edge to edge in the end columns, mirrored for a pair
+    exits = []
+    for clear in (unit.lane_pitch, 0):
+        for net in ports:
+            if any(name == net for name, *_ in exits):
+                continue
+            partner = order[len(order) - 1 - order.index(net)]
+            paired = partner if partner in ports and not any(name == partner for name, *_ in exits) else None
+            for x in ends:
+                if not free(x, net, "both", clear):
+                    continue
+                if paired is None:
+                    take(x, net, "both")
+                    break
+                if width - x != x and free(width - x, paired, "both", clear):
+                    take(x, net, "both")
+                    if free(width - x, paired, "both", clear):
+                        take(width - x, paired, "both")
+                        break
+                    exits[:] = [exit for exit in exits if exit[:2] != (net, x)]
+                    taken.pop()
+
+    # a port left over takes a lane each way nearest the middle
+    for net in ports:
+        if any(name == net for name, *_ in exits):
+            continue
+        for edge in ("top", "bottom"):
+            x = next((x for x in lanes if free(x, net, edge)), None)
+            if x is not None:
+                take(x, net, edge)
+        if not any(name == net for name, *_ in exits):
+            raise DescriptionError(f"{primitive.name}: no lane is free for an exit of {net}")
+    return exits
 
 
 def refuse_undrawn(cell):
     """Stop on a description that the tiler cannot draw yet."""
-    kinds = {Block: "block"}
-    for kind, what in kinds.items():
-        if isinstance(cell, kind):
-            raise NotDrawn(f"{cell.name}: the layout of a {what} is not drawn yet, only primitives are tiled")
     if not isinstance(cell, Primitive):
         raise DescriptionError(f"{cell!r} is not a Primitive")
     kit = cell.technology

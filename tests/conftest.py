@@ -26,8 +26,8 @@ cells = described("tau_lpf")
 library_cells = described("library")
 
 
-# Cells of the filter that are netlisted only: the blocks
-UNDRAWN = {"tau_cell", "regulator", "tau_lpf"}
+# Cells of the filter that are netlisted only: the filter, whose capacitor array the block tiler does not route yet
+UNDRAWN = {"tau_lpf"}
 
 
 def drawn(kit="sky130"):

@@ -136,9 +136,13 @@ def test_each_primitive_once_and_no_multiplier():
     assert not re.search(r"\bm\s*=", text, re.I)
 
 
-def test_tiling_a_block_fails_with_a_clear_message():
-    with pytest.raises(tiler.NotDrawn, match="chain: the layout of a block is not drawn yet"):
-        tiler.tile(chain())
+def test_tiling_a_block_with_a_capacitor_array_fails_with_a_clear_message():
+    cap = caparray("cap", "sky130", MimUnit(5.0, 5.0), [("C", "MID", "VSS", 4)], "VSS")
+    block = Block("charged", "sky130", ["IN", "VSS"], [Instance("N", SINK, {"IN": "IN", "OUT1": "MID", "VSS": "VSS"}),
+                                                       Instance("C", cap, {"MID": "MID", "VSS": "VSS"})],
+                  [["C"], ["N"]])
+    with pytest.raises(tiler.NotDrawn, match="charged: the block tiler does not route a capacitor array yet"):
+        tiler.tile(block)
 
 
 def test_build_writes_the_cells_below_a_block(tmp_path, capsys):
@@ -146,10 +150,9 @@ def test_build_writes_the_cells_below_a_block(tmp_path, capsys):
     printed = capsys.readouterr().out
     print(printed)
     written = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*") if path.is_file())
-    assert written == ["gds/nsink.gds", "gds/psource.gds", "spice/chain.spice", "spice/nsink.spice",
-                       "spice/psource.spice"]
-    assert re.search(r"^made chain: netlist only \(chain: the layout of a block is not drawn yet, only primitives "
-                     r"are tiled\), \S+ s$", printed, re.M)
+    assert written == ["gds/chain.gds", "gds/nsink.gds", "gds/psource.gds", "spice/chain.spice",
+                       "spice/nsink.spice", "spice/psource.spice"]
+    assert re.search(r"^made chain: 2 instances, \S+ x \S+ um, \S+ s$", printed, re.M)
 
 
 def test_build_replaces_views_that_it_no_longer_makes(tmp_path, capsys):

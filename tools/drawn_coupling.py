@@ -72,14 +72,14 @@ def nets(path, cell=None):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = {name: l2n.make_layer(layout.layer(*KIT.layers[name]), name)
               for name in ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via1", "met2")}
-    labels = l2n.make_text_layer(layout.layer(*KIT.labels["met1"]), "labels")
+    labels = l2n.make_text_layer(layout.layer(*KIT.labels[KIT.drop]), "labels")
     layers["sd"] = layers["diff"] - layers["poly"]
     l2n.register(layers["sd"], "sd")
     for low, high in CONTACTS:
         l2n.connect(layers[low], layers[high])
     for region in layers.values():
         l2n.connect(region)
-    l2n.connect(layers["met1"], labels)
+    l2n.connect(layers[KIT.drop], labels)
     l2n.extract_netlist()
 
     circuit = next(l2n.netlist().each_circuit_top_down())

@@ -38,6 +38,7 @@ LAYER_ROLES = {
     "p_implant": "psdm",
     "n_implant": "nsdm",
     "mim": "capm",            # MIM top plate
+    "boundary": "boundary",   # cell outline (prBoundary)
 }
 
 # capm.10: the layers that capm may not overlap. Neither deck that signoff runs holds this rule.
