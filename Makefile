@@ -7,7 +7,7 @@ SKY130_CONFIGS = signoff/tau_lpf_sky130.toml signoff/geode_sky130.toml
 # Take the package from this tree even where another checkout was installed last
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all install cells checks test clean
+.PHONY: all install cells checks pictures test clean
 
 all: install cells
 
@@ -42,6 +42,10 @@ endef
 
 checks: all
 	$(own_checks)
+
+# the README's picture of the Tau Cell, rendered from its GDS
+pictures: all
+	$(PYTHON) tools/render.py $(BUILD)/sky130/gds/tau_cell.gds doc/tau_cell.png --width 1200 --height 900
 
 # unit tests, own layout checks, then sign-off on each configuration
 test: all

@@ -133,6 +133,9 @@ class Block:
         distinct(self.name, "cell names", subcircuits)
 
         # floorplan
+        for number, row in enumerate(self.floorplan, 1):
+            if not row:
+                raise DescriptionError(f"{self.name}: row {number} of the floorplan is empty")
         placed = [name for row in self.floorplan for name in row]
         for name in placed:
             if name not in names:

@@ -36,8 +36,8 @@ class Placed:
     def trans(self, scale):
         """The transformation of the cell into the block, in database units."""
         if self.instance.mirror:
-            return db.Trans(db.Trans.M90, False, scale * db.Vector(self.x + self.outline.right,
-                                                                    self.y - self.outline.bottom))
+            shift = scale * db.Vector(self.x + self.outline.right, self.y - self.outline.bottom)
+            return db.Trans(db.Trans.M90, shift.x, shift.y)
         return db.Trans(scale * db.Vector(self.x - self.outline.left, self.y - self.outline.bottom))
 
     @property

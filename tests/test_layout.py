@@ -17,21 +17,36 @@ def flat(layout, cell, layer):
 
 
 def labels(cell, layout, metal):
-    found = {}
-    for shape in cell.shapes(layout.layer(*SKY130.labels[metal])).each():
-        if shape.is_text():
-            found[shape.text.string] = shape.text.trans.disp
-    return found
+    """Every label on a metal as (text, point)."""
+    return [(shape.text.string, shape.text.trans.disp)
+            for shape in cell.shapes(layout.layer(*SKY130.labels[metal])).each() if shape.is_text()]
 
 
 @pytest.mark.parametrize("name", NAMES)
-def test_every_port_labelled_on_metal(built, name):
-    primitive, layout, cell, _ = built[name]
-    found = labels(cell, layout, "met1")
-    assert sorted(found) == sorted(primitive.ports)
-    metal = flat(layout, cell, "met1")
-    for text, point in found.items():
+def test_every_port_leaves_on_the_drop_metal_at_an_edge(built, name):
+    primitive, layout, cell, placement = built[name]
+    found = labels(cell, layout, SKY130.drop)
+    assert sorted({text for text, _ in found}) == sorted(primitive.ports)
+    assert not labels(cell, layout, SKY130.strap)
+    metal = flat(layout, cell, SKY130.drop)
+    left, bottom, right, top = (round(value * 1000) for value in placement.box)
+    half = (SKY130.nm("via.1a") + 2 * SKY130.nm("via.5a")) // 2
+    for text, point in found:
         assert metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() == 1, text
+        assert point.y in (bottom + half, top - half), f"{text} is labelled off the edge at {point}"
+        assert left < point.x < right
+    edges = {(net, edge) for net, _, edge in placement.exits}
+    print(f"{name}: {sorted(edges)}")
+    assert all((net, edge) in edges for net in primitive.ports for edge in ("top", "bottom"))
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_boundary_is_the_outline(built, name):
+    _, layout, cell, placement = built[name]
+    boundary = flat(layout, cell, SKY130.layer_roles["boundary"])
+    assert boundary.count() == 1
+    assert boundary.bbox() == db.Box(*(round(value * 1000) for value in placement.box))
+    assert cell.bbox() == boundary.bbox()
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -117,7 +132,7 @@ def test_one_row_primitive():
     primitive = Primitive("single", "sky130", unit, ["D", "G", "VDD"], [Device("M", "D", "G", "VDD")],
                           [[DUMMY, "M", "M", DUMMY]], Ring("VDD"))
     layout, cell, placement = tiler.tile(primitive)
-    assert sorted(labels(cell, layout, "met1")) == ["D", "G", "VDD"]
+    assert sorted({text for text, _ in labels(cell, layout, SKY130.drop)}) == ["D", "G", "VDD"]
     tap, diff = flat(layout, cell, "tap"), flat(layout, cell, "diff")
     ring = next(iter(tap.each()))
     assert tap.count() == 1 and ring.holes() == 1

@@ -36,7 +36,7 @@ def test_default_quad_shapes_are_unchanged():
     for info in layout.layer_infos():
         region = db.Region(cell.begin_shapes_rec(layout.layer(info))).merged()
         found += [f"{info.layer}/{info.datatype} {polygon.to_dtype(layout.dbu)}" for polygon in region.each()]
-    expected = (CASES / "quad.shapes").read_text().splitlines()
+    expected = [line for line in (CASES / "quad.shapes").read_text().splitlines() if not line.startswith("#")]
     print(f"{len(found)} merged shapes against {len(expected)} recorded")
     assert sorted(found) == sorted(expected)
 

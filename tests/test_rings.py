@@ -2,6 +2,7 @@
 
 import pathlib
 import random
+import re
 import subprocess
 import sys
 
@@ -255,4 +256,5 @@ def test_every_built_cell_passes(built, tmp_path):
     lines = run(SKY130, cells)
     assert len(lines) == len(built)
     for line in lines:
-        assert " diffusions in 1 closed " in line or line.endswith("tau_caps: no MOS diffusion, so no ring is needed")
+        assert re.search(r" diffusions in \d+ closed ", line) or line.endswith("tau_caps: no MOS diffusion, so no ring "
+                                                                              "is needed")

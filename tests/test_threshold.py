@@ -72,5 +72,7 @@ def test_lvtn_keeps_its_width(built):
 
 
 def test_only_the_low_threshold_cells_carry_lvtn(built):
-    carrying = {name for name, (_, layout, cell, _) in built.items() if not region(layout, cell, "lvtn").is_empty()}
+    own = {name: (layout, cell) for name, (_, layout, cell, _) in built.items()}
+    carrying = {name for name, (layout, cell) in own.items()
+                if not db.Region(cell.shapes(layout.layer(*SKY130.layers["lvtn"]))).is_empty()}
     assert carrying == LOW_THRESHOLD

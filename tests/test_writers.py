@@ -13,6 +13,7 @@ from geode import kit, netlist, tiler
 from geode.device import DescriptionError, MosUnit
 from geode.kit import sky130
 from geode.mirror import mirror
+from geode.primitive import DUMMY
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BUILD = ROOT / "designs" / "tau_lpf" / "build.py"
@@ -137,7 +138,13 @@ def test_wires_follow_the_kit_roles(monkeypatch):
     for net, (y, *_) in placement.tracks.items():
         probe = db.Region(db.Box(2000 - 1, round(y * 1000) - 1, 2000 + 1, round(y * 1000) + 1))
         assert not own("met2").interacting(probe).is_empty(), net
-    assert own("met1").count() == 3 * len(cell.slots())
+
+    # a drop for each terminal of a slot but the end dummies, a line for each exit lane, and four rail pads
+    ends = sum(1 for _, c, name in cell.slots() if name == DUMMY and c in (0, len(cell.rows[0]) - 1))
+    lines = {(net, x) for net, x, _ in placement.exits if net != cell.rail}
+    pads = [exit for exit in placement.exits if exit[0] == cell.rail]
+    print(f"{len(cell.slots()) - ends} slots with drops, {len(lines)} exit lanes, {len(pads)} rail pads")
+    assert own("met1").count() == 3 * (len(cell.slots()) - ends) + len(lines) + len(pads)
 
 
 def test_equal_outputs_lie_symmetric_about_the_gate_track(built):

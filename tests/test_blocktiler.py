@@ -1,0 +1,200 @@
+"""Block tiler"""
+
+import klayout.db as db
+import pytest
+
+from conftest import cells
+from geode import blocktiler, kit, tiler
+from geode.block import Block, Instance
+from geode.build import build
+from geode.device import DescriptionError, MosUnit
+from geode.mirror import mirror
+from geode.tiler import Placement
+
+SKY130 = kit.load("sky130")
+SINK = mirror("nsink", "sky130", MosUnit("nmos", w=2.0, l=1.0, fingers=2), [1, 1])
+SOURCE = mirror("psource", "sky130", MosUnit("pmos", w=2.0, l=1.0, fingers=2), [1, 1])
+HALF = (SKY130.nm("via.1a") + 2 * SKY130.nm("via.5a")) // 2
+
+
+def chain(floorplan=(("N", "P"),), mirrored=False, name="chain"):
+    """An NMOS sink into a PMOS source, as in tests/cases/block/chain.spice."""
+    return Block(name, "sky130", ["IN", "OUT", "VDD", "VSS"],
+                 [Instance("N", SINK, {"IN": "IN", "OUT1": "MID", "VSS": "VSS"}),
+                  Instance("P", SOURCE, {"IN": "MID", "OUT1": "OUT", "VDD": "VDD"}, mirror=mirrored)],
+                 [list(row) for row in floorplan])
+
+
+def metal(layout, cell):
+    """The nets of the flattened strap metal, cut and drop metal, and the drop metal's layer."""
+    copy = layout.dup()
+    top = copy.cell(cell.name)
+    top.flatten(-1, True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(copy, top, []))
+    layers = {name: l2n.make_layer(copy.layer(*SKY130.layers[name]), name)
+              for name in (SKY130.strap, SKY130.cut, SKY130.drop)}
+    for region in layers.values():
+        l2n.connect(region)
+    l2n.connect(layers[SKY130.strap], layers[SKY130.cut])
+    l2n.connect(layers[SKY130.cut], layers[SKY130.drop])
+    l2n.extract_netlist()
+    return l2n, layers[SKY130.drop]
+
+
+def probe(l2n, drop, point, dbu):
+    net = l2n.probe_net(drop, db.DPoint(point.x * dbu, point.y * dbu))
+    return net.cluster_id if net is not None else None
+
+
+def ends(block, layout, top, placement):
+    """Every exit of every instance and every pin of the block, as {block net: [point in dbu]}."""
+    centres = {(round(x * 1000), round(y * 1000)): name for _, _, name, x, y in placement.slots}
+    found = {}
+    for instance in top.each_inst():
+        placed = block.instance(centres[(instance.bbox().center().x, instance.bbox().center().y)])
+        _, _, own = tiler.tile(placed.cell, layout)
+        _, bottom, _, up = (round(value * 1000) for value in own.box)
+        joined = dict(placed.nets)
+        for port, x, edge in own.exits:
+            y = up - HALF if edge == "top" else bottom + HALF
+            found.setdefault(joined[port], []).append(instance.trans * db.Point(round(x * 1000), y))
+    for shape in top.shapes(layout.layer(*SKY130.labels[SKY130.drop])).each():
+        found.setdefault(shape.text.string, []).append(shape.text.trans.disp)
+    return found
+
+
+def check_nets(block):
+    layout, top, placement = tiler.tile(block)
+    l2n, drop = metal(layout, top)
+    found = ends(block, layout, top, placement)
+    nets = {}
+    for net, points in found.items():
+        clusters = {probe(l2n, drop, point, layout.dbu) for point in points}
+        print(f"{block.name} {net}: {len(points)} ends in {len(clusters)} piece")
+        assert None not in clusters, f"{net} has an end on no metal"
+        assert len(clusters) == 1, f"{net} is drawn in {len(clusters)} pieces"
+        nets[net] = clusters.pop()
+    assert len(set(nets.values())) == len(nets), "two nets touch"
+    return layout, top, placement
+
+
+# small blocks
+
+def test_one_row_block_joins_every_net_and_no_two():
+    check_nets(chain())
+
+
+def test_two_row_block_joins_every_net_and_no_two():
+    check_nets(chain(floorplan=(("N",), ("P",)), name="stack"))
+
+
+def test_mirrored_instance_keeps_its_nets():
+    layout, top, placement = check_nets(chain(floorplan=(("N",), ("P",)), mirrored=True, name="flipped"))
+    plain = tiler.tile(SOURCE)[2]
+    instance = list(top.each_inst())[1]
+    assert instance.trans.is_mirror()
+    _, _, right, _ = (round(value * 1000) for value in plain.box)
+    for port, x, edge in plain.exits:
+        here = instance.trans * db.Point(round(x * 1000), 0)
+        assert here.x == instance.bbox().left + right - round(x * 1000), f"{port} is not mirrored"
+
+
+def test_block_of_blocks_shares_one_cell():
+    inner = chain(floorplan=(("N",), ("P",)), name="stage")
+    ports = {"VDD": "VDD", "VSS": "VSS"}
+    top = Block("pair", "sky130", ["IN", "OUT", "VDD", "VSS"],
+                [Instance("A", inner, {**ports, "IN": "IN", "OUT": "MID"}),
+                 Instance("B", inner, {**ports, "IN": "MID", "OUT": "OUT"})], [["A", "B"]])
+    layout, cell, placement = tiler.tile(top)
+    names = [layout.cell(instance.cell_index).name for instance in cell.each_inst()]
+    print(f"pair holds {names}")
+    assert names == ["stage", "stage"]
+    assert len([c for c in layout.each_cell() if c.name == "nsink"]) == 1
+
+
+def test_pins_lie_on_the_block_edge():
+    layout, top, placement = tiler.tile(chain(floorplan=(("N",), ("P",)), name="stack"))
+    _, _, right, up = (round(value * 1000) for value in placement.box)
+    pins = [(shape.text.string, shape.text.trans.disp)
+            for shape in top.shapes(layout.layer(*SKY130.labels[SKY130.drop])).each()]
+    assert sorted({name for name, _ in pins}) == ["IN", "OUT", "VDD", "VSS"]
+    for name, point in pins:
+        assert point.y in (HALF, up - HALF) and 0 < point.x < right, name
+    assert top.bbox() == db.Box(0, 0, right, up)
+
+
+def test_wells_keep_their_space():
+    layout, top, _ = tiler.tile(chain(name="wells"))
+    wells = db.Region(top.begin_shapes_rec(layout.layer(*SKY130.layers["nwell"]))).merged()
+    taps = db.Region(top.begin_shapes_rec(layout.layer(*SKY130.layers["tap"]))).merged()
+    assert wells.space_check(SKY130.nm("nwell.2a")).is_empty()
+    assert taps.space_check(SKY130.nm("difftap.3")).is_empty()
+
+
+def test_floorplan_sets_the_rows():
+    layout, top, placement = tiler.tile(chain(floorplan=(("P",), ("N",)), name="upside"))
+    rows = {name: row for row, _, name, _, _ in placement.slots}
+    centres = {name: y for _, _, name, _, y in placement.slots}
+    assert rows == {"P": 0, "N": 1} and centres["P"] > centres["N"]
+
+
+# the filter's blocks
+
+@pytest.mark.parametrize("name", ["tau_cell", "regulator"])
+def test_filter_blocks_join_every_net_and_no_two(name):
+    check_nets(next(cell for cell in cells("sky130") if cell.name == name))
+
+
+# refusals
+
+class Channel:
+    """A channel between two cells whose exits meet in two columns, in opposite orders."""
+
+    block = chain()
+    pitch = 460
+    rows = [[], []]
+
+    def __init__(self, above, below):
+        self._above, self._below = above, below
+
+    def branches(self, channel):
+        return self._above, self._below
+
+    where = blocktiler.BlockLayout.where
+
+
+@pytest.mark.parametrize("above, below", [
+    ([(0, "A"), (5000, "B")], [(0, "B"), (5000, "A")]),
+    ([(5000, "B"), (0, "A")], [(5000, "A"), (0, "B")]),
+])
+def test_exits_that_cross_from_both_rows_are_refused(above, below):
+    with pytest.raises(blocktiler.RoutingError, match="the channel between rows 1 and 2 cannot be routed, because "
+                                                      "the exits of A, B cross each other from both rows"):
+        blocktiler.BlockLayout.order_tracks(Channel(above, below), 1)
+
+
+@pytest.mark.parametrize("gap, order", [(459, ["A", "B"]), (460, ["B", "A"])])
+def test_exits_a_pitch_apart_do_not_meet(gap, order):
+    found = blocktiler.BlockLayout.order_tracks(Channel([(gap, "A")], [(0, "B")]), 1)
+    print(f"exits {gap} nm apart: tracks from the top {found}")
+    assert found == order
+
+
+def test_refused_block_writes_nothing(tmp_path, monkeypatch):
+    def crossing(self, channel):
+        raise blocktiler.RoutingError(f"{self.block.name}: the channel {self.where(channel)} cannot be routed")
+
+    monkeypatch.setattr(blocktiler.BlockLayout, "order_tracks", crossing)
+    with pytest.raises(DescriptionError, match="stack: the channel between rows 1 and 2 cannot be routed"):
+        build([chain(floorplan=(("N",), ("P",)), name="stack")], tmp_path)
+    assert not list(tmp_path.rglob("*.gds")) and not list(tmp_path.rglob("*.spice"))
+
+
+def test_empty_floorplan_row_is_refused():
+    with pytest.raises(DescriptionError, match="row 2 of the floorplan is empty"):
+        chain(floorplan=(("N", "P"), ()))
+
+
+def test_placement_exit_lookup():
+    placement = Placement([], {}, (0, 0, 1, 1), [("A", 0.5, "top")])
+    assert placement.exit("A", "top") == 0.5 and placement.exit("A", "bottom") is None
