@@ -174,7 +174,9 @@ so, and its item stands in ``signoff/pending``.
      - low
      - The kit file names the channel metals and the layers that a MIM footprint blocks; on SKY130 the array
        stands beside the device rows.
-     - Not built yet. The SKY130 filter layout's DRC and LVS, and spec:area.
+     - The block tiler routes on the strap and drop metals that the kit file names (met1 and met2 on SKY130),
+       and ``tau_cell`` and ``regulator`` pass drc, lvs and pex as blocks. The filter's layout with the array
+       beside the rows, and spec:area, are not built yet.
    * - DR15
      - The kit's rule capm.10 forbids capm over nwell, diff, tap, poly, li or met1, and the sign-off deck does not
        hold it, so an array over the bias cells would pass sign-off while breaking a rule of the kit. Beside the

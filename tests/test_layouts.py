@@ -12,7 +12,7 @@ from layouts import ConfigError, layouts  # noqa: E402
 
 FILTER_CELLS = ["tau_quad", "nmirror", "pmirror", "stage", "refmirror", "refsource", "follower_gate", "follower",
                 "shunt", "tau_cascode", "stage_cascode", "tau_caps", "leak_replica", "tau_cell", "regulator"]
-LIBRARY_CELLS = ["quad", "pquad", "nmirror_min", "nmirror_21", "pmirror_wide", "nmirror_big", "pone_row"]
+LIBRARY_CELLS = ["quad", "pquad", "nmirror_min", "nmirror_21", "pmirror_wide", "nmirror_big", "pone_row", "mirror_chain"]
 
 
 def read(path):

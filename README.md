@@ -100,7 +100,7 @@ chain = Block("chain", "sky130", ["IN", "OUT", "VDD", "VSS"],
 netlist.write(chain, pathlib.Path("build/chain.spice"))
 ```
 
-The netlist of a block holds every primitive and capacitor array below it once, each with its unit subcircuit, then the blocks below it, and last the block's own subcircuit with one `X` line per instance. `chain.cells()` lists the cells below in that order. The floorplan holds rows of instance names, each instance exactly once. It is only recorded, because blocks are not tiled yet.
+The netlist of a block holds every primitive and capacitor array below it once, each with its unit subcircuit, then the blocks below it, and last the block's own subcircuit with one `X` line per instance. `chain.cells()` lists the cells below in that order. The floorplan holds rows of instance names from the top row down, each instance exactly once, and it is all that the block tiler places by. `Instance(..., mirror=True)` draws an instance flipped left to right.
 
 A block is checked when it is made, like a primitive. The check stops on a cell port that is joined to no net, on a key that is not a port of the cell, on a net that reaches only one instance port and is not a block port, on a block port that no instance reaches, on a cell of another kit and on a floorplan that leaves out, repeats or does not know an instance. Two cells of one name anywhere below the block must have equal descriptions. Instance names, nets and cell names (unit subcircuits included) must not differ only in case.
 
@@ -117,7 +117,7 @@ Each capacitor is given as its name, top net, bottom net and unit count. The uni
 
 The optional `edge` narrows the ring's dummies to strips of that width in um (`edge=2.0` in the filter), which gives every unit the same neighbour at the capm.2a space at a fraction of the area. Such a dummy is written as a device line of its drawn size, for example `XDUMMY_2 R R sky130_fd_pr__cap_mim_m3_1 W=15.5 L=2`. The strip must be at least capm.1 wide and no wider than the unit.
 
-Blocks are not drawn yet. `tiler.tile()` refuses a block with a `NotDrawn` error, which is a `DescriptionError`, and `make` writes only its netlist and prints a line that says so. A primitive of the low-threshold kinds `nmos_lvt` and `pmos_lvt` (sky130_fd_pr__nfet_01v8_lvt and pfet_01v8_lvt) is drawn like any other, under one lvtn shape over its slots and its channel. The filter's cascodes on SKY130 are of these kinds. The thick-oxide kinds `nmos_hv` and `pmos_hv` of SG13G2 (sg13_hv_nmos, sg13_hv_pmos) are netlisted only, as every SG13G2 cell is.
+`tiler.tile()` draws a block through the block tiler (below). It refuses a block that holds a capacitor array with a `NotDrawn` error, which is a `DescriptionError`, because the array's exits are not yet where the block tiler looks for them, and `make` then writes only its netlist and prints a line that says so. A primitive of the low-threshold kinds `nmos_lvt` and `pmos_lvt` (sky130_fd_pr__nfet_01v8_lvt and pfet_01v8_lvt) is drawn like any other, under one lvtn shape over its slots and its channel. The filter's cascodes on SKY130 are of these kinds. The thick-oxide kinds `nmos_hv` and `pmos_hv` of SG13G2 (sg13_hv_nmos, sg13_hv_pmos) are netlisted only, as every SG13G2 cell is.
 
 Two more helpers describe primitives. `quad()` takes the optional `counts`, the ratio units of M1 to M4 (`[2, 5, 5, 2]` gives 4, 10, 10 and 4 slots), and `drains`, which gives a device a drain net of its own in place of M1's A, M2's rail, M3's B or M4's OUT (`{"M4": "Y"}`, for example). Its ports are then A, B, R and X, OUT while M4 keeps it, the new drain nets in the order M1 to M4, and VDD and VSS where a device still reaches them. Without these arguments the quad is the one described above. `centroid(name, kit, unit, devices, counts)` places any list of `Device`s of one unit size in two rows of common centroid with a dummy at both ends of each row, as a mirror does. Every bulk and the ring are on the rail of the unit's kind, and the ports are the devices' nets in order of first use, then the rail.
 
@@ -173,7 +173,26 @@ A slot is one MOS unit. Its source strap lies below the diffusion and its drain 
 
 In a mirror the outputs of equal ratio lie in pairs on either side of the gate track, and rail tracks pad the channel so that the gate track is its middle. Both edges of the channel face a row of gate straps, so each output of a pair sees the same nets at the same distances. An output with no partner of its ratio lies outside the pairs (OUT3 of `nmirror`).
 
-The tie ring (p+ in the substrate around NMOS, n+ in an n-well around PMOS) is the cell's only bulk tie, and each rail track joins it on both sides. Every port is labelled on its met1 track in the top cell.
+The tie ring (p+ in the substrate around NMOS, n+ in an n-well around PMOS) is the cell's only bulk tie, and each rail track joins it on both sides. The dummies at the ends of the rows have their straps run into the ring on met1, so their columns hold no met2.
+
+Every port leaves the cell on met2 at its top and bottom edges, with its label and pin at the edge, and the cell carries a prBoundary box on its outline. An exit is a via1 on the port's track and a met2 line from edge to edge in a lane of an end dummy column, where it couples to the rail and not to another signal. A port and the port on the mirrored track (the two outputs of a pair in a mirror) take lanes mirrored about the middle of the cell, and the gate's port takes one on each side, so the outputs of a pair see the same neighbours. A port that finds no free lane there takes one up and one down nearest the middle of the cell. The rail leaves from the four corners of the ring.
+
+### Blocks
+
+The block tiler (`geode/blocktiler.py`) draws every cell below a block first, each once, and then the block as a cell that holds them. Two instances of one cell share it.
+
+![The Tau Cell block on SKY130](doc/tau_cell.png)
+
+The picture shows `tau_cell` (the cascodes over the loop), drawn by `make pictures` with `tools/render.py` from `build/sky130/gds/tau_cell.gds`. Rows follow the floorplan from the top down, each from the left, with the cells bottom-aligned and kept 1.27 um apart (nwell.2a). Between two rows lies a channel with one met1 trunk for each net that meets there, and met2 branches drop to it from the exits. Each exit joins the channel nearest the other ports of its net. A net that needs more than one channel, and every port of the block, gets a met2 spine in a column at the left of the rows. The trunks of its channels end on the spine, and a port's spine runs from edge to edge with its pin at both, so a block leaves the same way a primitive does. Where a branch from the row above and one from the row below meet in one column, the upper branch's trunk must lie higher. When two such columns ask for opposite orders, the lower row moves right one pitch at a time until the channel can be routed. The tiler refuses a channel that no shift can route with a `RoutingError`, a `DescriptionError`, before anything is written.
+
+```python
+from geode import tiler
+
+layout, cell, placement = tiler.tile(chain)
+tiler.save(layout, pathlib.Path("build/chain.gds"))
+```
+
+`placement.exits` lists the block's pins as (port, x in um, edge), as it does a primitive's.
 
 A low-threshold array gets one lvtn shape over all its slots and the channel between the rows, inside the ring. It encloses every gate by far more than the 0.18 um of lvtn.4b, which neither deck checks, so a unit test holds it.
 

@@ -14,7 +14,7 @@ In the kits' devices the pole of a cell is gms / C_X. Here gms = gm + gmbs + gds
 
 On SKY130 gms / C_X gives the measured pole within 3.4 % at every corner. On SG13G2 it reads 4 to 25 % high (fast_hot worst), because node A has a pole of its own near 5 MHz from the gate capacitance of the 200/0.45 um thick-oxide M2 and the cascodes. The pole of v(X1) then falls below gms / C_X, most where gms is largest.
 
-The filter is described once, as a block of the library's primitives, in `cells.py`, with one table of sizes for each kit. `make` writes its netlists to `build/sky130/spice/tau_lpf.spice` and `build/sg13g2/spice/tau_lpf.spice`. Every MOS line carries its drain and source area and perimeter (ad, as, pd, ps) from the geometry that the tiler draws, so the schematic has the junction capacitance and leakage that extraction will find. On SKY130 every cell below its blocks is drawn and signed off, but the filter is not laid out whole yet, and nothing is drawn on SG13G2. So `signoff` holds the schematic to every row, and the rows themselves stay open in `signoff/pending`.
+The filter is described once, as a block of the library's primitives, in `cells.py`, with one table of sizes for each kit. `make` writes its netlists to `build/sky130/spice/tau_lpf.spice` and `build/sg13g2/spice/tau_lpf.spice`. Every MOS line carries its drain and source area and perimeter (ad, as, pd, ps) from the geometry that the tiler draws, so the schematic has the junction capacitance and leakage that extraction will find. On SKY130 every cell below the filter is drawn and signed off, the Tau Cell and the regulator as blocks among them, but the filter is not laid out whole yet, and nothing is drawn on SG13G2. So `signoff` holds the schematic to every row, and the rows themselves stay open in `signoff/pending`.
 
 ## Pins
 
@@ -254,7 +254,7 @@ The loop devices are well saturated on SG13G2, because their thick oxide gives t
 
 ## Cells
 
-`cells.py` describes the cells and `build.py` writes their netlists and layouts. On SKY130 every primitive, the two low-threshold cascode arrays and the capacitor array are drawn and held to drc, lvs and pex in `signoff/tau_lpf_sky130.toml`. The blocks `tau_cell`, `regulator` and `tau_lpf` are netlisted only. On SG13G2 the kit file has no drawing roles yet, so every cell is netlisted only and `signoff/tau_lpf_sg13g2.toml` lists the filter alone. `make` says which cells have no layout and why.
+`cells.py` describes the cells and `build.py` writes their netlists and layouts. On SKY130 every primitive, the two low-threshold cascode arrays, the capacitor array and the blocks `tau_cell` and `regulator` are drawn and held to drc, lvs and pex in `signoff/tau_lpf_sky130.toml`. The filter `tau_lpf` is netlisted only, because the block tiler does not route the capacitor array yet. On SG13G2 the kit file has no drawing roles yet, so every cell is netlisted only and `signoff/tau_lpf_sg13g2.toml` lists the filter alone. `make` says which cells have no layout and why.
 
 ### Capacitor array
 
