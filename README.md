@@ -222,25 +222,27 @@ The tiler can draw into a layout that you pass in. It keeps that layout's databa
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 6c2cce1 with an empty HOME, which took 4 min 55 s in all. Its `make test` ran the unit tests, the own layout checks, `signoff run signoff/tau_lpf_sky130.toml` (107 s), `signoff run signoff/tau_lpf_sg13g2.toml` (118 s) and `signoff run signoff/geode_sky130.toml` (6 s). The SKY130 filter run ends SIGNOFF OPEN: drc, lvs and pex pass on its 13 drawn cells, the three planted faults are caught, every row of the specification is met on the schematic at every corner, and the rows stay open because the filter has no layout. The SG13G2 filter run ends SIGNOFF OPEN in the same way, with every row met on the schematic at every corner and no cell drawn. The filter's figures on both kits are in `designs/tau_lpf/README.md`. The library run ends SIGNOFF OPEN, with lvs, pex and the ratio rows passing on every cell and drc passing on all but `nmirror_big`.
+The figures below come from `.ci/run` on a clean clone of commit ebf770c with an empty HOME, which took 4 min 59 s in all. Its `make test` ran the unit tests, the own layout checks, `signoff run signoff/tau_lpf_sky130.toml` (111 s), `signoff run signoff/tau_lpf_sg13g2.toml` (120 s) and `signoff run signoff/geode_sky130.toml` (7 s). The SKY130 filter run ends SIGNOFF OPEN: drc, lvs and pex pass on its 15 drawn cells, the blocks `tau_cell` and `regulator` among them, the three planted faults are caught, every row of the specification is met on the schematic at every corner, and the rows stay open because the filter has no layout. The SG13G2 filter run ends SIGNOFF OPEN in the same way, with every row met on the schematic at every corner and no cell drawn. The filter's figures on both kits are in `designs/tau_lpf/README.md`. The library run ends SIGNOFF OPEN, with lvs, pex and the ratio rows passing on every cell, the block `mirror_chain` among them, and drc passing on all but `nmirror_big`.
 
 | cell of the filter | what it is | area (um²) | wiring capacitance (fF) |
 |---|---|---|---|
-| `tau_quad` | loop M1 to M4, 2/1 um units 2:5:5:2 | 624.5 | 153.2 |
-| `nmirror` | NMOS 1:2:2:1, 10/10 um units, the sinks | 2483.0 | 178.0 |
-| `pmirror` | PMOS 1:1:1, 5/10 um units, the I0 sources | 1011.7 | 197.9 |
-| `stage` | interstage PMOS pair, 50/0.5 um | 366.0 | 85.2 |
-| `refmirror` | NMOS 1:1 at IREF, 5/5 um units | 430.4 | 28.7 |
-| `refsource` | PMOS 1:1:1 from IREF, 5/5 um units | 565.5 | 113.4 |
-| `follower_gate` | follower gate diode, 1/8 um | 210.6 | 13.7 |
-| `follower` | follower, 10/1 um | 172.5 | 14.4 |
-| `shunt` | shunt, 20/0.5 um | 167.9 | 11.0 |
-| `leak_replica` | 16 loop units whose junctions leak out of PB | 304.3 | 32.0 |
-| `tau_cascode` | cascodes MC1 to MC4, 20/0.5 um nfet_01v8_lvt each | 358.1 | 61.9 |
-| `stage_cascode` | interstage cascodes MCD and MCO, 50/0.35 um pfet_01v8_lvt each | 374.4 | 103.4 |
+| `tau_quad` | loop M1 to M4, 2/1 um units 2:5:5:2 | 624.5 | 171.7 |
+| `nmirror` | NMOS 1:2:2:1, 10/10 um units, the sinks | 2483.0 | 191.3 |
+| `pmirror` | PMOS 1:1:1, 5/10 um units, the I0 sources | 1011.7 | 207.3 |
+| `stage` | interstage PMOS pair, 50/0.5 um | 366.0 | 94.5 |
+| `refmirror` | NMOS 1:1 at IREF, 5/5 um units | 430.4 | 33.7 |
+| `refsource` | PMOS 1:1:1 from IREF, 5/5 um units | 565.5 | 122.4 |
+| `follower_gate` | follower gate diode, 1/8 um | 210.6 | 14.5 |
+| `follower` | follower, 10/1 um | 172.5 | 20.0 |
+| `shunt` | shunt, 20/0.5 um | 167.9 | 18.4 |
+| `leak_replica` | 16 loop units whose junctions leak out of PB | 304.3 | 32.5 |
+| `tau_cascode` | cascodes MC1 to MC4, 20/0.5 um nfet_01v8_lvt each | 358.1 | 89.6 |
+| `stage_cascode` | interstage cascodes MCD and MCO, 50/0.35 um pfet_01v8_lvt each | 374.4 | 116.5 |
 | `tau_caps` | C1 and C2, four 15.5 um MIM units each, 16 strip dummies on R | 3238.4 | 76.9 |
+| `tau_cell` | block: `tau_cascode` over `tau_quad` | 1972.0 | 313.6 |
+| `regulator` | block: `refmirror` and `refsource` over `follower_gate`, `follower` and `shunt` | 2392.4 | 246.3 |
 
-The couplings that `signoff extract` gives from IN to the outputs of equal ratio are 22.93 and 22.96 fF in `nmirror` (OUT1, OUT2) and 11.87 and 11.79 fF in `pmirror`. `tools/coupling.py` sums these from the extracted netlist, and a unit test holds the IN couplings of each pair within 10 % of each other. As a second look at the figure, `tools/drawn_coupling.py` estimates IN to OUT1 of `nmirror` from the drawn geometry and the coefficients of Magic's sky130A tech file, and gives 23.35 fF against the 22.93 fF extracted (+1.9 %). Its one fitted constant is the fringe spread factor, which was matched to Magic on single strips. In `nmirror` the unpaired OUT3 lies beside OUT1 and the rail beside OUT2, so only their couplings to IN are matched.
+The couplings that `signoff extract` gives from IN to the outputs of equal ratio are 24.63 and 24.67 fF in `nmirror` (OUT1, OUT2) and 13.03 and 12.95 fF in `pmirror`, 1.2 to 1.7 fF more than before the cells had exits. `tools/coupling.py` sums these from the extracted netlist, and a unit test holds the IN couplings of each pair within 10 % of each other. As a second look at the figure, `tools/drawn_coupling.py` estimates IN to OUT1 of `nmirror` from the drawn geometry and the coefficients of Magic's sky130A tech file, and gives 25.05 fF against the 24.63 fF extracted (+1.7 %). Its one fitted constant is the fringe spread factor, which was matched to Magic on single strips. In `nmirror` the unpaired OUT3 lies beside OUT1 and the rail beside OUT2, so only their couplings to IN are matched.
 
 These commands, run after `make` in the project's root, give the coupling figures above:
 
@@ -255,13 +257,14 @@ The library cells are held to DRC and LVS, and `designs/library/benches/ratio.sp
 
 | cell | what it is | area (um²) | wiring capacitance (fF) | ratio at every corner |
 |---|---|---|---|---|
-| `quad` | NMOS quad, 1.5 / 1 um, 2 fingers | 247.5 | 47.5 | |
-| `pquad` | PMOS quad, 2 / 0.5 um, 2 fingers | 235.0 | 76.8 | |
-| `nmirror_min` | NMOS 1:3 of minimum units, 0.42 / 0.15 um | 140.1 | 19.1 | 3.00 |
-| `nmirror_21` | NMOS 2:1, 3 / 0.5 um, 3 fingers | 216.3 | 27.4 | 0.500 |
-| `pmirror_wide` | PMOS 1:1, 20 / 1 um, 3 fingers | 935.8 | 157.8 | 1.00 |
-| `nmirror_big` | NMOS 1:1, 20 / 4 um, 3 fingers | 2614.0 | 96.0 | |
-| `pone_row` | one PMOS device in a single row | 91.6 | 22.5 | |
+| `quad` | NMOS quad, 1.5 / 1 um, 2 fingers | 247.5 | 59.0 | |
+| `pquad` | PMOS quad, 2 / 0.5 um, 2 fingers | 235.0 | 89.6 | |
+| `nmirror_min` | NMOS 1:3 of minimum units, 0.42 / 0.15 um | 140.1 | 22.3 | 3.00 |
+| `nmirror_21` | NMOS 2:1, 3 / 0.5 um, 3 fingers | 216.3 | 32.4 | 0.500 |
+| `pmirror_wide` | PMOS 1:1, 20 / 1 um, 3 fingers | 935.8 | 177.3 | 1.00 |
+| `nmirror_big` | NMOS 1:1, 20 / 4 um, 3 fingers | 2614.0 | 109.9 | |
+| `pone_row` | one PMOS device in a single row | 91.6 | 25.6 | |
+| `mirror_chain` | block: `nmirror_21` over `pmirror_wide` drawn mirrored, joined at MID | 1482.8 | 250.3 | |
 
 `nmirror_big` fails Magic's LU.2 rule. Its array is 55.8 by 46.8 um and the ring is its only p-tap, so n-diffusion in the middle lies more than 15 um from a tap. The tiler has no taps inside an array yet, and the case stands in `signoff/pending`.
 
