@@ -2,6 +2,7 @@
 
 import importlib.util
 import math
+import os
 import pathlib
 import re
 import shutil
@@ -286,7 +287,7 @@ def kit_parameter(path, name):
 
 def model_unit(unit):
     """A unit's capacitance from the kit's typical model: area and perimeter terms of the drawn size, in F."""
-    models = pathlib.Path(shutil.os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/ngspice"
+    models = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/ngspice"
     area = kit_parameter(models / "r+c/res_typical__cap_typical__lin.spice", "camimc")
     perimeter = kit_parameter(models / "r+c/res_typical__cap_typical__lin.spice", "cpmimc")
     grow = (kit_parameter(models / "sky130_fd_pr__model__r+c.model.spice", "m3_dw")
@@ -330,7 +331,7 @@ def test_extracted_capacitors_match_each_other_and_the_model(array, tmp_path):
 
     # simulate each top plate against everything else held at ground
     deck = tmp_path / "caps.sp"
-    deck.write_text(DECK.format(pdk=shutil.os.environ.get("PDK_ROOT", "/opt/pdk"), netlist=netlists["tau_caps"]))
+    deck.write_text(DECK.format(pdk=os.environ["PDK_ROOT"], netlist=netlists["tau_caps"]))
     print(f"running ngspice -b {deck}")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     found = dict(re.findall(r"^imag\(i\((vone|vtwo)\)\) = (\S+)$", done.stdout, re.M))
