@@ -37,5 +37,5 @@ def test_missing_or_garbled_layout_fails(tmp_path, capsys):
     assert render.main([str(tmp_path / "bad.gds"), str(tmp_path / "bad.png"), "--kit", "nokit"]) == 2
     printed = capsys.readouterr().err
     print(printed)
-    assert "no layout at" in printed and "cannot be read" in printed and "unknown kit 'nokit'" in printed
+    assert "no such GDS file" in printed and "cannot be read as GDS" in printed and "unknown kit 'nokit'" in printed
     assert not list(tmp_path.glob("*.png"))

@@ -11,6 +11,8 @@ import pytest
 
 from geode import kit as kits
 from geode import tiler
+from geode.block import Block
+from geode.caparray import CapArray
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
@@ -182,14 +184,14 @@ def test_bad_cell_named_in_either_order(tmp_path, order):
 # inputs that stop the check
 
 def test_missing_gds_fails(tmp_path):
-    assert "is missing" in refused(SKY130, [("gone", tmp_path / "gone.gds")], rings.InputError)
+    assert "no such GDS file" in refused(SKY130, [("gone", tmp_path / "gone.gds")], rings.InputError)
     assert command("--kit", "sky130", tmp_path / "gone.gds").returncode == 2
 
 
 def test_garbled_gds_fails(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(random.Random(130).randbytes(4096))
-    assert "cannot be read by klayout" in refused(SKY130, [("garbled", path)], rings.InputError)
+    assert "cannot be read as GDS" in refused(SKY130, [("garbled", path)], rings.InputError)
     assert command("--kit", "sky130", path).returncode == 2
 
 
@@ -199,7 +201,7 @@ def test_top_cells_other_than_one_fail(tmp_path, count):
     for i in range(count):
         layout.create_cell(f"top{i}")
     layout.write(str(tmp_path / "tops.gds"))
-    assert f"has {count} top cells" in refused(SKY130, [("tops", tmp_path / "tops.gds")], rings.InputError)
+    assert f"needs exactly one top cell, has {count}" in refused(SKY130, [("tops", tmp_path / "tops.gds")], rings.InputError)
 
 
 def test_kit_without_layers_fails(tmp_path):
@@ -248,6 +250,13 @@ def test_tau_quad_with_and_without_its_ring(built, tmp_path):
     assert refused(SKY130, [("tau_quad", bare)]).startswith("tau_quad: NMOS diffusion at")
 
 
+def rings_of(cell):
+    """The tie rings that a cell holds: one a primitive, none in a capacitor array, a block's below it."""
+    if isinstance(cell, Block):
+        return sum(rings_of(instance.cell) for instance in cell.instances)
+    return 0 if isinstance(cell, CapArray) else 1
+
+
 def test_every_built_cell_passes(built, tmp_path):
     cells = []
     for name, (_, layout, _, _) in built.items():
@@ -255,6 +264,10 @@ def test_every_built_cell_passes(built, tmp_path):
         cells.append((name, tmp_path / f"{name}.gds"))
     lines = run(SKY130, cells)
     assert len(lines) == len(built)
-    for line in lines:
-        assert re.search(r" diffusions in \d+ closed ", line) or line.endswith("tau_caps: no MOS diffusion, so no ring "
-                                                                              "is needed")
+    for (name, _), line in zip(cells, lines):
+        count = rings_of(built[name][0])
+        if count == 0:
+            assert line.endswith(f"{name}: no MOS diffusion, so no ring is needed"), line
+        else:
+            assert line.startswith(f"{name}: ") and " diffusions in " in line, line
+            assert sum(int(found) for found in re.findall(r" in (\d+) closed ", line)) == count, line

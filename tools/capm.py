@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
 from geode import kit as kits  # noqa: E402
-from layouts import ConfigError, layouts  # noqa: E402
+from layouts import ConfigError, LayoutError, layouts, top_cell  # noqa: E402
 
 RULE = "capm.10"
 
@@ -46,18 +46,10 @@ def forbidden(kit):
 
 def top(path):
     """The layout of a GDS file and its single top cell."""
-    if not path.is_file():
-        raise CapmError(f"{path}: no such GDS file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CapmError(f"{path}: cannot be read as GDS ({error})") from None
-    cells = layout.top_cells()
-    if len(cells) != 1:
-        names = ", ".join(sorted(cell.name for cell in cells)) or "none"
-        raise CapmError(f"{path}: needs exactly one top cell, has {len(cells)} ({names})")
-    return layout, cells[0]
+        return top_cell(path)
+    except LayoutError as error:
+        raise CapmError(str(error)) from None
 
 
 def inspect(kit, name, path, config="the configuration"):

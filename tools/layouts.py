@@ -4,6 +4,8 @@ import pathlib
 import sys
 import tomllib
 
+import klayout.db as db
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -11,6 +13,10 @@ from geode import kit as kits  # noqa: E402
 
 
 class ConfigError(ValueError):
+    pass
+
+
+class LayoutError(ValueError):
     pass
 
 
@@ -74,3 +80,20 @@ def layouts(path):
     if not cells:
         raise ConfigError(f"{path}: no cell is listed")
     return kits.load(matches[0]), [(name, ROOT / layout if layout else None) for name, layout in cells.items()]
+
+
+def top_cell(path):
+    """The layout of a GDS file and its single top cell."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise LayoutError(f"{path}: no such GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutError(f"{path}: cannot be read as GDS ({str(error).splitlines()[0]})") from None
+    cells = layout.top_cells()
+    if len(cells) != 1:
+        names = ", ".join(sorted(cell.name for cell in cells)) or "none"
+        raise LayoutError(f"{path}: needs exactly one top cell, has {len(cells)} ({names})")
+    return layout, cells[0]

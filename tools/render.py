@@ -4,13 +4,14 @@ import argparse
 import pathlib
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools"))
 
 from geode import kit as kits  # noqa: E402
+from layouts import LayoutError, top_cell  # noqa: E402
 
 
 class RenderError(ValueError):
@@ -20,13 +21,10 @@ class RenderError(ValueError):
 def render(gds, png, kit, width=1600, height=1200):
     """Draw the top cell of gds into png at width x height pixels, with every level of its hierarchy and without
     the boundary layer, which would hide the rest."""
-    gds = pathlib.Path(gds)
-    if not gds.is_file():
-        raise RenderError(f"no layout at {gds}")
     try:
-        db.Layout().read(str(gds))
-    except RuntimeError as error:
-        raise RenderError(f"{gds} cannot be read ({str(error).splitlines()[0]})") from None
+        top_cell(gds)
+    except LayoutError as error:
+        raise RenderError(str(error)) from None
 
     view = lay.LayoutView()
     view.load_layout(str(gds), True)

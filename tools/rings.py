@@ -8,7 +8,7 @@ import sys
 import klayout.db as db
 
 # layouts puts the project's root on sys.path, so it comes before geode
-from layouts import ConfigError, layouts
+from layouts import ConfigError, LayoutError, layouts, top_cell
 
 from geode import kit as kits
 
@@ -52,19 +52,10 @@ def layers(kit):
 
 def top(path):
     """The layout in path and its one top cell."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise InputError(f"{path} is missing")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise InputError(f"{path} cannot be read by klayout ({str(error).splitlines()[0]})") from None
-    cells = layout.top_cells()
-    if len(cells) != 1:
-        names = f" ({', '.join(cell.name for cell in cells)})" if cells else ""
-        raise InputError(f"{path} has {len(cells)} top cells{names}, not one")
-    return layout, cells[0]
+        return top_cell(path)
+    except LayoutError as error:
+        raise InputError(str(error)) from None
 
 
 def plural(count, noun):
