@@ -6,7 +6,6 @@ import klayout.db as db
 
 from . import tiler
 from .block import Block
-from .caparray import CapArray
 from .device import DescriptionError
 from .tiler import NotDrawn, Placement, description, drawn, label, mark
 
@@ -101,10 +100,39 @@ class BlockLayout:
                                                                  -option[0]))
                 x = next(x for name, x, side in placed.exits if name == port and side == edge)
                 self.pins.setdefault(net, []).append((placed, x, edge, channel))
+        bridged = {net for net in self.pins if net not in self.block.ports and self.bridge(net)}
         self.channels = {net: sorted({channel for *_, channel in ends}) for net, ends in self.pins.items()}
-        self.spined = [net for net in self.pins if net in self.block.ports or len(self.channels[net]) > 1]
+        self.spined = [net for net in self.pins
+                       if net in self.block.ports or (len(self.channels[net]) > 1 and net not in bridged)]
         self.spined.sort(key=lambda net: (net not in self.block.ports, self.block.ports.index(net)
                                           if net in self.block.ports else 0, net))
+
+    def bridge(self, net):
+        """Join a net's channels through its own cells where every two of them have a cell of the net between.
+
+        A cell's exits of one port at its top and bottom edges are one line across it, so a net that reaches
+        the channels above and below a row through such a cell needs no spine.
+        """
+        ends = self.pins[net]
+        channels = sorted({channel for *_, channel in ends})
+        if len(channels) < 2 or channels[-1] - channels[0] != len(channels) - 1:
+            return False
+        through = []
+        for channel in channels[:-1]:
+            row = [(placed, port) for placed in self.rows[channel] for port, name in placed.instance.nets
+                   if name == net]
+            crossing = [(placed, port) for placed, port in row
+                        if all(any(name == port and side == edge for name, _, side in placed.exits)
+                               for edge in ("top", "bottom"))]
+            if not crossing:
+                return False
+            through.append((channel, *crossing[0]))
+        for channel, placed, port in through:
+            for edge, at in (("top", channel), ("bottom", channel + 1)):
+                if not any(other is placed and side == edge for other, _, side, _ in ends):
+                    x = next(x for name, x, side in placed.exits if name == port and side == edge)
+                    ends.append((placed, x, edge, at))
+        return True
 
     def shift_rows(self):
         """Move each row right, a pitch at a time, until the channel above it can be routed.
@@ -274,9 +302,6 @@ def tile(block, layout=None):
     kit = block.technology
     if not kit.drawn:
         raise NotDrawn(f"{block.name}: kit {kit.name} has no drawing rules yet, so its cells are netlisted only")
-    for instance in block.instances:
-        if isinstance(instance.cell, CapArray):
-            raise NotDrawn(f"{block.name}: the block tiler does not route a capacitor array yet")
     layout = layout if layout is not None else db.Layout()
 
     # cells below, each drawn once

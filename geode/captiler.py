@@ -52,6 +52,14 @@ class MimArrayLayout:
         self.middle = kit.snap(self.extent.center().y)
         self.drop = max(role("top_metal_width"), cut + 2 * role("top_metal_cut_enclosure"))
 
+        # outline on the lanes and side lines, exits at both edges
+        half = self.lane // 2
+        self.outline = db.Box(self.extent.left - clear - half, min(self.below.values()) - half,
+                              self.extent.right + clear + half, max(self.above.values()) + half)
+        self.centre = self.xs[columns // 2] - space // 2
+        self.exits = [(net, self.side[net], edge) for net in self.nets for edge in ("bottom", "top")]
+        self.exits += [(array.dummy_net, self.centre, edge) for edge in ("bottom", "top")]
+
     def refuse(self):
         """Stop on an array that this tiler cannot route."""
         array = self.array
@@ -145,28 +153,29 @@ class MimArrayLayout:
                     put(device["bottom"], db.Box(min(xs) - half, y - half, max(xs) + half, y + half))
             put(device["bottom"], db.Box(x - half, min(ys) - half, x + half, max(ys) + half))
 
-        # exits on the drop metal at the left, right and bottom edges
+        # exits on the drop metal at both edges: each top net on its side line, R from the middle spaces
         lower, enclosure = role("lower_cut"), role("drop_lower_cut_enclosure")
         pad = lower + 2 * enclosure
-        exits = {}
+        outline = self.outline
         for net in self.nets:
             x = self.side[net]
-            end = x - self.pitch if x < self.extent.center().x else x + self.pitch
             put(device["lower_cut"], db.Box(x - lower // 2, self.middle - lower // 2, x + lower // 2,
                                             self.middle + lower // 2))
-            put(kit.drop, db.Box(min(x, end) - pad // 2, self.middle - pad // 2, max(x, end) + pad // 2,
-                                 self.middle + pad // 2))
-            exits[net] = (end, self.middle)
-        x = self.xs[len(self.xs) // 2] - self.space // 2
-        y = self.ys[lower_row] - self.space // 2
-        bottom = min(self.below.values()) - half - self.pitch
-        put(device["lower_cut"], db.Box(x - lower // 2, y - lower // 2, x + lower // 2, y + lower // 2))
-        put(kit.drop, db.Box(x - pad // 2, bottom - pad // 2, x + pad // 2, y + pad // 2))
-        exits[array.dummy_net] = (x, bottom)
+            put(kit.drop, db.Box(x - pad // 2, outline.bottom, x + pad // 2, outline.top))
+        x = self.centre
+        for y, edge in ((self.ys[lower_row] - self.space // 2, "bottom"),
+                        (self.ys[lower_row + 2] - self.space // 2, "top")):
+            put(device["lower_cut"], db.Box(x - lower // 2, y - lower // 2, x + lower // 2, y + lower // 2))
+            end = outline.bottom if edge == "bottom" else outline.top
+            put(kit.drop, db.Box(x - pad // 2, min(y - pad // 2, end), x + pad // 2, max(y + pad // 2, end)))
 
-        # port labels at the exits
+        # port labels at the bottom edge, and the outline
         for net in array.ports:
-            label(cell, layout, kit, kit.drop, net, *exits[net], pad)
+            x = next(x for name, x, edge in self.exits if name == net and edge == "bottom")
+            label(cell, layout, kit, kit.drop, net, x, outline.bottom + pad // 2, pad)
+        put(kit.layer_roles["boundary"], outline)
+        if (cell.bbox().transformed(scale.inverted()) + outline) != outline:
+            raise DescriptionError(f"{array.name}: a shape lies outside the outline {outline}")
         return cell
 
     @staticmethod
@@ -195,5 +204,7 @@ def tile(array, layout=None):
     slots = [(r, c, array.rows[r][c], frame.center().x / 1000, frame.center().y / 1000)
              for (r, c), frame in drawing.frames.items()]
     lanes = {net: tuple(y / 1000 for y in (drawing.below[net], drawing.above[net])) for net in drawing.nets}
-    box = top.dbbox()
-    return layout, top, Placement(slots, lanes, (box.left, box.bottom, box.right, box.top))
+    box = tuple(value / 1000 for value in (drawing.outline.left, drawing.outline.bottom, drawing.outline.right,
+                                           drawing.outline.top))
+    exits = [(net, x / 1000, edge) for net, x, edge in drawing.exits]
+    return layout, top, Placement(slots, lanes, box, exits)

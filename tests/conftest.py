@@ -27,7 +27,7 @@ library_cells = described("library")
 
 
 # Cells of the filter that are netlisted only: the filter, whose capacitor array the block tiler does not route yet
-UNDRAWN = {"tau_lpf"}
+UNDRAWN = set()
 
 
 def drawn(kit="sky130"):

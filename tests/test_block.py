@@ -136,15 +136,6 @@ def test_each_primitive_once_and_no_multiplier():
     assert not re.search(r"\bm\s*=", text, re.I)
 
 
-def test_tiling_a_block_with_a_capacitor_array_fails_with_a_clear_message():
-    cap = caparray("cap", "sky130", MimUnit(5.0, 5.0), [("C", "MID", "VSS", 4)], "VSS")
-    block = Block("charged", "sky130", ["IN", "VSS"], [Instance("N", SINK, {"IN": "IN", "OUT1": "MID", "VSS": "VSS"}),
-                                                       Instance("C", cap, {"MID": "MID", "VSS": "VSS"})],
-                  [["C"], ["N"]])
-    with pytest.raises(tiler.NotDrawn, match="charged: the block tiler does not route a capacitor array yet"):
-        tiler.tile(block)
-
-
 def test_build_writes_the_cells_below_a_block(tmp_path, capsys):
     build([chain()], tmp_path)
     printed = capsys.readouterr().out

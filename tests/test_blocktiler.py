@@ -7,7 +7,8 @@ from conftest import cells
 from geode import blocktiler, kit, tiler
 from geode.block import Block, Instance
 from geode.build import build
-from geode.device import DescriptionError, MosUnit
+from geode.caparray import caparray
+from geode.device import DescriptionError, MimUnit, MosUnit
 from geode.mirror import mirror
 from geode.tiler import Placement
 
@@ -26,17 +27,20 @@ def chain(floorplan=(("N", "P"),), mirrored=False, name="chain"):
 
 
 def metal(layout, cell):
-    """The nets of the flattened strap metal, cut and drop metal, and the drop metal's layer."""
+    """The nets of the flattened strap metal, cuts and metals up to the array's bottom plate, and the drop metal's
+    layer."""
     copy = layout.dup()
     top = copy.cell(cell.name)
     top.flatten(-1, True)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(copy, top, []))
-    layers = {name: l2n.make_layer(copy.layer(*SKY130.layers[name]), name)
-              for name in (SKY130.strap, SKY130.cut, SKY130.drop)}
+    # the capacitor array's bottom plate joins its exits of R through the next cut and metal up
+    mim = SKY130.device("mim")
+    stack = (SKY130.strap, SKY130.cut, SKY130.drop, mim["lower_cut"], mim["bottom"])
+    layers = {name: l2n.make_layer(copy.layer(*SKY130.layers[name]), name) for name in stack}
     for region in layers.values():
         l2n.connect(region)
-    l2n.connect(layers[SKY130.strap], layers[SKY130.cut])
-    l2n.connect(layers[SKY130.cut], layers[SKY130.drop])
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(layers[lower], layers[upper])
     l2n.extract_netlist()
     return l2n, layers[SKY130.drop]
 
@@ -140,9 +144,89 @@ def test_floorplan_sets_the_rows():
 
 # the filter's blocks
 
-@pytest.mark.parametrize("name", ["tau_cell", "regulator"])
+@pytest.mark.parametrize("name", ["tau_cell", "regulator", "interstage", "i0_sources", "tau_lpf"])
 def test_filter_blocks_join_every_net_and_no_two(name):
     check_nets(next(cell for cell in cells("sky130") if cell.name == name))
+
+
+def drawing(block):
+    """The block tiler's placement of a block, its cells drawn into a fresh layout."""
+    layout, drawn_cells = db.Layout(), {}
+    for instance in block.instances:
+        if instance.cell.name not in drawn_cells:
+            _, cell, placement = tiler.tile(instance.cell, layout)
+            drawn_cells[instance.cell.name] = (cell, placement)
+    return blocktiler.BlockLayout(block, drawn_cells)
+
+
+def test_only_array_nets_run_beside_the_capacitor_array():
+    block = next(cell for cell in cells("sky130") if cell.name == "tau_lpf")
+    plan = drawing(block)
+    caps = next(placed for row in plan.rows for placed in row if placed.instance.name == "caps")
+    left, right = caps.x, caps.x + caps.outline.width()
+    allowed = {"X1", "X2", "R", "VDD", "VSS"}
+    for channel in (caps.row, caps.row + 1):
+        for net in plan.tracks[channel]:
+            xs = [placed.exit_x(x) for placed, x, _, at in plan.pins[net] if at == channel]
+            xs += [plan.spine_x[net]] if net in plan.spine_x else []
+            beside = min(max(xs), right) - max(min(xs), left)
+            print(f"channel {channel}: {net} runs {max(beside, 0) / 1000:.1f} um beside the array")
+            assert beside <= 0 or net in allowed, f"{net} runs beside the capacitor array"
+
+
+def test_both_tau_cells_are_placed_alike():
+    block = next(cell for cell in cells("sky130") if cell.name == "tau_lpf")
+    plan = drawing(block)
+    placed = {p.instance.name: p for row in plan.rows for p in row}
+    first, second = placed["cell1"], placed["cell2"]
+    assert first.row == second.row and first.y == second.y
+    assert first.instance.mirror != second.instance.mirror
+    axis = (first.x + first.outline.width() + second.x) / 2
+    for port in ("A", "B", "R", "X", "OUT"):
+        x = next(x for name, x, edge in first.exits if name == port and edge == "top")
+        print(f"{port}: cell 1 at {first.exit_x(x) / 1000:.2f} um, cell 2 at {second.exit_x(x) / 1000:.2f} um")
+        assert axis - first.exit_x(x) == second.exit_x(x) - axis
+
+
+def test_block_with_a_capacitor_array_joins_every_net_and_no_two():
+    cap = caparray("cap", "sky130", MimUnit(5.0, 5.0), [("C", "MID", "VSS", 4)], "VSS")
+    block = Block("charged", "sky130", ["IN", "VSS"], [Instance("N", SINK, {"IN": "IN", "OUT1": "MID", "VSS": "VSS"}),
+                                                       Instance("C", cap, {"MID": "MID", "VSS": "VSS"})],
+                  [["C"], ["N"]])
+    check_nets(block)
+
+
+# nets through cells
+
+def through(floorplan):
+    """A sink whose output feeds two sources, one above it and one below: MID needs no spine where the sink's
+    exits carry it from the channel above to the channel below."""
+    return Block("through", "sky130", ["IN", "OUT", "OUT2", "VDD", "VSS"],
+                 [Instance("P", SOURCE, {"IN": "MID", "OUT1": "OUT", "VDD": "VDD"}),
+                  Instance("N", SINK, {"IN": "IN", "OUT1": "MID", "VSS": "VSS"}),
+                  Instance("Q", SOURCE, {"IN": "MID", "OUT1": "OUT2", "VDD": "VDD"})],
+                 [list(row) for row in floorplan])
+
+
+def test_a_net_passes_through_its_own_cell():
+    block = through([["P"], ["N"], ["Q"]])
+    plan = drawing(block)
+    print(f"MID in channels {plan.channels['MID']}, spines {plan.spined}")
+    assert plan.channels["MID"] == [1, 2]
+    assert "MID" not in plan.spined
+    check_nets(block)
+
+
+def test_a_net_with_no_cell_between_its_channels_takes_a_spine():
+    block = Block("around", "sky130", ["IN", "OUT2", "VDD", "VSS"],
+                  [Instance("P", SOURCE, {"IN": "MID", "OUT1": "OUT", "VDD": "VDD"}),
+                   Instance("Q", SOURCE, {"IN": "OUT", "OUT1": "OUT2", "VDD": "VDD"}),
+                   Instance("N", SINK, {"IN": "IN", "OUT1": "MID", "VSS": "VSS"})], [["P"], ["Q"], ["N"]])
+    plan = drawing(block)
+    print(f"MID in channels {plan.channels['MID']}, spines {plan.spined}")
+    assert len(plan.channels["MID"]) > 1
+    assert "MID" in plan.spined
+    check_nets(block)
 
 
 # refusals

@@ -1,8 +1,9 @@
-"""Headroom margins of the filter: droop VDSsat and the budget lines"""
+"""Headroom margins of the filter: droop VDSsat, the budget lines and the bench's unit replicas"""
 
 import math
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -10,13 +11,23 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "designs" / "tau_lpf" / "benches"
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(BENCHES))
 
 import margin  # noqa: E402
+import margin_deck  # noqa: E402
 from response import ResponseError  # noqa: E402
 
 UT = 0.0259
 LAMBDA = 0.1
+
+KITS = ("sky130", "sg13g2")
+
+# Unit subcircuit of the filter's netlist that each replica copies, by kit where the kits differ
+COPIES = {"quad_replica": "tau_quad_unit", "cascode_replica": "tau_cascode_unit", "sink_replica": "nmirror_unit",
+          "source_replica": "pmirror_unit", "stage_replica": "stage_unit",
+          "stage_cascode_replica": {"sky130": "stage_cascode_unit", "sg13g2": "stage_unit"}}
 
 # Weak inversion: the current reaches 95 % of its saturation line at UT ln 20
 HAND_VDSAT = UT * math.log(20)
@@ -172,7 +183,89 @@ def test_command_fails_without_a_run(tmp_path):
     assert result.returncode != 0 and "margin_op.txt" in result.stderr
 
 
-def test_margin_deck_is_its_generator_output():
-    sys.path.insert(0, str(ROOT / "designs" / "tau_lpf" / "benches"))
-    import margin_deck
-    assert (ROOT / "designs" / "tau_lpf" / "benches" / "margin.sp").read_text() == margin_deck.deck()
+def test_margin_deck_and_replicas_are_their_generator_output():
+    print("comparing margin.sp with the generator")
+    assert (BENCHES / "margin.sp").read_text() == margin_deck.deck()
+    for kit in KITS:
+        print(f"comparing replicas_{kit}.sp with the generator")
+        assert (BENCHES / f"replicas_{kit}.sp").read_text() == margin_deck.replicas(kit)
+
+
+def subcircuits(text):
+    """Every subcircuit of a netlist as {name: (ports, device lines)}; a name written twice fails."""
+    found = {}
+    for name, ports, body in re.findall(r"^\.subckt (\S+)([^\n]*)\n(.*?)^\.ends\b", text, re.M | re.S | re.I):
+        assert name.lower() not in found, f"subcircuit {name} is written twice"
+        found[name.lower()] = (ports.split(), [line for line in body.splitlines() if not line.startswith("*")])
+    return found
+
+
+@pytest.fixture(scope="module")
+def schematics(tmp_path_factory):
+    """The filter's schematic netlist of each kit, as the build writes it into a fresh folder."""
+    out = tmp_path_factory.mktemp("margin_build")
+    path = os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")])
+    texts = {}
+    for kit in KITS:
+        print(f"building the {kit} cells into {out / kit}")
+        done = subprocess.run([sys.executable, str(ROOT / "designs" / "tau_lpf" / "build.py"), "--kit", kit,
+                               "--out", str(out / kit)], cwd=ROOT, capture_output=True, text=True, timeout=600,
+                              env={**os.environ, "PYTHONPATH": path})
+        if done.returncode != 0:
+            pytest.fail(f"build.py --kit {kit} exited with {done.returncode}:\n{done.stdout}\n{done.stderr}")
+        netlist = out / kit / "spice" / "tau_lpf.spice"
+        if not netlist.is_file():
+            pytest.fail(f"build.py --kit {kit} wrote no {netlist}")
+        texts[kit] = netlist.read_text()
+    return texts
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_replicas_copy_the_built_units(schematics, kit):
+    path = BENCHES / f"replicas_{kit}.sp"
+    text = path.read_text()
+    assert text.startswith("*") and "margin_deck.py" in text.splitlines()[0]
+    replicas = subcircuits(text)
+    units = subcircuits(schematics[kit])
+    assert set(replicas) == set(COPIES)
+    for replica, copied in COPIES.items():
+        unit = copied if isinstance(copied, str) else copied[kit]
+        print(f"{kit}: {replica} against {unit}")
+        assert unit in units, f"the built netlist has no {unit}"
+        assert units[unit][0] == ["D", "G", "S", "B"] and units[unit][1]
+        assert replicas[replica] == (["d", "g", "s", "b"], units[unit][1])
+
+
+def test_deck_sweeps_only_the_replicas():
+    instances = [line.split() for line in (BENCHES / "margin.sp").read_text().splitlines() if line.startswith("X")]
+    swept = {fields[-1] for fields in instances if fields[0].startswith("Xrep_")}
+    print(f"the deck sweeps {sorted(swept)}")
+    assert swept == set(COPIES)
+    assert {fields[-1] for fields in instances if not fields[0].startswith("Xrep_")} == {"tau_lpf", "out_load"}
+
+
+def damaged(text, unit, damage):
+    """The netlist with one unit subcircuit missing, written twice, emptied or garbled."""
+    block = re.search(rf"^\.subckt {unit} [^\n]*\n.*?^\.ends\n", text, re.M | re.S)[0]
+    header, *body, end = block.splitlines(keepends=True)
+    spoiled = {
+        "missing": "",
+        "repeated": block + block,
+        "empty": header + end,
+        "pins": header.replace(" D G S B", " D G S") + "".join(body) + end,
+        "device_line": header + body[0].replace(" D G S B ", " D S G B ") + "".join(body[1:]) + end,
+        "no_sizes": header + " ".join(body[0].split()[:6]) + "\n" + "".join(body[1:]) + end,
+    }[damage]
+    return text.replace(block, spoiled)
+
+
+@pytest.mark.parametrize("kit, unit", [("sky130", "tau_quad_unit"), ("sky130", "stage_cascode_unit"),
+                                       ("sg13g2", "stage_unit")])
+@pytest.mark.parametrize("damage", ["missing", "repeated", "empty", "pins", "device_line", "no_sizes"])
+def test_generator_refuses_a_damaged_unit(schematics, kit, unit, damage):
+    text = damaged(schematics[kit], unit, damage)
+    assert text != schematics[kit]
+    assert margin_deck.replicas(kit, schematics[kit]) == margin_deck.replicas(kit)
+    with pytest.raises(margin_deck.ReplicaError, match=unit) as refusal:
+        margin_deck.replicas(kit, text)
+    print(f"{kit}, {unit} {damage}: {refusal.value}")

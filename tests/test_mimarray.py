@@ -176,14 +176,37 @@ def test_lanes_keep_the_unrelated_metal_space_from_capm(drawn):
     assert not lanes.separation_check(capm, space + SKY130.grid).is_empty(), "no lane lies at the least space"
 
 
-def test_ports_are_on_the_drop_metal_at_the_cell_edge(drawn):
+def test_ports_leave_on_the_drop_metal_at_both_edges(drawn):
     layout, top, placement = drawn
-    left, bottom, right, _ = (um(value) for value in placement.box)
+    left, bottom, right, up = (um(value) for value in placement.box)
     labels = pins(layout, top)
-    assert labels["X1"].x == left + SKY130.role_nm("lower_cut") // 2 + SKY130.role_nm("drop_lower_cut_enclosure")
-    assert labels["X2"].x == right - SKY130.role_nm("lower_cut") // 2 - SKY130.role_nm("drop_lower_cut_enclosure")
-    assert labels["R"].y == bottom + SKY130.role_nm("lower_cut") // 2 + SKY130.role_nm("drop_lower_cut_enclosure")
-    assert labels["X1"].y == labels["X2"].y
+    met2 = region(layout, top, "met2")
+    half = SKY130.role_nm("lower_cut") // 2 + SKY130.role_nm("drop_lower_cut_enclosure")
+    for net in NETS:
+        for edge, y in (("bottom", bottom), ("top", up)):
+            x = um(placement.exit(net, edge))
+            print(f"{net} leaves at x = {x / 1000:.3f} um on the {edge} edge")
+            touching = met2.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
+            assert touching.count() == 1, f"{net} has no met2 at its {edge} exit"
+        assert labels[net] == db.Vector(um(placement.exit(net, "bottom")), bottom + half)
+
+    # side lines at the left and right, R in the middle
+    assert placement.exit("X1", "top") < placement.exit("R", "top") < placement.exit("X2", "top")
+    assert um(placement.exit("X1", "top")) - left == right - um(placement.exit("X2", "top"))
+    assert abs(um(placement.exit("R", "top")) - (left + right) / 2) < 1000
+
+
+def test_exits_of_different_nets_never_touch(drawn):
+    layout, top, placement = drawn
+    met2 = region(layout, top, "met2")
+    for net in NETS:
+        x = um(placement.exit(net, "bottom"))
+        mine = met2.interacting(db.Region(db.Box(x - 1, um(placement.box[1]) - 1, x + 1, um(placement.box[1]) + 1)))
+        for other in NETS:
+            if other != net:
+                y = um(placement.box[3])
+                theirs = db.Box(um(placement.exit(other, "top")) - 1, y - 1, um(placement.exit(other, "top")) + 1, y + 1)
+                assert mine.interacting(db.Region(theirs)).is_empty(), f"{net} and {other} share met2"
 
 
 def test_area_of_the_array(drawn):
@@ -348,3 +371,65 @@ def test_extracted_capacitors_match_each_other_and_the_model(array, tmp_path):
               f"({wiring(text, name) * 1e15:.2f} fF of wiring)")
         assert abs(simulated[name] / closed - 1) < MODEL
     assert abs(simulated["X1"] / simulated["X2"] - 1) < MATCH
+
+
+# the array in the extracted filter
+
+FILTER_DECK = """Extracted tau_lpf, capacitance from {top} to R with every other net at ground
+.lib "{pdk}/sky130A/libs.tech/ngspice/sky130.lib.spice" tt
+{body}
+Vtop top 0 dc 0 ac 1
+Vsense sense 0 dc 0
+.control
+set num_threads=1
+ac lin 1 1e6 1e6
+print imag(i(vsense))
+.endc
+.end
+"""
+
+
+def to_r(text, top):
+    """The capacitors of an extracted netlist, top driven, R sensed, every other net grounded."""
+    def node(net):
+        return {top: "top", "r": "sense"}.get(net.lower(), "0")
+
+    body = []
+    for line in text.splitlines():
+        parts = line.split()
+        if parts and parts[0].upper().startswith("C"):
+            body.append(f"{parts[0]} {node(parts[1])} {node(parts[2])} {parts[3]}")
+        elif parts and parts[0].upper().startswith("X") and "cap_mim" in line:
+            body.append(" ".join([parts[0], node(parts[1]), node(parts[2]), *parts[3:]]))
+    if not any(" top " in f" {line} " for line in body):
+        pytest.fail(f"the extracted filter has no capacitor at {top}")
+    return "\n".join(body)
+
+
+def test_extracted_filter_holds_x1_and_x2_to_r_alike(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, so the extracted filter cannot be simulated")
+    netlist = extract("signoff/tau_lpf_sky130.toml", ["tau_lpf"],
+                      {"tau_lpf": ("build/sky130/gds/tau_lpf.gds", "build/sky130/spice/tau_lpf.spice")})["tau_lpf"]
+    text = netlist.read_text()
+
+    # simulate each capacitor node against R alone
+    found = {}
+    for top in ("x1", "x2"):
+        deck = tmp_path / f"{top}.sp"
+        deck.write_text(FILTER_DECK.format(top=top, pdk=os.environ["PDK_ROOT"], body=to_r(text, top)))
+        print(f"running ngspice -b {deck}")
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
+                              timeout=300)
+        current = re.search(r"^imag\(i\(vsense\)\) = (\S+)$", done.stdout, re.M)
+        if done.returncode != 0 or current is None:
+            pytest.fail(f"ngspice gave no current (exit {done.returncode}):\n{done.stdout[-2000:]}")
+        found[top] = abs(float(current[1])) / (2 * math.pi * 1e6)
+        coupling = sum(float(line.split()[3]) for line in text.splitlines()
+                       if line.startswith("C") and {part.lower() for part in line.split()[1:3]} == {top, "r"})
+        print(f"{top.upper()} to R: {found[top] * 1e15:.2f} fF, of which {coupling * 1e15:.2f} fF of wiring")
+
+    # the array alone gives four model units a side
+    array = tau_caps()
+    assert found["x1"] == pytest.approx(4 * model_unit(array.unit), rel=MODEL)
+    assert abs(found["x1"] / found["x2"] - 1) < MATCH

@@ -85,7 +85,7 @@ def tau_cell(kit):
     return Block("tau_cell", kit, ["A", "B", "R", "X", "OUT", "VDD", "VSS"], [
         Instance("loop", loop, {port: nets[port] for port in loop.ports}),
         Instance("cascode", cascode, {port: port for port in cascode.ports}),
-    ], [["cascode"], ["loop"]], "Tau Cell loop with cascodes")
+    ], [["loop", "cascode"]], "Tau Cell loop with cascodes")
 
 
 def regulator(kit):
@@ -105,10 +105,11 @@ def regulator(kit):
 
 
 def interstage(kit):
-    """The PMOS mirror from cell 1's output to A of cell 2, with its instances and their nets.
+    """The PMOS mirror from cell 1's output to A of cell 2, as the instances of the filter.
 
-    Where the kit has no cascode size the mirror is plain, because a cascoded output does not fit under A of
-    cell 2 at the lowest supply.
+    Where the kit has a cascode size, the pair and its cascodes form a block of their own, the cascodes over the
+    pair, so that P1 and P2 stay inside it. Otherwise the mirror is plain, because a cascoded output does not fit
+    under A of cell 2 at the lowest supply.
     """
     unit, cascode = sizes(kit)["stage"], sizes(kit)["stage_cascode"]
     if cascode is None:
@@ -120,31 +121,50 @@ def interstage(kit):
     stage_cascode = centroid("stage_cascode", kit, cascode, [
         Device("MCD", "O1", "O1", "P1"), Device("MCO", "A2", "O1", "P2")], STAGE_COUNTS,
         title="Interstage cascodes gated by the diode node")
-    return [Instance("stage", stage, {"P1": "P1", "O1": "O1", "P2": "P2", "VDD": "VDD"}),
-            Instance("stage_cascode", stage_cascode, {"O1": "O1", "P1": "P1", "A2": "A2", "P2": "P2", "VDD": "VDD"})]
+    block = Block("interstage", kit, ["O1", "A2", "VDD"], [
+        Instance("stage", stage, {"P1": "P1", "O1": "O1", "P2": "P2", "VDD": "VDD"}),
+        Instance("stage_cascode", stage_cascode, {"O1": "O1", "P1": "P1", "A2": "A2", "P2": "P2", "VDD": "VDD"}),
+    ], [["stage_cascode"], ["stage"]], "Cascoded interstage PMOS mirror")
+    return [Instance("interstage", block, {"O1": "O1", "A2": "A2", "VDD": "VDD"})]
+
+
+def i0_sources(kit):
+    """The PMOS I0 sources at B1 and B2, with the leakage replica at PB below them where the kit needs one."""
+    sources = mirror("pmirror", kit, sizes(kit)["bias_p"], [1, 1, 1])
+    nets = {"IN": "PB", "OUT1": "B1", "OUT2": "B2", "VDD": "VDD"}
+    replica = leak_replica(kit)
+    if not replica:
+        return [Instance("sources", sources, nets)]
+    block = Block("i0_sources", kit, ["PB", "B1", "B2", "VDD", "VSS"], [
+        Instance("sources", sources, nets), *replica], [["sources"], [part.name for part in replica]],
+        "I0 sources with the leakage replica at PB")
+    return [Instance("i0_sources", block, {port: port for port in block.ports})]
 
 
 def tau_lpf(kit):
-    """Two Tau Cells in cascade with a PMOS mirror between them."""
+    """Two Tau Cells in cascade with a PMOS mirror between them.
+
+    The capacitor array stands at the right of the top row, beside the regulator and the interstage, and the
+    cells below it face each other, cell 1 mirrored, so that only X1, X2 and R run in the channel beside the
+    array.
+    """
     cell = tau_cell(kit)
     caps = caparray("tau_caps", kit, sizes(kit)["cap"], [("C1", "X1", "R", CAP_UNITS), ("C2", "X2", "R", CAP_UNITS)], "R",
                     title="Tau Cell capacitors, common centroid with a ring of dummies on R", edge=EDGE)
     sinks = mirror("nmirror", kit, sizes(kit)["bias_n"], [1, 2, 2, 1])
-    sources = mirror("pmirror", kit, sizes(kit)["bias_p"], [1, 1, 1])
+    sources = i0_sources(kit)
     stage = interstage(kit)
-    replica = leak_replica(kit)
     rails = {"VDD": "VDD", "VSS": "VSS"}
     return Block("tau_lpf", kit, ["VDD", "VSS", "IIN", "IOUT", "IBIAS", "IREF"], [
-        Instance("cell1", cell, {"A": "IIN", "B": "B1", "R": "R", "X": "X1", "OUT": "O1", **rails}),
+        Instance("cell1", cell, {"A": "IIN", "B": "B1", "R": "R", "X": "X1", "OUT": "O1", **rails}, mirror=True),
         Instance("cell2", cell, {"A": "A2", "B": "B2", "R": "R", "X": "X2", "OUT": "IOUT", **rails}),
         Instance("caps", caps, {"X1": "X1", "X2": "X2", "R": "R"}),
         Instance("sinks", sinks, {"IN": "IBIAS", "OUT1": "X1", "OUT2": "X2", "OUT3": "PB", "VSS": "VSS"}),
-        Instance("sources", sources, {"IN": "PB", "OUT1": "B1", "OUT2": "B2", "VDD": "VDD"}),
-        *replica,
+        *sources,
         *stage,
         Instance("regulator", regulator(kit), {"IREF": "IREF", "R": "R", **rails}),
-    ], [["caps"], ["cell1", "cell2"], ["sinks", "sources", *[part.name for part in replica]],
-        [part.name for part in stage] + ["regulator"]], "Second-order Tau Cell low-pass")
+    ], [["regulator", *[part.name for part in stage], "caps"], ["cell1", "cell2"],
+        ["sinks", *[part.name for part in sources]]], "Second-order Tau Cell low-pass")
 
 
 def leak_replica(kit):

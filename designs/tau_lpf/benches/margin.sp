@@ -15,24 +15,24 @@ Vout load iout 0
 Xdut vdd 0 iin iout ibias iref tau_lpf
 Vcascoded cascoded 0 {stage_cascoded}
 
-* one replica unit a kind, biased from the filter's operating point and swept in VDS
-Xrep_quad rd_quad rg_quad rs_quad 0 tau_quad_unit
+* one replica a unit kind, from the kit's replica file, biased from the filter's operating point and swept in VDS
+Xrep_quad rd_quad rg_quad rs_quad 0 quad_replica
 Vrs_quad rs_quad 0 0
 Vrg_quad rg_quad rs_quad 0
 Vrd_quad rd_quad rs_quad 0
-Xrep_cascode rd_cascode rg_cascode rs_cascode 0 tau_cascode_unit
+Xrep_cascode rd_cascode rg_cascode rs_cascode 0 cascode_replica
 Vrs_cascode rs_cascode 0 0
 Vrg_cascode rg_cascode rs_cascode 0
 Vrd_cascode rd_cascode rs_cascode 0
-Xrep_sink rd_sink rg_sink rs_sink 0 nmirror_unit
+Xrep_sink rd_sink rg_sink rs_sink 0 sink_replica
 Vrs_sink rs_sink 0 0
 Vrg_sink rg_sink rs_sink 0
 Vrd_sink rd_sink rs_sink 0
-Xrep_source rd_source rg_source rs_source vdd pmirror_unit
+Xrep_source rd_source rg_source rs_source vdd source_replica
 Vrs_source rs_source 0 0
 Vrg_source rg_source rs_source 0
 Vrd_source rd_source rs_source 0
-Xrep_stage rd_stage rg_stage rs_stage vdd stage_unit
+Xrep_stage rd_stage rg_stage rs_stage vdd stage_replica
 Vrs_stage rs_stage 0 0
 Vrg_stage rg_stage rs_stage 0
 Vrd_stage rd_stage rs_stage 0
@@ -66,7 +66,7 @@ echo "in_high.x1 = $&v(xdut.x1)" >> margin_op.txt
 echo "in_high.x2 = $&v(xdut.x2)" >> margin_op.txt
 echo "in_high.o1 = $&v(xdut.o1)" >> margin_op.txt
 if $cascoded > 0.5
-echo "in_high.p2 = $&v(xdut.p2)" >> margin_op.txt
+echo "in_high.p2 = $&v(xdut.xinterstage.p2)" >> margin_op.txt
 end
 echo "in_high.d2_1 = $&v(xdut.xcell1.d2)" >> margin_op.txt
 echo "in_high.d3_1 = $&v(xdut.xcell1.d3)" >> margin_op.txt
@@ -101,7 +101,7 @@ echo "in_high.mc4_2.vds = $&vd" >> margin_op.txt
 if $cascoded > 0.5
 let vs = v(vdd)
 let vg = v(xdut.o1) - v(vdd)
-let vd = v(xdut.p2) - v(vdd)
+let vd = v(xdut.xinterstage.p2) - v(vdd)
 set vs_mpo = $&vs
 set vg_mpo = $&vg
 echo "in_high.mpo.vds = $&vd" >> margin_op.txt
@@ -114,9 +114,9 @@ set vg_mpo = $&vg
 echo "in_high.mpo.vds = $&vd" >> margin_op.txt
 end
 if $cascoded > 0.5
-let vs = v(xdut.p2)
-let vg = v(xdut.o1) - v(xdut.p2)
-let vd = v(xdut.a2) - v(xdut.p2)
+let vs = v(xdut.xinterstage.p2)
+let vg = v(xdut.o1) - v(xdut.xinterstage.p2)
+let vd = v(xdut.a2) - v(xdut.xinterstage.p2)
 set vs_mpco = $&vs
 set vg_mpco = $&vg
 echo "in_high.mpco.vds = $&vd" >> margin_op.txt
@@ -191,7 +191,7 @@ echo "in_low.x1 = $&v(xdut.x1)" >> margin_op.txt
 echo "in_low.x2 = $&v(xdut.x2)" >> margin_op.txt
 echo "in_low.o1 = $&v(xdut.o1)" >> margin_op.txt
 if $cascoded > 0.5
-echo "in_low.p2 = $&v(xdut.p2)" >> margin_op.txt
+echo "in_low.p2 = $&v(xdut.xinterstage.p2)" >> margin_op.txt
 end
 echo "in_low.d2_1 = $&v(xdut.xcell1.d2)" >> margin_op.txt
 echo "in_low.d3_1 = $&v(xdut.xcell1.d3)" >> margin_op.txt
@@ -237,7 +237,7 @@ echo "i0_low.x1 = $&v(xdut.x1)" >> margin_op.txt
 echo "i0_low.x2 = $&v(xdut.x2)" >> margin_op.txt
 echo "i0_low.o1 = $&v(xdut.o1)" >> margin_op.txt
 if $cascoded > 0.5
-echo "i0_low.p2 = $&v(xdut.p2)" >> margin_op.txt
+echo "i0_low.p2 = $&v(xdut.xinterstage.p2)" >> margin_op.txt
 end
 echo "i0_low.d2_1 = $&v(xdut.xcell1.d2)" >> margin_op.txt
 echo "i0_low.d3_1 = $&v(xdut.xcell1.d3)" >> margin_op.txt
@@ -283,7 +283,7 @@ echo "i0_mid.x1 = $&v(xdut.x1)" >> margin_op.txt
 echo "i0_mid.x2 = $&v(xdut.x2)" >> margin_op.txt
 echo "i0_mid.o1 = $&v(xdut.o1)" >> margin_op.txt
 if $cascoded > 0.5
-echo "i0_mid.p2 = $&v(xdut.p2)" >> margin_op.txt
+echo "i0_mid.p2 = $&v(xdut.xinterstage.p2)" >> margin_op.txt
 end
 echo "i0_mid.d2_1 = $&v(xdut.xcell1.d2)" >> margin_op.txt
 echo "i0_mid.d3_1 = $&v(xdut.xcell1.d3)" >> margin_op.txt
@@ -329,7 +329,7 @@ echo "i0_top.x1 = $&v(xdut.x1)" >> margin_op.txt
 echo "i0_top.x2 = $&v(xdut.x2)" >> margin_op.txt
 echo "i0_top.o1 = $&v(xdut.o1)" >> margin_op.txt
 if $cascoded > 0.5
-echo "i0_top.p2 = $&v(xdut.p2)" >> margin_op.txt
+echo "i0_top.p2 = $&v(xdut.xinterstage.p2)" >> margin_op.txt
 end
 echo "i0_top.d2_1 = $&v(xdut.xcell1.d2)" >> margin_op.txt
 echo "i0_top.d3_1 = $&v(xdut.xcell1.d3)" >> margin_op.txt

@@ -1,12 +1,21 @@
-"""Writer of the margin bench"""
+"""Writer of the margin bench and its device replicas"""
 
+import importlib.util
 import pathlib
+import re
+import sys
 
-# Replica of each unit kind: unit subcircuit, polarity. Each kit's settings file gives stage_cascode_replica.
+from geode import netlist
+from geode.primitive import unit_name
+
+HERE = pathlib.Path(__file__).resolve().parent
+KITS = ("sky130", "sg13g2")
+
+# Replica of each unit kind: subcircuit, primitive whose unit it copies, polarity
 REPLICAS = {
-    "quad": ("tau_quad_unit", "n"), "cascode": ("tau_cascode_unit", "n"),
-    "sink": ("nmirror_unit", "n"), "source": ("pmirror_unit", "p"),
-    "stage": ("stage_unit", "p"), "stagecas": ("stage_cascode_replica", "p"),
+    "quad": ("quad_replica", "tau_quad", "n"), "cascode": ("cascode_replica", "tau_cascode", "n"),
+    "sink": ("sink_replica", "nmirror", "n"), "source": ("source_replica", "pmirror", "p"),
+    "stage": ("stage_replica", "stage", "p"), "stagecas": ("stage_cascode_replica", "stage_cascode", "p"),
 }
 
 # Devices whose margin is taken: replica, drain, gate, source
@@ -15,8 +24,8 @@ DEVICES = {
     "mc4_1": ("cascode", "xdut.o1", "iin", "xdut.xcell1.d4"),
     "m4_2": ("quad", "xdut.xcell2.d4", "xdut.b2", "xdut.r"),
     "mc4_2": ("cascode", "iout", "xdut.a2", "xdut.xcell2.d4"),
-    "mpo": ("stage", "xdut.p2", "xdut.o1", "vdd"),
-    "mpco": ("stagecas", "xdut.a2", "xdut.o1", "xdut.p2"),
+    "mpo": ("stage", "xdut.xinterstage.p2", "xdut.o1", "vdd"),
+    "mpco": ("stagecas", "xdut.a2", "xdut.o1", "xdut.xinterstage.p2"),
     "src_1": ("source", "xdut.b1", "xdut.pb", "vdd"),
     "src_2": ("source", "xdut.b2", "xdut.pb", "vdd"),
     "sink_1": ("sink", "xdut.x1", "ibias", None),
@@ -32,7 +41,7 @@ PLAIN_DRAIN = {"mpo": "xdut.a2"}
 
 # Node voltages recorded at each condition
 NODES = {"vr": "xdut.r", "a1": "iin", "a2": "xdut.a2", "b1": "xdut.b1", "b2": "xdut.b2",
-         "x1": "xdut.x1", "x2": "xdut.x2", "o1": "xdut.o1", "p2": "xdut.p2",
+         "x1": "xdut.x1", "x2": "xdut.x2", "o1": "xdut.o1", "p2": "xdut.xinterstage.p2",
          "d2_1": "xdut.xcell1.d2", "d3_1": "xdut.xcell1.d3", "d4_1": "xdut.xcell1.d4",
          "d2_2": "xdut.xcell2.d2", "d3_2": "xdut.xcell2.d3", "d4_2": "xdut.xcell2.d4"}
 
@@ -66,14 +75,14 @@ Vout load iout 0
 Xdut vdd 0 iin iout ibias iref tau_lpf
 Vcascoded cascoded 0 {stage_cascoded}
 
-* one replica unit a kind, biased from the filter's operating point and swept in VDS"""
+* one replica a unit kind, from the kit's replica file, biased from the filter's operating point and swept in VDS"""
 
 
 def deck():
     lines = [HEAD]
-    for name, (unit, kind) in REPLICAS.items():
+    for name, (subcircuit, _, kind) in REPLICAS.items():
         bulk = "0" if kind == "n" else "vdd"
-        lines += [f"Xrep_{name} rd_{name} rg_{name} rs_{name} {bulk} {unit}",
+        lines += [f"Xrep_{name} rd_{name} rg_{name} rs_{name} {bulk} {subcircuit}",
                   f"Vrs_{name} rs_{name} 0 0", f"Vrg_{name} rg_{name} rs_{name} 0", f"Vrd_{name} rd_{name} rs_{name} 0"]
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "",
               "* record the supply and the interstage kind", "op", "let flag = v(cascoded)", "set cascoded = $&flag",
@@ -89,7 +98,7 @@ def deck():
         lines.append("* sweep each replica at the device's VGS")
         for device in devices:
             replica = DEVICES[device][0]
-            sign = "" if REPLICAS[replica][1] == "n" else "-"
+            sign = "" if REPLICAS[replica][2] == "n" else "-"
             sweep = [f"alter Vrs_{replica} dc = $vs_{device}", f"alter Vrg_{replica} dc = $vg_{device}",
                      f"dc Vrd_{replica} 0 {sign}0.6 {sign}{STEP}",
                      f"let id = i(Vrd_{replica})", f"wrdata margin_{condition}_{device}.txt id"]
@@ -122,7 +131,75 @@ def cascoded(lines):
     return ["if $cascoded > 0.5", *lines, "end"]
 
 
+class ReplicaError(Exception):
+    """A unit that the replicas cannot be copied from."""
+
+
+def described():
+    """designs/tau_lpf/cells.py, loaded by its path so that no other cells module stands in for it."""
+    spec = importlib.util.spec_from_file_location("tau_lpf_cells", HERE.parent / "cells.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def replicas(kit, text=None):
+    """The kit's replica file: each replica holds the device lines of its unit subcircuit in the filter's netlist.
+
+    The netlist is the one geode writes for the filter, unless text stands in for it.
+    """
+    cells = described()
+    top = cells.tau_lpf(kit)
+    text = netlist.subcircuit(top) if text is None else text
+    primitives = {cell.name: cell for cell in top.cells()}
+    plain = cells.sizes(kit)["stage_cascode"] is None
+    lines = [f"* Tau Cell low-pass on {kit}: unit replicas of the margin bench, written by margin_deck.py",
+             "* Each body is the unit subcircuit of the filter's netlist as geode writes it."]
+    for subcircuit, primitive, _ in REPLICAS.values():
+        label = f"* unit of {primitive}"
+
+        # copy the stage unit where the interstage has no cascode
+        if plain and primitive == "stage_cascode":
+            primitive = "stage"
+            label = "* unit of stage: the interstage has no cascode on this kit, so the bench never sweeps this one"
+        if primitive not in primitives:
+            raise ReplicaError(f"{kit}: the filter has no primitive {primitive}, whose unit {subcircuit} copies")
+        lines += ["", label, f".subckt {subcircuit} d g s b",
+                  *unit_lines(text, unit_name(primitives[primitive]), kit), ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def unit_lines(text, name, kit):
+    """The device lines of a unit subcircuit D G S B; a missing, repeated, empty or garbled unit stops."""
+    found = re.findall(rf"^\.subckt {re.escape(name)}( [^\n]*)?\n(.*?)^\.ends\b", text, re.M | re.S | re.I)
+    if len(found) != 1:
+        raise ReplicaError(f"{kit}: the filter's netlist holds {len(found)} unit subcircuits {name}, not one")
+    pins, body = found[0]
+    if pins.split() != ["D", "G", "S", "B"]:
+        raise ReplicaError(f"{kit}: unit {name} has pins {pins.split()}, not D G S B")
+    lines = body.splitlines()
+    if not lines:
+        raise ReplicaError(f"{kit}: unit {name} has no device lines")
+    for line in lines:
+        fields = line.split()
+        if len(fields) < 7 or fields[0][0] not in "XxMm" or fields[1:5] != ["D", "G", "S", "B"] \
+                or "=" in fields[5] or not all("=" in field for field in fields[6:]):
+            raise ReplicaError(f"{kit}: {line!r} in unit {name} is not a device line D G S B, model and sizes")
+    return lines
+
+
+def main():
+    # make every file before writing any
+    try:
+        files = {HERE / "margin.sp": deck(), **{HERE / f"replicas_{kit}.sp": replicas(kit) for kit in KITS}}
+    except ReplicaError as error:
+        print(f"margin_deck: {error}", file=sys.stderr)
+        return 2
+    for path, text in files.items():
+        path.write_text(text)
+        print(f"wrote {path}")
+    return 0
+
+
 if __name__ == "__main__":
-    path = pathlib.Path(__file__).with_name("margin.sp")
-    path.write_text(deck())
-    print(f"wrote {path}")
+    sys.exit(main())

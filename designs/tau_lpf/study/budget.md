@@ -1,0 +1,103 @@
+# Capacitance budget of the input poles
+
+How much wiring capacitance may the layout add to O1, A2 and IIN before tune_high falls under its 2.0 MHz at slow_cold? The poles at these three nets are set by the input DC (0.5 uA in the tune bench) and not by I0. At the highest setting of I0 they lie closest to the filter's own poles, so every femtofarad on them lowers the top cutoff. The Design review raises this as item DR16. This study gives each net a budget that keeps tune_high at 2.03 MHz or more at slow_cold on the SKY130 schematic, a small margin over the row.
+
+## The deck
+
+`budget.sp` is the tune bench with three capacitors to ground added. `Cadd_o1` sits on the interstage gate `xdut.o1`, `Cadd_a2` on the input of the second Tau Cell `xdut.a2`, and `Cadd_iin` on the filter input `iin`. Their values are the parameters `c_o1`, `c_a2` and `c_iin` in fF, 0 by default, and `--at` sets them. Capacitance to a quiet supply acts the same as capacitance to ground at AC, so these capacitors stand for either.
+
+The deck runs the 1 MHz setting, the lowest setting and the highest setting, and writes `tune_ref.txt`, `tune_low.txt` and `tune_high.txt` as the tune bench does. The lowest setting stays in because the tune post reads all three files. The deck also writes the 1 MHz curve as `ac.txt`, so that the ac post prints the reference cutoff `fc_hz` by the same method as the ac bench. The post is therefore `python3 tools/bench_post.py tune && python3 tools/bench_post.py ac`, which prints `fc_min_hz`, `fc_max_hz` (the figure of tune_high), `fc_hz` and `gain_10hz_db`.
+
+Before the first sweep the deck prints the capacitance that ngspice holds on each added capacitor (`added_o1_ff` and the others) and the DC of O1 and A2 (`o1_dc_v`, `a2_dc_v`). Check these lines when you change a node name. ngspice connects a top-level element to an inner net written `xdut.o1`. This was checked by hand with `ngspice -b` on a two-level deck, where a resistor from `xdut.mid` to ground pulled the divider's middle node from 0.5 V to 0.333 V. A misspelt name, however, makes a new node without any message, and that resistor then left the middle node at 0.5 V. That scratch deck is not kept.
+
+`budget_sky130.toml` includes the SKY130 limits and lists only the cell `tau_lpf` and the bench `budget`. It reads the filter's netlist from a private build under `/tmp/budget`, so that the shared build folder stays untouched. No row of the limits reads the bench `budget`, so `signoff sim` runs it as a bench without a row, and the configuration needs none of the project's other benches.
+
+## How to run it
+
+Run every command from the project's root. First build your own copy of the netlists.
+
+```
+PYTHONPATH=. python3 designs/tau_lpf/build.py --kit sky130 --out /tmp/budget/build/sky130
+```
+
+Then run the bench at slow_cold on the schematic, one corner at a time with one ngspice thread. The run without added capacitance took 3.6 s. These are the commands of the runs below, one output folder each.
+
+```
+signoff sim designs/tau_lpf/study/budget_sky130.toml budget --corner slow_cold --schematic --samples 0 -j 1 --out /tmp/budget/run_zero
+signoff sim designs/tau_lpf/study/budget_sky130.toml budget --corner slow_cold --schematic --samples 0 -j 1 --at c_o1=20,40,80 --out /tmp/budget/run_o1
+signoff sim designs/tau_lpf/study/budget_sky130.toml budget --corner slow_cold --schematic --samples 0 -j 1 --at c_a2=20,40,80 --out /tmp/budget/run_a2
+signoff sim designs/tau_lpf/study/budget_sky130.toml budget --corner slow_cold --schematic --samples 0 -j 1 --at c_iin=20,40 --out /tmp/budget/run_iin
+signoff sim designs/tau_lpf/study/budget_sky130.toml budget --corner slow_cold --schematic --samples 0 -j 1 --at c_o1=20 --at c_a2=20 --at c_iin=10 --out /tmp/budget/run_all_20_20_10
+signoff sim designs/tau_lpf/study/budget_sky130.toml budget --corner slow_cold --schematic --samples 0 -j 1 --at c_o1=40 --at c_a2=40 --at c_iin=20 --out /tmp/budget/run_all_40_40_20
+signoff sim designs/tau_lpf/study/budget_sky130.toml budget --corner slow_cold --schematic --samples 0 -j 1 --at c_o1=60 --at c_a2=60 --at c_iin=30 --out /tmp/budget/run_all_60_60_30
+signoff sim designs/tau_lpf/study/budget_sky130.toml budget --corner slow_cold --schematic --samples 0 -j 1 --at c_o1=80 --at c_a2=80 --at c_iin=40 --out /tmp/budget/run_all_80_80_40
+signoff sim designs/tau_lpf/study/budget_sky130.toml budget --corner slow_cold --schematic --samples 0 -j 1 --at c_o1=120 --at c_a2=120 --at c_iin=60 --out /tmp/budget/run_all_120_120_60
+```
+
+Commas in one `--at` make a sweep, and several `--at` options make every combination of their values, so each combination of the three nets is a run of its own. The chosen budget and the bare schematic were then run at the five corners of the specification.
+
+```
+signoff sim designs/tau_lpf/study/budget_sky130.toml budget --corner tt,slow_hot,fast_cold,slow_cold,fast_hot --schematic --samples 0 -j 1 --at c_o1=40 --at c_a2=40 --at c_iin=20 --out /tmp/budget/run_budget_corners
+signoff sim designs/tau_lpf/study/budget_sky130.toml budget --corner tt,slow_hot,fast_cold,slow_cold,fast_hot --schematic --samples 0 -j 1 --out /tmp/budget/run_zero_corners
+```
+
+Each run's figures are in `spec/budget/<point>/post.log` under its output folder. The tables give them in MHz with the digits that the post printed in Hz.
+
+## Results at slow_cold
+
+| run | O1 (fF) | A2 (fF) | IIN (fF) | corner | tune_high (MHz) | 1 MHz setting's cutoff (MHz) |
+|---|---|---|---|---|---|---|
+| run_zero | 0 | 0 | 0 | slow_cold | 2.10649 | 0.824302 |
+| run_o1 | 20 | 0 | 0 | slow_cold | 2.08408 | 0.822744 |
+| run_o1 | 40 | 0 | 0 | slow_cold | 2.06016 | 0.821076 |
+| run_o1 | 80 | 0 | 0 | slow_cold | 2.01198 | 0.817432 |
+| run_a2 | 0 | 20 | 0 | slow_cold | 2.09909 | 0.823834 |
+| run_a2 | 0 | 40 | 0 | slow_cold | 2.09065 | 0.823288 |
+| run_a2 | 0 | 80 | 0 | slow_cold | 2.06974 | 0.821962 |
+| run_iin | 0 | 0 | 20 | slow_cold | 2.0984 | 0.823765 |
+| run_iin | 0 | 0 | 40 | slow_cold | 2.08918 | 0.823144 |
+| run_all_20_20_10 | 20 | 20 | 10 | slow_cold | 2.07272 | 0.822025 |
+| run_all_40_40_20 | 40 | 40 | 20 | slow_cold | 2.03751 | 0.819558 |
+| run_all_60_60_30 | 60 | 60 | 30 | slow_cold | 2.00243 | 0.816909 |
+| run_all_80_80_40 | 80 | 80 | 40 | slow_cold | 1.96592 | 0.81409 |
+| run_all_120_120_60 | 120 | 120 | 60 | slow_cold | 1.89372 | 0.807983 |
+
+The bare schematic reads 2.10649 MHz, the 2.11 MHz given under Results in Tau Cell low-pass. O1 costs the most for each femtofarad, about three times as much as A2 or IIN. The planning probe's 120, 120 and 60 fF now read 1.89372 MHz, below the 1.99 MHz that it gave on the older sizing. The lowest setting read 4122.16 Hz in every run at slow_cold, so the added capacitance does not move tune_low there. The cutoff of the 1 MHz setting moves by less than 0.02 MHz even at the largest combination.
+
+## Chosen budget
+
+With all three nets at their budget, tune_high reads 2.03751 MHz at slow_cold (run_all_40_40_20), which meets the 2.03 MHz of this study. The next step of the sweep (60, 60 and 30 fF) reads 2.00243 MHz, just over the row and without margin.
+
+| net | budget (fF) | what it buys at slow_cold |
+|---|---|---|
+| O1 | 40 | tune_high 2.06016 MHz with this net alone at its budget |
+| A2 | 40 | tune_high 2.09065 MHz with this net alone at its budget |
+| IIN | 20 | tune_high 2.0984 MHz with this net alone at its budget |
+| all three | 40, 40, 20 | tune_high 2.03751 MHz, at least 2.03 MHz |
+
+The budget is the capacitance that the layout adds to the schematic, wiring and any device that the schematic does not hold. Another split between the nets, for example more on A2 in exchange for less on O1, needs its own run with the commands above.
+
+### The budget at every corner
+
+| run | O1 (fF) | A2 (fF) | IIN (fF) | corner | tune_high (MHz) | 1 MHz setting's cutoff (MHz) |
+|---|---|---|---|---|---|---|
+| run_budget_corners | 40 | 40 | 20 | tt | 2.29644 | 0.989576 |
+| run_budget_corners | 40 | 40 | 20 | slow_hot | 2.19655 | 0.94897 |
+| run_budget_corners | 40 | 40 | 20 | fast_cold | 2.30015 | 0.980147 |
+| run_budget_corners | 40 | 40 | 20 | slow_cold | 2.03751 | 0.819558 |
+| run_budget_corners | 40 | 40 | 20 | fast_hot | 2.39068 | 1.15348 |
+| run_zero_corners | 0 | 0 | 0 | tt | 2.40868 | 0.999238 |
+| run_zero_corners | 0 | 0 | 0 | slow_hot | 2.32316 | 0.959913 |
+| run_zero_corners | 0 | 0 | 0 | fast_cold | 2.38344 | 0.986775 |
+| run_zero_corners | 0 | 0 | 0 | slow_cold | 2.10649 | 0.824302 |
+| run_zero_corners | 0 | 0 | 0 | fast_hot | 2.54761 | 1.1724 |
+
+slow_cold stays the worst corner for tune_high with the budget in place. The 1 MHz setting's cutoff stays within the rows fc_corners (0.7 to 1.4 MHz) and fc_typical (0.95 to 1.05 MHz at tt), and at tt it reads 0.989576 MHz against 0.999238 MHz without the budget. The bare schematic's reference cutoffs agree with those under SKY130 at each corner in Tau Cell low-pass.
+
+## What was not run
+
+- No extracted netlist. The filter has no layout yet, so nothing reads the real capacitance of O1, A2 and IIN, and the open item for the input-pole budget stays until a test compares the extraction with this budget.
+- SG13G2 was not run. The Design review gives 1.81 MHz at SG13G2 slow_hot for 120, 120 and 60 fF, and that kit needs a budget of its own.
+- Only capacitance to ground or to a quiet supply was added. Coupling between these nets and moving nets, and series resistance of the wiring, are not in the deck.
+- No mismatch samples (`--samples 0`), and no split of the budget other than the runs in the tables.
+- The dcin and thd benches were not run with the budget. The added capacitance is expected to lower the cutoff at 47 nA of input DC as well, where the stretch row fc_dcin is already missed on the schematic.
