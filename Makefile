@@ -43,9 +43,10 @@ endef
 checks: all
 	$(own_checks)
 
-# the README's picture of the Tau Cell, rendered from its GDS
+# the READMEs' pictures of the Tau Cell and the filter, rendered from their GDS
 pictures: all
-	$(PYTHON) tools/render.py $(BUILD)/sky130/gds/tau_cell.gds doc/tau_cell.png --width 1200 --height 900
+	$(PYTHON) tools/render.py $(BUILD)/sky130/gds/tau_cell.gds doc/tau_cell.png --width 1400 --height 520
+	$(PYTHON) tools/render.py $(BUILD)/sky130/gds/tau_lpf.gds designs/tau_lpf/tau_lpf.png --width 1400 --height 920
 
 # unit tests, own layout checks, then sign-off on each configuration
 test: all

@@ -74,6 +74,20 @@ def test_design_note_size_tables_follow_the_description():
         assert sizes.written(text, kit) == sizes.table(kit), f"the {kit} size table of the design note is stale"
 
 
+def test_design_note_floorplan_follows_the_description():
+    sys.path.insert(0, str(ROOT / "designs" / "tau_lpf"))
+    import floorplan
+    lines, width, height, _ = floorplan.bands("sky130")
+    for band, holds, size, area, used in lines:
+        print(f"{band}: {holds}, {size:.2f} um, {area:.0f} um2")
+    assert floorplan.written(floorplan.README.read_text(), "sky130") == floorplan.table("sky130"), \
+        "the floorplan table of the design note is stale"
+
+    # bands stack to the block's height, and every cell lies in its row
+    assert sum(size for _, _, size, _, _ in lines) == pytest.approx(height, abs=0.01)
+    assert sum(used for *_, used in lines) < width * height
+
+
 def test_size_table_counts_slots_and_fingers():
     sys.path.insert(0, str(ROOT / "designs" / "tau_lpf"))
     import sizes

@@ -26,8 +26,9 @@ def test_picture_of_a_built_cell(built, tmp_path):
     assert size(tmp_path / "tau_cell.png") == (320, 240)
 
 
-def test_committed_picture_is_the_readme_size():
-    assert size(ROOT / "doc" / "tau_cell.png") == (1200, 900)
+def test_committed_pictures_are_the_readme_sizes():
+    assert size(ROOT / "doc" / "tau_cell.png") == (1400, 520)
+    assert size(ROOT / "designs" / "tau_lpf" / "tau_lpf.png") == (1400, 920)
 
 
 def test_missing_or_garbled_layout_fails(tmp_path, capsys):

@@ -2,7 +2,7 @@
 
 geode-ladder is a Python library of matched analog primitives for the open PDKs. You describe each primitive once, as a Python object that holds its ports, its devices, a grid of unit slots with dummies and its guard ring. From that one description the library's own netlister writes the SPICE subcircuit and its own tiler writes the GDS through `klayout.db`, so the schematic and the layout cannot drift apart. The kit's PCells are not used. The MOS unit is drawn from the kit's layers and rules, which `geode/kit/sky130.py` holds under the names of the rule manual. `geode/kit/sg13g2.py` names the SG13G2 devices and the way the netlist instantiates them (sizes in metres, fingers as `ng`), but it has no drawing roles yet.
 
-SKY130 (sky130A) is the kit that is drawn so far. On SG13G2 (ihp-sg13g2) the library writes netlists only, and the tiler refuses an SG13G2 cell with a `NotDrawn` error that says so. The first block is the second-order Tau Cell log-domain low-pass in `designs/tau_lpf`. It is described as one block of the library's primitives, with one table of sizes for each kit, and netlisted for both kits from that description. Its benches run on those schematics at every corner of each kit's specification. On SKY130 every cell below its blocks is drawn and signed off, the MIM capacitor array and the low-threshold cascodes among them, and the block itself is not laid out yet. `designs/tau_lpf/README.md` is its design note.
+SKY130 (sky130A) is the kit that is drawn so far. On SG13G2 (ihp-sg13g2) the library writes netlists only, and the tiler refuses an SG13G2 cell with a `NotDrawn` error that says so. The first block is the second-order Tau Cell log-domain low-pass in `designs/tau_lpf`. It is described as one block of the library's primitives, with one table of sizes for each kit, and netlisted for both kits from that description. Its benches run on those schematics at every corner of each kit's specification. On SKY130 the whole filter is laid out from the same description, the MIM capacitor array and the low-threshold cascodes among its cells, and its rows are judged on the extracted netlist. `designs/tau_lpf/README.md` is its design note.
 
 ## Getting started
 
@@ -117,7 +117,7 @@ Each capacitor is given as its name, top net, bottom net and unit count. The uni
 
 The optional `edge` narrows the ring's dummies to strips of that width in um (`edge=2.0` in the filter), which gives every unit the same neighbour at the capm.2a space at a fraction of the area. Such a dummy is written as a device line of its drawn size, for example `XDUMMY_2 R R sky130_fd_pr__cap_mim_m3_1 W=15.5 L=2`. The strip must be at least capm.1 wide and no wider than the unit.
 
-`tiler.tile()` draws a block through the block tiler (below). It refuses a block that holds a capacitor array with a `NotDrawn` error, which is a `DescriptionError`, because the array's exits are not yet where the block tiler looks for them, and `make` then writes only its netlist and prints a line that says so. A primitive of the low-threshold kinds `nmos_lvt` and `pmos_lvt` (sky130_fd_pr__nfet_01v8_lvt and pfet_01v8_lvt) is drawn like any other, under one lvtn shape over its slots and its channel. The filter's cascodes on SKY130 are of these kinds. The thick-oxide kinds `nmos_hv` and `pmos_hv` of SG13G2 (sg13_hv_nmos, sg13_hv_pmos) are netlisted only, as every SG13G2 cell is.
+`tiler.tile()` draws a block through the block tiler (below), capacitor arrays and smaller blocks among its instances. A primitive of the low-threshold kinds `nmos_lvt` and `pmos_lvt` (sky130_fd_pr__nfet_01v8_lvt and pfet_01v8_lvt) is drawn like any other, under one lvtn shape over its slots and its channel. The filter's cascodes on SKY130 are of these kinds. The thick-oxide kinds `nmos_hv` and `pmos_hv` of SG13G2 (sg13_hv_nmos, sg13_hv_pmos) are netlisted only, as every SG13G2 cell is.
 
 Two more helpers describe primitives. `quad()` takes the optional `counts`, the ratio units of M1 to M4 (`[2, 5, 5, 2]` gives 4, 10, 10 and 4 slots), and `drains`, which gives a device a drain net of its own in place of M1's A, M2's rail, M3's B or M4's OUT (`{"M4": "Y"}`, for example). Its ports are then A, B, R and X, OUT while M4 keeps it, the new drain nets in the order M1 to M4, and VDD and VSS where a device still reaches them. Without these arguments the quad is the one described above. `centroid(name, kit, unit, devices, counts)` places any list of `Device`s of one unit size in two rows of common centroid with a dummy at both ends of each row, as a mirror does. Every bulk and the ring are on the rail of the unit's kind, and the ports are the devices' nets in order of first use, then the rail.
 
@@ -183,7 +183,7 @@ The block tiler (`geode/blocktiler.py`) draws every cell below a block first, ea
 
 ![The Tau Cell block on SKY130](doc/tau_cell.png)
 
-The picture shows `tau_cell` (the cascodes over the loop), drawn by `make pictures` with `tools/render.py` from `build/sky130/gds/tau_cell.gds`. Rows follow the floorplan from the top down, each from the left, with the cells bottom-aligned and kept 1.27 um apart (nwell.2a). Between two rows lies a channel with one met1 trunk for each net that meets there, and met2 branches drop to it from the exits. Each exit joins the channel nearest the other ports of its net. A net that needs more than one channel, and every port of the block, gets a met2 spine in a column at the left of the rows. The trunks of its channels end on the spine, and a port's spine runs from edge to edge with its pin at both, so a block leaves the same way a primitive does. Where a branch from the row above and one from the row below meet in one column, the upper branch's trunk must lie higher. When two such columns ask for opposite orders, the lower row moves right one pitch at a time until the channel can be routed. The tiler refuses a channel that no shift can route with a `RoutingError`, a `DescriptionError`, before anything is written.
+The picture shows `tau_cell` (the loop and, at its right, the cascodes), drawn by `make pictures` with `tools/render.py` from `build/sky130/gds/tau_cell.gds`. Rows follow the floorplan from the top down, each from the left, with the cells bottom-aligned and kept 1.27 um apart (nwell.2a). Between two rows lies a channel with one met1 trunk for each net that meets there, and met2 branches drop to it from the exits. Each exit joins the channel nearest the other ports of its net. A net that reaches the channels above and below a row, through a cell of that row whose port it is, passes through the cell on the port's exit line, because a cell's exits of one port at its top and bottom are one met2 line. Any other net that needs more than one channel, and every port of the block, gets a met2 spine in a column at the left of the rows. The trunks of its channels end on the spine, and a port's spine runs from edge to edge with its pin at both, so a block leaves the same way a primitive does. Where a branch from the row above and one from the row below meet in one column, the upper branch's trunk must lie higher. When two such columns ask for opposite orders, the lower row moves right one pitch at a time until the channel can be routed. The tiler refuses a channel that no shift can route with a `RoutingError`, a `DescriptionError`, before anything is written.
 
 ```python
 from geode import tiler
@@ -198,7 +198,7 @@ A low-threshold array gets one lvtn shape over all its slots and the channel bet
 
 ### Capacitor array
 
-A capacitor array is drawn on one met3 bottom plate of its bottom net, which every slot shares, and every capm rectangle lies at the capm.2a space from its neighbours. A unit's top plate is reached through a field of 3 by 3 via3 at its outer edge, the bottom edge in the lower row and the top edge in the upper row. A met4 drop runs from that field over the edge dummy to a met3 lane outside the plate. Only the field's patch and the start of the drop lie over a unit (under 1 % of its area), because met4 over a whole 15.5 um unit adds about 21 fF from top to bottom plate. The lanes and side lines keep 1.34 um from capm, which is Magic's capm.11. The first top net takes the inner lane below and the outer lane above, the second net the reverse, and each has a side line of its own, left and right. Turned by 180°, the array maps the wiring of X1 onto that of X2, so both carry equal metal. Each dummy's top plate is tied to the bottom plate through one via3 in the space beside it.
+A capacitor array is drawn on one met3 bottom plate of its bottom net, which every slot shares, and every capm rectangle lies at the capm.2a space from its neighbours. A unit's top plate is reached through a field of 3 by 3 via3 at its outer edge, the bottom edge in the lower row and the top edge in the upper row. A met4 drop runs from that field over the edge dummy to a met3 lane outside the plate. Only the field's patch and the start of the drop lie over a unit (under 1 % of its area), because met4 over a whole 15.5 um unit adds about 21 fF from top to bottom plate. The lanes and side lines keep 1.34 um from capm, which is Magic's capm.11. The first top net takes the inner lane below and the outer lane above, the second net the reverse, and each has a side line of its own, left and right. Turned by 180°, the array maps the wiring of X1 onto that of X2, so both carry equal metal. Each dummy's top plate is tied to the bottom plate through one via3 in the space beside it. Each top net leaves at both edges of the array on a met2 line under its side line, and the bottom net from a via2 in the middle space below and above the unit rows, so the block tiler routes an array as it routes any cell. The filter's layout is in `designs/tau_lpf/README.md`.
 
 The top nets leave on met2 at the middle of the left and right edges, and the bottom net leaves on met2 at the middle of the bottom edge, from a via2 in the space between the units. The tiler draws two rows of units inside one ring of dummies, at most two top nets, and every bottom plate on the dummy net. It refuses any other array with a `NotDrawn` error.
 

@@ -14,7 +14,7 @@ In the kits' devices the pole of a cell is gms / C_X. Here gms = gm + gmbs + gds
 
 On SKY130 gms / C_X gives the measured pole within 3.4 % at every corner. On SG13G2 it reads 4 to 25 % high (fast_hot worst), because node A has a pole of its own near 5 MHz from the gate capacitance of the 200/0.45 um thick-oxide M2 and the cascodes. The pole of v(X1) then falls below gms / C_X, most where gms is largest.
 
-The filter is described once, as a block of the library's primitives, in `cells.py`, with one table of sizes for each kit. `make` writes its netlists to `build/sky130/spice/tau_lpf.spice` and `build/sg13g2/spice/tau_lpf.spice`. Every MOS line carries its drain and source area and perimeter (ad, as, pd, ps) from the geometry that the tiler draws, so the schematic has the junction capacitance and leakage that extraction will find. On SKY130 every cell below the filter is drawn and signed off, the Tau Cell and the regulator as blocks among them, but the filter is not laid out whole yet, and nothing is drawn on SG13G2. So `signoff` holds the schematic to every row, and the rows themselves stay open in `signoff/pending`.
+The filter is described once, as a block of the library's primitives, in `cells.py`, with one table of sizes for each kit. `make` writes its netlists to `build/sky130/spice/tau_lpf.spice` and `build/sg13g2/spice/tau_lpf.spice`, and on SKY130 its layout to `build/sky130/gds/tau_lpf.gds`. Every MOS line carries its drain and source area and perimeter (ad, as, pd, ps) from the geometry that the tiler draws, so the schematic has the junction capacitance and leakage that extraction finds. On SKY130 the whole filter is laid out and `signoff` judges every row on its extracted netlist (Layout, below). Nothing is drawn on SG13G2 yet, so there the schematic is held to every row, and the rows stay open in `signoff/pending`.
 
 ## Pins
 
@@ -36,9 +36,8 @@ In each cell M1 (diode at A) and M2 share gate A, M3 (diode at B) and M4 share g
 | `cell1`, `cell2` | `tau_cell` (block) | `loop` (`tau_quad`, M1 to M4) and `cascode` (`tau_cascode`, MC1 to MC4) |
 | `caps` | `tau_caps` | C1 and C2, four MIM units each in common centroid (ABBA over BAAB), with a ring of 16 dummy units on R |
 | `sinks` | `nmirror` 1:2:2:1 | the diode at IBIAS, 2·I0 into X1 and X2, and I0 into the PMOS diode PB |
-| `sources` | `pmirror` 1:1:1 | the diode at PB, I0 into B1 and B2 |
-| `replica` | `leak_replica` | SKY130 only: loop-sized NMOS with drain and source on PB and the gate on VSS, whose junctions leak out of PB as much as the loops leak out of X and D3 |
-| `stage`, `stage_cascode` | `stage`, `stage_cascode` | the interstage pair MD, MO and, on SKY130, its cascodes MCD (diode at O1) and MCO |
+| `i0_sources` | `i0_sources` (block, SKY130) | `sources` (`pmirror` 1:1:1: the diode at PB, I0 into B1 and B2) over `replica` (`leak_replica`: loop-sized NMOS with drain and source on PB and the gate on VSS, whose junctions leak out of PB as much as the loops leak out of X and D3). On SG13G2 `sources` stands alone |
+| `interstage` | `interstage` (block, SKY130) | `stage_cascode` (the cascodes MCD, a diode at O1, and MCO) over `stage` (the pair MD, MO), with P1 and P2 inside the block. On SG13G2 `stage` stands alone and holds the plain pair |
 | `regulator` | `regulator` (block) | IREF mirror, follower gate diode MG, follower MF and shunt MS that hold R |
 
 On SG13G2 the same block is built from other devices. The loop, the sinks, the I0 sources and the shunt of the regulator are thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos), the cascodes MC1 to MC4 stay thin-oxide (sg13_lv_nmos), and the interstage mirror has no cascode, so MD is a plain diode at O1 and MO drives A of cell 2. The reasons are given under the SG13G2 sizes below.
@@ -125,19 +124,23 @@ sg13_lv_nmos has a low threshold. It conducts 111 nA per square at zero gate vol
 
 | setting | SKY130 | SG13G2 |
 |---|---|---|
-| I0 for 1 MHz (`i0_1mhz`) | 823 nA | 811 nA |
+| I0 for 1 MHz (`i0_1mhz`) | 1020 nA | 811 nA |
 | lowest I0 (`i0_low`) | 3 nA | 4 nA |
-| highest I0 (`i0_high`) | 2.6 uA | 3.29 uA |
+| highest I0 (`i0_high`) | 3.4 uA | 3.29 uA |
 | IREF (`iref`) | 1 uA | 1 uA |
 | input DC of the cutoff and THD benches (`iin_dc`) | 0.5 uA | 0.5 uA |
 | IOUT load, the diode of a next stage's mirror (`out_load`) | pfet_01v8 50/0.5 um | sg13_lv_pmos 50/1 um |
 | interstage cascoded (`stage_cascoded`) | 1 | 0 |
 
-The 1 MHz setting was trimmed at tt on each kit with the junctions in the netlist and the diode load on IOUT. Both moved the cutoff at tt, on SKY130 from 0.997 to 0.962 MHz at 787 nA and on SG13G2 from 0.999 to 1.012 MHz at 822 nA, so the settings became 823 nA (1.0004 MHz) and 811 nA (1.0001 MHz). The highest setting must reach 2 MHz at every corner: slow_cold is the lowest on SKY130 (2.11 MHz), while the sink still keeps 62 mV over its VDSsat at fast_hot, and slow_hot is the lowest on SG13G2 (2.16 MHz).
+The 1 MHz setting was trimmed at tt on each kit with the junctions in the netlist and the diode load on IOUT. Both moved the cutoff at tt, on SKY130 from 0.997 to 0.962 MHz at 787 nA and on SG13G2 from 0.999 to 1.012 MHz at 822 nA, so the settings became 823 nA (1.0004 MHz) and 811 nA (1.0001 MHz) on the schematic.
+
+On SKY130 the setting was trimmed again on the extracted filter. The wiring of the layout took the cutoff at 823 nA from 0.999 to 0.829 MHz at tt. Each group of wiring capacitors was taken out of the extracted netlist in turn, and the ac bench at tt gave back 0.074 MHz with the capacitors at B1 and B2 removed, 0.048 MHz at X1 and X2, 0.024 MHz at the loop drains D1 to D4, 0.012 MHz at R and 0.011 MHz at IIN, A2 and O1. These are the poles of the loop, which follow I0, so a higher I0 buys the cutoff back at every setting. At 1020 nA the extracted filter reads 0.998 MHz at tt. The highest setting rose in proportion, from 2.6 to 3.4 uA, and gives 2.10 MHz at slow_cold, the lowest corner, against 2.02 MHz at 3.2 uA and 1.94 MHz at 3.0 uA. Those figures are from ngspice runs of the decks that `signoff run` wrote for the extracted filter, with the settings changed. Wider spacing of the channel tracks in every primitive (three times m1.2) gave only 0.012 MHz back at tt for 920 um² of area, so the tracks stay at the least space.
 
 On SG13G2 the lowest setting is 4 nA. At 3 nA the gain at 10 Hz at fast_hot moved 3.2 dB from the 1 MHz setting's, so the tune bench printed no cutoff there, while at 4 nA the cutoff reads at most 5.25 kHz at every corner. On SKY130 the lowest setting stays at 3 nA with the leakage replica at PB. Without it the junctions moved the gain at that setting 4.4 dB at slow_hot and fast_hot. With it the gain stays within 0.5 to 0.9 dB of the 1 MHz setting's at every corner.
 
-Every bench drives IOUT into `out_load`, four units of the interstage PMOS as a diode, the input that a next stage's mirror would present. The load has a supply of its own (`Vload`), so the supply row counts only the filter's VDD with IBIAS and IREF. The settings file also gives the margin bench its replica of the interstage cascode (`stage_cascode_replica`), which the bench sweeps only where `stage_cascoded` is 1.
+The extracted filter does not show this, because of how Magic writes the junctions of the replica. It puts the whole n-diffusion of PB on the source of one finger and 0 on the other fingers' sources, and it keeps every drain's own area as well, so PB carries 38.08 um² of n-junction against the 23.52 um² drawn. ngspice's junction model then also counts one long sidewall in place of the drawn fingers'. The extracted replica leaks too much at 125 °C, the lowest setting's gain stands 6.44 dB (slow_hot) and 6.57 dB (fast_hot) over the 1 MHz setting's, and the tune bench withholds its cutoff there. Row tune_low stays open in `signoff/pending` with a reason that starts with `tool:`, and the row tune_low_drawn stands in for it. Its bench `benches/tune_drawn.py` runs the tune deck on a copy of the extracted netlist in which `tools/drawn_junctions.py` shares the lump out to the fingers as drawn. That copy matches every junction total of the flattened schematic, and its offsets are those of the schematic within 0.01 dB.
+
+Every bench drives IOUT into `out_load`, four units of the interstage PMOS as a diode, the input that a next stage's mirror would present. The load has a supply of its own (`Vload`), so the supply row counts only the filter's VDD with IBIAS and IREF. The margin bench sweeps replicas of each unit from `benches/replicas_sky130.sp` and `benches/replicas_sg13g2.sp`, which `benches/margin_deck.py` writes from the unit subcircuits of the netlist, so that the bench runs on the flat extracted netlist too. It sweeps the interstage cascode's replica only where `stage_cascoded` is 1.
 
 ## Benches
 
@@ -252,9 +255,56 @@ Headroom margins in mV from the SG13G2 run's `margin` bench, every cascode count
 
 The loop devices are well saturated on SG13G2, because their thick oxide gives them the VGS that the thin-oxide cascodes need. The room is short above them instead. At slow_hot the budget lines over A of cell 2 and over B miss their 100 mV of room by 50 and 41 mV, MC4 of cell 1 is 35 mV under its droop VDSsat at 6.4 uA, and MC4 of cell 2 is 32 mV under it now that IOUT sits on the diode load (129 mV over it under the level of 0.85 VDD before). The gain change there rose from 2.00 to 2.14 dB, and every binding row is still met. These project stretch rows are listed in `signoff/pending`. VR follows the follower's VGS and rises from 176 mV at slow_cold to 290 mV at slow_hot, and it stays within 1 mV over the tuning range at each corner.
 
+## Layout
+
+![The filter on SKY130](tau_lpf.png)
+
+The picture is drawn from `build/sky130/gds/tau_lpf.gds` by `tools/render.py` (`make pictures`). The block tiler places three rows from the floorplan in `cells.py`, from the top: the regulator, the interstage and the capacitor array; the two Tau Cells; the sinks and the I0 sources. The array stands at the right of the top row, beside the rows and never over them (DR14, DR15 in `doc/design_review.rst`). The cells face each other, cell 1 mirrored, so their ports meet in the middle of the block, and each cell sees its capacitor, its sink and its source at mirrored places. Nets between the rows run in the channels, met1 trunks with met2 branches. A net that reaches the channels above and below a row passes through its own cell there, on the cell's exit line, so only the six pins have spines. X1 and X2 reach the sinks through the Tau Cells in this way. The channel beside the array carries X1, X2, R and the rails only, and a test holds that no other net runs there.
+
+The floorplan below is written by `floorplan.py --write` from the description, and a test holds it to it. A band is the block's whole width, so a row's area counts the space beside its shorter cells.
+
+<!-- sky130 floorplan, written by designs/tau_lpf/floorplan.py --write from cells.py -->
+| band | holds | height (um) | area (um²) | cells (um²) |
+|---|---|---|---|---|
+| row 1 | `regulator`, `interstage`, `caps` | 42.82 | 7031 | 6442 |
+| channel 1 | 8 tracks | 3.96 | 650 | 0 |
+| row 2 | `cell1`, `cell2` | 24.92 | 4092 | 3505 |
+| channel 2 | 10 tracks | 4.88 | 801 | 0 |
+| row 3 | `sinks`, `i0_sources` | 30.79 | 5056 | 4347 |
+| block | 164.21 um wide, with 6 spines in a column 4.17 um wide at the left | 107.37 | 17631 | 14293 |
+
+The block is 17,631 um², under the 20,000 um² of the area row and 4 % over the 17,000 um² aimed at. Two steps brought it there from 19,761 um² with the Tau Cell's cascodes over its loop: the cascodes now stand beside the loop in one row (1,752 in place of 1,972 um² a cell), and the interstage pair with its cascodes and the I0 sources with the leakage replica are blocks of their own, each a stack that fills the height of its row. The regulator, at 61.9 by 38.6 um with 1,546 um² of cells, is where most of the remaining space lies.
+
+### Wiring
+
+Every capacitor of Magic's netlist at each net, summed with the reader of `tools/budget.py`, from `signoff extract signoff/tau_lpf_sky130.toml tau_lpf` of commit 2f669da. The loop nets are those of cell 1, and cell 2's are within 0.1 fF of them.
+
+| net | wiring (fF) | what it sets |
+|---|---|---|
+| X1, X2 | 150.0, 146.9 | adds to the 1963 fF of the MIM units, so the cutoff at a given I0 |
+| R | 185.7 | the held node, no pole of the filter |
+| B1, B2 | 130.3, 134.7 | the pole at B of each cell, which follows I0 |
+| D1 to D4 | 57.3, 57.7, 55.6, 45.4 | the loop drains under the cascodes |
+| IIN, A2, O1 | 108.1, 111.2, 98.2 | the poles that follow the input DC (budget below) |
+| IOUT | 70.1 | the output, into the load |
+
+The capacitance from X1 to R and from X2 to R is 1982.45 and 1982.49 fF, 19.60 and 19.64 fF of it wiring, from an ngspice AC run of the extracted filter's capacitors with X1 or X2 driven and every other net at ground (`tests/test_mimarray.py`). The test holds the two within 1 % of each other.
+
+### The input poles
+
+The poles at IIN, A2 and O1 are set by the input DC, not by I0, so their capacitance lowers the cutoff at the highest setting (DR16). The study `study/budget.md` first gave each net a budget on the schematic at the first settings, 40, 40 and 20 fF for O1, A2 and IIN, for 2.04 MHz at slow_cold. The first extraction found 98, 111 and 108 fF, most of it inside the drawn cells (66 fF of O1 is in the interstage pair and its cascodes, and 61 fF of IIN in the Tau Cell's loop and cascodes), so that budget could not hold. With the settings raised for the loop's own wiring (Settings, above), the extracted filter reads 2.10 MHz at slow_cold, and 30, 30 and 15 fF more on O1, A2 and IIN bring it to 2.04 MHz. The budget is therefore the extracted wiring plus that room.
+
+| net | extracted (fF) | budget (fF) |
+|---|---|---|
+| O1 | 98.2 | 128 |
+| A2 | 111.2 | 141 |
+| IIN | 108.1 | 123 |
+
+`study/budget.toml` holds the budget, and `tests/test_budget.py` reads it against a fresh extraction of the filter with `tools/budget.py`.
+
 ## Cells
 
-`cells.py` describes the cells and `build.py` writes their netlists and layouts. On SKY130 every primitive, the two low-threshold cascode arrays, the capacitor array and the blocks `tau_cell` and `regulator` are drawn and held to drc, lvs and pex in `signoff/tau_lpf_sky130.toml`. The filter `tau_lpf` is netlisted only, because the block tiler does not route the capacitor array yet. On SG13G2 the kit file has no drawing roles yet, so every cell is netlisted only and `signoff/tau_lpf_sg13g2.toml` lists the filter alone. `make` says which cells have no layout and why.
+`cells.py` describes the cells and `build.py` writes their netlists and layouts. On SKY130 every primitive, the two low-threshold cascode arrays, the capacitor array, the blocks `tau_cell`, `regulator`, `interstage` and `i0_sources`, and the filter `tau_lpf` itself are drawn and held to drc, lvs and pex in `signoff/tau_lpf_sky130.toml`. On SG13G2 the kit file has no drawing roles yet, so every cell is netlisted only and `signoff/tau_lpf_sg13g2.toml` lists the filter alone. `make` says which cells have no layout and why.
 
 ### Capacitor array
 
@@ -263,12 +313,14 @@ The loop devices are well saturated on SG13G2, because their thick oxide gives t
 | figure | value |
 |---|---|
 | capm extent | 70.20 x 37.52 um |
-| cell, with lanes and exits | 74.99 x 43.19 um, 3,238 um² |
+| cell, with lanes and exits | 73.64 x 42.32 um, 3,116 um² |
 | the same ring of full-size dummies, from the layout probe | 97.48 x 64.80 um, 6,317 um² |
-| X1 to ground, extracted, at tt | 1986.60 fF |
-| X2 to ground, extracted, at tt | 1986.60 fF |
-| four units from the kit's model, plus Magic's wiring at X1 | 1962.84 + 23.76 fF |
+| X1 to ground, extracted, at tt | 1990.25 fF |
+| X2 to ground, extracted, at tt | 1990.25 fF |
+| four units from the kit's model, plus Magic's wiring at X1 | 1962.84 + 27.40 fF |
 | X1 to X2, in that wiring | 7.31 fF |
+
+Each top net leaves on met2 at both edges of the cell, on the line under its side lane at the left (X1) or the right (X2), and R leaves at both edges from a via2 in the middle space between the unit rows and the dummy rows. The exit lines add 3.6 fF to each top net against the side exits of the first drawing.
 
 The capacitances come from `tests/test_mimarray.py`, which runs `signoff extract` on the array and an ngspice AC run at 1 MHz with one top plate driven and the other nets at ground. The model's unit is camimc · W · L + cpmimc · 2 (W + L), with W and L reduced by m3_dw, which gives 490.71 fF. Most of the 7.3 fF from X1 to X2 is the side of one unit's top plate facing a unit of the other capacitor across the 0.84 um space. It is the price of the common centroid.
 

@@ -1,6 +1,6 @@
 # Capacitance budget of the input poles
 
-How much wiring capacitance may the layout add to O1, A2 and IIN before tune_high falls under its 2.0 MHz at slow_cold? The poles at these three nets are set by the input DC (0.5 uA in the tune bench) and not by I0. At the highest setting of I0 they lie closest to the filter's own poles, so every femtofarad on them lowers the top cutoff. The Design review raises this as item DR16. This study gives each net a budget that keeps tune_high at 2.03 MHz or more at slow_cold on the SKY130 schematic, a small margin over the row.
+How much wiring capacitance may the layout add to O1, A2 and IIN before tune_high falls under its 2.0 MHz at slow_cold? The poles at these three nets are set by the input DC (0.5 uA in the tune bench) and not by I0. At the highest setting of I0 they lie closest to the filter's own poles, so every femtofarad on them lowers the top cutoff. The Design review raises this as item DR16. This study gave each net a budget that keeps tune_high at 2.03 MHz or more at slow_cold on the SKY130 schematic, a small margin over the row, and then set it again on the extracted filter.
 
 ## The deck
 
@@ -10,17 +10,11 @@ The deck runs the 1 MHz setting, the lowest setting and the highest setting, and
 
 Before the first sweep the deck prints the capacitance that ngspice holds on each added capacitor (`added_o1_ff` and the others) and the DC of O1 and A2 (`o1_dc_v`, `a2_dc_v`). Check these lines when you change a node name. ngspice connects a top-level element to an inner net written `xdut.o1`. This was checked by hand with `ngspice -b` on a two-level deck, where a resistor from `xdut.mid` to ground pulled the divider's middle node from 0.5 V to 0.333 V. A misspelt name, however, makes a new node without any message, and that resistor then left the middle node at 0.5 V. That scratch deck is not kept.
 
-`budget_sky130.toml` includes the SKY130 limits and lists only the cell `tau_lpf` and the bench `budget`. It reads the filter's netlist from a private build under `/tmp/budget`, so that the shared build folder stays untouched. No row of the limits reads the bench `budget`, so `signoff sim` runs it as a bench without a row, and the configuration needs none of the project's other benches.
+`budget_sky130.toml` includes the SKY130 limits and lists only the cell `tau_lpf`, with its layout, and the bench `budget`. It reads the netlist and layout that `make cells` writes under `build/sky130`. Without `--schematic`, `signoff sim` runs the bench on the extracted filter. No row of the limits reads the bench `budget`, so `signoff sim` runs it as a bench without a row, and the configuration needs none of the project's other benches.
 
 ## How to run it
 
-Run every command from the project's root. First build your own copy of the netlists.
-
-```
-PYTHONPATH=. python3 designs/tau_lpf/build.py --kit sky130 --out /tmp/budget/build/sky130
-```
-
-Then run the bench at slow_cold on the schematic, one corner at a time with one ngspice thread. The run without added capacitance took 3.6 s. These are the commands of the runs below, one output folder each.
+Run every command from the project's root after `make cells`. The runs of the first two tables were made with the settings of that time (`i0_1mhz` 823 nA, `i0_high` 2.6 uA) and with the netlists of a separate build, before the filter was laid out. Each runs the bench at slow_cold on the schematic with one ngspice thread. The run without added capacitance took 3.6 s. These are the commands of the runs below, one output folder each.
 
 ```
 signoff sim designs/tau_lpf/study/budget_sky130.toml budget --corner slow_cold --schematic --samples 0 -j 1 --out /tmp/budget/run_zero
@@ -94,10 +88,41 @@ The budget is the capacitance that the layout adds to the schematic, wiring and 
 
 slow_cold stays the worst corner for tune_high with the budget in place. The 1 MHz setting's cutoff stays within the rows fc_corners (0.7 to 1.4 MHz) and fc_typical (0.95 to 1.05 MHz at tt), and at tt it reads 0.989576 MHz against 0.999238 MHz without the budget. The bare schematic's reference cutoffs agree with those under SKY130 at each corner in Tau Cell low-pass.
 
+## On the extracted filter
+
+The first extraction of the laid-out filter (`signoff extract signoff/tau_lpf_sky130.toml tau_lpf` of commit 2f669da, summed by `tools/budget.py`) found 98.2 fF of wiring on O1, 111.2 fF on A2 and 108.1 fF on IIN, more than twice the budget above. Most of it lies inside the drawn cells: 65.9 fF of O1 is in the interstage pair and its cascodes, and 61.5 fF of IIN in the Tau Cell's loop and cascode arrays. The same extraction took the 1 MHz setting's cutoff at tt from 0.999 to 0.829 MHz, through the wiring at B, X and the loop drains, whose poles follow I0. The settings were trimmed again for that (`i0_1mhz` 1020 nA, `i0_high` 3.4 uA, as Settings in Tau Cell low-pass describes), and the budget was set again on the extracted filter at those settings.
+
+These runs use the settings of `benches/sky130.sp` as committed. Without `--schematic` the capacitors are added to the extracted netlist, on top of its own wiring.
+
+```
+signoff sim designs/tau_lpf/study/budget_sky130.toml budget --corner slow_cold --samples 0 -j 1 --out /tmp/bud/ext0
+signoff sim designs/tau_lpf/study/budget_sky130.toml budget --corner slow_cold --schematic --samples 0 -j 1 --at c_o1=98 --at c_a2=111 --at c_iin=108 --out /tmp/bud/sch_ext
+signoff sim designs/tau_lpf/study/budget_sky130.toml budget --corner slow_cold --samples 0 -j 1 --at c_o1=30 --at c_a2=30 --at c_iin=15 --out /tmp/bud/ext_s
+signoff sim designs/tau_lpf/study/budget_sky130.toml budget --corner slow_cold --samples 0 -j 1 --at c_o1=40 --at c_a2=40 --at c_iin=20 --out /tmp/bud/ext_k1
+signoff sim designs/tau_lpf/study/budget_sky130.toml budget --corner slow_cold --samples 0 -j 1 --at c_o1=80 --at c_a2=80 --at c_iin=40 --out /tmp/bud/ext_k2
+```
+
+| run | netlist | added O1, A2, IIN (fF) | tune_high at slow_cold (MHz) | 1 MHz setting's cutoff (MHz) |
+|---|---|---|---|---|
+| ext0 | extracted | 0, 0, 0 | 2.0990 | 0.83962 |
+| sch_ext | schematic | 98, 111, 108 | 2.1964 | 0.96777 |
+| ext_s | extracted | 30, 30, 15 | 2.0362 | 0.83516 |
+| ext_k1 | extracted | 40, 40, 20 | 2.0158 | 0.83359 |
+| ext_k2 | extracted | 80, 80, 40 | 1.9342 | 0.82663 |
+
+The schematic with only the extracted capacitance of the three nets reads 0.1 MHz more than the extracted filter, which carries the wiring of every other net as well. The budget is each net's extracted wiring plus the room of run ext_s, which keeps 2.03 MHz at slow_cold.
+
+| net | extracted (fF) | room (fF) | budget (fF) |
+|---|---|---|---|
+| O1 | 98.2 | 30 | 128 |
+| A2 | 111.2 | 30 | 141 |
+| IIN | 108.1 | 15 | 123 |
+
+`budget.toml` holds it, and `tests/test_budget.py` compares a fresh extraction of the filter with it through `tools/budget.py`, which sums every capacitor at each net of Magic's netlist.
+
 ## What was not run
 
-- No extracted netlist. The filter has no layout yet, so nothing reads the real capacitance of O1, A2 and IIN, and the open item for the input-pole budget stays until a test compares the extraction with this budget.
-- SG13G2 was not run. The Design review gives 1.81 MHz at SG13G2 slow_hot for 120, 120 and 60 fF, and that kit needs a budget of its own.
-- Only capacitance to ground or to a quiet supply was added. Coupling between these nets and moving nets, and series resistance of the wiring, are not in the deck.
+- SG13G2 was not run. The Design review gives 1.81 MHz at SG13G2 slow_hot for 120, 120 and 60 fF, and that kit needs a budget of its own once its filter is laid out.
+- Only capacitance to ground or to a quiet supply was added. Coupling between these nets and moving nets is in the extracted runs only, and the series resistance of the wiring in none.
 - No mismatch samples (`--samples 0`), and no split of the budget other than the runs in the tables.
-- The dcin and thd benches were not run with the budget. The added capacitance is expected to lower the cutoff at 47 nA of input DC as well, where the stretch row fc_dcin is already missed on the schematic.
+- The dcin and thd benches were not run with added capacitance.
