@@ -13,7 +13,7 @@ from geode.quad import quad
 # ratio units of two slots.
 SIZES = {
     "sky130": {
-        "bias_n": MosUnit("nmos", w=10.0, l=10.0),
+        "bias_n": MosUnit("nmos", w=11.5, l=7.0),
         "bias_p": MosUnit("pmos", w=5.0, l=10.0),
         "loop": MosUnit("nmos", w=2.0, l=1.0),
         # low-threshold, because with nfet_01v8 the diode M1 keeps too little VDS under its cascode

@@ -59,9 +59,9 @@ The tables below are written from `cells.py` by `sizes.py --write`, and a test h
 | `tau_caps` | C1 | cap_mim_m3_1 | 4 × 15.5 × 15.5 | 15.5 × 15.5 | 4 |
 | `tau_caps` | C2 | cap_mim_m3_1 | 4 × 15.5 × 15.5 | 15.5 × 15.5 | 4 |
 | `tau_caps` | dummies | cap_mim_m3_1 |  | 15.5 × 15.5 | 16 |
-| `nmirror` | M0, M3 | nfet_01v8 | 20/10 | 10/10 | 2 |
-| `nmirror` | M1, M2 | nfet_01v8 | 40/10 | 10/10 | 4 |
-| `nmirror` | dummies | nfet_01v8 |  | 10/10 | 4 |
+| `nmirror` | M0, M3 | nfet_01v8 | 23/7 | 11.5/7 | 2 |
+| `nmirror` | M1, M2 | nfet_01v8 | 46/7 | 11.5/7 | 4 |
+| `nmirror` | dummies | nfet_01v8 |  | 11.5/7 | 4 |
 | `pmirror` | M0, M1, M2 | pfet_01v8 | 10/10 | 5/10 | 2 |
 | `pmirror` | dummies | pfet_01v8 |  | 5/10 | 4 |
 | `leak_replica` | ML | nfet_01v8 | 32/1 | 2/1 | 16 |
@@ -270,8 +270,8 @@ The floorplan below is written by `floorplan.py --write` from the description, a
 | channel 1 | 8 tracks | 3.96 | 650 | 0 |
 | row 2 | `cell1`, `cell2` | 24.92 | 4092 | 3505 |
 | channel 2 | 10 tracks | 4.88 | 801 | 0 |
-| row 3 | `sinks`, `i0_sources` | 30.79 | 5056 | 4347 |
-| block | 164.21 um wide, with 6 spines in a column 4.17 um wide at the left | 107.37 | 17631 | 14293 |
+| row 3 | `sinks`, `i0_sources` | 30.79 | 5056 | 3877 |
+| block | 164.21 um wide, with 6 spines in a column 4.17 um wide at the left | 107.37 | 17631 | 13824 |
 
 The block is 17,631 um², under the 20,000 um² of the area row and 4 % over the 17,000 um² aimed at. Two steps brought it there from 19,761 um² with the Tau Cell's cascodes over its loop: the cascodes now stand beside the loop in one row (1,752 in place of 1,972 um² a cell), and the interstage pair with its cascodes and the I0 sources with the leakage replica are blocks of their own, each a stack that fills the height of its row. The regulator, at 61.9 by 38.6 um with 1,546 um² of cells, is where most of the remaining space lies.
 
