@@ -7,12 +7,12 @@ that covers it. Rows DR1 to DR9 come from the first review of the plan. DR10 com
 checked here with a probe simulation. DR11 to DR13 come from the review of the changed plan, and DR14 to DR17
 from the review of the layout plan.
 
-The filter is built on SKY130 and on SG13G2 as a netlisted block at schematic level, with junction area and
-perimeter on every MOS line and IOUT driving a PMOS diode load in every bench. The figures below come from
-``signoff run signoff/tau_lpf_sky130.toml`` and ``signoff run signoff/tau_lpf_sg13g2.toml`` on that schematic,
-with the design of commit ebb450e. On SKY130 the cells below the blocks are drawn, the capacitor array among
-them, but the filter is not laid out whole, and nothing is drawn on SG13G2. A row whose part is not built says
-so, and its item stands in ``signoff/pending``.
+The filter is built on SKY130 and on SG13G2 from one block description, with junction area and perimeter on
+every MOS line and IOUT driving a PMOS diode load in every bench. On SKY130 it is laid out whole, and the SKY130
+figures below come from ``signoff run signoff/tau_lpf_sky130.toml`` on the extracted filter at commit 4c383d4,
+unless a row names another run. On SG13G2 nothing is drawn yet, and its figures come from
+``signoff run signoff/tau_lpf_sg13g2.toml`` on the schematic at commit ebb450e. A row whose part is not built
+says so, and its item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +32,8 @@ so, and its item stands in ``signoff/pending``.
      - The cutoff extraction of ``tools/response.py`` is tested on two equal poles at 5 kHz (cutoff 3.218 kHz
        from the closed form, within 0.5 %) and on an ngspice run of two buffered RC poles at 4 kHz (within 1 %), in
        ``tests/test_bench_post.py``. A test also shows that a reference at 10 kHz reads wrong. Every bench
-       takes its cutoff against 10 Hz, and spec:tune_low reads 4.12 to 5.89 kHz over the five corners on the
-       schematic.
+       takes its cutoff against 10 Hz, and on SKY130 tune_low_drawn reads 3.53 to 4.86 kHz over the five
+       corners on the extracted filter (DR2).
    * - DR2
      - A lowest I0 of about 5 nA gives 10 kHz at tt, 11.1 to 11.4 kHz at the low MIM corner, and 2 to 8 % more
        from junction leakage at X at 125 °C.
@@ -49,17 +49,19 @@ so, and its item stands in ``signoff/pending``.
        (``designs/tau_lpf/study/README.md``). On SG13G2 the lowest setting is 4 nA, because at 3 nA the gain at fast_hot
        moved 3.2 dB and no cutoff was printed (``designs/tau_lpf/study/README.md``); at 4 nA spec:tune_low reads
        4.68 to 5.25 kHz, inside the margin that the 3 nA setting was chosen for, and its gain moves 2.57 dB at
-       fast_hot with no replica. The rows stay open until the
-       layout is extracted.
+       fast_hot with no replica. On the extracted SKY130 filter Magic puts the replica's junctions at PB on one
+       finger and counts its drains twice, so the gain of the lowest setting stands 6.64 and 6.75 dB high at
+       slow_hot and fast_hot and no cutoff is printed there. spec:tune_low stays open with a ``tool:`` row, and
+       tune_low_drawn, the same deck on the junctions as drawn, reads 3.53 to 4.86 kHz.
    * - DR3
      - A strong-inversion 2·I0 sink at X leaves saturation. At SKY130 slow_hot and 47 nA, M2 carries 0.26 uA
        instead of 0.665 uA, one cell gains 4.4 dB, and the pole stalls at the top I0.
      - high
      - Sink and PMOS I0 source in moderate inversion with VDSsat of at most 0.1 V at the highest I0 and 125 °C,
        matching bought with area. Budget line VX − VDSsat ≥ 50 mV.
-     - The ``margin`` bench at every corner takes the sink's VDSsat by droop. After the sink units went to 20/10
-       um the sink keeps 55 mV over its VDSsat at 47 nA and 62 mV at the highest I0, both at fast_hot, and
-       spec:gain_dcin, tune_high and fc_corners are met on the schematic.
+     - The ``margin`` bench at every corner takes the sink's VDSsat by droop. With sink units of 11.5/7 um and
+       the top setting at 3.4 uA, the sink keeps 54 mV over its VDSsat at 47 nA and 59 mV at the highest I0,
+       both at fast_hot, and spec:gain_dcin, tune_high and fc_corners are met on the extracted filter.
    * - DR4
      - The headroom formula tested the wrong node. The binding node is M4 of cell 1 under the interstage PMOS
        diode. At SKY130 slow_cold and 6.4 uA a 20/1 diode leaves M4 0.05 V and a 6 dB gain change.
@@ -68,15 +70,15 @@ so, and its item stands in ``signoff/pending``.
        with a short channel.
      - The ``margin`` bench prints the three lines at every corner, with the cascodes of M4 counted. The line
        under the interstage diode keeps 7 mV at slow_cold with a 50/0.5 diode, and spec:gain_dcin reads
-       0.94 dB at slow_cold on the schematic.
+       1.01 dB at slow_cold on the extracted filter.
    * - DR5
      - Output conductance moves the gain on SG13G2. sg13_lv_nmos changes its current by 61 % between VDS of
        0.15 V and 0.65 V, and a one-cell probe changes its gain by 5.2 to 6.4 dB over the input DC range.
      - high
      - The drains of M2, M4 and the sink are cascoded or held at their diode partners' voltages where they fit,
        with a schematic ``dcin`` sweep at all five corners on both kits before any filter layout.
-     - The schematic ``dcin`` runs at all five corners on both kits: 0.89 to 1.63 dB on SKY130 and 0.67 to
-       2.14 dB on SG13G2 (spec:gain_dcin, met on the schematic). On SG13G2 the loop devices are thick-oxide, so
+     - The ``dcin`` runs at all five corners: 0.97 to 1.78 dB on the extracted SKY130 filter and 0.67 to
+       2.14 dB on the SG13G2 schematic (spec:gain_dcin, met). On SG13G2 the loop devices are thick-oxide, so
        each diode keeps its VDS under a thin-oxide cascode gated by its own node, and the sinks are thick-oxide
        10 um wide by 4 um long. The attempts are recorded in ``designs/tau_lpf/study/README.md``.
    * - DR6
@@ -104,15 +106,17 @@ so, and its item stands in ``signoff/pending``.
        9,600 um² on SG13G2.
      - low
      - Budget corrected. The total stays under about 14,000 um².
-     - Not built yet. spec:area.
+     - spec:area reads 17,631 um² for the bounding box of the SKY130 layout, against 20,000 um² (4 % over the
+       17,000 um² aimed at). The floorplan table of ``designs/tau_lpf/README.md`` gives each row and channel,
+       written by ``designs/tau_lpf/floorplan.py`` and held to it by a test. SG13G2 is not laid out yet.
    * - DR9
      - The wide interstage diode that DR4 needs has a large gate node. At 47 nA its pole is near 0.4 MHz for a
        50/1 pair and near 1.5 MHz for 35/0.35.
      - low
      - The budget says so. The cost falls on the stretch row fc_dcin, because the binding rows are taken at
        0.5 uA or at 10 Hz.
-     - The stretch row fc_dcin is printed at every corner: 63 % at slow_cold to 155 % at fast_hot on the
-       schematic, missed, and listed in ``signoff/pending`` with its cause (the gate capacitance at A and at the
+     - The stretch row fc_dcin is printed at every corner: 106 % at slow_cold to 238 % at fast_hot on the
+       extracted SKY130 filter, missed, and listed in ``signoff/pending`` with its cause (the gate capacitance at A and at the
        interstage gate).
    * - DR10
      - The cascodes of DR5 do not fit under the interstage mirror on SKY130. At ss, −40 °C, 1.62 V and 6.4 uA a
@@ -175,8 +179,9 @@ so, and its item stands in ``signoff/pending``.
      - The kit file names the channel metals and the layers that a MIM footprint blocks; on SKY130 the array
        stands beside the device rows.
      - The block tiler routes on the strap and drop metals that the kit file names (met1 and met2 on SKY130),
-       and ``tau_cell`` and ``regulator`` pass drc, lvs and pex as blocks. The filter's layout with the array
-       beside the rows, and spec:area, are not built yet.
+       and the array stands at the right of the top row of ``tau_lpf``, beside the rows. ``tau_lpf`` passes drc,
+       lvs and pex with every cell in it, and a test holds that only X1, X2, R and the rails run in the channel
+       beside the array (``tests/test_blocktiler.py``). SG13G2 is not laid out yet.
    * - DR15
      - The kit's rule capm.10 forbids capm over nwell, diff, tap, poly, li or met1, and the sign-off deck does not
        hold it, so an array over the bias cells would pass sign-off while breaking a rule of the kit. Beside the
@@ -186,17 +191,22 @@ so, and its item stands in ``signoff/pending``.
        project holds capm.10 with a check of its own on every SKY130 layout.
      - ``tools/capm.py`` runs in ``make test`` on every SKY130 layout, with tests in which capm over a met1
        line and capm over a diff edge by one grid step fail and capm beside them passes (``tests/test_capm.py``).
-       The array ``tau_caps`` is drawn with 2 um strips as dummies, 70.20 x 37.52 um of capm. The check on the
-       whole filter and spec:area wait for the filter's layout.
+       The array ``tau_caps`` is drawn with 2 um strips as dummies, 70.20 x 37.52 um of capm. The check passes on the
+       whole filter (24 capm shapes) in ``make test``.
    * - DR16
      - The poles at O1, A2 and IIN follow the input DC, not I0. With 120 fF more on O1 and A2 and 60 fF more on
        IIN, tune_high read 1.99 MHz at SKY130 slow_cold and 1.81 MHz at SG13G2 slow_hot.
      - high
      - A capacitance budget for those nets, read from the extracted netlist, and less gate area on O1 or a
        standing current in the interstage where the budget cannot hold.
-     - Not built yet. ``tune`` on the extracted filter and a schematic run with the extracted capacitance of
-       those nets added. The junctions and the diode load already took the schematic's tune_high to 2.11 MHz at
-       SKY130 slow_cold and 2.16 MHz at SG13G2 slow_hot.
+     - The first extraction found 98, 111 and 108 fF of wiring on O1, A2 and IIN, more than the schematic
+       budget of 40, 40 and 20 fF, and the wiring at B, X and the loop drains lowered every cutoff by 17 %. The
+       settings were raised for the loop's poles (1 MHz setting 1000 nA, top setting 3.4 uA), and the sinks went
+       to 11.5/7 um units to keep 50 mV over their VDSsat at the top setting. On the extracted filter tune_high
+       reads 2.19 MHz at SKY130 slow_cold, and the budget, re-set there to the extracted wiring plus the room that
+       keeps 2.03 MHz, is 158, 171 and 148 fF. ``tests/test_budget.py`` reads it against a fresh extraction with
+       ``tools/budget.py`` (study ``designs/tau_lpf/study/budget.md``). SG13G2 is not laid out yet, and no
+       standing current was needed on SKY130.
    * - DR17
      - The planted capacitor fault set C1 to 3 units, and the centroid placement then rearranged the whole
        array, so a strap plan for the intact pattern cannot draw it or changes the wiring of X2 as well.
@@ -204,4 +214,4 @@ so, and its item stands in ``signoff/pending``.
      - The patch turns one C1 unit into a dummy in its place, and every other slot stays.
      - ``test_faulted_array_keeps_every_other_slot_where_it_was`` in ``tests/test_mimarray.py`` tiles the
        faulted array and finds every other slot and capm shape where it was. The ``[[fault]]`` capacitor_unit
-       is caught by spec:fc_typical (1.107 MHz at tt on the schematic, run of commit 6c2cce1).
+       is caught by spec:fc_typical (1.087 MHz at tt on the extracted filter).

@@ -124,7 +124,7 @@ sg13_lv_nmos has a low threshold. It conducts 111 nA per square at zero gate vol
 
 | setting | SKY130 | SG13G2 |
 |---|---|---|
-| I0 for 1 MHz (`i0_1mhz`) | 1020 nA | 811 nA |
+| I0 for 1 MHz (`i0_1mhz`) | 1000 nA | 811 nA |
 | lowest I0 (`i0_low`) | 3 nA | 4 nA |
 | highest I0 (`i0_high`) | 3.4 uA | 3.29 uA |
 | IREF (`iref`) | 1 uA | 1 uA |
@@ -134,11 +134,13 @@ sg13_lv_nmos has a low threshold. It conducts 111 nA per square at zero gate vol
 
 The 1 MHz setting was trimmed at tt on each kit with the junctions in the netlist and the diode load on IOUT. Both moved the cutoff at tt, on SKY130 from 0.997 to 0.962 MHz at 787 nA and on SG13G2 from 0.999 to 1.012 MHz at 822 nA, so the settings became 823 nA (1.0004 MHz) and 811 nA (1.0001 MHz) on the schematic.
 
-On SKY130 the setting was trimmed again on the extracted filter. The wiring of the layout took the cutoff at 823 nA from 0.999 to 0.829 MHz at tt. Each group of wiring capacitors was taken out of the extracted netlist in turn, and the ac bench at tt gave back 0.074 MHz with the capacitors at B1 and B2 removed, 0.048 MHz at X1 and X2, 0.024 MHz at the loop drains D1 to D4, 0.012 MHz at R and 0.011 MHz at IIN, A2 and O1. These are the poles of the loop, which follow I0, so a higher I0 buys the cutoff back at every setting. At 1020 nA the extracted filter reads 0.998 MHz at tt. The highest setting rose in proportion, from 2.6 to 3.4 uA, and gives 2.10 MHz at slow_cold, the lowest corner, against 2.02 MHz at 3.2 uA and 1.94 MHz at 3.0 uA. Those figures are from ngspice runs of the decks that `signoff run` wrote for the extracted filter, with the settings changed. Wider spacing of the channel tracks in every primitive (three times m1.2) gave only 0.012 MHz back at tt for 920 um² of area, so the tracks stay at the least space.
+On SKY130 the settings were set again on the extracted filter. The wiring of the layout took the cutoff at 823 nA from 0.999 to 0.829 MHz at tt (commit 2f669da). Each group of wiring capacitors was taken out of the extracted netlist in turn, and the ac bench at tt gave back 0.074 MHz with the capacitors at B1 and B2 removed, 0.048 MHz at X1 and X2, 0.024 MHz at the loop drains D1 to D4, 0.012 MHz at R and 0.011 MHz at IIN, A2 and O1. These are the poles of the loop, which follow I0, so a higher I0 buys the cutoff back at every setting, and the highest setting rose in proportion, from 2.6 to 3.4 uA. At 3.0 and 3.2 uA it gave only 1.94 and 2.02 MHz at slow_cold. Those figures are from ngspice runs of the decks that `signoff run` wrote for the extracted filter, with the settings changed. Wider spacing of the channel tracks in every primitive (three times m1.2) gave only 0.012 MHz back at tt for 920 um² of area, so the tracks stay at the least space.
+
+The higher top setting left the sink of cell 1 only 37 mV over its VDSsat at fast_hot (41 mV at 47 nA and the 1 MHz setting), under the 50 mV of the budget, which is what DR16 warned of. The sink units went from 10/10 to 11.5/7 um, which fits the height of their row, and the sinks now keep 54 and 59 mV there (margin table below). Their drains put less junction on X, so the 1 MHz setting was trimmed once more, to 1000 nA (1.002 MHz on the extracted filter at tt). The schematic at these settings reads 1.195 MHz at tt and 1.405 MHz at fast_hot, out of both cutoff rows, because the settings are those of the layout, whose wiring the schematic lacks.
 
 On SG13G2 the lowest setting is 4 nA. At 3 nA the gain at 10 Hz at fast_hot moved 3.2 dB from the 1 MHz setting's, so the tune bench printed no cutoff there, while at 4 nA the cutoff reads at most 5.25 kHz at every corner. On SKY130 the lowest setting stays at 3 nA with the leakage replica at PB. Without it the junctions moved the gain at that setting 4.4 dB at slow_hot and fast_hot. With it the gain stays within 0.5 to 0.9 dB of the 1 MHz setting's at every corner.
 
-The extracted filter does not show this, because of how Magic writes the junctions of the replica. It puts the whole n-diffusion of PB on the source of one finger and 0 on the other fingers' sources, and it keeps every drain's own area as well, so PB carries 38.08 um² of n-junction against the 23.52 um² drawn. ngspice's junction model then also counts one long sidewall in place of the drawn fingers'. The extracted replica leaks too much at 125 °C, the lowest setting's gain stands 6.44 dB (slow_hot) and 6.57 dB (fast_hot) over the 1 MHz setting's, and the tune bench withholds its cutoff there. Row tune_low stays open in `signoff/pending` with a reason that starts with `tool:`, and the row tune_low_drawn stands in for it. Its bench `benches/tune_drawn.py` runs the tune deck on a copy of the extracted netlist in which `tools/drawn_junctions.py` shares the lump out to the fingers as drawn. That copy matches every junction total of the flattened schematic, and its offsets are those of the schematic within 0.01 dB.
+The extracted filter does not show this, because of how Magic writes the junctions of the replica. It puts the whole n-diffusion of PB on the source of one finger and 0 on the other fingers' sources, and it keeps every drain's own area as well, so PB carries 38.08 um² of n-junction against the 23.52 um² drawn. ngspice's junction model then also counts one long sidewall in place of the drawn fingers'. The extracted replica leaks too much at 125 °C, the lowest setting's gain stands 6.64 dB (slow_hot) and 6.75 dB (fast_hot) over the 1 MHz setting (run of commit 4c383d4)'s, and the tune bench withholds its cutoff there. Row tune_low stays open in `signoff/pending` with a reason that starts with `tool:`, and the row tune_low_drawn stands in for it. Its bench `benches/tune_drawn.py` runs the tune deck on a copy of the extracted netlist in which `tools/drawn_junctions.py` shares the lump out to the fingers as drawn. That copy matches every junction total of the flattened schematic, and its offsets are those of the schematic within 0.01 dB.
 
 Every bench drives IOUT into `out_load`, four units of the interstage PMOS as a diode, the input that a next stage's mirror would present. The load has a supply of its own (`Vload`), so the supply row counts only the filter's VDD with IBIAS and IREF. The margin bench sweeps replicas of each unit from `benches/replicas_sky130.sp` and `benches/replicas_sg13g2.sp`, which `benches/margin_deck.py` writes from the unit subcircuits of the netlist, so that the bench runs on the flat extracted netlist too. It sweeps the interstage cascode's replica only where `stage_cascoded` is 1.
 
@@ -159,61 +161,84 @@ The study deck `study/pole.sp` is a bench of both configurations that no row rea
 
 ## Results
 
-Worst figure of each row over the five corners, on the schematic. Both columns are from `signoff run` on each configuration with the design of commit ebb450e, the design as described here, and the supply with the output current is from `signoff sim CONFIG op` at every corner at the same commit. fc_sigma is the 30-sample mismatch run at tt. Every binding row is met on the schematic on both kits, and each stays open in `signoff/pending` until the filter is laid out and extracted.
+Worst figure of each row over the five corners. The SKY130 column is from `signoff run signoff/tau_lpf_sky130.toml` at commit 4c383d4, on the extracted filter, which ends SIGNOFF OPEN on tune_low alone (its `tool:` row in `signoff/pending`). The SG13G2 column is on the schematic, from the run of that configuration at commit ebb450e, and its rows stay open until that filter is laid out. The supply with the output current is the op bench's datasheet line on the same netlists. fc_sigma is the 30-sample mismatch run at tt.
 
-| row | limit | SKY130 worst | corner | SG13G2 worst | corner |
+| row | limit | SKY130 worst, extracted | corner | SG13G2 worst, schematic | corner |
 |---|---|---|---|---|---|
-| fc_corners | 0.7 to 1.4 MHz | 0.824 MHz (greatest 1.172 MHz) | slow_cold (fast_hot) | 0.933 MHz (greatest 1.055 MHz) | slow_cold (fast_hot) |
-| fc_typical | 0.95 to 1.05 MHz | 0.999 MHz | tt | 1.000 MHz | tt |
-| fc_sigma | at most 10 % | 1.06 % | tt | 3.04 % | tt |
-| tune_low | at most 10 kHz | 5.89 kHz | fast_hot | 5.25 kHz | fast_cold |
-| tune_high | at least 2 MHz | 2.11 MHz | slow_cold | 2.16 MHz | slow_hot |
-| gain_dcin | at most 3 dB | 1.63 dB | fast_cold | 2.14 dB | slow_hot |
-| supply | at most 50 uA | 37.5 uA | fast_hot | 44.1 uA | fast_hot |
-| supply with the output current (datasheet) | | 43.9 uA | fast_hot | 50.8 uA | fast_hot |
-| area | at most 20,000 um² | not measured, no layout | | not measured, no layout | |
-| thd (stretch) | at most −40 dB | −52.7 dB | fast_hot | −45.9 dB | fast_hot |
-| fc_dcin (stretch) | at most 10 % | 154.5 %, missed | fast_hot | 395 %, missed | slow_hot |
+| fc_corners | 0.7 to 1.4 MHz | 0.839 MHz (greatest 1.156 MHz) | slow_cold (fast_hot) | 0.933 MHz (greatest 1.055 MHz) | slow_cold (fast_hot) |
+| fc_typical | 0.95 to 1.05 MHz | 1.002 MHz | tt | 1.000 MHz | tt |
+| fc_sigma | at most 10 % | 0.64 % | tt | 3.04 % | tt |
+| tune_low | at most 10 kHz | not printed at slow_hot and fast_hot (Settings, above) | | 5.25 kHz | fast_cold |
+| tune_low_drawn (stands in) | at most 10 kHz | 4.86 kHz | fast_hot | | |
+| tune_high | at least 2 MHz | 2.19 MHz | slow_cold | 2.16 MHz | slow_hot |
+| gain_dcin | at most 3 dB | 1.78 dB | fast_cold | 2.14 dB | slow_hot |
+| supply | at most 50 uA | 43.7 uA | fast_hot | 44.1 uA | fast_hot |
+| supply with the output current (datasheet) | | 50.2 uA | fast_hot | 50.8 uA | fast_hot |
+| area | at most 20,000 um² | 17,631 um² | | not measured, no layout | |
+| thd (stretch) | at most −40 dB | −48.9 dB | fast_hot | −45.9 dB | fast_hot |
+| fc_dcin (stretch) | at most 10 % | 238 %, missed | fast_hot | 395 %, missed | slow_hot |
 
-The junctions and the diode load took 0.12 MHz from tune_high at SKY130 slow_cold and 0.05 MHz at SG13G2 slow_hot, where the wiring of the layout will take more (DR16 in `doc/design_review.rst`).
+The supply rose by 6 uA at the hot corners with the top setting (3.4 uA in place of 2.6 uA), and with the output current it now reaches 50.2 uA at fast_hot. That line is for the datasheet; the row counts the filter's VDD with IBIAS and IREF.
 
 ### SKY130 at each corner
 
-From the SKY130 run.
+Extracted figures from the run of commit 4c383d4, and beside them the schematic at the same settings, from `signoff sim signoff/tau_lpf_sky130.toml BENCH --schematic --samples 0` for each bench at that commit (the mismatch run with `--samples 30` at tt). The settings are trimmed for the layout, so the schematic's cutoffs stand about 19 % higher.
 
-| figure | tt | slow_hot | fast_cold | slow_cold | fast_hot |
+| figure | netlist | tt | slow_hot | fast_cold | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| fc_corners (MHz) | extracted | 1.002 | 0.984 | 0.973 | 0.839 | 1.156 |
+| | schematic | 1.195 | 1.151 | 1.178 | 0.984 | 1.405 |
+| gain_dcin (dB) | extracted | 1.25 | 0.97 | 1.78 | 1.01 | 1.10 |
+| | schematic | 1.25 | 0.96 | 1.78 | 1.01 | 1.08 |
+| fc_dcin (%) | extracted | 132.1 | 175.8 | 112.1 | 106.0 | 237.8 |
+| | schematic | 103.6 | 135.6 | 88.3 | 78.7 | 189.5 |
+| tune_low (kHz) | extracted | 3.93 | not printed | 4.02 | 3.53 | not printed |
+| | drawn junctions (tune_low_drawn) | 3.93 | 4.00 | 4.03 | 3.53 | 4.86 |
+| | schematic | 4.66 | 4.66 | 4.87 | 4.12 | 5.91 |
+| tune_high (MHz) | extracted | 2.43 | 2.36 | 2.45 | 2.19 | 2.52 |
+| | schematic | 2.96 | 2.84 | 2.98 | 2.62 | 3.10 |
+| supply (uA) | extracted | 37.2 | 43.6 | 33.0 | 32.1 | 43.7 |
+| | schematic | 37.2 | 43.6 | 33.0 | 32.1 | 43.7 |
+| supply with the output current (uA) | extracted | 43.8 | 50.0 | 40.1 | 38.3 | 50.2 |
+| thd (dB) | extracted | −50.6 | −49.3 | −51.4 | −51.0 | −48.9 |
+| | schematic | −54.5 | −53.4 | −54.7 | −54.9 | −53.0 |
+
+fc_sigma over 30 samples at tt is 0.64 % on the extracted filter and 1.11 % on the schematic. The cutoff spread over the input DC misses its stretch row at every corner (106 % at slow_cold to 238 % at fast_hot). At 47 nA the input node A of each cell and the interstage gate O1 carry the gate capacitance of the cascodes and of the 50/0.5 pair, and their wiring, and their poles fall near the filter's. The binding rows are taken at 0.5 uA or at 10 Hz and do not see it.
+
+### parasitics = "rc"
+
+The filter is signed off with Magic's capacitance alone ("c"), because one run with `parasitics = "rc"` on `tau_lpf` (24,760 resistors in the netlist) was stopped after 37 minutes on the machine's two cores with the margin bench still running, against the whole CI's 45 minutes. That run was a copy of the configuration at commit 1ec0b3d (the sinks still 10/10 um and `i0_1mhz` 1020 nA) under `--only pex,spec`. Its benches that finished gave, from tt to fast_hot:
+
+| figure with "rc" | tt | slow_hot | fast_cold | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| fc_corners (MHz) | 0.999 | 0.960 | 0.987 | 0.824 | 1.172 |
-| gain_dcin (dB) | 1.15 | 0.89 | 1.63 | 0.94 | 1.01 |
-| fc_dcin (%) | 84.4 | 108.2 | 74.5 | 63.3 | 154.5 |
-| tune_low (kHz) | 4.66 | 4.66 | 4.87 | 4.12 | 5.89 |
-| gain of the lowest setting against the 1 MHz setting (dB) | +0.90 | +0.58 | +0.93 | +0.53 | +0.67 |
-| tune_high (MHz) | 2.41 | 2.32 | 2.38 | 2.11 | 2.55 |
-| supply (uA) | 32.5 | 37.4 | 29.4 | 28.5 | 37.5 |
-| supply with the output current (uA) | 39.1 | 43.8 | 36.4 | 34.8 | 43.9 |
-| thd (dB) | −54.3 | −53.2 | −54.4 | −54.7 | −52.7 |
+| fc_corners (MHz) | 0.996 | 0.979 | 0.966 | 0.839 | 1.136 |
+| tune_low (kHz) | 3.89 | 4.25 | 3.98 | 3.50 | 5.15 |
+| tune_high (MHz) | 2.31 | 2.25 | 2.30 | 2.10 | 2.38 |
+| gain_dcin (dB) | 1.11 | 0.85 | 1.57 | 0.91 | 0.94 |
+| supply (uA) | 37.2 | 43.6 | 33.0 | 32.1 | 43.7 |
+| thd (dB) | −50.7 | −49.4 | −51.4 | −51.1 | −48.9 |
 
-The cutoff spread over the input DC misses its stretch row at every corner (63 % at slow_cold to 155 % at fast_hot). At 47 nA the input node A of each cell and the interstage gate O1 carry the gate capacitance of the cascodes and of the 50/0.5 pair, and their poles fall near the filter's. The junctions added to those nodes widened the spread from 49 to 125 % before. The binding rows are taken at 0.5 uA or at 10 Hz and do not see it.
+fc_sigma over 30 samples at tt was 1.03 %. At tt the cutoff read 0.996 MHz against 0.998 MHz with "c" at the same settings, so the wiring's resistance moves it by 0.2 %. Magic's netlist with resistance gives each replica finger its own junction at PB, and the tune bench then prints the lowest setting's cutoff at slow_hot and fast_hot too. The row `tau_lpf:pex:rc` in `signoff/pending` records that the filter is not signed off with "rc".
 
-Headroom margins in mV from the SKY130 run's `margin` bench. The budget lines keep 100 mV over the VDSsat sum, so a positive figure meets them. The sink lines are VX less the sink's VDSsat, against 50 mV.
+Headroom margins in mV from the extracted run's `margin` bench. The budget lines keep 100 mV over the VDSsat sum, so a positive figure meets them. The sink lines are VX less the sink's VDSsat, against 50 mV. The schematic run gives the figures of the headroom rows within 0.4 mV, except M2 at the lowest I0 at the hot corners (15 and 26 mV on the schematic against 32 and 44 mV extracted).
 
 | margin | tt | slow_hot | fast_cold | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| under the interstage diode: VDD − 0.1 V − VSG(MD) − VR − VDSsat(M4) − VDSsat(MC4), cell 1, 6.4 uA | 298 | 195 | 423 | 7 | 267 |
+| under the interstage diode: VDD − 0.1 V − VSG(MD) − VR − VDSsat(M4) − VDSsat(MC4), cell 1, 6.4 uA | 297 | 195 | 422 | 7 | 267 |
 | over A of cell 2: VDD − 0.1 V − VA2 − VSDsat(MO) − VSDsat(MCO), 6.4 uA | 523 | 266 | 757 | 325 | 343 |
-| over B of cell 1: VDD − 0.1 V − VB1 − VSDsat(I0 source), 6.4 uA | 623 | 360 | 862 | 435 | 441 |
-| sink of cell 1 at 47 nA, 1 MHz setting | 76 | 88 | 62 | 86 | 55 |
-| sink of cell 1 at 0.5 uA, highest I0 | 86 | 94 | 74 | 98 | 62 |
-| M4 of cell 1, VDS − VDSsat, 6.4 uA | 15 | 6 | 25 | 13 | 17 |
+| over B of cell 1: VDD − 0.1 V − VB1 − VSDsat(I0 source), 6.4 uA | 613 | 347 | 853 | 426 | 428 |
+| sink of cell 1 at 47 nA, 1 MHz setting | 74 | 86 | 59 | 83 | 54 |
+| sink of cell 1 at 0.5 uA, highest I0 | 81 | 91 | 69 | 93 | 59 |
+| M4 of cell 1, VDS − VDSsat, 6.4 uA | 15 | 6 | 24 | 13 | 17 |
 | MC4 of cell 1, 6.4 uA | 382 | 289 | 498 | 94 | 350 |
-| MC4 of cell 2 under the diode load, 6.4 uA | 383 | 291 | 497 | 98 | 350 |
+| MC4 of cell 2 under the diode load, 6.4 uA | 382 | 290 | 496 | 98 | 350 |
 | MCO, 6.4 uA | 158 | 10 | 295 | 45 | −52 |
-| M2 of cell 1 at the lowest, 1 MHz and highest I0 | 22, 19, 14 | 15, 7, −1 | 28, 28, 26 | 13, 14, 12 | 26, 18, 10 |
-| VDS of M3 at the lowest I0 | 102 | 103 | 100 | 90 | 113 |
+| M2 of cell 1 at the lowest, 1 MHz and highest I0 | 22, 19, 12 | 32, 6, −5 | 28, 28, 26 | 13, 14, 11 | 44, 17, 6 |
+| VDS of M3 at the lowest I0 | 102 | 104 | 100 | 90 | 114 |
 | VR at the lowest and highest input DC | 226, 227 | 291, 293 | 179, 180 | 205, 206 | 258, 260 |
 | VR at the lowest, 1 MHz and highest I0 | 227, 227, 227 | 292, 292, 292 | 180, 180, 180 | 206, 206, 206 | 259, 259, 259 |
 
-M1 to M4 sit at about 0.1 V of VDS, close to their droop VDSsat, which is the price of cascodes that fit under the interstage diode. That does not tilt the gain, because each of them shares its drain voltage with its partner. The interstage output cascode MCO leaves saturation at fast_hot and 6.4 uA (−52 mV), where the low-threshold MCD sets MO's drain too low. The gain change there is still 1.0 dB. M2 at the highest I0 at slow_hot is 1 mV short of its droop VDSsat, and M3 shares that VDS. Under the diode load MC4 of cell 2 keeps 98 mV at slow_cold, where the load's VSG is largest, against 371 mV under the level of 0.5 VDD that the benches held before.
+M1 to M4 sit at about 0.1 V of VDS, close to their droop VDSsat, which is the price of cascodes that fit under the interstage diode. That does not tilt the gain, because each of them shares its drain voltage with its partner. The interstage output cascode MCO leaves saturation at fast_hot and 6.4 uA (−52 mV), where the low-threshold MCD sets MO's drain too low. The gain change there is still 1.1 dB. M2 at the highest I0 at slow_hot is 5 mV short of its droop VDSsat now that the top setting is 3.4 uA, and M3 shares that VDS.
 
 ### SG13G2 at each corner
 
@@ -277,28 +302,30 @@ The block is 17,631 um², under the 20,000 um² of the area row and 4 % over the
 
 ### Wiring
 
-Every capacitor of Magic's netlist at each net, summed with the reader of `tools/budget.py`, from `signoff extract signoff/tau_lpf_sky130.toml tau_lpf` of commit 2f669da. The loop nets are those of cell 1, and cell 2's are within 0.1 fF of them.
+Every capacitor of Magic's netlist at each net, summed with the reader of `tools/budget.py`, from `signoff extract signoff/tau_lpf_sky130.toml tau_lpf` of commit 4c383d4. The loop nets are those of cell 1, and cell 2's are within 0.1 fF of them.
 
 | net | wiring (fF) | what it sets |
 |---|---|---|
-| X1, X2 | 150.0, 146.9 | adds to the 1963 fF of the MIM units, so the cutoff at a given I0 |
+| X1, X2 | 144.9, 139.9 | adds to the 1963 fF of the MIM units, so the cutoff at a given I0 |
 | R | 185.7 | the held node, no pole of the filter |
-| B1, B2 | 130.3, 134.7 | the pole at B of each cell, which follows I0 |
+| B1, B2 | 128.2, 132.4 | the pole at B of each cell, which follows I0 |
 | D1 to D4 | 57.3, 57.7, 55.6, 45.4 | the loop drains under the cascodes |
-| IIN, A2, O1 | 108.1, 111.2, 98.2 | the poles that follow the input DC (budget below) |
-| IOUT | 70.1 | the output, into the load |
+| IIN, A2, O1 | 118.4, 111.2, 98.2 | the poles that follow the input DC (budget below) |
+| IOUT | 71.8 | the output, into the load |
+
+X1 carries 5.0 fF more than X2, 0.25 % of its capacitance, mostly because X2's trunk under the array is longer. Its share of the cutoff is within the 0.64 % sigma of mismatch.
 
 The capacitance from X1 to R and from X2 to R is 1982.45 and 1982.49 fF, 19.60 and 19.64 fF of it wiring, from an ngspice AC run of the extracted filter's capacitors with X1 or X2 driven and every other net at ground (`tests/test_mimarray.py`). The test holds the two within 1 % of each other.
 
 ### The input poles
 
-The poles at IIN, A2 and O1 are set by the input DC, not by I0, so their capacitance lowers the cutoff at the highest setting (DR16). The study `study/budget.md` first gave each net a budget on the schematic at the first settings, 40, 40 and 20 fF for O1, A2 and IIN, for 2.04 MHz at slow_cold. The first extraction found 98, 111 and 108 fF, most of it inside the drawn cells (66 fF of O1 is in the interstage pair and its cascodes, and 61 fF of IIN in the Tau Cell's loop and cascodes), so that budget could not hold. With the settings raised for the loop's own wiring (Settings, above), the extracted filter reads 2.10 MHz at slow_cold, and 30, 30 and 15 fF more on O1, A2 and IIN bring it to 2.04 MHz. The budget is therefore the extracted wiring plus that room.
+The poles at IIN, A2 and O1 are set by the input DC, not by I0, so their capacitance lowers the cutoff at the highest setting (DR16). The study `study/budget.md` first gave each net a budget on the schematic at the first settings, 40, 40 and 20 fF for O1, A2 and IIN, for 2.04 MHz at slow_cold. The first extraction found 98, 111 and 108 fF, most of it inside the drawn cells (66 fF of O1 is in the interstage pair and its cascodes, and 61 fF of IIN in the Tau Cell's loop and cascodes), so that budget could not hold. With the settings raised for the loop's own wiring (Settings, above), the extracted filter reads 2.19 MHz at slow_cold, and 60, 60 and 30 fF more on O1, A2 and IIN leave 2.05 MHz. The budget is therefore the extracted wiring plus that room.
 
 | net | extracted (fF) | budget (fF) |
 |---|---|---|
-| O1 | 98.2 | 128 |
-| A2 | 111.2 | 141 |
-| IIN | 108.1 | 123 |
+| O1 | 98.2 | 158 |
+| A2 | 111.2 | 171 |
+| IIN | 118.4 | 148 |
 
 `study/budget.toml` holds the budget, and `tests/test_budget.py` reads it against a fresh extraction of the filter with `tools/budget.py`.
 
@@ -328,12 +355,12 @@ The capacitances come from `tests/test_mimarray.py`, which runs `signoff extract
 
 Each fault of the specification is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. The faults check of `signoff run signoff/tau_lpf_sky130.toml` applies it to a copy of the project, rebuilds with `make cells`, and expects the check to fail.
 
-| fault | patch | caught by | seen in the run of commit 6c2cce1 |
+| fault | patch | caught by | seen in the run of commit 4c383d4 |
 |---|---|---|---|
-| capacitor_unit | the first C1 unit of the lower row becomes a dummy in its place, in both views | spec:fc_typical | 1.107 MHz at tt, against 0.95 to 1.05 MHz |
-| nwell_ring | `stage` keeps its n-well but loses its n-well tie ring | lvs | stage: the well is a net of its own and VDD lacks the two PMOS bodies, and the VDD track, whose label sat on the ring, is left unlabelled |
+| capacitor_unit | the first C1 unit of the lower row becomes a dummy in its place, in both views | spec:fc_typical | 1.087 MHz at tt on the extracted filter, against 0.95 to 1.05 MHz |
+| nwell_ring | `stage` keeps its n-well but loses its n-well tie ring | lvs | first at `interstage`, which holds `stage`: the well is a net of its own and VDD lacks the two PMOS bodies, and the VDD track, whose label sat on the ring, is left unlabelled |
 | substrate_ring | `tau_quad` loses its substrate tie ring | `tools/rings.py`, printing `rings: tau_quad: NMOS diffusion` | no tap ring around the first NMOS diffusion |
 
-Until the filter is laid out, spec:fc_typical is judged on the schematic, which loses the unit too. A unit test tiles the faulted array and finds every other slot and every capm shape where it was.
+spec:fc_typical is judged on the extracted filter, whose layout and netlist both lose the unit. A unit test tiles the faulted array and finds every other slot and every capm shape where it was.
 
 `study/inversion_sky130.sp` runs one ratio unit of the first mirror units (3/4 um, two fingers) as a diode at tt and 27 °C, and `study/headroom_sky130.md` is the first probe of the interstage headroom.

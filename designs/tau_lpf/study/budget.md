@@ -90,33 +90,29 @@ slow_cold stays the worst corner for tune_high with the budget in place. The 1 M
 
 ## On the extracted filter
 
-The first extraction of the laid-out filter (`signoff extract signoff/tau_lpf_sky130.toml tau_lpf` of commit 2f669da, summed by `tools/budget.py`) found 98.2 fF of wiring on O1, 111.2 fF on A2 and 108.1 fF on IIN, more than twice the budget above. Most of it lies inside the drawn cells: 65.9 fF of O1 is in the interstage pair and its cascodes, and 61.5 fF of IIN in the Tau Cell's loop and cascode arrays. The same extraction took the 1 MHz setting's cutoff at tt from 0.999 to 0.829 MHz, through the wiring at B, X and the loop drains, whose poles follow I0. The settings were trimmed again for that (`i0_1mhz` 1020 nA, `i0_high` 3.4 uA, as Settings in Tau Cell low-pass describes), and the budget was set again on the extracted filter at those settings.
+The first extraction of the laid-out filter (`signoff extract signoff/tau_lpf_sky130.toml tau_lpf` of commit 2f669da, summed by `tools/budget.py`) found 98.2 fF of wiring on O1, 111.2 fF on A2 and 108.1 fF on IIN, more than twice the budget above. Most of it lies inside the drawn cells: 65.9 fF of O1 is in the interstage pair and its cascodes, and 61.5 fF of IIN in the Tau Cell's loop and cascode arrays. The same extraction took the 1 MHz setting's cutoff at tt from 0.999 to 0.829 MHz, through the wiring at B, X and the loop drains, whose poles follow I0. The settings were trimmed again for that, and the sinks were made wider and shorter to keep their headroom at the higher top setting, as Settings in Tau Cell low-pass describes. The budget was then set again on the extracted filter of commit 4c383d4, with `i0_1mhz` at 1000 nA and `i0_high` at 3.4 uA.
 
 These runs use the settings of `benches/sky130.sp` as committed. Without `--schematic` the capacitors are added to the extracted netlist, on top of its own wiring.
 
 ```
-signoff sim designs/tau_lpf/study/budget_sky130.toml budget --corner slow_cold --samples 0 -j 1 --out /tmp/bud/ext0
-signoff sim designs/tau_lpf/study/budget_sky130.toml budget --corner slow_cold --schematic --samples 0 -j 1 --at c_o1=98 --at c_a2=111 --at c_iin=108 --out /tmp/bud/sch_ext
-signoff sim designs/tau_lpf/study/budget_sky130.toml budget --corner slow_cold --samples 0 -j 1 --at c_o1=30 --at c_a2=30 --at c_iin=15 --out /tmp/bud/ext_s
-signoff sim designs/tau_lpf/study/budget_sky130.toml budget --corner slow_cold --samples 0 -j 1 --at c_o1=40 --at c_a2=40 --at c_iin=20 --out /tmp/bud/ext_k1
-signoff sim designs/tau_lpf/study/budget_sky130.toml budget --corner slow_cold --samples 0 -j 1 --at c_o1=80 --at c_a2=80 --at c_iin=40 --out /tmp/bud/ext_k2
+signoff sim designs/tau_lpf/study/budget_sky130.toml budget --corner slow_cold --samples 0 -j 2 --at c_o1=0 --at c_a2=0 --at c_iin=0 --out /tmp/bud2/r_0_0_0
+signoff sim designs/tau_lpf/study/budget_sky130.toml budget --corner slow_cold --samples 0 -j 2 --at c_o1=30 --at c_a2=30 --at c_iin=15 --out /tmp/bud2/r_30_30_15
+signoff sim designs/tau_lpf/study/budget_sky130.toml budget --corner slow_cold --samples 0 -j 2 --at c_o1=60 --at c_a2=60 --at c_iin=30 --out /tmp/bud2/r_60_60_30
 ```
 
-| run | netlist | added O1, A2, IIN (fF) | tune_high at slow_cold (MHz) | 1 MHz setting's cutoff (MHz) |
-|---|---|---|---|---|
-| ext0 | extracted | 0, 0, 0 | 2.0990 | 0.83962 |
-| sch_ext | schematic | 98, 111, 108 | 2.1964 | 0.96777 |
-| ext_s | extracted | 30, 30, 15 | 2.0362 | 0.83516 |
-| ext_k1 | extracted | 40, 40, 20 | 2.0158 | 0.83359 |
-| ext_k2 | extracted | 80, 80, 40 | 1.9342 | 0.82663 |
+| run | added O1, A2, IIN (fF) | tune_high at slow_cold (MHz) | 1 MHz setting's cutoff (MHz) |
+|---|---|---|---|
+| r_0_0_0 | 0, 0, 0 | 2.1879 | 0.8394 |
+| r_30_30_15 | 30, 30, 15 | 2.1176 | 0.83482 |
+| r_60_60_30 | 60, 60, 30 | 2.0491 | 0.82978 |
 
-The schematic with only the extracted capacitance of the three nets reads 0.1 MHz more than the extracted filter, which carries the wiring of every other net as well. The budget is each net's extracted wiring plus the room of run ext_s, which keeps 2.03 MHz at slow_cold.
+The budget is each net's extracted wiring at commit 4c383d4 plus the room of run r_60_60_30, which keeps 2.049 MHz at slow_cold.
 
 | net | extracted (fF) | room (fF) | budget (fF) |
 |---|---|---|---|
-| O1 | 98.2 | 30 | 128 |
-| A2 | 111.2 | 30 | 141 |
-| IIN | 108.1 | 15 | 123 |
+| O1 | 98.2 | 60 | 158 |
+| A2 | 111.2 | 60 | 171 |
+| IIN | 118.4 | 30 | 148 |
 
 `budget.toml` holds it, and `tests/test_budget.py` compares a fresh extraction of the filter with it through `tools/budget.py`, which sums every capacitor at each net of Magic's netlist.
 
