@@ -11,7 +11,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 from layouts import ConfigError, layouts  # noqa: E402
 
 FILTER_CELLS = ["tau_quad", "nmirror", "pmirror", "stage", "refmirror", "refsource", "follower_gate", "follower",
-                "shunt", "tau_cascode", "stage_cascode", "tau_caps", "leak_replica", "tau_cell", "regulator"]
+                "shunt", "tau_cascode", "stage_cascode", "tau_caps", "leak_replica", "tau_cell", "regulator",
+                "interstage", "i0_sources", "tau_lpf"]
 LIBRARY_CELLS = ["quad", "pquad", "nmirror_min", "nmirror_21", "pmirror_wide", "nmirror_big", "pone_row", "mirror_chain"]
 
 
@@ -37,7 +38,7 @@ def refused(tmp_path, text, match):
 def test_tau_lpf_sky130():
     kit, cells = read(ROOT / "signoff/tau_lpf_sky130.toml")
     assert kit.name == "sky130"
-    assert cells == [(name, ROOT / f"build/sky130/gds/{name}.gds") for name in FILTER_CELLS] + [("tau_lpf", None)]
+    assert cells == [(name, ROOT / f"build/sky130/gds/{name}.gds") for name in FILTER_CELLS]
 
 
 def test_tau_lpf_sg13g2():

@@ -18,7 +18,7 @@ UNITS = {"nmirror": {"M0": 2, "M1": 4, "M2": 4, "M3": 2, "DUMMY": 4},
 MODELS = {"nmirror": "sky130_fd_pr__nfet_01v8", "pmirror": "sky130_fd_pr__pfet_01v8", "quad": "sky130_fd_pr__nfet_01v8",
           "tau_quad": "sky130_fd_pr__nfet_01v8", "tau_cascode": "sky130_fd_pr__nfet_01v8_lvt"}
 RAIL = {"nmirror": "VSS", "pmirror": "VDD", "quad": "VSS", "tau_quad": "VSS", "tau_cascode": "VSS"}
-SIZES = {"nmirror": ("10", "10", 1), "pmirror": ("5", "10", 1), "quad": ("1.5", "1", 2), "tau_quad": ("2", "1", 1),
+SIZES = {"nmirror": ("11.5", "7", 1), "pmirror": ("5", "10", 1), "quad": ("1.5", "1", 2), "tau_quad": ("2", "1", 1),
          "tau_cascode": ("5", "0.5", 2)}
 
 

@@ -14,7 +14,7 @@ XM1 D G S B sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 nf=1 ad=0.7 as=1.4 pd=5.28 ps=
 
 * unit of nmirror
 .subckt sink_replica d g s b
-XM0 D G S B sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 ad=2.8 as=2.8 pd=20.56 ps=20.56
+XM0 D G S B sky130_fd_pr__nfet_01v8 W=11.5 L=7 nf=1 ad=3.22 as=3.22 pd=23.56 ps=23.56
 .ends
 
 * unit of pmirror
