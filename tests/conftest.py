@@ -26,7 +26,7 @@ cells = described("tau_lpf")
 library_cells = described("library")
 
 
-# Cells of the filter that are netlisted only: the filter, whose capacitor array the block tiler does not route yet
+# Cells of the filter that are netlisted only on SKY130: none since the filter is laid out whole
 UNDRAWN = set()
 
 

@@ -222,12 +222,12 @@ The tiler can draw into a layout that you pass in. It keeps that layout's databa
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit ebf770c with an empty HOME, which took 4 min 59 s in all. Its `make test` ran the unit tests, the own layout checks, `signoff run signoff/tau_lpf_sky130.toml` (111 s), `signoff run signoff/tau_lpf_sg13g2.toml` (120 s) and `signoff run signoff/geode_sky130.toml` (7 s). The SKY130 filter run ends SIGNOFF OPEN: drc, lvs and pex pass on its 15 drawn cells, the blocks `tau_cell` and `regulator` among them, the three planted faults are caught, every row of the specification is met on the schematic at every corner, and the rows stay open because the filter has no layout. The SG13G2 filter run ends SIGNOFF OPEN in the same way, with every row met on the schematic at every corner and no cell drawn. The filter's figures on both kits are in `designs/tau_lpf/README.md`. The library run ends SIGNOFF OPEN, with lvs, pex and the ratio rows passing on every cell, the block `mirror_chain` among them, and drc passing on all but `nmirror_big`.
+The figures below come from `.ci/run` on a clean clone of commit 7bdd8a5 with an empty HOME, which took 4 min 39 s in all. Its `make test` ran the unit tests (628 passed), the own layout checks, `signoff run signoff/tau_lpf_sky130.toml` (107 s), `signoff run signoff/tau_lpf_sg13g2.toml` (87 s) and `signoff run signoff/geode_sky130.toml` (4 s). The SKY130 filter run ends SIGNOFF OPEN on one row alone: drc, lvs and pex pass on `tau_lpf` and its 17 cells, the three planted faults are caught, and every row of the specification is met on the extracted filter at every corner except tune_low, which stays open with a `tool:` row in `signoff/pending` (Magic lumps the junctions of the leakage replica) while its stand-in row passes. The SG13G2 filter run ends SIGNOFF OPEN, with every row met on the schematic at every corner and no cell drawn. The filter's figures on both kits are in `designs/tau_lpf/README.md`. The library run ends SIGNOFF OPEN, with lvs, pex and the ratio rows passing on every cell, the block `mirror_chain` among them, and drc passing on all but `nmirror_big`.
 
 | cell of the filter | what it is | area (um²) | wiring capacitance (fF) |
 |---|---|---|---|
 | `tau_quad` | loop M1 to M4, 2/1 um units 2:5:5:2 | 624.5 | 171.7 |
-| `nmirror` | NMOS 1:2:2:1, 10/10 um units, the sinks | 2483.0 | 191.3 |
+| `nmirror` | NMOS 1:2:2:1, 11.5/7 um units, the sinks | 2013.8 | 163.5 |
 | `pmirror` | PMOS 1:1:1, 5/10 um units, the I0 sources | 1011.7 | 207.3 |
 | `stage` | interstage PMOS pair, 50/0.5 um | 366.0 | 94.5 |
 | `refmirror` | NMOS 1:1 at IREF, 5/5 um units | 430.4 | 33.7 |
@@ -238,11 +238,14 @@ The figures below come from `.ci/run` on a clean clone of commit ebf770c with an
 | `leak_replica` | 16 loop units whose junctions leak out of PB | 304.3 | 32.5 |
 | `tau_cascode` | cascodes MC1 to MC4, 20/0.5 um nfet_01v8_lvt each | 358.1 | 89.6 |
 | `stage_cascode` | interstage cascodes MCD and MCO, 50/0.35 um pfet_01v8_lvt each | 374.4 | 116.5 |
-| `tau_caps` | C1 and C2, four 15.5 um MIM units each, 16 strip dummies on R | 3238.4 | 76.9 |
-| `tau_cell` | block: `tau_cascode` over `tau_quad` | 1972.0 | 313.6 |
+| `tau_caps` | C1 and C2, four 15.5 um MIM units each, 16 strip dummies on R | 3116.4 | 84.6 |
+| `tau_cell` | block: `tau_quad` and, at its right, `tau_cascode` | 1752.4 | 321.2 |
 | `regulator` | block: `refmirror` and `refsource` over `follower_gate`, `follower` and `shunt` | 2392.4 | 246.3 |
+| `interstage` | block: `stage_cascode` over `stage` | 933.0 | 224.7 |
+| `i0_sources` | block: `pmirror` over `leak_replica` | 1863.7 | 265.7 |
+| `tau_lpf` | the filter, three rows with the array at the right of the top row | 17,631.2 | 1788.8 |
 
-The couplings that `signoff extract` gives from IN to the outputs of equal ratio are 24.63 and 24.67 fF in `nmirror` (OUT1, OUT2) and 13.03 and 12.95 fF in `pmirror`, 1.2 to 1.7 fF more than before the cells had exits. `tools/coupling.py` sums these from the extracted netlist, and a unit test holds the IN couplings of each pair within 10 % of each other. As a second look at the figure, `tools/drawn_coupling.py` estimates IN to OUT1 of `nmirror` from the drawn geometry and the coefficients of Magic's sky130A tech file, and gives 25.05 fF against the 24.63 fF extracted (+1.7 %). Its one fitted constant is the fringe spread factor, which was matched to Magic on single strips. In `nmirror` the unpaired OUT3 lies beside OUT1 and the rail beside OUT2, so only their couplings to IN are matched.
+The couplings that `signoff extract` gives from IN to the outputs of equal ratio are 20.28 and 20.33 fF in `nmirror` (OUT1, OUT2) with its 11.5/7 um units, and 13.03 and 12.95 fF in `pmirror`. `tools/coupling.py` sums these from the extracted netlist, and a unit test holds the IN couplings of each pair within 10 % of each other. As a second look at the figure, `tools/drawn_coupling.py` estimates IN to OUT1 of `nmirror` from the drawn geometry and the coefficients of Magic's sky130A tech file, and gives 20.67 fF against the 20.28 fF extracted (+1.9 %). Its one fitted constant is the fringe spread factor, which was matched to Magic on single strips. In `nmirror` the unpaired OUT3 lies beside OUT1 and the rail beside OUT2, so only their couplings to IN are matched.
 
 These commands, run after `make` in the project's root, give the coupling figures above:
 
