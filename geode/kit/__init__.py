@@ -29,6 +29,7 @@ class Kit:
         self.strap = module.STRAP
         self.drop = module.DROP
         self.cut = module.CUT
+        self.operating_point = dict(module.OPERATING_POINT)
         self.grid = round(self.rules["grid"] * 1000)
         self.drawn = bool(self.layers)
 

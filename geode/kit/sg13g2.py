@@ -56,3 +56,14 @@ DEVICES = {
 STRAP = None
 DROP = None
 CUT = None
+
+# Small-signal parameters of a MOS at an operating point, as ngspice names them for the kit's PSP models (OSDI).
+# The off-diagonal terms of the capacitance matrix are written as -dQi/dVj, and the gate overlaps stand apart.
+OPERATING_POINT = {
+    "device": "n.{path}.n{model}",
+    "parameters": {"gm": "gm", "gmbs": "gmb", "gds": "gds", "vds": "vds", "drain_junction": "cjd",
+                   "source_junction": "cjs", "gate_source_overlap": "cgsol", "gate_drain_overlap": "cgdol",
+                   **{f"c{row}{column}": f"c{row}{column}" for row in "gdsb" for column in "gdsb"}},
+    "matrix_sign": -1,
+    "reversed_frame": False,
+}

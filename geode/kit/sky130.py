@@ -182,3 +182,17 @@ DEVICES = {
 STRAP = "met1"
 DROP = "met2"
 CUT = "via1"
+
+# Small-signal parameters of a MOS at an operating point, as ngspice names them for the kit's BSIM4 models. The
+# capacitance matrix is written as dQi/dVj, and a device that runs with drain and source exchanged reports its
+# conductances and matrix in that exchanged frame, while its junctions stay with their terminals. The matrix holds
+# no gate overlap, so the overlaps come from the model's parameters per width (cf, the outer fringe, is added to
+# each side as BSIM4 does) times the instance's width.
+OPERATING_POINT = {
+    "device": "m.{path}.m{model}",
+    "parameters": {"gm": "gm", "gmbs": "gmbs", "gds": "gds", "vds": "vds", "drain_junction": "capbd",
+                   "source_junction": "capbs", "width": "w", **{f"c{row}{column}": f"c{row}{column}" for row in "gdsb" for column in "gdsb"}},
+    "matrix_sign": 1,
+    "reversed_frame": True,
+    "overlaps_per_width": {"gate_source_overlap": ("cgso", "cf"), "gate_drain_overlap": ("cgdo", "cf")},
+}
