@@ -6,8 +6,9 @@ SKY130_CONFIGS = signoff/tau_lpf_sky130.toml signoff/geode_sky130.toml
 
 # Take the package from this tree even where another checkout was installed last
 export PYTHONPATH := $(CURDIR)
+comma := ,
 
-.PHONY: all install cells checks pictures test clean
+.PHONY: all install cells checks pictures symbolic test clean
 
 all: install cells
 
@@ -47,6 +48,15 @@ checks: all
 pictures: all
 	$(PYTHON) tools/render.py $(BUILD)/sky130/gds/tau_cell.gds doc/tau_cell.png --width 1400 --height 520
 	$(PYTHON) tools/render.py $(BUILD)/sky130/gds/tau_lpf.gds designs/tau_lpf/tau_lpf.png --width 1400 --height 920
+
+# the symbolic study of one Tau Cell against .ac on both kits, and its tables
+SYMBOLIC = signoff sim $(1) symbolic --corner $(2) --samples 0 -j 2 $(3) --out $(BUILD)/symbolic/$(4)
+symbolic: all
+	rm -rf $(BUILD)/symbolic
+	$(call SYMBOLIC,signoff/tau_lpf_sky130.toml,tt$(comma)fast_cold,--schematic,sky130_schematic)
+	$(call SYMBOLIC,signoff/tau_lpf_sky130.toml,tt$(comma)fast_cold,,sky130_extracted)
+	$(call SYMBOLIC,signoff/tau_lpf_sg13g2.toml,tt$(comma)slow_hot,--schematic,sg13g2_schematic)
+	$(PYTHON) designs/tau_lpf/study/symbolic_tables.py $(BUILD)/symbolic doc/symbolic_results.rst
 
 # unit tests, own layout checks, then sign-off on each configuration
 test: all

@@ -87,9 +87,14 @@ says so, and its item stands in ``signoff/pending``.
      - medium
      - A four-terminal device model (gm, gmbs, gds and the capacitance matrix). The pole must agree within 5 %
        and the DC gain within 0.5 dB.
-     - Not built yet. The study's comparison with ``.ac`` and a test on a hand-solved circuit. The study deck
-       ``designs/tau_lpf/study/pole.sp`` already measures gms and C_X at X1 by injection, with a test on a
-       hand-solved RC circuit, and puts the pole of the SKY130 cell within 3.4 % of gms / C_X at every corner.
+     - The symbolic study (``doc/symbolic_study.rst``, ``make symbolic``) builds the nodal equations of one Tau
+       Cell with four-terminal devices from ngspice operating points, the gate overlaps included. Its pole reads
+       within 1.1 % of ``.ac`` and its DC gain within 0.0004 dB at 47 nA, 0.5 uA and 6.4 uA, at tt and at the
+       worst gain_dcin corner, on both schematics and the extracted SKY130 cell. ``tests/test_symbolic.py``
+       holds the analysis to hand-solved circuits (a diode and mirror with a capacitor, a common-source stage
+       with gds, a degenerated stage with gmbs). The pole moves 0.87 % for 1 % of gm2 and 0.17 % for 1 % of
+       gmbs2 on SKY130. The study deck ``designs/tau_lpf/study/pole.sp`` measures gms and C_X at X1 by
+       injection, and puts the pole of the SKY130 cell within 3.4 % of gms / C_X at every corner.
    * - DR7
      - LU.b cannot catch the deleted substrate ring around the quad, because the neighbouring rings stay within
        20 um of every N+ point.

@@ -74,15 +74,35 @@ def flatten(text, top, instance, nets, models):
     less a trailing _N, so that the units of one device share it (XM2_3 gives M2). A MOS placed in the top
     itself, as in an extracted netlist, has no name.
     """
+    devices, _ = walk(text, top, instance, nets, models)
+    if not devices:
+        raise SymbolicError(f"{top} holds no MOS of the models {', '.join(sorted(models))}")
+    return devices
+
+
+def capacitors(text, top, instance, nets, models):
+    """Every capacitor element under the subcircuit top as (net, net, value in F), such as an extraction's wiring."""
+    return walk(text, top, instance, nets, models)[1]
+
+
+def walk(text, top, instance, nets, models):
+    """The MOS devices and the capacitor elements under the subcircuit top."""
     cells = subcircuits(text)
     if top.lower() not in cells:
         raise SymbolicError(f"the netlist has no subcircuit {top}")
-    devices = []
+    devices, found = [], []
 
-    def walk(cell, path, joined, placer):
+    def visit(cell, path, joined, placer):
         _, body = cells[cell]
         for words in body:
-            if not words[0].lower().startswith("x"):
+            kind = words[0][0].lower()
+            if kind == "c":
+                if len(words) < 4:
+                    raise SymbolicError(f"{path}.{words[0].lower()}: a capacitor needs two nets and a value")
+                here = [joined.get(node.lower(), f"{path}.{node.lower()}") for node in words[1:3]]
+                found.append((*here, number(words[3], f"{path}.{words[0].lower()}")))
+                continue
+            if kind != "x":
                 continue
             nodes = [word for word in words[1:] if "=" not in word]
             subcircuit, nodes = nodes[-1].lower(), nodes[:-1]
@@ -97,17 +117,15 @@ def flatten(text, top, instance, nets, models):
                 inner = cells[subcircuit][0]
                 if len(inner) != len(here):
                     raise SymbolicError(f"{where}: {subcircuit} has {len(inner)} ports, not {len(here)}")
-                walk(subcircuit, where, dict(zip(inner, here)), words[0])
+                visit(subcircuit, where, dict(zip(inner, here)), words[0])
             else:
                 raise SymbolicError(f"{where}: no subcircuit or device model {subcircuit}")
 
     ports = cells[top.lower()][0]
     if len(ports) != len(nets):
         raise SymbolicError(f"{top} has {len(ports)} ports, not {len(nets)}")
-    walk(top.lower(), instance.lower(), dict(zip(ports, [net.lower() for net in nets])), None)
-    if not devices:
-        raise SymbolicError(f"{top} holds no MOS of the models {', '.join(sorted(models))}")
-    return devices
+    visit(top.lower(), instance.lower(), dict(zip(ports, [net.lower() for net in nets])), None)
+    return devices, found
 
 
 def named(devices, reference):
@@ -207,12 +225,13 @@ class Group:
     values: dict
 
 
-def groups(devices, point, sign, reversed_frame, polarity):
+def groups(devices, point, sign, reversed_frame):
     """The devices summed by name, each oriented so that its source is the source of its operating point.
 
-    polarity maps each model to +1 (NMOS) or -1 (PMOS). sign is +1 where the kit writes the capacitance matrix as dQi/dVj and -1 where it writes its off-diagonal
-    terms as -dQi/dVj. Where reversed_frame is set, a device that runs with drain and source exchanged (vds
-    against its polarity) reports its conductances and matrix with them exchanged, as BSIM4 in ngspice does.
+    sign is +1 where the kit writes the capacitance matrix as dQi/dVj and -1 where it writes its off-diagonal
+    terms as -dQi/dVj. Where reversed_frame is set, a device that runs with drain and source exchanged reports
+    a negative vds (the polarity taken out) and its conductances and matrix in the exchanged frame, as BSIM4 in
+    ngspice does, while its junctions and overlaps stay with their own terminals.
     """
     found = {}
     for device in devices:
@@ -220,19 +239,19 @@ def groups(devices, point, sign, reversed_frame, polarity):
         nets = dict(zip(TERMINALS, device.nets))
         matrix = {(row, column): values[f"c{row}{column}"] * (1 if row == column else sign)
                   for row in "gdsb" for column in "gdsb"}
-        for key, (a, b) in OVERLAPS.items():
-            value = values.get(key, 0.0)
-            matrix[(a, a)] += value
-            matrix[(b, b)] += value
-            matrix[(a, b)] -= value
-            matrix[(b, a)] -= value
-        if reversed_frame and values["vds"] * polarity[device.model] < 0:
+        junctions = {key: values[key] for key in JUNCTIONS}
+        overlaps = {key: values.get(key, 0.0) for key in OVERLAPS}
+        if reversed_frame and values["vds"] < 0:
             nets["d"], nets["s"] = nets["s"], nets["d"]
-            swap = {"d": "s", "s": "d", "g": "g", "b": "b"}
-            matrix = {(swap[row], swap[column]): value for (row, column), value in matrix.items()}
-            junctions = {"drain_junction": values["source_junction"], "source_junction": values["drain_junction"]}
-        else:
-            junctions = {key: values[key] for key in JUNCTIONS}
+            junctions = {"drain_junction": junctions["source_junction"],
+                         "source_junction": junctions["drain_junction"]}
+            overlaps = {"gate_source_overlap": overlaps["gate_drain_overlap"],
+                        "gate_drain_overlap": overlaps["gate_source_overlap"]}
+        for key, (a, b) in OVERLAPS.items():
+            matrix[(a, a)] += overlaps[key]
+            matrix[(b, b)] += overlaps[key]
+            matrix[(a, b)] -= overlaps[key]
+            matrix[(b, a)] -= overlaps[key]
         group = found.get(device.name)
         if group is None:
             group = found[device.name] = Group(device.name, nets, {key: 0.0 for key in (*CONDUCTANCES, *JUNCTIONS)})

@@ -129,11 +129,9 @@ def ac_response(path):
     return data[:, 0], data[:, 1]
 
 
-def study(kit, run, devices, reference):
+def study(kit, run, devices, reference, wiring):
     """Per input DC: the expression's pole and DC gain against .ac, and the sensitivities."""
     op = kit.operating_point
-    polarity = {kit.device(kind)["model"]: (1 if kit.device(kind)["well"] is None else -1)
-                for kind in kit.devices if kit.device(kind)["family"] == "mos"}
     capacitance = symbolic.number((run / "capacitor.txt").read_text().split()[1], "capacitor.txt")
     print(f"capacitor_ff = {capacitance * 1e15:.6g}")
     named = symbolic.named(devices, reference) if not all(device.name for device in devices) else devices
@@ -143,9 +141,9 @@ def study(kit, run, devices, reference):
         if "overlaps_per_width" in op:
             point = symbolic.read_overlaps((run / "symbolic.log").read_text(errors="replace"), named,
                                            op["overlaps_per_width"], point, "width")
-        groups = [group for group in symbolic.groups(named, point, op["matrix_sign"], op["reversed_frame"], polarity)
+        groups = [group for group in symbolic.groups(named, point, op["matrix_sign"], op["reversed_frame"])
                   if group.name.upper() != "DUMMY"]
-        found = symbolic.transfer(groups, [("x", "r", capacitance)], HELD, "a", "out")
+        found = symbolic.transfer(groups, [("x", "r", capacitance), *wiring], HELD, "a", "out")
         frequencies, gains = ac_response(run / f"ac_{tag}.txt")
         ac_pole, ac_gain = symbolic.cutoff(frequencies, gains), gains[0]
         expression = 20 * numpy.log10(abs(found.response(frequencies)))
@@ -199,7 +197,9 @@ def main(argv=None):
         reference = symbolic.flatten(schematic.read_text(), "tau_cell", "xcell", PORTS, models)
         print(f"symbolic: {len(devices)} devices in {netlist.name}, corner {os.environ.get('SIGNOFF_CORNER', '')}")
         simulate(run, deck(kit, header, netlist, devices))
-        results = study(kit, run, devices, reference)
+        wiring = symbolic.capacitors(netlist.read_text(), "tau_cell", "xcell", PORTS, models)
+        print(f"symbolic: {len(wiring)} wiring capacitors, {sum(value for *_, value in wiring) * 1e15:.1f} fF")
+        results = study(kit, run, devices, reference, wiring)
     except (BenchError, symbolic.SymbolicError, kits.KitError, OSError) as error:
         print(f"symbolic: {error}", file=sys.stderr)
         return 2

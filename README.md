@@ -167,6 +167,10 @@ A complex vector is written as two columns under one name, and a file written wi
 
 A missing file, an unset `SIGNOFF_DIR`, an empty file, a row that is not all numbers, a value that is not finite or a missing column stops the script with exit code 2 and a message on stderr, and no figure is printed. The script's progress lines hold no `=`, so none of them is read as a figure.
 
+## Symbolic study
+
+`geode/symbolic.py` derives the transfer function of a cell from the netlist that geode writes. It flattens the cell to its MOS devices, reads each device's gm, gmbs, gds, charge matrix, junctions and overlaps from an ngspice operating point (the kit file names them in `OPERATING_POINT`), builds the nodal equations with sympy, every conductance a symbol, and solves them by Cramer's rule. It uses sympy rather than lcapy, because the study needs only sympy's matrices and derivatives, and lcapy would read a netlist written for it rather than the kit's subcircuits. `make symbolic` runs the study of one Tau Cell on both kits and writes `doc/symbolic_results.rst`. `doc/symbolic_study.rst` gives the bench, the comparison with `.ac` and the sensitivities behind equation (7) of the reference paper.
+
 ## Layout
 
 A slot is one MOS unit. Its source strap lies below the diffusion and its drain and gate straps above it, all on met1 across the slot. Every source and drain contact column is covered by met1 along its whole length, with mcons at the kit's pitch, and that met1 runs into its own strap, so no current flows far in li. The second row is mirrored, so both rows face a channel of met1 tracks. Each strap reaches its track through a met2 drop in a lane of its own, so no two drops can meet. The kit file names these roles (`STRAP`, `DROP` and `CUT`), and the tiler draws with them.
