@@ -44,7 +44,7 @@ def test_tau_lpf_sky130():
 def test_tau_lpf_sg13g2():
     kit, cells = read(ROOT / "signoff/tau_lpf_sg13g2.toml")
     assert kit.name == "sg13g2"
-    assert cells == [("tau_lpf", None)]
+    assert cells == [("tau_lpf", None), ("tau_cell", None)]
 
 
 def test_geode_sky130_fills_the_template():

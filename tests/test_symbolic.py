@@ -235,7 +235,7 @@ def test_read_operating_point():
 
 
 def test_read_overlaps():
-    log = (CASES / "overlaps.log").read_text()
+    log = (CASES / "overlaps.txt").read_text()
     per_width = {"gate_source_overlap": ("cgso", "cf"), "gate_drain_overlap": ("cgdo", "cf")}
     point = {"xcell.xm1.xm0": {"width": 2e-6}, "xcell.xm2.xm0": {"width": 5e-6}}
     found = symbolic.read_overlaps(log, OP_DEVICES, per_width, point, "width")
