@@ -157,6 +157,8 @@ Every bench drives IOUT into `out_load`, four units of the interstage PMOS as a 
 
 Every cutoff is taken against the gain at 10 Hz by `tools/bench_post.py`. The margin bench takes VDSsat by a droop criterion: a replica of the device's unit, at the device's VGS and source voltage, is swept in VDS, and VDSsat is the VDS at which its current falls 5 % below its saturation line (the line through its currents at 0.4 V and 0.6 V). The model's `vdsat` is not used, because it reads low in moderate inversion.
 
+The command bench `study/symbolic_bench.py` (`symbolic`, cell `tau_cell`) is the symbolic study of one Tau Cell against `.ac`, run by `make symbolic` and described in `doc/symbolic_study.rst`. Its pole reads within 1.1 % of `.ac` and its DC gain within 0.0004 dB on both kits.
+
 The study deck `study/pole.sp` is a bench of both configurations that no row reads, so `signoff run` skips it. `signoff sim signoff/tau_lpf_sky130.toml pole --corner tt --schematic` runs it. It takes the pole of cell 1 as the −3 dB point of v(X1) against the input, then injects a current into X1 with A and R held at AC to read gms (the conductance at 10 Hz) and C_X (the susceptance at the pole), and drives four MIM units alone for their capacitance. `tools/bench_post.py pole` prints the figures of the table at the top, and a test holds it to a hand-solved RC circuit run through the same control lines.
 
 ## Results

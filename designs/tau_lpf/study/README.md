@@ -116,3 +116,7 @@ Several variants also fail the supply row at the highest setting, which is four 
 `headroom_sky130.sp` (with `headroom_sky130.md`) is the earlier single-device probe of the interstage sum at slow_cold, and `inversion_sky130.sp` the gm/Id of the first mirror units at tt.
 
 `offstate_sg13g2.sp` is the single-device probe of the zero-gate current on SG13G2. `offstate.py` runs it at the corners tt, ff and ss and at three temperatures and writes `offstate_sg13g2.md` with its figures.
+
+`budget.sp` (with `budget.md`, `budget.toml` and its configuration `budget_sky130.toml`) is the tune bench with capacitance added on O1, A2 and IIN, which set the capacitance budget of the input poles. `tune_drawn_sky130.toml` runs the stand-in tune bench alone on the extracted filter.
+
+`symbolic_bench.py` is the bench of the symbolic study of one Tau Cell, and `symbolic_tables.py` writes its tables. `make symbolic` runs both, and the study is described in `doc/symbolic_study.rst`.
