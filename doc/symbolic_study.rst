@@ -51,7 +51,7 @@ written for it, not the kit's subcircuits.
 
 The bounds are 5 % on the pole and 0.5 dB on the DC gain. ``tests/test_symbolic.py`` holds the analysis to a
 diode and mirror with a capacitor (DC gain gm1/gm0 and pole gm0/C), a common-source stage with gds and a
-degenerated stage with gmbs, each solved by hand, which would catch a factor of 2 or a swapped sign, and to the
+degenerated stage with gmbs, each against its closed-form answer, which would catch a factor of 2 or a swapped sign, and to the
 bounds just past each side in both directions. It also holds a missing, garbled or short operating-point file,
 a device missing from the log of model parameters, and a netlist that does not match, to failures.
 

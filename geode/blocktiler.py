@@ -50,8 +50,9 @@ class BlockLayout:
     Rows go from the floorplan's first (the top) down, each from the left, with cells bottom-aligned at the
     n-well space from each other. Every instance port is joined at an exit of its cell, on the edge facing the
     channel nearest the net's other ports. In a channel each net has one trunk of the strap metal, reached from
-    the exits by branches of the drop metal. A net in more than one channel, and every port of the block, has a
-    spine of the drop metal in the column at the left, which carries a port to both edges of the block.
+    the exits by branches of the drop metal. A net whose channels lie above and below rows that hold a cell of it
+    passes through those cells on their exit lines. Any other net in more than one channel, and every port of the
+    block, has a spine of the drop metal in the column at the left, which carries a port to both edges.
     """
 
     def __init__(self, block, cells):

@@ -37,7 +37,7 @@ def terminals(text, net, polarity="n"):
     return [sum(device.sizes[kind + side] for device, side in sides) for kind in "ap"]
 
 
-# hand-made netlists
+# netlists of the cases
 
 def test_lumps_are_shared_out(tmp_path):
     output = tmp_path / "lumped.spice"
@@ -130,3 +130,15 @@ def test_replica_carries_its_drawn_diffusion(tmp_path):
     assert 2 * len(fingers) == regions.count()
     for sizes in fingers:
         assert sizes == pytest.approx(unit, rel=TOLERANCE)
+
+
+@pytest.mark.parametrize("share, passes", [(1.0009, True), (1.0011, False), (0.9991, True), (0.9989, False)])
+def test_lump_within_its_tolerance(tmp_path, share, passes):
+    # two fingers whose drains and sources as drawn must come to the lump within 0.1 %
+    netlist, output = tmp_path / "two.spice", tmp_path / "out.spice"
+    first = f"X0 PB VSS PB VSS sky130_fd_pr__nfet_01v8 ad=0.56 pd=4.56 as={2.24 * share:.6f} ps={18.24 * share:.6f} w=2 l=1"
+    second = "X1 PB VSS PB VSS sky130_fd_pr__nfet_01v8 ad=0.56 pd=4.56 as=0 ps=0 w=2 l=1"
+    netlist.write_text(f"* two fingers\n.subckt two PB VSS\n{first}\n{second}\n.ends two\n")
+    done = run_tool(netlist, output, "--expect", "pb")
+    assert (done.returncode == 0) == passes
+    assert output.exists() == passes

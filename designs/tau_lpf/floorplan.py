@@ -2,7 +2,6 @@
 
 import argparse
 import pathlib
-import re
 import sys
 
 import klayout.db as db
@@ -12,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import cells  # noqa: E402
+from sizes import marked  # noqa: E402
 from geode import blocktiler, tiler  # noqa: E402
 from geode.block import Block  # noqa: E402
 
@@ -66,8 +66,7 @@ def table(kit):
 
 def written(text, kit):
     """The table under the kit's mark in text, or None."""
-    found = re.search(re.escape(MARK.format(kit=kit)) + r"\n(\|.*\n?)+", text)
-    return found[0].rstrip("\n") if found else None
+    return marked(text, MARK.format(kit=kit))
 
 
 def main():

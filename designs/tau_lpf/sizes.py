@@ -63,7 +63,12 @@ def table(kit):
 
 def written(text, kit):
     """The table under the kit's mark in text, or None."""
-    found = re.search(re.escape(MARK.format(kit=kit)) + r"\n(\|.*\n?)+", text)
+    return marked(text, MARK.format(kit=kit))
+
+
+def marked(text, mark):
+    """The mark's line and the table right under it in text, or None."""
+    found = re.search(re.escape(mark) + r"\n(\|.*\n?)+", text)
     return found[0].rstrip("\n") if found else None
 
 

@@ -5,8 +5,6 @@ import json
 import math
 import os
 import pathlib
-import re
-import subprocess
 import sys
 
 import numpy
@@ -15,11 +13,13 @@ import sympy
 ROOT = pathlib.Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "designs" / "tau_lpf"))
+sys.path.insert(0, str(ROOT / "designs" / "tau_lpf" / "benches"))
 
 from geode import kit as kits  # noqa: E402
 from geode import symbolic  # noqa: E402
 
 import cells  # noqa: E402
+from command import BenchError, given, simulate  # noqa: E402
 
 # Input DC of each run, as the dcin bench's ends and the cutoff benches' middle
 INPUTS = {"47n": 47e-9, "0u5": 0.5e-6, "6u4": 6.4e-6}
@@ -30,19 +30,6 @@ BIAS = {"sky130": {"vr": 0.23, "out_drop": 0.7}, "sg13g2": {"vr": 0.22, "out_dro
 PORTS = ("a", "b", "r", "x", "out", "vdd", "0")
 HELD = ("r", "out", "vdd", "0")
 FREQUENCIES = "ac dec 100 100 1g"
-FAILED = re.compile(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such (command|vector)|"
-                    r"undefined parameter|could not find|unknown subckt")
-
-
-class BenchError(Exception):
-    pass
-
-
-def given(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set: run this bench through signoff sim")
-    return pathlib.Path(value)
 
 
 def deck(kit, header, netlist, devices):
@@ -97,24 +84,6 @@ def deck(kit, header, netlist, devices):
         lines += [FREQUENCIES, "let gain = db(i(Vout))", f"wrdata ac_{tag}.txt gain"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def simulate(run, text):
-    path = run / "symbolic.sp"
-    path.write_text(text)
-    init = given("SPICE_USERINIT_DIR") / ".spiceinit"
-    if not init.is_file():
-        raise BenchError(f"no start-up file at {init}")
-    start = [line for line in init.read_text().splitlines() if not re.match(r"\s*set\s+num_threads\b", line)]
-    (run / ".spiceinit").write_text("\n".join(["set num_threads=1", *start]) + "\n")
-    log = run / "symbolic.log"
-    print(f"symbolic: running ngspice on {path}", flush=True)
-    with log.open("w") as output:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=run, stdout=output, stderr=subprocess.STDOUT,
-                              env=os.environ | {"SPICE_USERINIT_DIR": str(run)})
-    failures = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAILED.search(line)]
-    if done.returncode != 0 or failures:
-        raise BenchError(f"ngspice exited with {done.returncode}, first errors {failures[:3]}; see {log}")
 
 
 def ac_response(path):
@@ -196,7 +165,7 @@ def main(argv=None):
         schematic = ROOT / "build" / kit.name / "spice" / "tau_cell.spice"
         reference = symbolic.flatten(schematic.read_text(), "tau_cell", "xcell", PORTS, models)
         print(f"symbolic: {len(devices)} devices in {netlist.name}, corner {os.environ.get('SIGNOFF_CORNER', '')}")
-        simulate(run, deck(kit, header, netlist, devices))
+        simulate(run, deck(kit, header, netlist, devices), "symbolic")
         wiring = symbolic.capacitors(netlist.read_text(), "tau_cell", "xcell", PORTS, models)
         print(f"symbolic: {len(wiring)} wiring capacitors, {sum(value for *_, value in wiring) * 1e15:.1f} fF")
         results = study(kit, run, devices, reference, wiring)

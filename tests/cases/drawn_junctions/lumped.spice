@@ -1,4 +1,4 @@
-* lumped, written by hand in the form of Magic's netlists
+* lumped, written in the form of Magic's netlists
 .subckt lumped PB X1 IBIAS VDD VSS
 X0 PB VSS PB VSS sky130_fd_pr__nfet_01v8 ad=0.56 pd=4.56 as=5.04 ps=38.8 w=2 l=1
 X1 PB VSS PB VSS sky130_fd_pr__nfet_01v8 ad=0.56 pd=4.56 as=0 ps=0 w=2 l=1

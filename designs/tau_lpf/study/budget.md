@@ -8,7 +8,7 @@ How much wiring capacitance may the layout add to O1, A2 and IIN before tune_hig
 
 The deck runs the 1 MHz setting, the lowest setting and the highest setting, and writes `tune_ref.txt`, `tune_low.txt` and `tune_high.txt` as the tune bench does. The lowest setting stays in because the tune post reads all three files. The deck also writes the 1 MHz curve as `ac.txt`, so that the ac post prints the reference cutoff `fc_hz` by the same method as the ac bench. The post is therefore `python3 tools/bench_post.py tune && python3 tools/bench_post.py ac`, which prints `fc_min_hz`, `fc_max_hz` (the figure of tune_high), `fc_hz` and `gain_10hz_db`.
 
-Before the first sweep the deck prints the capacitance that ngspice holds on each added capacitor (`added_o1_ff` and the others) and the DC of O1 and A2 (`o1_dc_v`, `a2_dc_v`). Check these lines when you change a node name. ngspice connects a top-level element to an inner net written `xdut.o1`. This was checked by hand with `ngspice -b` on a two-level deck, where a resistor from `xdut.mid` to ground pulled the divider's middle node from 0.5 V to 0.333 V. A misspelt name, however, makes a new node without any message, and that resistor then left the middle node at 0.5 V. That scratch deck is not kept.
+Before the first sweep the deck prints the capacitance that ngspice holds on each added capacitor (`added_o1_ff` and the others) and the DC of O1 and A2 (`o1_dc_v`, `a2_dc_v`). Check these lines when you change a node name. ngspice connects a top-level element to an inner net written `xdut.o1`. On a two-level deck run with `ngspice -b`, a resistor from `xdut.mid` to ground pulled the divider's middle node from 0.5 V to 0.333 V. A misspelt name, however, makes a new node without any message, and that resistor then left the middle node at 0.5 V. That scratch deck is not kept.
 
 `budget_sky130.toml` includes the SKY130 limits and lists only the cell `tau_lpf`, with its layout, and the bench `budget`. It reads the netlist and layout that `make cells` writes under `build/sky130`. Without `--schematic`, `signoff sim` runs the bench on the extracted filter. No row of the limits reads the bench `budget`, so `signoff sim` runs it as a bench without a row, and the configuration needs none of the project's other benches.
 
