@@ -57,12 +57,12 @@ class BlockLayout:
 
     def __init__(self, block, cells):
         self.block, self.kit = block, block.technology
-        kit, k = self.kit, self.kit.nm
-        self.width = k("via.1a") + 2 * k("via.5a")
-        self.space = max(k("m1.2"), k("m2.2"))
+        kit, k = self.kit, self.kit.role_nm
+        self.width = k("strap_cut") + 2 * k("strap_cut_enclosure")
+        self.space = max(k("strap_space"), k("drop_space"))
         self.pitch = self.width + self.space
-        self.reach = k("via.1a") // 2 + k("m2.5")
-        self.gap = k("nwell.2a")
+        self.reach = k("strap_cut") // 2 + k("drop_cut_enclosure")
+        self.gap = k("cell_space")
 
         # cells of each row
         self.rows = []
@@ -243,7 +243,7 @@ class BlockLayout:
             cell.shapes(layout.layer(*kit.layers[layer])).insert(db.Box(x1, y1, x2, y2).transformed(scale))
 
         def cut(x, y):
-            half = kit.nm("via.1a") // 2
+            half = kit.role_nm("strap_cut") // 2
             box(kit.cut, x - half, y - half, x + half, y + half)
 
         half = self.width // 2
@@ -280,7 +280,7 @@ class BlockLayout:
                 for y in (half, self.top - half):
                     label(cell, layout, kit, kit.drop, net, x, y, self.width)
 
-        box(kit.layer_roles["boundary"], 0, 0, self.right, self.top)
+        box(kit.layer_name("boundary"), 0, 0, self.right, self.top)
         return cell
 
     def placement(self):
@@ -301,8 +301,9 @@ def tile(block, layout=None):
         raise DescriptionError(f"{block!r} is not a Block")
     block.check()
     kit = block.technology
-    if not kit.drawn:
-        raise NotDrawn(f"{block.name}: kit {kit.name} has no drawing rules yet, so its cells are netlisted only")
+    if not kit.draws("mos"):
+        raise NotDrawn(f"{block.name}: kit {kit.name} has no drawing layers for MOS arrays yet, so its cells are "
+                       "netlisted only")
     layout = layout if layout is not None else db.Layout()
 
     # cells below, each drawn once

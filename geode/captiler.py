@@ -173,7 +173,7 @@ class MimArrayLayout:
         for net in array.ports:
             x = next(x for name, x, edge in self.exits if name == net and edge == "bottom")
             label(cell, layout, kit, kit.drop, net, x, outline.bottom + pad // 2, pad)
-        put(kit.layer_roles["boundary"], outline)
+        put(kit.layer_name("boundary"), outline)
         if (cell.bbox().transformed(scale.inverted()) + outline) != outline:
             raise DescriptionError(f"{array.name}: a shape lies outside the outline {outline}")
         return cell
@@ -191,8 +191,9 @@ def tile(array, layout=None):
     """Draw the capacitor array as a top cell of its own name; returns (layout, cell, placement)."""
     array.check()
     kit = array.technology
-    if not kit.drawn:
-        raise NotDrawn(f"{array.name}: kit {kit.name} has no drawing rules yet, so its cells are netlisted only")
+    if not kit.draws("mim"):
+        raise NotDrawn(f"{array.name}: kit {kit.name} has no drawing layers for MIM arrays yet, so its arrays are "
+                       "netlisted only")
     layout = layout if layout is not None else db.Layout()
     drawing = MimArrayLayout(array)
 

@@ -39,6 +39,10 @@ class MosUnit:
         if self.w < device["wmin"] or self.l < device["lmin"]:
             raise DescriptionError(f"{device['model']} needs W >= {device['wmin']} and L >= {device['lmin']} um, "
                                    f"not W={self.w} L={self.l}")
+        least = kit.role("contact") + 2 * kit.role("diffusion_end_enclosure")
+        if self.w < least - 1e-9:
+            raise DescriptionError(f"the MOS unit draws a contact across W, so {device['model']} needs W >= "
+                                   f"{least:g} um, not W={self.w}")
         on_grid(kit, W=self.w, L=self.l)
 
     def describe(self):
@@ -152,9 +156,9 @@ def area(value):
 def region(kit):
     """Length in nm of a source or drain region along the channel: room for a contact between two gates, or at
     an end of the diffusion."""
-    contact, to_gate = kit.nm(kit.role("contact")), kit.nm(kit.role("contact_to_gate"))
-    return max(2 * to_gate + contact, kit.nm(kit.role("diffusion_enclosure")) + contact + to_gate,
-               kit.nm(kit.role("diffusion_past_gate")))
+    contact, to_gate = kit.role_nm("contact"), kit.role_nm("contact_to_gate")
+    return max(2 * to_gate + contact, kit.role_nm("diffusion_enclosure") + contact + to_gate,
+               kit.role_nm("diffusion_past_gate"))
 
 
 def whole(value):
@@ -165,43 +169,53 @@ def whole(value):
 class MosLayout:
     """The drawn unit in nm. Sources and drains alternate, sources at both ends for an even finger count.
 
-    From the bottom: source strap, diffusion, drain strap, gate strap. Every strap is met1 across the whole frame,
-    so that the tiler can drop met2 to it anywhere along the slot. Each source and drain contact column has met1
-    over its whole length, joined to its own strap, so no current runs far in li.
+    From the bottom: source strap, diffusion, drain strap, gate strap. Every strap is of the strap metal across the
+    whole frame, so that the tiler can drop to it anywhere along the slot. Each source and drain contact column has
+    strap metal over its whole length, joined to its own strap, so no current runs far in a local interconnect.
+    Where the kit has one (li on SKY130), contacts land on it and a second row of cuts reaches the strap metal;
+    otherwise the strap metal lies on the contacts.
     """
 
     lanes = 6
 
     def __init__(self, unit, kit):
         self.unit, self.kit = unit, kit
-        k = kit.nm
+        k, role = kit.nm, self.role
         self.width = k(unit.w)
         self.length = k(unit.l)
-        contact = k("licon.1")
+        contact = role("contact")
         self.region = region(kit)
         self.diff_width = 2 * self.region + unit.fingers * self.length + (unit.fingers - 1) * self.region
-        self.strap = k("via.1a") + 2 * k("via.5a")
-        self.lane_pitch = k("m2.5") * 2 + k("via.1a") + k("m2.2")
-        self.margin = k("m1.2") // 2 + kit.grid
+        self.strap = role("strap_cut") + 2 * role("strap_cut_enclosure")
+        self.lane_pitch = role("drop_cut_enclosure") * 2 + role("strap_cut") + role("drop_space")
+        self.margin = role("strap_space") // 2 + kit.grid
 
-        # frame in x: the diffusion centred, room for every lane's via inside the straps
-        edge = self.margin + k("via.5a") + k("via.1a") // 2
-        self.pitch = max(self.diff_width + k("difftap.3") + 2 * k("poly.4"),
-                         (self.lanes - 1) * self.lane_pitch + 2 * edge)
+        # frame in x: the diffusion centred inside its implant, room for every lane's via inside the straps, and
+        # a lane's pitch between the lanes of two slots
+        edge = self.margin + role("strap_cut_enclosure") + role("strap_cut") // 2
+        self.pitch = max(self.diff_width + role("diffusion_space") + 2 * role("gate_to_diffusion"),
+                         self.diff_width + 2 * role("implant_enclosure"),
+                         (self.lanes - 1) * self.lane_pitch + 2 * edge, self.lanes * self.lane_pitch)
         self.pitch = 2 * kit.grid * -(-self.pitch // (2 * kit.grid))
         self.x0 = (self.pitch - self.diff_width) // 2
 
         # straps in y, the diffusion from 0 to width
-        mcon_gap = max(k("poly.8") + k("m1.2"), k("li.3"))
-        self.source_y = (-mcon_gap - self.strap, -mcon_gap)
-        self.drain_y = (self.width + mcon_gap, self.width + mcon_gap + self.strap)
-        gate_bottom = self.drain_y[1] + k("m1.2") + 2 * kit.grid
-        self.poly_strap = contact + 2 * k("licon.8a")
+        gap = role("gate_endcap") + role("strap_space")
+        if kit.has("local"):
+            gap = max(gap, role("local_space"))
+        self.source_y = (-gap - self.strap, -gap)
+        self.drain_y = (self.width + gap, self.width + gap + self.strap)
+        gate_bottom = self.drain_y[1] + role("strap_space") + 2 * kit.grid
+        self.poly_strap = contact + 2 * role("gate_contact_enclosure")
         self.gate_y = (gate_bottom, gate_bottom + self.strap)
         self.poly_y = (gate_bottom, gate_bottom + self.poly_strap)
         self.bottom = self.source_y[0] - self.margin
         self.top = max(self.gate_y[1], self.poly_y[1]) + self.margin
         self.height = self.top - self.bottom
+
+    def role(self, name):
+        """A drawing role of the unit's device kind, in nm."""
+        return self.kit.role_nm(name, self.unit.kind)
 
     def lane_x(self, lane):
         return self.kit.snap(self.pitch // 2 + round((lane - (self.lanes - 1) / 2) * self.lane_pitch))
@@ -222,88 +236,102 @@ class MosLayout:
         return self.x0 + self.diff_width // 2, self.width // 2
 
     def draw(self, layout, name):
-        kit, k = self.kit, self.kit.nm
+        kit, role = self.kit, self.role
         cell = layout.create_cell(name)
         device = kit.device(self.unit.kind)
         scale = kit.to_layout(layout)
+        local = kit.has("local")
+        layer = kit.layer_name
 
-        def box(layer, x1, y1, x2, y2):
-            cell.shapes(layout.layer(*kit.layers[layer])).insert(db.Box(x1, y1, x2, y2).transformed(scale))
+        def box(name, x1, y1, x2, y2):
+            cell.shapes(layout.layer(*kit.layers[name])).insert(db.Box(x1, y1, x2, y2).transformed(scale))
 
-        contact, half = k("licon.1"), k("licon.1") // 2
+        contact, half = role("contact"), role("contact") // 2
 
         # diffusion and implant
-        box("diff", self.x0, 0, self.x0 + self.diff_width, self.width)
-        box(device["implant"], 0, self.bottom, self.pitch, self.top)
+        box(layer("diffusion"), self.x0, 0, self.x0 + self.diff_width, self.width)
+        if device["implant"]:
+            box(device["implant"], 0, self.bottom, self.pitch, self.top)
 
         # gates and the poly strap
         fingers = self.fingers_x()
         for x in fingers:
-            box("poly", x, -k("poly.8"), x + self.length, self.poly_y[1])
+            box(layer("gate"), x, -role("gate_endcap"), x + self.length, self.poly_y[1])
         poly_left, poly_right = fingers[0], fingers[-1] + self.length
         if poly_right - poly_left < self.poly_strap:
             grow = (self.poly_strap - (poly_right - poly_left) + 2 * kit.grid - 1) // (2 * kit.grid) * kit.grid
             poly_left, poly_right = poly_left - grow, poly_right + grow
-        box("poly", poly_left, self.poly_y[0], poly_right, self.poly_y[1])
+        box(layer("gate"), poly_left, self.poly_y[0], poly_right, self.poly_y[1])
 
-        # poly contacts under npc, li and met1 gate strap
-        pitch = contact + k("licon.2")
-        inner = poly_right - poly_left - 2 * k("licon.8a")
+        # poly contacts, under their implant where the kit has one, and the gate strap
+        pitch = contact + role("contact_space")
+        enclosure = role("gate_contact_enclosure")
+        inner = poly_right - poly_left - 2 * enclosure
         count = max(1, (inner - contact) // pitch + 1)
         start = poly_left + (poly_right - poly_left - (count - 1) * pitch - contact) // 2
         start = kit.snap(start)
-        y1 = self.poly_y[0] + k("licon.8a")
+        y1 = self.poly_y[0] + enclosure
         for i in range(count):
-            box("licon", start + i * pitch, y1, start + i * pitch + contact, y1 + contact)
+            box(layer("contact"), start + i * pitch, y1, start + i * pitch + contact, y1 + contact)
         last = start + (count - 1) * pitch + contact
-        box("npc", start - k("licon.15"), y1 - k("licon.15"), last + k("licon.15"), y1 + contact + k("licon.15"))
-        li_left, li_right = start - k("li.5"), last + k("li.5")
-        box("li", li_left, y1, li_right, y1 + contact)
-        self._mcons(box, li_left, li_right, y1)
+        if kit.has("gate_contact_implant"):
+            grow = role("gate_contact_implant_enclosure")
+            box(layer("gate_contact_implant"), start - grow, y1 - grow, last + grow, y1 + contact + grow)
+        if local:
+            local_left, local_right = start - role("local_end_enclosure"), last + role("local_end_enclosure")
+            box(layer("local"), local_left, y1, local_right, y1 + contact)
+            self._cuts(box, local_left, local_right, y1)
         box(kit.strap, self.margin, self.gate_y[0], self.pitch - self.margin, self.gate_y[1])
 
-        # source and drain contacts under li
-        rows = max(1, (self.width - 2 * k("licon.5c") - contact) // pitch + 1)
+        # source and drain contacts, with a local interconnect column over each where the kit has one
+        rows = max(1, (self.width - 2 * role("diffusion_end_enclosure") - contact) // pitch + 1)
         y0 = kit.snap((self.width - (rows - 1) * pitch - contact) // 2)
-        li_low, li_high = self._li_ends(y0, y0 + (rows - 1) * pitch + contact)
+        low, high = y0, y0 + (rows - 1) * pitch + contact
+        if local:
+            low, high = self._local_ends(low, high)
         for x, _ in self.regions_x():
             for j in range(rows):
-                box("licon", x - half, y0 + j * pitch, x + half, y0 + j * pitch + contact)
-            box("li", x - half, li_low, x + half, li_high)
+                box(layer("contact"), x - half, y0 + j * pitch, x + half, y0 + j * pitch + contact)
+            if local:
+                box(layer("local"), x - half, low, x + half, high)
 
-        # mcons along each column, met1 over it to its own strap
-        size = k("ct.1")
-        column = max(size + 2 * k("m1.4"), k("m1.1")) // 2
-        starts = self._spread(li_low, li_high)
+        # cuts up to the strap metal along each column, the strap metal over it to its own strap
+        size = role("strap_contact")
+        column = max(size + 2 * role("strap_contact_enclosure"), role("strap_width")) // 2
+        starts = self._spread(low, high) if local else [y0 + j * pitch for j in range(rows)]
         for x, is_source in self.regions_x():
-            for y in starts:
-                box("mcon", x - size // 2, y, x + size // 2, y + size)
+            if local:
+                for y in starts:
+                    box(layer("local_contact"), x - size // 2, y, x + size // 2, y + size)
             if is_source:
-                box(kit.strap, x - column, self.source_y[0], x + column, starts[-1] + size + k("m1.5"))
+                box(kit.strap, x - column, self.source_y[0], x + column,
+                    starts[-1] + size + role("strap_contact_end_enclosure"))
             else:
-                box(kit.strap, x - column, starts[0] - k("m1.5"), x + column, self.drain_y[1])
+                box(kit.strap, x - column, starts[0] - role("strap_contact_end_enclosure"), x + column,
+                    self.drain_y[1])
         for low, high in (self.source_y, self.drain_y):
             box(kit.strap, self.margin, low, self.pitch - self.margin, high)
         return cell
 
-    def _li_ends(self, low, high):
-        """Ends of a contact column's li, grown evenly where the column alone is under the minimum area."""
-        k, grid = self.kit.nm, self.kit.grid
-        low, high = low - k("li.5"), high + k("li.5")
-        least = -(-round(self.kit.rules["li.6"] * 1e6) // k("licon.1"))
+    def _local_ends(self, low, high):
+        """Ends of a contact column's local interconnect, grown evenly where the column alone is under its least
+        area."""
+        role, grid = self.role, self.kit.grid
+        low, high = low - role("local_end_enclosure"), high + role("local_end_enclosure")
+        least = -(-round(self.kit.role("local_area") * 1e6) // role("contact"))
         grow = max(0, least - (high - low))
         grow = grid * -(-grow // (2 * grid))
         return low - grow, high + grow
 
     def _spread(self, low, high):
-        """Starts of as many mcons as fit from low to high at the kit's pitch, centred."""
-        k = self.kit.nm
-        size, pitch = k("ct.1"), k("ct.1") + k("ct.2")
+        """Starts of as many cuts to the strap metal as fit from low to high at the kit's pitch, centred."""
+        role = self.role
+        size, pitch = role("strap_contact"), role("strap_contact") + role("strap_contact_space")
         count = max(1, (high - low - size) // pitch + 1)
         start = self.kit.snap(low + (high - low - (count - 1) * pitch - size) // 2)
         return [start + i * pitch for i in range(count)]
 
-    def _mcons(self, box, left, right, y):
-        size = self.kit.nm("ct.1")
+    def _cuts(self, box, left, right, y):
+        size = self.role("strap_contact")
         for x in self._spread(left, right):
-            box("mcon", x, y, x + size, y + size)
+            box(self.kit.layer_name("local_contact"), x, y, x + size, y + size)

@@ -14,49 +14,64 @@ class DrawnRing:
     left: int
     right: int
     outline: db.Box
+    outer: db.Box
 
 
 def width(kit):
-    return kit.nm("licon.1") + 2 * kit.nm("licon.7")
+    return kit.role_nm("contact") + 2 * kit.role_nm("tap_enclosure")
 
 
 def extent(kit, kind, inner):
-    """The ring just outside inner, with the x of its two sides' centres and its outline with implant and well."""
+    """The ring just outside inner, with the x of its two sides' centres and its outline with implant, well and
+    oxide marker."""
     device = kit.device(kind)
     side = width(kit)
     outer = inner.enlarged(side, side)
-    grow = kit.nm("nsd.5")
+    grow = kit.role_nm("implant_enclosure", kind)
     outline = outer.enlarged(grow, grow)
     if device["well"]:
-        enclosure = kit.nm("difftap.10")
+        enclosure = kit.role_nm("well_tap_enclosure", kind)
         outline = outline + outer.enlarged(enclosure, enclosure)
-    return DrawnRing(inner, outer.left + side // 2, outer.right - side // 2, outline)
+    if device.get("oxide"):
+        outline = outline + oxide(kit, kind, outer)
+    return DrawnRing(inner, outer.left + side // 2, outer.right - side // 2, outline, outer)
+
+
+def oxide(kit, kind, outer):
+    """The thick-oxide marker over a ring and all inside it, clear of the ring's diffusion by its enclosure."""
+    enclosure = kit.role_nm("oxide_enclosure", kind)
+    return outer.enlarged(enclosure, enclosure)
 
 
 def draw(cell, layout, kit, kind, inner):
     """A closed tap ring just outside inner: p+ in the substrate around NMOS, n+ in an n-well around PMOS.
 
-    Tap, li and met1 follow the same ring, contacted all round. Returns the ring's extent.
+    The tap and every metal up to the strap metal follow the same ring, contacted all round. Returns the ring's
+    extent.
     """
     device = kit.device(kind)
     scale = kit.to_layout(layout)
     side = width(kit)
     outer = inner.enlarged(side, side)
     ring = db.Region(outer) - db.Region(inner)
+    local = kit.has("local")
 
     def put(layer, shape):
         cell.shapes(layout.layer(*kit.layers[layer])).insert(shape.transformed(scale))
 
-    # tap, li and met1
-    for layer in ("tap", "li", kit.strap):
+    # tap and metals
+    for layer in (kit.layer_name("tap"), *([kit.layer_name("local")] if local else []), kit.strap):
         put(layer, ring)
-    grow = kit.nm("nsd.5")
-    put(device["tap_implant"], db.Region(outer.enlarged(grow, grow)) - db.Region(inner.enlarged(-grow, -grow)))
+    grow = kit.role_nm("implant_enclosure", kind)
+    if device["tap_implant"]:
+        put(device["tap_implant"], db.Region(outer.enlarged(grow, grow)) - db.Region(inner.enlarged(-grow, -grow)))
 
     # contacts along each side, clear of the corners
-    half = kit.nm("licon.1") // 2
-    for cut, space, layer in ((kit.nm("licon.1"), kit.nm("licon.2"), "licon"), (kit.nm("ct.1"), kit.nm("ct.2"), "mcon")):
-        pitch = cut + space
+    cuts = [(kit.role_nm("contact"), kit.role_nm("contact_space"), kit.layer_name("contact"))]
+    if local:
+        cuts.append((kit.role_nm("strap_contact"), kit.role_nm("strap_contact_space"), kit.layer_name("local_contact")))
+    for cut, space, layer in cuts:
+        pitch, half = cut + space, cut // 2
         middle = side // 2
         sides = [(outer.left + side, outer.right - side, outer.bottom + middle, True),
                  (outer.left + side, outer.right - side, outer.top - middle, True),
@@ -71,6 +86,6 @@ def draw(cell, layout, kit, kind, inner):
 
     # n-well under a PMOS ring
     if device["well"]:
-        enclosure = kit.nm("difftap.10")
+        enclosure = kit.role_nm("well_tap_enclosure", kind)
         put(device["well"], db.Region(outer.enlarged(enclosure, enclosure)))
     return extent(kit, kind, inner)

@@ -60,10 +60,11 @@ def tile(primitive, layout=None):
     refuse_undrawn(primitive)
     primitive.check()
     kit, k = primitive.technology, primitive.technology.nm
+    role = kit.role_nm
     layout = layout if layout is not None else db.Layout()
     scale = kit.to_layout(layout)
     unit = primitive.unit.layout(kit)
-    strap, space = unit.strap, k("m1.2")
+    strap, space = unit.strap, role("strap_space")
 
     # channel tracks, from the first row outwards
     nets = primitive.channel()
@@ -103,8 +104,8 @@ def tile(primitive, layout=None):
     inner = db.Box(0, 0, width, height).enlarged(k(rings.GAP), k(rings.GAP))
     ring = rings.extent(kit, primitive.unit.kind, inner)
     outline = ring.outline
-    reach = k("via.1a") // 2 + k("m2.5")
-    exits = route_exits(primitive, unit, tracks, drops, outline, strap, reach, k("m2.2"))
+    reach = role("strap_cut") // 2 + role("drop_cut_enclosure")
+    exits = route_exits(primitive, unit, tracks, drops, outline, strap, reach, role("drop_space"))
 
     # rail exits from the ring's corners, outside every lane
     side = rings.width(kit)
@@ -136,7 +137,7 @@ def tile(primitive, layout=None):
                                                                   scale * trans.disp)))
 
     # drops from each strap to its track, a cut at each end
-    via = k("via.1a")
+    via = role("strap_cut")
     for x, y_strap, y_track, _ in drops:
         low, high = min(y_strap, y_track), max(y_strap, y_track)
         box(kit.drop, x - strap // 2, low - reach, x + strap // 2, high + reach)
@@ -150,6 +151,12 @@ def tile(primitive, layout=None):
 
     rings.draw(top, layout, kit, primitive.unit.kind, inner)
 
+    # thick-oxide marker over the ring and all inside it, one shape a cell
+    oxide = kit.device(primitive.unit.kind).get("oxide")
+    if oxide:
+        marker = rings.oxide(kit, primitive.unit.kind, ring.outer)
+        box(oxide, marker.left, marker.bottom, marker.right, marker.top)
+
     # end dummies' straps into the ring
     half_ring = rings.width(kit) // 2
     for c, y in ties:
@@ -162,15 +169,17 @@ def tile(primitive, layout=None):
         for y in ys:
             box(kit.strap, x1, y - strap // 2, x2, y + strap // 2)
 
-    # exits on the drop metal to the edge, each with its pin there
+    # exits on the drop metal to the edge, each with its pin there, a short one grown inwards to its least area
+    least = kit.grid * -(-round(kit.role("drop_area") * 1e6) // (strap * kit.grid))
     for net, x, edge, y in exits:
         end = outline.top if edge == "top" else outline.bottom
-        box(kit.drop, x - strap // 2, min(y, end) - (reach if end > y else 0), x + strap // 2,
-            max(y, end) + (reach if end < y else 0))
+        low, high = min(y, end) - (reach if end > y else 0), max(y, end) + (reach if end < y else 0)
+        low, high = (min(low, high - least), high) if edge == "top" else (low, max(high, low + least))
+        box(kit.drop, x - strap // 2, low, x + strap // 2, high)
         box(kit.cut, x - via // 2, y - via // 2, x + via // 2, y + via // 2)
         label(top, layout, kit, kit.drop, net, x, end - strap // 2 if edge == "top" else end + strap // 2, strap)
 
-    box(kit.layer_roles["boundary"], outline.left, outline.bottom, outline.right, outline.top)
+    box(kit.layer_name("boundary"), outline.left, outline.bottom, outline.right, outline.top)
     return layout, top, placement
 
 
@@ -251,8 +260,9 @@ def refuse_undrawn(cell):
     if not isinstance(cell, Primitive):
         raise DescriptionError(f"{cell!r} is not a Primitive")
     kit = cell.technology
-    if not kit.drawn:
-        raise NotDrawn(f"{cell.name}: kit {kit.name} has no drawing rules yet, so its cells are netlisted only")
+    if not kit.draws("mos"):
+        raise NotDrawn(f"{cell.name}: kit {kit.name} has no drawing layers for MOS arrays yet, so its cells are "
+                       "netlisted only")
 
 
 def description(*parts):

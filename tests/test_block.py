@@ -152,13 +152,13 @@ def test_build_replaces_views_that_it_no_longer_makes(tmp_path, capsys):
     (tmp_path / "library").mkdir()
     (tmp_path / "library" / "other.spice").write_text("another build's output")
 
-    # the same names on sg13g2, which the tiler does not draw yet
+    # a drawn mirror and a MIM array that the tiler does not draw yet on sg13g2
     sink = mirror("nsink", "sg13g2", MosUnit("nmos", w=2.0, l=1.0, fingers=2), [1, 1])
-    source = mirror("psource", "sg13g2", MosUnit("pmos", w=2.0, l=1.0, fingers=2), [1, 1])
-    build([sink, source], tmp_path)
+    caps = caparray("caps", "sg13g2", MimUnit(5.0, 5.0), [("C", "X", "R", 4)], "R")
+    build([sink, caps], tmp_path)
     print(capsys.readouterr().out)
     written = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*") if path.is_file())
-    assert written == ["library/other.spice", "spice/nsink.spice", "spice/psource.spice"]
+    assert written == ["gds/nsink.gds", "library/other.spice", "spice/caps.spice", "spice/nsink.spice"]
 
 
 def test_build_refuses_two_cells_of_one_name(tmp_path):

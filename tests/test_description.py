@@ -37,8 +37,8 @@ def test_unknown_roles_stop():
         sky130.role_nm("nothing")
     with pytest.raises(kit.KitError, match="names no layer for the role 'nothing'"):
         sky130.layer("nothing")
-    with pytest.raises(kit.KitError, match="sg13g2 names no layer for the role 'tap'"):
-        kit.load("sg13g2").layer("tap")
+    with pytest.raises(kit.KitError, match="sg13g2 names no layer for the role 'local'"):
+        kit.load("sg13g2").layer("local")
 
 
 def test_a_layer_role_on_a_missing_layer_stops(monkeypatch):

@@ -206,10 +206,13 @@ def test_top_cells_other_than_one_fail(tmp_path, count):
 
 def test_kit_without_layers_fails(tmp_path):
     path = draw(tmp_path / "good.gds", "good")
-    message = refused(kits.load("sg13g2"), [("good", path)], rings.InputError)
+    bare = kits.load("sg13g2")
+    bare.layer_roles = {}
+    message = refused(bare, [("good", path)], rings.InputError)
     assert "kit sg13g2 has no drawing layers" in message
-    done = command("--kit", "sg13g2", path)
-    assert done.returncode == 2 and "has no drawing layers" in done.stderr
+    partial = kits.load("sg13g2")
+    del partial.layer_roles["well"]
+    assert "kit sg13g2 names no layer for well" in refused(partial, [("good", path)], rings.InputError)
     assert command("--kit", "nokit", path).returncode == 2
 
 

@@ -164,8 +164,8 @@ def readme_example():
     return re.search(r"```python\n(.*?)```", text, re.S)[1]
 
 
-@pytest.mark.parametrize("kit, layouts", [("sky130", ["nmirror.gds", "quad.gds"]), ("sg13g2", [])])
-def test_readme_example_writes_both_views_or_only_the_netlists(tmp_path, monkeypatch, kit, layouts):
+@pytest.mark.parametrize("kit, layouts", [("sky130", ["nmirror.gds", "quad.gds"]), ("sg13g2", ["nmirror.gds", "quad.gds"])])
+def test_readme_example_writes_both_views_on_either_kit(tmp_path, monkeypatch, kit, layouts):
     monkeypatch.chdir(tmp_path)
     code = readme_example().replace('"sky130"', f'"{kit}"')
     print(f"running the README example on {kit}")

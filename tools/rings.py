@@ -14,6 +14,9 @@ from geode import kit as kits
 
 ROLES = ("diffusion", "tap", "gate", "well", "p_implant", "n_implant")
 
+# Roles that a kit may leave out: without an n implant, n+ is every diffusion outside the p implant (SG13G2)
+OPTIONAL = ("n_implant",)
+
 # Tie ring that each device needs, and the device's own implant
 TIES = {"NMOS": "p-tap", "PMOS": "n-tap"}
 IMPLANTS = {"NMOS": "n_implant", "PMOS": "p_implant"}
@@ -45,6 +48,7 @@ def layers(kit):
             missing.append(role)
     if len(missing) == len(ROLES):
         raise InputError(f"kit {kit.name} has no drawing layers, so its layouts cannot be checked")
+    missing = [role for role in missing if role not in OPTIONAL]
     if missing:
         raise InputError(f"kit {kit.name} names no layer for {', '.join(missing)}")
     return found
@@ -70,6 +74,8 @@ class Rings:
         self.dbu = layout.dbu
 
         def flat(role):
+            if role not in found:
+                return None
             index = layout.find_layer(*found[role])
             return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
 
@@ -83,6 +89,7 @@ class Rings:
             taps = taps.not_interacting(gates)
 
         self.implants = {role: flat(role) for role in ("p_implant", "n_implant")}
+        self.n_plus = self.implants["n_implant"] is None
         self.well = flat("well")
         self.wells = [db.Region(polygon) for polygon in self.well.each()]
         self.rings = [self.ring(polygon) for polygon in taps.each()]
@@ -97,9 +104,16 @@ class Rings:
         kind = None
         if not region.inside(self.implants["p_implant"]).is_empty() and not region.outside(self.well).is_empty():
             kind = "p-tap"
-        elif not region.inside(self.implants["n_implant"]).is_empty() and not region.inside(self.well).is_empty():
+        elif self.implanted(region, "n_implant") and not region.inside(self.well).is_empty():
             kind = "n-tap"
         return Ring(polygon, holes, kind, self.piece(region))
+
+    def implanted(self, region, implant):
+        """Whether region lies wholly under an implant, or for n+ without a layer of its own, wholly off the p
+        implant."""
+        if implant == "n_implant" and self.n_plus:
+            return region.overlapping(self.implants["p_implant"]).is_empty()
+        return not region.inside(self.implants[implant]).is_empty()
 
     def place(self, polygon):
         centre = polygon.bbox().center()
@@ -115,7 +129,9 @@ class Rings:
         else:
             raise RingError(f"MOS diffusion at {self.place(diffusion)} lies partly in the n-well")
         implant = IMPLANTS[device]
-        if region.inside(self.implants[implant]).is_empty():
+        if not self.implanted(region, implant) and implant == "n_implant" and self.n_plus:
+            raise RingError(f"NMOS diffusion at {self.place(diffusion)} lies partly under the p implant")
+        if not self.implanted(region, implant):
             raise RingError(f"{device} diffusion at {self.place(diffusion)} is not wholly covered by the "
                             f"{implant.replace('_', ' ')}")
         return device

@@ -8,6 +8,11 @@ import klayout.db as db
 KITS = {"sky130": "geode.kit.sky130", "sg13g2": "geode.kit.sg13g2"}
 
 
+# Layer roles that a kit must fill before the tiler draws a family of cells
+DRAWN = {"mos": ("diffusion", "tap", "gate", "contact", "well", "p_implant", "boundary"),
+         "mim": ("mim", "boundary")}
+
+
 class KitError(ValueError):
     pass
 
@@ -31,7 +36,6 @@ class Kit:
         self.cut = module.CUT
         self.operating_point = dict(module.OPERATING_POINT)
         self.grid = round(self.rules["grid"] * 1000)
-        self.drawn = bool(self.layers)
 
     def nm(self, rule):
         """A rule, or a length in um, in whole nm on the manufacturing grid (rounded up)."""
@@ -50,11 +54,34 @@ class Kit:
                            f"of kit {self.name}")
         return db.ICplxTrans(0.001 / layout.dbu)
 
-    def role(self, name):
-        """The value in um of the rule that plays a drawing role."""
+    def role(self, name, kind=None):
+        """The value in um of the rule that plays a drawing role, for a device kind where it has its own."""
+        rule = self.rule_of(name, kind)
+        if rule not in self.rules:
+            raise KitError(f"kit {self.name} gives the role '{name}' the rule '{rule}', which it does not have")
+        return self.rules[rule]
+
+    def rule_of(self, name, kind=None):
+        """The name of the rule that plays a drawing role."""
+        own = self.device(kind).get("roles", {}) if kind is not None else {}
+        if name in own:
+            return own[name]
         if name not in self.roles:
             raise KitError(f"kit {self.name} names no rule for the role '{name}'")
-        return self.rules[self.roles[name]]
+        return self.roles[name]
+
+    def draws(self, family):
+        """Whether the kit has every layer that the tiler needs for a family of cells ("mos" or "mim")."""
+        return all(role in self.layer_roles for role in DRAWN[family])
+
+    def has(self, role):
+        """Whether a layer plays that role; a kit leaves out the layers that it does not need."""
+        return role in self.layer_roles
+
+    def layer_name(self, role):
+        """The name of the layer that plays a role."""
+        self.layer(role)
+        return self.layer_roles[role]
 
     def layer(self, role):
         """The (layer, datatype) of the layer that plays a role."""
@@ -65,10 +92,9 @@ class Kit:
                            "which it does not have")
         return self.layers[self.layer_roles[role]]
 
-    def role_nm(self, name):
+    def role_nm(self, name, kind=None):
         """The rule that plays a drawing role, in nm on the grid."""
-        self.role(name)
-        return self.nm(self.roles[name])
+        return self.nm(self.role(name, kind))
 
     def device(self, kind):
         if kind not in self.devices:

@@ -34,6 +34,10 @@ LAYER_ROLES = {
     "diffusion": "diff",      # MOS source and drain
     "tap": "tap",             # bulk ties
     "gate": "poly",
+    "contact": "licon",       # from diffusion, tap and poly to the first metal
+    "local": "li",            # the first metal, under the strap metal
+    "local_contact": "mcon",  # from li to met1
+    "gate_contact_implant": "npc",
     "well": "nwell",
     "p_implant": "psdm",
     "n_implant": "nsdm",
@@ -93,6 +97,7 @@ RULES = {
     "m2.1": 0.14,             # met2 width
     "m2.2": 0.14,             # met2 spacing
     "m2.5": 0.085,            # met2 enclosure of via1, adjacent edges
+    "m2.6": 0.0676,           # met2 minimum area, in um2
     "via2.1a": 0.2,           # via2 size
     "via2.2": 0.2,            # via2 spacing
     "via2.4": 0.04,           # met2 enclosure of via2
@@ -127,10 +132,38 @@ RULES = {
 
 # Drawing roles, each the name of a rule above
 ROLES = {
+    # MOS unit and tap ring
     "contact": "licon.1",
+    "contact_space": "licon.2",
     "contact_to_gate": "licon.11",
     "diffusion_enclosure": "licon.5a",
+    "diffusion_end_enclosure": "licon.5c",
     "diffusion_past_gate": "poly.7",
+    "diffusion_space": "difftap.3",
+    "gate_to_diffusion": "poly.4",
+    "gate_endcap": "poly.8",
+    "gate_contact_enclosure": "licon.8a",
+    "gate_contact_implant_enclosure": "licon.15",
+    "tap_enclosure": "licon.7",
+    "implant_enclosure": "nsd.5",
+    "well_tap_enclosure": "difftap.10",
+    "local_end_enclosure": "li.5",
+    "local_area": "li.6",
+    "local_space": "li.3",
+    # straps, drops and channels
+    "strap_contact": "ct.1",
+    "strap_contact_space": "ct.2",
+    "strap_contact_enclosure": "m1.4",
+    "strap_contact_end_enclosure": "m1.5",
+    "strap_width": "m1.1",
+    "strap_space": "m1.2",
+    "strap_cut": "via.1a",
+    "strap_cut_enclosure": "via.5a",
+    "drop_cut_enclosure": "m2.5",
+    "drop_space": "m2.2",
+    "drop_area": "m2.6",
+    "cell_space": "nwell.2a",
+    # low-threshold implant and MIM array
     "threshold_width": "lvtn.1a",
     "threshold_space": "lvtn.2",
     "threshold_gate_enclosure": "lvtn.4b",
