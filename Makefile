@@ -1,7 +1,7 @@
 # geode-ladder
 PYTHON ?= python3
 BUILD ?= build
-CONFIGS = signoff/tau_lpf_sky130.toml signoff/tau_lpf_sg13g2.toml signoff/geode_sky130.toml
+CONFIGS = signoff/tau_lpf_sky130.toml signoff/tau_lpf_sg13g2.toml signoff/geode_sky130.toml signoff/geode_sg13g2.toml
 SKY130_CONFIGS = signoff/tau_lpf_sky130.toml signoff/geode_sky130.toml
 
 # Take the package from this tree even where another checkout was installed last
@@ -34,6 +34,7 @@ cells:
 	$(PYTHON) designs/tau_lpf/build.py --kit sky130 --out $(BUILD)/sky130
 	$(PYTHON) designs/tau_lpf/build.py --kit sg13g2 --out $(BUILD)/sg13g2
 	$(PYTHON) designs/library/build.py --kit sky130 --out $(BUILD)/sky130/library
+	$(PYTHON) designs/library/build.py --kit sg13g2 --out $(BUILD)/sg13g2/library
 
 # tie rings on every drawn cell, and capm.10 on every SKY130 layout, which the sign-off decks leave out
 define own_checks

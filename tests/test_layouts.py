@@ -9,6 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 from layouts import ConfigError, layouts  # noqa: E402
+from conftest import library_cells  # noqa: E402
 
 FILTER_CELLS = ["tau_quad", "nmirror", "pmirror", "stage", "refmirror", "refsource", "follower_gate", "follower",
                 "shunt", "tau_cascode", "stage_cascode", "tau_caps", "leak_replica", "tau_cell", "regulator",
@@ -53,6 +54,13 @@ def test_geode_sky130_fills_the_template():
     kit, cells = read(ROOT / "signoff/geode_sky130.toml")
     assert kit.name == "sky130"
     assert cells == [(name, ROOT / f"build/sky130/library/gds/{name}.gds") for name in LIBRARY_CELLS]
+
+
+def test_geode_sg13g2_lists_every_library_cell_of_its_kit():
+    kit, cells = read(ROOT / "signoff/geode_sg13g2.toml")
+    assert kit.name == "sg13g2"
+    names = [cell.name for cell in library_cells("sg13g2")]
+    assert cells == [(name, ROOT / f"build/sg13g2/library/gds/{name}.gds") for name in names]
 
 
 def test_relative_path_from_the_root(monkeypatch):

@@ -1,7 +1,13 @@
-"""SG13G2 kit: netlisting and the refusal to tile"""
+"""SG13G2 kit: netlisting, drawing and the thick-oxide marker"""
 
+import json
+import os
+import pathlib
 import re
+import sys
+import xml.etree.ElementTree as ElementTree
 
+import klayout.db as db
 import pytest
 
 from geode import kit, netlist, tiler
@@ -9,6 +15,61 @@ from geode.build import build
 from geode.caparray import caparray
 from geode.device import DescriptionError, MimUnit, MosUnit
 from geode.mirror import mirror
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+import rings  # noqa: E402
+from conftest import cells, library_cells  # noqa: E402
+
+SG13G2 = kit.load("sg13g2")
+PURPOSES = {"prBoundary": "boundary"}
+
+
+def klayout_tech():
+    """The kit's KLayout folder under PDK_ROOT, or a test failure where it is missing."""
+    folder = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    if not os.environ.get("PDK_ROOT") or not folder.is_dir():
+        pytest.fail("PDK_ROOT does not hold ihp-sg13g2/libs.tech/klayout, so the kit file cannot be compared")
+    return folder
+
+
+def table_value(value):
+    """A value of the PCell tech table in um: a number, or text such as '0.30u'."""
+    if isinstance(value, str):
+        return float(value.rstrip("u"))
+    return float(value)
+
+
+def test_rules_are_the_values_of_the_kits_tech_table():
+    table = json.loads((klayout_tech() / "python/sg13g2_pycell_lib/sg13g2_tech.json").read_text())["techParams"]
+    missing = [name for name in SG13G2.rules if name not in table]
+    assert not missing, f"rules that the tech table does not name: {missing}"
+    for name, value in SG13G2.rules.items():
+        print(f"{name}: {value} against {table[name]}")
+        assert table_value(table[name]) == pytest.approx(value, abs=1e-9), name
+
+
+def test_every_role_names_a_rule_of_the_kit():
+    for role in SG13G2.roles:
+        SG13G2.role(role)
+    for kind in ("nmos_hv", "pmos_hv"):
+        assert SG13G2.rule_of("well_tap_enclosure", kind) == "NW_e1"
+    assert SG13G2.rule_of("well_tap_enclosure", "pmos") == "NW_e"
+
+
+def test_layers_are_the_kits_layer_properties():
+    tree = ElementTree.parse(klayout_tech() / "tech/sg13g2.lyp")
+    found = {}
+    for properties in tree.iter("properties"):
+        name, source = properties.findtext("name"), properties.findtext("source")
+        if name and source and re.fullmatch(r"\d+/\d+(@\d+)?", source):
+            found[name] = tuple(int(part) for part in source.split("@")[0].split("/"))
+    for name, pair in SG13G2.layers.items():
+        assert found[f"{name}.{PURPOSES.get(name, 'drawing')}"] == pair, name
+    for metal in SG13G2.labels:
+        assert found[f"{metal}.text"] == SG13G2.labels[metal]
+        assert found[f"{metal}.pin"] == SG13G2.pins[metal]
 
 
 def test_kit_names_its_models_supply_and_signoff_kit():
@@ -18,8 +79,8 @@ def test_kit_names_its_models_supply_and_signoff_kit():
     assert sg13g2.device("nmos")["model"] == "sg13_lv_nmos"
     assert sg13g2.device("pmos")["model"] == "sg13_lv_pmos"
     assert sg13g2.device("mim")["model"] == "cap_cmim"
-    assert not sg13g2.drawn
-    assert kit.load("sky130").drawn
+    assert sg13g2.draws("mos") and not sg13g2.draws("mim")
+    assert kit.load("sky130").draws("mos") and kit.load("sky130").draws("mim")
 
 
 def test_mos_unit_is_written_in_metres_with_ng():
@@ -47,21 +108,191 @@ def test_mim_unit_line_and_area_just_past_the_largest():
         caparray("caps", "sg13g2", MimUnit(w=75.005, l=75.0), [("C1", "X1", "R", 4)], "R").check()
 
 
-def test_tiling_on_sg13g2_fails_with_a_clear_message():
-    pair = mirror("pair", "sg13g2", MosUnit("nmos", w=2.0, l=1.0), [1, 1])
-    with pytest.raises(tiler.NotDrawn, match="pair: kit sg13g2 has no drawing rules yet, so its cells are "
-                                             "netlisted only"):
-        tiler.tile(pair)
-
-
-def test_build_on_sg13g2_writes_the_netlist_only(tmp_path, capsys):
-    build([mirror("pair", "sg13g2", MosUnit("nmos", w=2.0, l=1.0), [1, 1])], tmp_path)
-    written = [path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*") if path.is_file()]
-    assert written == ["spice/pair.spice"]
-    assert re.search(r"^made pair: netlist only \(pair: kit sg13g2 has no drawing rules yet, so its cells are "
-                     r"netlisted only\), \S+ s$", capsys.readouterr().out, re.M)
-
-
 def test_sky130_netlist_keeps_its_own_units():
     text = netlist.subcircuit(mirror("pair", "sky130", MosUnit("nmos", w=2.0, l=1.0), [1, 1]))
     assert "XM0 D G S B sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1" in text
+
+
+# drawing
+
+def drawn_cells():
+    """Every SG13G2 cell of the filter and the library that the tiler draws, by name."""
+    found = {}
+    for cell in cells("sg13g2") + library_cells("sg13g2"):
+        if cell.name not in ("tau_caps", "tau_lpf"):
+            found.setdefault(cell.name, cell)
+    return found
+
+
+DRAWN = drawn_cells()
+THICK = {"nmos_hv", "pmos_hv"}
+
+
+def primitives():
+    return {name: cell for name, cell in DRAWN.items() if hasattr(cell, "unit")}
+
+
+@pytest.fixture(scope="module")
+def sg13g2_built():
+    """Every drawn SG13G2 cell, tiled in memory: {name: (layout, cell, placement)}."""
+    return {name: tiler.tile(cell) for name, cell in DRAWN.items()}
+
+
+def flat(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*SG13G2.layers[name]))).merged()
+
+
+def marker_faults(layout, cell, shapes=1):
+    """What is wrong with the thick-oxide markers of a cell: their count, gates and diffusions inside that they do
+    not enclose by TGO_c and TGO_a, diffusions that an edge crosses, and diffusions and gates outside nearer than
+    TGO_b and TGO_d."""
+    k = SG13G2.role_nm
+    marker, active = flat(layout, cell, "ThickGateOx"), flat(layout, cell, "Activ")
+    gates = active & flat(layout, cell, "GatPoly")
+    faults = []
+    if shapes is not None and marker.count() != shapes:
+        faults.append(f"{marker.count()} marker shapes")
+    if not (gates.inside(marker).sized(k("oxide_gate_enclosure")) - marker).is_empty():
+        faults.append("a gate without its TGO_c enclosure")
+    if not (active.inside(marker).sized(k("oxide_enclosure")) - marker).is_empty():
+        faults.append("a diffusion without its TGO_a enclosure")
+    crossed = active.interacting(marker) - active.inside(marker)
+    if not crossed.is_empty():
+        faults.append(f"{crossed.count()} diffusions crossed by the marker's edge")
+    outside = active.outside(marker)
+    if not marker.separation_check(outside, k("oxide_space")).is_empty():
+        faults.append("a diffusion outside the marker nearer than TGO_b")
+    if not marker.separation_check(gates.outside(marker), k("oxide_gate_space")).is_empty():
+        faults.append("a thin gate nearer than TGO_d")
+    return faults
+
+
+@pytest.mark.parametrize("name", sorted(primitives()))
+def test_thick_oxide_marker_covers_every_thick_gate_and_crosses_no_device(sg13g2_built, name):
+    layout, cell, _ = sg13g2_built[name]
+    kind = DRAWN[name].unit.kind
+    marker = flat(layout, cell, "ThickGateOx")
+    print(f"{name}: {kind}, {marker.count()} marker shapes")
+    if kind in THICK:
+        assert marker_faults(layout, cell) == []
+    else:
+        assert marker.is_empty()
+
+
+@pytest.mark.parametrize("name", sorted(set(DRAWN) - set(primitives())))
+def test_blocks_keep_thin_devices_clear_of_the_thick_markers(sg13g2_built, name):
+    layout, cell, _ = sg13g2_built[name]
+    faults = marker_faults(layout, cell, shapes=None)
+    print(f"{name}: {flat(layout, cell, 'ThickGateOx').count()} marker shapes, faults {faults}")
+    assert faults == []
+
+
+def test_a_marker_one_grid_step_short_or_across_the_ring_is_found():
+    layout, cell, _ = tiler.tile(mirror("hv", "sg13g2", MosUnit("nmos_hv", w=0.3, l=0.45), [1, 1]))
+    index = layout.layer(*SG13G2.layers["ThickGateOx"])
+    box = next(cell.shapes(index).each()).bbox()
+    grid = SG13G2.grid
+
+    # shrink the marker by one grid step, then pull its edge across the ring
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(box.enlarged(-grid, -grid))
+    short = marker_faults(layout, cell)
+    print(f"one grid step short: {short}")
+    assert "a diffusion without its TGO_a enclosure" in short
+    cell.shapes(index).clear()
+    side = 2 * (SG13G2.role_nm("oxide_enclosure") + SG13G2.role_nm("tap_enclosure"))
+    cell.shapes(index).insert(db.Box(box.left + side, box.bottom, box.right, box.top))
+    across = marker_faults(layout, cell)
+    print(f"edge across the ring: {across}")
+    assert any("crossed by the marker's edge" in fault for fault in across)
+
+
+@pytest.mark.parametrize("name", sorted(DRAWN))
+def test_metal2_keeps_its_space_and_least_area(sg13g2_built, name):
+    layout, cell, _ = sg13g2_built[name]
+    metal = flat(layout, cell, SG13G2.drop)
+    space = metal.space_check(SG13G2.role_nm("drop_space"))
+    least = round(SG13G2.role("drop_area") * 1e6)
+    small = metal.with_area(0, least, False)
+    print(f"{name}: {metal.count()} Metal2 shapes, {space.count()} too close, {small.count()} too small")
+    assert space.is_empty() and small.is_empty()
+
+
+@pytest.mark.parametrize("name", sorted(DRAWN))
+def test_every_port_is_pinned_on_metal2_and_the_boundary_is_the_outline(sg13g2_built, name):
+    layout, cell, placement = sg13g2_built[name]
+    texts = {shape.text_string for shape in cell.shapes(layout.layer(*SG13G2.labels[SG13G2.drop])).each()}
+    assert texts == set(DRAWN[name].ports)
+    boundary = flat(layout, cell, "prBoundary").bbox()
+    assert tuple(value / 1000 for value in (boundary.left, boundary.bottom, boundary.right, boundary.top)) == \
+        pytest.approx(placement.box)
+
+
+def test_the_unit_draws_a_contact_across_w():
+    with pytest.raises(DescriptionError, match="sg13_lv_nmos needs W >= 0.3 um, not W=0.295"):
+        MosUnit("nmos", w=0.295, l=0.13).check(SG13G2)
+    MosUnit("nmos", w=0.3, l=0.13).check(SG13G2)
+
+
+# rings
+
+def write(tmp_path, name, layout, cell):
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("kind, line", [("nmos", "12 NMOS diffusions in 1 closed p-tap ring"),
+                                        ("pmos_hv", "12 PMOS diffusions in 1 closed n-tap ring")])
+def test_ring_check_passes_a_tiled_cell(tmp_path, kind, line):
+    layout, cell, _ = tiler.tile(mirror("pair", "sg13g2", MosUnit(kind, w=1.0, l=0.5), [2, 2]))
+    lines = rings.check(SG13G2, [("pair", write(tmp_path, "pair", layout, cell))])
+    print(lines)
+    assert lines == [f"pair: {line}"]
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_ring_check_refuses_an_opened_ring(tmp_path, kind):
+    layout, cell, _ = tiler.tile(mirror("pair", "sg13g2", MosUnit(kind, w=1.0, l=0.5), [2, 2]))
+    cell.flatten(True)
+    index = layout.layer(*SG13G2.layers["Activ"])
+    active = db.Region(cell.shapes(index))
+    box = active.bbox()
+
+    # cut the ring's bottom side one grid step wide in the middle
+    middle = box.center().x
+    step = round(SG13G2.grid / 1000 / layout.dbu)
+    cut = db.Box(middle, box.bottom - step, middle + step, box.bottom + 100 * step)
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(active - db.Region(cut))
+    path = write(tmp_path, "opened", layout, cell)
+    with pytest.raises(rings.RingError, match="the tap ring around it is open") as caught:
+        rings.check(SG13G2, [("opened", path)])
+    print(caught.value)
+
+
+def test_ring_check_refuses_an_nmos_under_psd(tmp_path):
+    layout, cell, _ = tiler.tile(mirror("pair", "sg13g2", MosUnit("nmos", w=1.0, l=0.5), [2, 2]))
+    placed = db.Region(cell.begin_shapes_rec(layout.layer(*SG13G2.layers["GatPoly"]))).bbox()
+    cell.shapes(layout.layer(*SG13G2.layers["pSD"])).insert(placed.enlarged(-placed.width() // 3, 0))
+    with pytest.raises(rings.RingError, match="NMOS diffusion at .* lies partly under the p implant"):
+        rings.check(SG13G2, [("implanted", write(tmp_path, "implanted", layout, cell))])
+
+
+# arrays not drawn yet
+
+def test_a_mim_array_on_sg13g2_is_refused_with_a_clear_message():
+    caps = caparray("caps", "sg13g2", MimUnit(w=18.25, l=18.25), [("C1", "X1", "R", 4)], "R")
+    with pytest.raises(tiler.NotDrawn, match="caps: kit sg13g2 has no drawing layers for MIM arrays yet, so its "
+                                             "arrays are netlisted only"):
+        tiler.tile(caps)
+
+
+def test_build_on_sg13g2_writes_a_mim_array_as_a_netlist_only(tmp_path, capsys):
+    pair = mirror("pair", "sg13g2", MosUnit("nmos", w=2.0, l=1.0), [1, 1])
+    caps = caparray("caps", "sg13g2", MimUnit(w=18.25, l=18.25), [("C1", "X1", "R", 4)], "R")
+    build([pair, caps], tmp_path)
+    written = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*") if path.is_file())
+    assert written == ["gds/pair.gds", "spice/caps.spice", "spice/pair.spice"]
+    assert re.search(r"^made caps: netlist only \(caps: kit sg13g2 has no drawing layers for MIM arrays yet",
+                     capsys.readouterr().out, re.M)

@@ -127,6 +127,7 @@ ROLES = {
     "oxide_enclosure": "TGO_a",
     "oxide_gate_enclosure": "TGO_c",
     "oxide_space": "TGO_b",
+    "oxide_gate_space": "TGO_d",
 }
 
 # Roles of the thick-oxide devices where their rules differ
