@@ -34,8 +34,8 @@ def build(cells, out):
     """Write the netlist and layout of each cell and of every cell below it into fresh view folders under out.
 
     Every view is made in memory before any is written, and the folders replace the old ones whole, so no view of
-    a cell that is no longer drawn stays behind. A block, a capacitor array or a primitive of low-threshold units
-    has its netlist only, because the tiler cannot draw it yet; the line printed for it says so.
+    a cell that is no longer drawn stays behind. A cell that the tiler cannot draw on its kit (a MIM array on
+    SG13G2, and every block that holds one) has its netlist only, and the line printed for it says so.
     """
     views = []
     for cell in expand(cells):

@@ -1,8 +1,8 @@
 # geode-ladder
 
-geode-ladder is a Python library of matched analog primitives for the open PDKs. You describe each primitive once, as a Python object that holds its ports, its devices, a grid of unit slots with dummies and its guard ring. From that one description the library's own netlister writes the SPICE subcircuit and its own tiler writes the GDS through `klayout.db`, so the schematic and the layout cannot drift apart. The kit's PCells are not used. The MOS unit is drawn from the kit's layers and rules, which `geode/kit/sky130.py` holds under the names of the rule manual. `geode/kit/sg13g2.py` names the SG13G2 devices and the way the netlist instantiates them (sizes in metres, fingers as `ng`), but it has no drawing roles yet.
+geode-ladder is a Python library of matched analog primitives for the open PDKs. You describe each primitive once, as a Python object that holds its ports, its devices, a grid of unit slots with dummies and its guard ring. From that one description the library's own netlister writes the SPICE subcircuit and its own tiler writes the GDS through `klayout.db`, so the schematic and the layout cannot drift apart. The kit's PCells are not used. The MOS unit is drawn from the kit's layers and rules, which the kit file (`geode/kit/sky130.py`, `geode/kit/sg13g2.py`) holds under the names of the kit's rule manual or tech table, each given a drawing role. The drawing code names no layer and no rule of any kit (Writing a kit file, below).
 
-SKY130 (sky130A) is the kit that is drawn so far. On SG13G2 (ihp-sg13g2) the library writes netlists only, and the tiler refuses an SG13G2 cell with a `NotDrawn` error that says so. The first block is the second-order Tau Cell log-domain low-pass in `designs/tau_lpf`. It is described as one block of the library's primitives, with one table of sizes for each kit, and netlisted for both kits from that description. Its benches run on those schematics at every corner of each kit's specification. On SKY130 the whole filter is laid out from the same description, the MIM capacitor array and the low-threshold cascodes among its cells, and its rows are judged on the extracted netlist. `designs/tau_lpf/README.md` is its design note.
+Both kits are drawn. On SKY130 (sky130A) every kind of cell is drawn. On SG13G2 (ihp-sg13g2) the MOS arrays and the blocks made of them are drawn, thin and thick oxide, and a MIM array is still netlisted only: the tiler refuses it with a `NotDrawn` error that says so, and so every block that holds one. The first block is the second-order Tau Cell log-domain low-pass in `designs/tau_lpf`. It is described as one block of the library's primitives, with one table of sizes for each kit, and netlisted for both kits from that description. Its benches run on those schematics at every corner of each kit's specification. On SKY130 the whole filter is laid out from the same description, the MIM capacitor array and the low-threshold cascodes among its cells, and its rows are judged on the extracted netlist. `designs/tau_lpf/README.md` is its design note.
 
 ## Getting started
 
@@ -40,8 +40,8 @@ CI calls `.ci/run`. It makes its own virtual environment `.venv` in the checkout
 | path | what `make` writes there |
 |---|---|
 | `build/sky130/spice/CELL.spice`, `build/sky130/gds/CELL.gds` | the filter's cells, from `designs/tau_lpf/cells.py` |
-| `build/sg13g2/spice/CELL.spice` | the filter's cells on SG13G2, netlists only |
-| `build/sky130/library/spice/`, `build/sky130/library/gds/` | the library's own cells, from `designs/library/cells.py` |
+| `build/sg13g2/spice/CELL.spice`, `build/sg13g2/gds/CELL.gds` | the filter's cells on SG13G2, with a layout for every MOS cell and the blocks `tau_cell` and `regulator` |
+| `build/sky130/library/`, `build/sg13g2/library/` | the library's own cells on each kit, from `designs/library/cells.py`, in `spice/` and `gds/` |
 | `build/signoff/CONFIG/` | the report and logs of each `signoff run` |
 
 Two builds of the same source give byte-identical files, because the GDS is written without timestamps.
@@ -117,13 +117,13 @@ Each capacitor is given as its name, top net, bottom net and unit count. The uni
 
 The optional `edge` narrows the ring's dummies to strips of that width in um (`edge=2.0` in the filter), which gives every unit the same neighbour at the capm.2a space at a fraction of the area. Such a dummy is written as a device line of its drawn size, for example `XDUMMY_2 R R sky130_fd_pr__cap_mim_m3_1 W=15.5 L=2`. The strip must be at least capm.1 wide and no wider than the unit.
 
-`tiler.tile()` draws a block through the block tiler (below), capacitor arrays and smaller blocks among its instances. A primitive of the low-threshold kinds `nmos_lvt` and `pmos_lvt` (sky130_fd_pr__nfet_01v8_lvt and pfet_01v8_lvt) is drawn like any other, under one lvtn shape over its slots and its channel. The filter's cascodes on SKY130 are of these kinds. The thick-oxide kinds `nmos_hv` and `pmos_hv` of SG13G2 (sg13_hv_nmos, sg13_hv_pmos) are netlisted only, as every SG13G2 cell is.
+`tiler.tile()` draws a block through the block tiler (below), capacitor arrays and smaller blocks among its instances. A primitive of the low-threshold kinds `nmos_lvt` and `pmos_lvt` (sky130_fd_pr__nfet_01v8_lvt and pfet_01v8_lvt) is drawn like any other, under one lvtn shape over its slots and its channel. The filter's cascodes on SKY130 are of these kinds. The thick-oxide kinds `nmos_hv` and `pmos_hv` of SG13G2 (sg13_hv_nmos, sg13_hv_pmos) are drawn like the others under one ThickGateOx rectangle (Thick oxide, below).
 
 Two more helpers describe primitives. `quad()` takes the optional `counts`, the ratio units of M1 to M4 (`[2, 5, 5, 2]` gives 4, 10, 10 and 4 slots), and `drains`, which gives a device a drain net of its own in place of M1's A, M2's rail, M3's B or M4's OUT (`{"M4": "Y"}`, for example). Its ports are then A, B, R and X, OUT while M4 keeps it, the new drain nets in the order M1 to M4, and VDD and VSS where a device still reaches them. Without these arguments the quad is the one described above. `centroid(name, kit, unit, devices, counts)` places any list of `Device`s of one unit size in two rows of common centroid with a dummy at both ends of each row, as a mirror does. Every bulk and the ring are on the rail of the unit's kind, and the ports are the devices' nets in order of first use, then the rail.
 
 ## Adding a cell to sign-off
 
-A cell of the filter is an instance in the block that `tau_lpf()` in `designs/tau_lpf/cells.py` describes, and `make` builds every cell below that block. A library cell that the filter does not use goes into the `cells()` list of `designs/library/cells.py`. Then name it in the configuration. In `signoff/tau_lpf_sky130.toml` each cell is a `[[cell]]` entry with its `layout` and `schematic` paths under `build/sky130/`. In `signoff/geode_sky130.toml` you add its name to the `cells` list of `[library]`, which finds both files by the cell's name. A cell that fails a check stays in the configuration with a row in `signoff/pending`, as `nmirror_big` does.
+A cell of the filter is an instance in the block that `tau_lpf()` in `designs/tau_lpf/cells.py` describes, and `make` builds every cell below that block. A library cell that the filter does not use goes into the `cells()` list of `designs/library/cells.py`. Then name it in the configuration. In `signoff/tau_lpf_sky130.toml` each cell is a `[[cell]]` entry with its `layout` and `schematic` paths under `build/sky130/`. In `signoff/geode_sky130.toml` and `signoff/geode_sg13g2.toml` you add its name to the `cells` list of `[library]`, which finds both files by the cell's name. The library's units are in a table for each kit at the top of that file. A cell that fails a check stays in the configuration with a row in `signoff/pending`, as `nmirror_big` does.
 
 To start a configuration of your own, copy one of the existing ones. It must include a limits file with at least one `[[spec]]` row, because signoff has nothing to judge without one, and each of its `[[bench]]` decks is run on every cell that the deck instantiates. A bench deck that instantiates a block whose layout is not drawn yet is run on its schematic, and the row then stays open for that block, so the rows of the drawn cells in the same configuration stay open with it. Keep such a block in a configuration of its own until it is laid out.
 
@@ -173,13 +173,13 @@ A missing file, an unset `SIGNOFF_DIR`, an empty file, a row that is not all num
 
 ## Layout
 
-A slot is one MOS unit. Its source strap lies below the diffusion and its drain and gate straps above it, all on met1 across the slot. Every source and drain contact column is covered by met1 along its whole length, with mcons at the kit's pitch, and that met1 runs into its own strap, so no current flows far in li. The second row is mirrored, so both rows face a channel of met1 tracks. Each strap reaches its track through a met2 drop in a lane of its own, so no two drops can meet. The kit file names these roles (`STRAP`, `DROP` and `CUT`), and the tiler draws with them.
+A slot is one MOS unit. Its source strap lies below the diffusion and its drain and gate straps above it, all on the strap metal (met1, Metal1) across the slot. Every source and drain contact column is covered by the strap metal along its whole length, and that metal runs into its own strap. On SKY130 the contacts land on li and mcons at the kit's pitch reach met1, so no current flows far in li. On SG13G2 Metal1 lies on the contacts. The second row is mirrored, so both rows face a channel of strap-metal tracks. Each strap reaches its track through a drop on the next metal (met2, Metal2) in a lane of its own, so no two drops can meet, and the slot is at least six lanes wide, so the lanes of two slots keep the drop space too. The kit file names these metals (`STRAP`, `DROP` and `CUT`), and the tiler draws with them.
 
 In a mirror the outputs of equal ratio lie in pairs on either side of the gate track, and rail tracks pad the channel so that the gate track is its middle. Both edges of the channel face a row of gate straps, so each output of a pair sees the same nets at the same distances. An output with no partner of its ratio lies outside the pairs (OUT3 of `nmirror`).
 
-The tie ring (p+ in the substrate around NMOS, n+ in an n-well around PMOS) is the cell's only bulk tie, and each rail track joins it on both sides. The dummies at the ends of the rows have their straps run into the ring on met1, so their columns hold no met2.
+The tie ring (p+ in the substrate around NMOS, n+ in an n-well around PMOS; on SG13G2 p+ is Activ under pSD and n+ is Activ without it) is the cell's only bulk tie, and each rail track joins it on both sides. The dummies at the ends of the rows have their straps run into the ring on met1, so their columns hold no met2.
 
-Every port leaves the cell on met2 at its top and bottom edges, with its label and pin at the edge, and the cell carries a prBoundary box on its outline. An exit is a via1 on the port's track and a met2 line from edge to edge in a lane of an end dummy column, where it couples to the rail and not to another signal. A port and the port on the mirrored track (the two outputs of a pair in a mirror) take lanes mirrored about the middle of the cell, and the gate's port takes one on each side, so the outputs of a pair see the same neighbours. A port that finds no free lane there takes one up and one down nearest the middle of the cell. The rail leaves from the four corners of the ring.
+Every port leaves the cell on the drop metal at its top and bottom edges, with its label and pin at the edge, and the cell carries a boundary box (prBoundary) on its outline. An exit too short for the metal's least area grows inwards. An exit is a via1 on the port's track and a met2 line from edge to edge in a lane of an end dummy column, where it couples to the rail and not to another signal. A port and the port on the mirrored track (the two outputs of a pair in a mirror) take lanes mirrored about the middle of the cell, and the gate's port takes one on each side, so the outputs of a pair see the same neighbours. A port that finds no free lane there takes one up and one down nearest the middle of the cell. The rail leaves from the four corners of the ring.
 
 ### Blocks
 
@@ -199,6 +199,10 @@ tiler.save(layout, pathlib.Path("build/chain.gds"))
 `placement.exits` lists the block's pins as (port, x in um, edge), as it does a primitive's.
 
 A low-threshold array gets one lvtn shape over all its slots and the channel between the rows, inside the ring. It encloses every gate by far more than the 0.18 um of lvtn.4b, which neither deck checks, so a unit test holds it.
+
+### Thick oxide
+
+A thick-oxide array on SG13G2 gets one ThickGateOx rectangle over its ring and all that the ring holds, TGO_a (0.27 um) beyond the ring's outer edge, so the marker's edge crosses no diffusion of the cell. Both ways of getting it wrong are quiet in one tool: a device wholly outside the marker is a legal thin-oxide device that only lvs refuses, and an edge across a device fails drc. `tests/test_sg13g2.py` holds that every thick gate lies TGO_c (0.34 um) inside the marker and every diffusion TGO_a inside it, that no edge crosses a diffusion, and that in the blocks every thin diffusion and gate keeps TGO_b and TGO_d from it. A marker one grid step short and one pulled across the ring are cases of the same test. Because the ring lies under the marker, the n-well of a thick PMOS ring encloses the tie by NW_e1 (0.62 um), which the thick kinds give as a role of their own.
 
 ### Capacitor array
 
@@ -220,9 +224,77 @@ python3 tools/rings.py signoff/tau_lpf_sky130.toml
 python3 tools/capm.py --kit sky130 build/sky130/gds/tau_caps.gds
 ```
 
-Both take the layer names from the kit file, and read a configuration or, with `--kit`, bare GDS files. They exit with 2 when they cannot run, for example on a missing or unreadable GDS, a GDS with several top cells or a kit that names no layers. A cell that a configuration lists with `layout = ""` is printed as not drawn. The SG13G2 kit file names no layers yet, so its only cell, the undrawn filter, is all that the ring check prints for it.
+Both take the layer names from the kit file, and read a configuration or, with `--kit`, bare GDS files. They exit with 2 when they cannot run, for example on a missing or unreadable GDS, a GDS with several top cells or a kit that names no layers. A cell that a configuration lists with `layout = ""` is printed as not drawn. SG13G2 has no n implant layer, so there the ring check takes n+ as diffusion off pSD, and refuses an NMOS diffusion that lies partly under pSD. On the SG13G2 configurations it prints, for example:
+
+```
+rings: tau_lpf: not drawn (layout = "" in signoff/tau_lpf_sg13g2.toml)
+rings: tau_quad: 32 NMOS diffusions in 1 closed p-tap ring
+rings: pmirror: 10 PMOS diffusions in 1 closed n-tap ring
+rings: regulator: 26 NMOS diffusions in 4 closed p-tap rings and 10 PMOS diffusions in 1 closed n-tap ring
+```
+
+capm.10 is a SKY130 rule, so `tools/capm.py` runs on the SKY130 configurations only.
 
 The tiler can draw into a layout that you pass in. It keeps that layout's database unit, and refuses one that cannot hold the kit's 5 nm grid (0.002 um, for example). Each primitive becomes one top cell of its own name over one unit cell (`NAME_unit`). Tiling the same description twice returns the cell that is already there, so every instance of a primitive shares one cell, and a different description under a name that is taken is refused.
+
+## Writing a kit file
+
+A kit is one module under `geode/kit/`, named in `KITS` of `geode/kit/__init__.py`. It plays the part of the kit's tech table: the netlister, the tilers and the own checks ask it for a role and never name a layer or a rule themselves. To add a third kit, copy `geode/kit/sg13g2.py`, fill each table from the kit's own files, and add a test that holds the values against those files, as `tests/test_sg13g2.py` holds `RULES` against the PCells' `sg13g2_tech.json` and `LAYERS` against `sg13g2.lyp`. Then draw one small mirror of each device kind, at the least size, in a library configuration like `signoff/geode_sg13g2.toml`, and run signoff on it.
+
+| name | what it holds |
+|---|---|
+| `NAME`, `PDK`, `SIGNOFF`, `SUPPLY` | the kit's name here, its folder under `PDK_ROOT`, signoff's name for it and the nominal supply |
+| `LAYERS` | every layer that is drawn, as (layer, datatype), under the kit's own names |
+| `LAYER_ROLES` | the layer that plays each part below |
+| `LABELS`, `PINS` | text and pin layers for port labels, by metal |
+| `RULES` | rule values in um, under the names of the kit's rule manual or tech table |
+| `ROLES` | the rule that plays each drawing role below |
+| `DEVICES` | each device kind: its model, the netlist's size format, implant, well and tie implant, the least W and L, and for thick oxide the marker layer and roles of its own |
+| `STRAP`, `DROP`, `CUT` | the metal of straps and channel tracks, the metal of drops and exits, and the cut between them |
+| `UNDER_MIM` | the layers that the MIM plate may not overlap, for the capm.10 check |
+| `OPERATING_POINT` | ngspice's names of a MOS's small-signal parameters, for the symbolic study |
+
+| layer role | SKY130 | SG13G2 |
+|---|---|---|
+| `diffusion`, `tap` | diff, tap | Activ, Activ |
+| `gate` | poly | GatPoly |
+| `contact` | licon | Cont |
+| `local`, `local_contact` | li, mcon | none |
+| `gate_contact_implant` | npc | none |
+| `well` | nwell | NWell |
+| `p_implant`, `n_implant` | psdm, nsdm | pSD, none (n+ is Activ outside pSD) |
+| `oxide` | none | ThickGateOx |
+| `mim` | capm | none yet |
+| `boundary` | boundary (235/4) | prBoundary (189/4) |
+
+A kit leaves out a layer role that it has no layer for. The tiler draws MOS arrays once a kit has `diffusion`, `tap`, `gate`, `contact`, `well`, `p_implant` and `boundary`, and MIM arrays once it has `mim` too. Otherwise the cell is netlisted only and `make` prints why. Where a kit has a local interconnect, the unit lands its contacts on it and a row of `strap_contact` cuts reaches the strap metal. Where it has none, `strap_contact` is the contact itself and the strap metal lies on the contacts.
+
+| rule role | sets | SKY130 | SG13G2 |
+|---|---|---|---|
+| `contact`, `contact_space` | contact size and space | licon.1, licon.2 | Cnt_a, Cnt_b |
+| `contact_to_gate` | diffusion contact to gate | licon.11 | Cnt_f |
+| `diffusion_enclosure`, `diffusion_end_enclosure` | diffusion around a contact, along and across the channel | licon.5a, licon.5c | Cnt_c, Cnt_c |
+| `diffusion_past_gate`, `diffusion_space` | source and drain length, diffusion space | poly.7, difftap.3 | Act_c, Act_b |
+| `gate_endcap`, `gate_to_diffusion` | gate past the diffusion, gate strap to diffusion | poly.8, poly.4 | Gat_c, Gat_d |
+| `gate_contact_enclosure` | poly around a gate contact | licon.8a | Cnt_d |
+| `tap_enclosure` | ring tap around its contacts | licon.7 | Cnt_c |
+| `implant_enclosure` | implant around diffusion and tap | nsd.5 | pSD_c |
+| `well_tap_enclosure` | n-well around an n-tap ring | difftap.10 | NW_e (NW_e1 for thick oxide) |
+| `local_end_enclosure`, `local_area`, `local_space` | li over a contact column | li.5, li.6, li.3 | none |
+| `strap_contact`, `strap_contact_space` | cut under the strap metal | ct.1, ct.2 | Cnt_a, Cnt_b |
+| `strap_contact_enclosure`, `strap_contact_end_enclosure` | strap metal around that cut | m1.4, m1.5 | M1_c, M1_c1 |
+| `strap_width`, `strap_space` | strap metal | m1.1, m1.2 | M1_a, M1_b |
+| `strap_cut`, `strap_cut_enclosure` | cut from strap to drop metal | via.1a, via.5a | V1_a, V1_c1 |
+| `drop_cut_enclosure`, `drop_space`, `drop_area` | drop metal | m2.5, m2.2, m2.6 | Mn_c1, Mn_b, Mn_d |
+| `cell_space` | space between cells of a block | nwell.2a | NW_b1 |
+| `oxide_enclosure`, `oxide_gate_enclosure` | thick-oxide marker around diffusion and gate | none | TGO_a, TGO_c |
+| `oxide_space`, `oxide_gate_space` | marker to thin diffusion and gate | none | TGO_b, TGO_d |
+
+The MIM roles (`mim_width` to `drop_lower_cut_enclosure`) and the low-threshold roles (`threshold_width` and the rest) are SKY130's alone so far. A device kind may give a role a rule of its own in its `roles`, as the thick-oxide kinds of SG13G2 do for `well_tap_enclosure`. `kit.role("name", kind)` returns the value in um and `kit.role_nm()` the value in nm on the grid. A role, layer or rule that the kit does not have stops with a `KitError` that names it.
+
+The unit also needs a contact across W, so W must be at least `contact` plus twice `diffusion_end_enclosure`. On SG13G2 that is 0.3 um, over the 0.15 um that the thin-oxide models allow, and the least SG13G2 units of the library are 0.3 um wide.
+
+`tools/view_digests.py` writes the SHA-256 of every SKY130 netlist and layout of the filter and the library, and `tests/test_view_digests.py` builds them again and compares. The file in `tests/cases/sky130_views.sha256` was made from the build before the drawing code took its rules from roles, so the change left every SKY130 view byte for byte as it was. A change that is meant to alter a SKY130 view writes the file again and says so in its commit.
 
 ## Results
 

@@ -14,7 +14,7 @@ In the kits' devices the pole of a cell is gms / C_X. Here gms = gm + gmbs + gds
 
 On SKY130 gms / C_X gives the measured pole within 3.4 % at every corner. On SG13G2 it reads 4 to 25 % high (fast_hot worst), because node A has a pole of its own near 5 MHz from the gate capacitance of the 200/0.45 um thick-oxide M2 and the cascodes. The pole of v(X1) then falls below gms / C_X, most where gms is largest.
 
-The filter is described once, as a block of the library's primitives, in `cells.py`, with one table of sizes for each kit. `make` writes its netlists to `build/sky130/spice/tau_lpf.spice` and `build/sg13g2/spice/tau_lpf.spice`, and on SKY130 its layout to `build/sky130/gds/tau_lpf.gds`. Every MOS line carries its drain and source area and perimeter (ad, as, pd, ps) from the geometry that the tiler draws, so the schematic has the junction capacitance and leakage that extraction finds. On SKY130 the whole filter is laid out and `signoff` judges every row on its extracted netlist (Layout, below). Nothing is drawn on SG13G2 yet, so there the schematic is held to every row, and the rows stay open in `signoff/pending`.
+The filter is described once, as a block of the library's primitives, in `cells.py`, with one table of sizes for each kit. `make` writes its netlists to `build/sky130/spice/tau_lpf.spice` and `build/sg13g2/spice/tau_lpf.spice`, and on SKY130 its layout to `build/sky130/gds/tau_lpf.gds`. Every MOS line carries its drain and source area and perimeter (ad, as, pd, ps) from the geometry that the tiler draws, so the schematic has the junction capacitance and leakage that extraction finds. On SKY130 the whole filter is laid out and `signoff` judges every row on its extracted netlist (Layout, below). On SG13G2 the transistor cells are drawn and signed off, but the MIM array and so the filter block are not yet, so there the schematic is held to every row, and the rows stay open in `signoff/pending`.
 
 ## Pins
 
@@ -333,7 +333,24 @@ The poles at IIN, A2 and O1 are set by the input DC, not by I0, so their capacit
 
 ## Cells
 
-`cells.py` describes the cells and `build.py` writes their netlists and layouts. On SKY130 every primitive, the two low-threshold cascode arrays, the capacitor array, the blocks `tau_cell`, `regulator`, `interstage` and `i0_sources`, and the filter `tau_lpf` itself are drawn and held to drc, lvs and pex in `signoff/tau_lpf_sky130.toml`. On SG13G2 the kit file has no drawing roles yet, so every cell is netlisted only and `signoff/tau_lpf_sg13g2.toml` lists the filter alone. `make` says which cells have no layout and why.
+`cells.py` describes the cells and `build.py` writes their netlists and layouts. On SKY130 every primitive, the two low-threshold cascode arrays, the capacitor array, the blocks `tau_cell`, `regulator`, `interstage` and `i0_sources`, and the filter `tau_lpf` itself are drawn and held to drc, lvs and pex in `signoff/tau_lpf_sky130.toml`. On SG13G2 every MOS cell and the blocks `tau_cell` and `regulator` are drawn and held to drc (the kit's KLayout deck), lvs and pex in `signoff/tau_lpf_sg13g2.toml`. The kit file has no MIM roles yet, so `tau_caps` and the filter itself are netlisted only there, and the filter's rows are judged on its schematic. `make` says which cells have no layout and why.
+
+The SG13G2 cells below are from `signoff run signoff/tau_lpf_sg13g2.toml` at commit 0b4925f, which passed drc, lvs and pex on all twelve and ended SIGNOFF OPEN on the schematic rows listed in `signoff/pending`. The thick-oxide arrays carry one ThickGateOx rectangle each.
+
+| cell on SG13G2 | what it is | area (um²) | wiring capacitance (fF) |
+|---|---|---|---|
+| `tau_quad` | loop M1 to M4, sg13_hv_nmos, M1 and M4 80/0.45 um, M2 and M3 200/0.45 um | 1498.2 | 351.2 |
+| `tau_cascode` | cascodes MC1 to MC4, sg13_lv_nmos, 80/0.5 um each | 812.0 | 193.8 |
+| `nmirror` | sg13_hv_nmos 1:2:2:1 of 20/4 um, the sinks | 1205.8 | 168.2 |
+| `pmirror` | sg13_hv_pmos 1:1:1 of 40/1 um, the I0 sources | 577.1 | 67.0 |
+| `stage` | interstage PMOS mirror, 50/1 um each | 447.7 | 53.2 |
+| `refmirror` | NMOS 1:1 of 10/5 um at IREF | 445.8 | 45.8 |
+| `refsource` | PMOS 1:1:1 of 10/5 um from IREF | 586.9 | 80.2 |
+| `follower_gate` | follower gate diode, 1/8 um | 221.2 | 17.6 |
+| `follower` | follower, 10/1 um | 185.8 | 23.1 |
+| `shunt` | shunt, sg13_hv_nmos 160/0.5 um | 684.7 | 55.2 |
+| `tau_cell` | block: `tau_quad` and `tau_cascode` in one row | 3041.1 | 655.9 |
+| `regulator` | block: the five cells above it | 3575.6 | 284.6 |
 
 ### Capacitor array
 
