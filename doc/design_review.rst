@@ -10,8 +10,9 @@ from the review of the layout plan.
 The filter is built on SKY130 and on SG13G2 from one block description, with junction area and perimeter on
 every MOS line and IOUT driving a PMOS diode load in every bench. On SKY130 it is laid out whole, and the SKY130
 figures below come from ``signoff run signoff/tau_lpf_sky130.toml`` on the extracted filter at commit 4c383d4,
-unless a row names another run. On SG13G2 nothing is drawn yet, and its figures come from
-``signoff run signoff/tau_lpf_sg13g2.toml`` on the schematic at commit ebb450e. A row whose part is not built
+unless a row names another run. On SG13G2 the transistor cells are drawn and signed off, the MIM array
+and the filter block not yet, and its figures come from ``signoff run signoff/tau_lpf_sg13g2.toml`` on the
+schematic at commit ebb450e. A row whose part is not built
 says so, and its item stands in ``signoff/pending``.
 
 .. list-table::
@@ -186,7 +187,8 @@ says so, and its item stands in ``signoff/pending``.
      - The block tiler routes on the strap and drop metals that the kit file names (met1 and met2 on SKY130),
        and the array stands at the right of the top row of ``tau_lpf``, beside the rows. ``tau_lpf`` passes drc,
        lvs and pex with every cell in it, and a test holds that only X1, X2, R and the rails run in the channel
-       beside the array (``tests/test_blocktiler.py``). SG13G2 is not laid out yet.
+       beside the array (``tests/test_blocktiler.py``). On SG13G2 the blocks ``tau_cell`` and ``regulator``
+       are drawn on Metal1 and Metal2, and the filter waits for its MIM array.
    * - DR15
      - The kit's rule capm.10 forbids capm over nwell, diff, tap, poly, li or met1, and the sign-off deck does not
        hold it, so an array over the bias cells would pass sign-off while breaking a rule of the kit. Beside the

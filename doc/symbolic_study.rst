@@ -27,8 +27,8 @@ and writes the output current. One ngspice thread runs each deck.
 
 Run it with ``make symbolic``. It runs the bench at tt and at the corner where gain_dcin is worst on each kit
 (fast_cold on SKY130, slow_hot on SG13G2), on the SKY130 schematic, on the extracted SKY130 cell and on the
-SG13G2 schematic, and ``designs/tau_lpf/study/symbolic_tables.py`` writes the tables below. SG13G2 has no
-layout yet, so it has no extracted run.
+SG13G2 schematic, and ``designs/tau_lpf/study/symbolic_tables.py`` writes the tables below. The SG13G2
+Tau Cell is drawn since these tables were made, and its extracted run is not in them yet.
 
 The analysis
 ------------

@@ -50,6 +50,17 @@ def test_rules_are_the_values_of_the_kits_tech_table():
         assert table_value(table[name]) == pytest.approx(value, abs=1e-9), name
 
 
+def test_rules_are_the_values_of_the_kits_drc_deck():
+    deck = json.loads((klayout_tech() / "tech/drc/rule_decks/sg13g2_tech_default.json").read_text())["drc_rules"]
+    # the least thick-oxide widths are the PCells' own, and the deck does not check the Metal2 end enclosure
+    apart = {"nmosHV_minW", "pmosHV_minW", "Mn_c1"}
+    held = [name for name in SG13G2.rules if name in deck]
+    print(f"{len(held)} of {len(SG13G2.rules)} rules are in the deck's table")
+    assert set(SG13G2.rules) - set(held) == apart
+    for name in held:
+        assert table_value(deck[name]) == pytest.approx(SG13G2.rules[name], abs=1e-9), name
+
+
 def test_every_role_names_a_rule_of_the_kit():
     for role in SG13G2.roles:
         SG13G2.role(role)
