@@ -57,6 +57,7 @@ symbolic: all
 	$(call SYMBOLIC,signoff/tau_lpf_sky130.toml,tt$(comma)fast_cold,--schematic,sky130_schematic)
 	$(call SYMBOLIC,signoff/tau_lpf_sky130.toml,tt$(comma)fast_cold,,sky130_extracted)
 	$(call SYMBOLIC,signoff/tau_lpf_sg13g2.toml,tt$(comma)slow_hot,--schematic,sg13g2_schematic)
+	$(call SYMBOLIC,signoff/tau_lpf_sg13g2.toml,tt$(comma)slow_hot,,sg13g2_extracted)
 	$(PYTHON) designs/tau_lpf/study/symbolic_tables.py $(BUILD)/symbolic doc/symbolic_results.rst
 
 # unit tests, own layout checks, then sign-off on each configuration

@@ -24,6 +24,12 @@ SG13G2  schematic  tt         6.4 uA    1.6469                  1.6426          
 SG13G2  schematic  slow_hot   47 nA     0.4503                  0.4457           +1.04      0.1087                 0.1083          +0.00039    yes
 SG13G2  schematic  slow_hot   0.5 uA    1.5203                  1.5141           +0.41      0.0543                 0.0542          +0.00010    yes
 SG13G2  schematic  slow_hot   6.4 uA    1.5515                  1.5477           +0.24      -0.0168                -0.0169         +0.00006    yes
+SG13G2  extracted  tt         47 nA     0.6002                  0.5945           +0.95      0.1328                 0.1328          +0.00006    yes
+SG13G2  extracted  tt         0.5 uA    1.4363                  1.4317           +0.32      0.0993                 0.0992          +0.00004    yes
+SG13G2  extracted  tt         6.4 uA    1.4685                  1.4651           +0.24      0.0477                 0.0477          -0.00003    yes
+SG13G2  extracted  slow_hot   47 nA     0.4071                  0.4033           +0.93      0.1087                 0.1083          +0.00039    yes
+SG13G2  extracted  slow_hot   0.5 uA    1.3250                  1.3205           +0.35      0.0543                 0.0542          +0.00010    yes
+SG13G2  extracted  slow_hot   6.4 uA    1.3899                  1.3868           +0.22      -0.0168                -0.0169         +0.00006    yes
 ======  =========  =========  ========  ======================  ===============  =========  =====================  ==============  ==========  ======
 
 SKY130 expressions, tt, 0.5 uA

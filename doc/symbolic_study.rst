@@ -26,9 +26,14 @@ itself does. PSP on SG13G2 gives them as cgsol and cgdol. The same deck then run
 and writes the output current. One ngspice thread runs each deck.
 
 Run it with ``make symbolic``. It runs the bench at tt and at the corner where gain_dcin is worst on each kit
-(fast_cold on SKY130, slow_hot on SG13G2), on the SKY130 schematic, on the extracted SKY130 cell and on the
-SG13G2 schematic, and ``designs/tau_lpf/study/symbolic_tables.py`` writes the tables below. The SG13G2
-Tau Cell is drawn since these tables were made, and its extracted run is not in them yet.
+(fast_cold on SKY130, slow_hot on SG13G2), on the schematic and on the extracted cell of each kit, and
+``designs/tau_lpf/study/symbolic_tables.py`` writes the tables below.
+
+Magic names the drain and source of some fingers of an extracted SG13G2 unit the other way round. The kit's
+PSP models report every operating-point value, the junctions too, in the frame where the device runs forward,
+whichever way its terminals are named, so the study gives such a finger the nets of its device in the
+schematic and keeps its values as reported. The BSIM4 models of SKY130 instead report a negative vds and keep
+the junctions with their own terminals, and the study orients those devices by vds.
 
 The analysis
 ------------

@@ -225,13 +225,16 @@ class Group:
     values: dict
 
 
-def groups(devices, point, sign, reversed_frame):
+def groups(devices, point, sign, reversed_frame, frames=None):
     """The devices summed by name, each oriented so that its source is the source of its operating point.
 
     sign is +1 where the kit writes the capacitance matrix as dQi/dVj and -1 where it writes its off-diagonal
     terms as -dQi/dVj. Where reversed_frame is set, a device that runs with drain and source exchanged reports
     a negative vds (the polarity taken out) and its conductances and matrix in the exchanged frame, as BSIM4 in
-    ngspice does, while its junctions and overlaps stay with their own terminals.
+    ngspice does, while its junctions and overlaps stay with their own terminals. Otherwise the kit reports every
+    value, junctions too, in the frame where the device runs forward (PSP), so a unit whose drain and source an
+    extraction named the other way round only takes the nets of its group, or of its reference in frames
+    ({name: nets}) where given.
     """
     found = {}
     for device in devices:
@@ -241,18 +244,18 @@ def groups(devices, point, sign, reversed_frame):
                   for row in "gdsb" for column in "gdsb"}
         junctions = {key: values[key] for key in JUNCTIONS}
         overlaps = {key: values.get(key, 0.0) for key in OVERLAPS}
+        group = found.get(device.name)
         if reversed_frame and values["vds"] < 0:
-            nets["d"], nets["s"] = nets["s"], nets["d"]
-            junctions = {"drain_junction": junctions["source_junction"],
-                         "source_junction": junctions["drain_junction"]}
-            overlaps = {"gate_source_overlap": overlaps["gate_drain_overlap"],
-                        "gate_drain_overlap": overlaps["gate_source_overlap"]}
+            nets, junctions, overlaps = swapped(nets, junctions, overlaps)
+        elif not reversed_frame:
+            want = (frames or {}).get(device.name) or (group.nets if group else None)
+            if want is not None and nets != want and swapped(nets, {}, {})[0] == want:
+                nets = dict(want)
         for key, (a, b) in OVERLAPS.items():
             matrix[(a, a)] += overlaps[key]
             matrix[(b, b)] += overlaps[key]
             matrix[(a, b)] -= overlaps[key]
             matrix[(b, a)] -= overlaps[key]
-        group = found.get(device.name)
         if group is None:
             group = found[device.name] = Group(device.name, nets, {key: 0.0 for key in (*CONDUCTANCES, *JUNCTIONS)})
             group.values["matrix"] = {key: 0.0 for key in matrix}
@@ -266,6 +269,17 @@ def groups(devices, point, sign, reversed_frame):
         for key, value in matrix.items():
             group.values["matrix"][key] += value
     return list(found.values())
+
+
+def swapped(nets, junctions, overlaps):
+    """Nets, junctions and overlaps with drain and source exchanged."""
+    nets = {**nets, "d": nets.get("s"), "s": nets.get("d")}
+    if junctions:
+        junctions = {"drain_junction": junctions["source_junction"], "source_junction": junctions["drain_junction"]}
+    if overlaps:
+        overlaps = {"gate_source_overlap": overlaps["gate_drain_overlap"],
+                    "gate_drain_overlap": overlaps["gate_source_overlap"]}
+    return nets, junctions, overlaps
 
 
 @dataclasses.dataclass

@@ -31,9 +31,9 @@ def unit(path, nets, name, model="nfet", **given):
     return Device(path, nets, model, name), values
 
 
-def grouped(units, sign=1, reversed_frame=False):
+def grouped(units, sign=1, reversed_frame=False, frames=None):
     devices = [device for device, _ in units]
-    return symbolic.groups(devices, {device.path: values for device, values in units}, sign, reversed_frame)
+    return symbolic.groups(devices, {device.path: values for device, values in units}, sign, reversed_frame, frames)
 
 
 def on_nets(found):
@@ -173,6 +173,37 @@ def test_groups_reversed_device_swaps_nets_and_junctions():
         found, = grouped([unit("x.xm1.xm0", nets, "M1", vds=vds, **given)], reversed_frame=reversed_frame)
         print(f"reversed: vds {vds}, reversed frame {reversed_frame}: nets {found.nets}")
         assert found.nets == {"d": "x", "g": "a", "s": "r", "b": "0"} and found.values["drain_junction"] == 1e-15
+
+
+@pytest.mark.parametrize("order", ["forward first", "exchanged first"])
+def test_groups_take_a_unit_named_the_other_way_round_into_its_reference_frame(order):
+    # PSP reports the same values, junctions too, for a unit whichever way the extraction names its terminals
+    given = {"gm": 1e-6, "gds": 1e-8, "gmbs": 2e-7, "vds": 0.35, "cgs": 3e-15, "cgd": 1e-15,
+             "drain_junction": 1e-15, "source_junction": 3e-15}
+    forward = unit("x.x3", ("d2", "a", "x", "0"), "M2", **given)
+    backward = unit("x.x11", ("x", "a", "d2", "0"), "M2", **given)
+    units = [forward, backward] if order == "forward first" else [backward, forward]
+    frames = {"M2": {"d": "d2", "g": "a", "s": "x", "b": "0"}}
+    found, = grouped(units, reversed_frame=False, frames=frames)
+    print(f"named the other way, {order}: nets {found.nets}, gm {found.values['gm']:.4g}, "
+          f"junctions {found.values['drain_junction']:.4g} {found.values['source_junction']:.4g}")
+
+    # twice the forward unit, by hand
+    assert found.nets == frames["M2"]
+    assert near(found.values["gm"], 2e-6, 1e-12) and near(found.values["gds"], 2e-8, 1e-12)
+    assert near(found.values["drain_junction"], 2e-15, 1e-12) and near(found.values["source_junction"], 6e-15, 1e-12)
+    assert near(on_nets(found)[("a", "x")], 6e-15, 1e-12) and near(on_nets(found)[("a", "d2")], 2e-15, 1e-12)
+
+
+def test_groups_without_frames_follow_the_first_unit_and_refuse_other_nets():
+    forward = unit("x.x3", ("d2", "a", "x", "0"), "M2", gm=1e-6)
+    backward = unit("x.x11", ("x", "a", "d2", "0"), "M2", gm=1e-6)
+    found, = grouped([backward, forward], reversed_frame=False)
+    print(f"no frames: nets {found.nets}")
+    assert found.nets == {"d": "x", "g": "a", "s": "d2", "b": "0"}
+    other = unit("x.x12", ("x", "d2", "a", "0"), "M2", gm=1e-6)
+    with pytest.raises(SymbolicError, match="x.x12 is on nets"):
+        grouped([forward, other], reversed_frame=False)
 
 
 def test_groups_reversed_device_keeps_the_reported_matrix_frame():

@@ -158,6 +158,8 @@ CUT = "Via1"
 
 # Small-signal parameters of a MOS at an operating point, as ngspice names them for the kit's PSP models (OSDI).
 # The off-diagonal terms of the capacitance matrix are written as -dQi/dVj, and the gate overlaps stand apart.
+# Every value, the junctions too, is given in the frame where the device runs forward, whichever way its drain and
+# source are named.
 OPERATING_POINT = {
     "device": "n.{path}.n{model}",
     "parameters": {"gm": "gm", "gmbs": "gmb", "gds": "gds", "vds": "vds", "drain_junction": "cjd",

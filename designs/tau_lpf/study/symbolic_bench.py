@@ -110,7 +110,8 @@ def study(kit, run, devices, reference, wiring):
         if "overlaps_per_width" in op:
             point = symbolic.read_overlaps((run / "symbolic.log").read_text(errors="replace"), named,
                                            op["overlaps_per_width"], point, "width")
-        groups = [group for group in symbolic.groups(named, point, op["matrix_sign"], op["reversed_frame"])
+        frames = {device.name: dict(zip(symbolic.TERMINALS, device.nets)) for device in reference}
+        groups = [group for group in symbolic.groups(named, point, op["matrix_sign"], op["reversed_frame"], frames)
                   if group.name.upper() != "DUMMY"]
         found = symbolic.transfer(groups, [("x", "r", capacitance), *wiring], HELD, "a", "out")
         frequencies, gains = ac_response(run / f"ac_{tag}.txt")

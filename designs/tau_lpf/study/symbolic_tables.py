@@ -10,7 +10,8 @@ import sympy
 # Runs of make symbolic: folder under the output, kit, netlist and corners
 RUNS = [("sky130_schematic", "SKY130", "schematic", ("tt", "fast_cold")),
         ("sky130_extracted", "SKY130", "extracted", ("tt", "fast_cold")),
-        ("sg13g2_schematic", "SG13G2", "schematic", ("tt", "slow_hot"))]
+        ("sg13g2_schematic", "SG13G2", "schematic", ("tt", "slow_hot")),
+        ("sg13g2_extracted", "SG13G2", "extracted", ("tt", "slow_hot"))]
 INPUTS = {"47n": "47 nA", "0u5": "0.5 uA", "6u4": "6.4 uA"}
 DEVICES = ("M1", "M2", "M3", "M4", "MC1", "MC2", "MC3", "MC4")
 
