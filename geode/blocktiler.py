@@ -59,10 +59,12 @@ class BlockLayout:
         self.block, self.kit = block, block.technology
         kit, k = self.kit, self.kit.role_nm
         self.width = k("strap_cut") + 2 * k("strap_cut_enclosure")
+        self.drop = max(k("strap_cut") + 2 * k("drop_cut_side_enclosure"), k("drop_width"))
         self.space = max(k("strap_space"), k("drop_space"))
         self.pitch = self.width + self.space
         self.reach = k("strap_cut") // 2 + k("drop_cut_enclosure")
-        self.gap = k("cell_space")
+        self.gap = k("well_space")
+        self.open_gap = k("cell_space")
 
         # cells of each row
         self.rows = []
@@ -160,18 +162,29 @@ class BlockLayout:
         self.tracks = {channel: self.order_tracks(channel) for channel in range(len(self.rows) + 1)}
 
     def place_columns(self):
-        """x of every cell, and of every spine in the column at the left."""
+        """x of every cell, and of every spine in the column at the left.
+
+        Two cells side by side keep the well space where both hold a well, and the cell space otherwise.
+        """
         margin = self.space
         self.spine_x = {net: margin + i * self.pitch + self.width // 2 for i, net in enumerate(self.spined)}
         start = margin + len(self.spined) * self.pitch + self.gap if self.spined else margin
         right = start
         for row, offset in zip(self.rows, self.offsets):
             x = start + offset
-            for placed in row:
+            for i, placed in enumerate(row):
+                if i:
+                    x += self.gap if self.welled(row[i - 1]) and self.welled(placed) else self.open_gap
                 placed.x = x
-                x += placed.outline.width() + self.gap
-            right = max(right, x - self.gap)
+                x += placed.outline.width()
+            right = max(right, x)
         self.right = self.kit.grid * -(-(right + margin) // self.kit.grid)
+
+    def welled(self, placed):
+        """Whether a cell holds any shape of the kit's well layer."""
+        layout = placed.cell.layout()
+        index = layout.find_layer(*self.kit.layer("well"))
+        return index is not None and not placed.cell.bbox_per_layer(index).empty()
 
     def branches(self, channel):
         """The exits that reach a channel from above and from below, as (x in the block, net)."""
@@ -246,22 +259,43 @@ class BlockLayout:
             half = kit.role_nm("strap_cut") // 2
             box(kit.cut, x - half, y - half, x + half, y + half)
 
-        half = self.width // 2
+        half, drop = self.width // 2, self.drop // 2
 
         # instances
         for row in self.rows:
             for placed in row:
                 cell.insert(db.CellInstArray(placed.cell.cell_index(), placed.trans(scale)))
 
-        # branches from the exits to their tracks
+        # branches of a net that meet its track closer than a pitch share the first one's cut, under a bar
+        reached = {}
         for net, ends in self.pins.items():
-            for placed, x, edge, channel in ends:
+            for i, (placed, x, _, channel) in enumerate(ends):
+                reached.setdefault((net, self.track_y[(channel, net)]), []).append((placed.exit_x(x), i))
+        shared, bars = set(), []
+        for (net, track), branches in reached.items():
+            branches.sort()
+            group = [branches[0]]
+            for branch in [*branches[1:], None]:
+                if branch is not None and branch[0] - group[-1][0] < self.pitch:
+                    group.append(branch)
+                    continue
+                if len(group) > 1 and group[-1][0] > group[0][0]:
+                    shared.update((net, i) for _, i in group[1:])
+                    bars.append((group[0][0], group[-1][0], track))
+                group = [branch]
+
+        # branches from the exits to their tracks, a cut at each
+        for net, ends in self.pins.items():
+            for i, (placed, x, edge, channel) in enumerate(ends):
                 x = placed.exit_x(x)
                 start = placed.y if edge == "bottom" else placed.top
                 track = self.track_y[(channel, net)]
                 low, high = min(start, track - self.reach), max(start, track + self.reach)
-                box(kit.drop, x - half, low, x + half, high)
-                cut(x, track)
+                box(kit.drop, x - drop, low, x + drop, high)
+                if (net, i) not in shared:
+                    cut(x, track)
+        for left, right, track in bars:
+            box(kit.drop, left - drop, track - self.reach, right + drop, track + self.reach)
 
         # trunks, to the spine where the net has one
         for (channel, net), y in self.track_y.items():
@@ -275,10 +309,10 @@ class BlockLayout:
         for net, x in self.spine_x.items():
             ys = [y for (channel, name), y in self.track_y.items() if name == net]
             low, high = (0, self.top) if net in self.block.ports else (min(ys) - self.reach, max(ys) + self.reach)
-            box(kit.drop, x - half, low, x + half, high)
+            box(kit.drop, x - drop, low, x + drop, high)
             if net in self.block.ports:
-                for y in (half, self.top - half):
-                    label(cell, layout, kit, kit.drop, net, x, y, self.width)
+                for y in (drop, self.top - drop):
+                    label(cell, layout, kit, kit.drop, net, x, y, self.drop)
 
         box(kit.layer_name("boundary"), 0, 0, self.right, self.top)
         return cell

@@ -1,5 +1,7 @@
 """Capacitor array tiler"""
 
+import math
+
 import klayout.db as db
 
 from .device import DescriptionError
@@ -27,8 +29,9 @@ class MimArrayLayout:
         self.device = kit.device(array.unit.kind)
         self.refuse()
 
-        # slot frames
-        space = role("mim_space")
+        # slot frames, at the plate space or wider where a cut to the bottom plate needs it
+        space = max(role("mim_space"), role("top_cut") + 2 * role("mim_to_cut"))
+        space = 2 * kit.grid * -(-space // (2 * kit.grid))
         rows, columns = len(array.rows), len(array.rows[0])
         widths = [kit.nm(array.slot_unit(1, c).w) for c in range(columns)]
         heights = [kit.nm(array.slot_unit(r, 1).l) for r in range(rows)]
@@ -44,7 +47,7 @@ class MimArrayLayout:
         self.lane = max(role("bottom_metal_width"), cut + 2 * role("top_cut_enclosure"))
         self.lane = kit.grid * -(-self.lane // (2 * kit.grid)) * 2
         self.pitch = self.lane + role("bottom_metal_space")
-        clear = role("mim_to_metal") + self.lane // 2
+        clear = max(role("mim_to_metal"), role("mim_bottom_enclosure") + role("bottom_metal_wide_space")) + self.lane // 2
         self.nets = list(dict.fromkeys(capacitor.top for capacitor in array.capacitors))
         self.below = {net: self.extent.bottom - clear - i * self.pitch for i, net in enumerate(self.nets)}
         self.above = {net: self.extent.top + clear + i * self.pitch for i, net in enumerate(reversed(self.nets))}
@@ -52,10 +55,11 @@ class MimArrayLayout:
         self.middle = kit.snap(self.extent.center().y)
         self.drop = max(role("top_metal_width"), cut + 2 * role("top_metal_cut_enclosure"))
 
-        # outline on the lanes and side lines, exits at both edges
+        # outline on the lanes and side lines and the top-metal ends over the outer lanes, exits at both edges
         half = self.lane // 2
-        self.outline = db.Box(self.extent.left - clear - half, min(self.below.values()) - half,
-                              self.extent.right + clear + half, max(self.above.values()) + half)
+        reach = max(half, role("top_cut") // 2 + role("top_metal_cut_enclosure"))
+        self.outline = db.Box(self.extent.left - clear - half, min(self.below.values()) - reach,
+                              self.extent.right + clear + half, max(self.above.values()) + reach)
         self.centre = self.xs[columns // 2] - space // 2
         self.exits = [(net, self.side[net], edge) for net in self.nets for edge in ("bottom", "top")]
         self.exits += [(array.dummy_net, self.centre, edge) for edge in ("bottom", "top")]
@@ -72,9 +76,6 @@ class MimArrayLayout:
                            "array is drawn on one bottom plate")
         if len({capacitor.top for capacitor in array.capacitors}) > 2:
             raise NotDrawn(f"{array.name}: the tiler routes at most two top nets, one a side")
-        role = self.kit.role_nm
-        if role("mim_space") < role("top_cut") + 2 * role("mim_to_cut"):
-            raise DescriptionError(f"{array.name}: the capm space of kit {self.kit.name} holds no cut to the bottom plate")
 
     def field(self, frame, side):
         """The cut field of a top plate: at its bottom, top, left or right edge, centred along it."""
@@ -159,13 +160,12 @@ class MimArrayLayout:
         outline = self.outline
         for net in self.nets:
             x = self.side[net]
-            put(device["lower_cut"], db.Box(x - lower // 2, self.middle - lower // 2, x + lower // 2,
-                                            self.middle + lower // 2))
+            self.down(put, x, self.middle)
             put(kit.drop, db.Box(x - pad // 2, outline.bottom, x + pad // 2, outline.top))
         x = self.centre
         for y, edge in ((self.ys[lower_row] - self.space // 2, "bottom"),
                         (self.ys[lower_row + 2] - self.space // 2, "top")):
-            put(device["lower_cut"], db.Box(x - lower // 2, y - lower // 2, x + lower // 2, y + lower // 2))
+            self.down(put, x, y)
             end = outline.bottom if edge == "bottom" else outline.top
             put(kit.drop, db.Box(x - pad // 2, min(y - pad // 2, end), x + pad // 2, max(y + pad // 2, end)))
 
@@ -177,6 +177,20 @@ class MimArrayLayout:
         if (cell.bbox().transformed(scale.inverted()) + outline) != outline:
             raise DescriptionError(f"{array.name}: a shape lies outside the outline {outline}")
         return cell
+
+    def down(self, put, x, y):
+        """Cuts from the bottom metal down to the drop metal at (x, y), with a pad of each metal between."""
+        role, kit = self.kit.role_nm, self.kit
+        lower = role("lower_cut")
+        cut = db.Box(x - lower // 2, y - lower // 2, x + lower // 2, y + lower // 2)
+        if self.device.get("stack"):
+            side = max(lower + 2 * role("stack_cut_enclosure"), role("stack_metal_width"),
+                       kit.nm(math.sqrt(kit.role("stack_metal_area"))))
+            side = 2 * kit.grid * -(-side // (2 * kit.grid))
+            for layer, metal in self.device["stack"]:
+                put(layer, cut)
+                put(metal, db.Box(x - side // 2, y - side // 2, x + side // 2, y + side // 2))
+        put(self.device["lower_cut"], cut)
 
     @staticmethod
     def cover(cuts, enclosure):

@@ -187,7 +187,8 @@ class MosLayout:
         self.region = region(kit)
         self.diff_width = 2 * self.region + unit.fingers * self.length + (unit.fingers - 1) * self.region
         self.strap = role("strap_cut") + 2 * role("strap_cut_enclosure")
-        self.lane_pitch = role("drop_cut_enclosure") * 2 + role("strap_cut") + role("drop_space")
+        self.drop = max(role("strap_cut") + 2 * role("drop_cut_side_enclosure"), role("drop_width"))
+        self.lane_pitch = self.drop + role("drop_space")
         self.margin = role("strap_space") // 2 + kit.grid
 
         # frame in x: the diffusion centred inside its implant, room for every lane's via inside the straps, and

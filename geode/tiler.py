@@ -105,7 +105,9 @@ def tile(primitive, layout=None):
     ring = rings.extent(kit, primitive.unit.kind, inner)
     outline = ring.outline
     reach = role("strap_cut") // 2 + role("drop_cut_enclosure")
-    exits = route_exits(primitive, unit, tracks, drops, outline, strap, reach, role("drop_space"))
+    least = kit.grid * -(-round(kit.role("drop_area") * 1e6) // (unit.drop * kit.grid))
+    drops = [(x, *span(y_strap, y_track, reach, least), y_strap, y_track, net) for x, y_strap, y_track, net in drops]
+    exits = route_exits(primitive, unit, tracks, drops, outline, reach, role("drop_space"))
 
     # rail exits from the ring's corners, outside every lane
     side = rings.width(kit)
@@ -137,10 +139,9 @@ def tile(primitive, layout=None):
                                                                   scale * trans.disp)))
 
     # drops from each strap to its track, a cut at each end
-    via = role("strap_cut")
-    for x, y_strap, y_track, _ in drops:
-        low, high = min(y_strap, y_track), max(y_strap, y_track)
-        box(kit.drop, x - strap // 2, low - reach, x + strap // 2, high + reach)
+    via, drop = role("strap_cut"), unit.drop
+    for x, low, high, y_strap, y_track, _ in drops:
+        box(kit.drop, x - drop // 2, low, x + drop // 2, high)
         for y in (y_strap, y_track):
             box(kit.cut, x - via // 2, y - via // 2, x + via // 2, y + via // 2)
 
@@ -170,20 +171,28 @@ def tile(primitive, layout=None):
             box(kit.strap, x1, y - strap // 2, x2, y + strap // 2)
 
     # exits on the drop metal to the edge, each with its pin there, a short one grown inwards to its least area
-    least = kit.grid * -(-round(kit.role("drop_area") * 1e6) // (strap * kit.grid))
     for net, x, edge, y in exits:
         end = outline.top if edge == "top" else outline.bottom
         low, high = min(y, end) - (reach if end > y else 0), max(y, end) + (reach if end < y else 0)
         low, high = (min(low, high - least), high) if edge == "top" else (low, max(high, low + least))
-        box(kit.drop, x - strap // 2, low, x + strap // 2, high)
+        box(kit.drop, x - drop // 2, low, x + drop // 2, high)
         box(kit.cut, x - via // 2, y - via // 2, x + via // 2, y + via // 2)
-        label(top, layout, kit, kit.drop, net, x, end - strap // 2 if edge == "top" else end + strap // 2, strap)
+        label(top, layout, kit, kit.drop, net, x, end - drop // 2 if edge == "top" else end + drop // 2, drop)
 
     box(kit.layer_name("boundary"), outline.left, outline.bottom, outline.right, outline.top)
     return layout, top, placement
 
 
-def route_exits(primitive, unit, tracks, drops, outline, strap, reach, space):
+def span(y_strap, y_track, reach, least):
+    """The ends of a drop from a strap to a track, a cut's reach past each, grown at the strap's end to the least
+    length that the drop metal's least area asks."""
+    low, high = min(y_strap, y_track) - reach, max(y_strap, y_track) + reach
+    if high - low >= least:
+        return low, high
+    return (high - least, high) if y_strap < y_track else (low, low + least)
+
+
+def route_exits(primitive, unit, tracks, drops, outline, reach, space):
     """Exits of each port but the rail, from its track to the edge in a lane where no met2 of another net lies.
     Returns (net, x, edge, y of the track) in nm.
 
@@ -195,8 +204,7 @@ def route_exits(primitive, unit, tracks, drops, outline, strap, reach, space):
     """
     columns = len(primitive.rows[0])
     width = columns * unit.pitch
-    taken = [(x, min(y_strap, y_track) - reach, max(y_strap, y_track) + reach, net, False)
-             for x, y_strap, y_track, net in drops]
+    taken = [(x, low, high, net, False) for x, low, high, _, _, net in drops]
     lanes = sorted((c * unit.pitch + unit.lane_x(lane) for c in range(columns) for lane in range(unit.lanes)),
                    key=lambda x: (abs(2 * x - width), x))
     ends = [x for x in lanes if x // unit.pitch in (0, columns - 1)

@@ -32,8 +32,8 @@ SIZES = {
         # Thick-oxide loop, sinks, sources and shunt, because the thin-oxide devices conduct more than the lowest
         # I0 at zero gate voltage at 125 C. The cascodes stay thin-oxide, so that the diodes keep their VDS
         # under them. The interstage mirror has no cascode (designs/tau_lpf/study).
-        "bias_n": MosUnit("nmos_hv", w=10.0, l=4.0),
-        "bias_p": MosUnit("pmos_hv", w=10.0, l=1.0, fingers=2),
+        "bias_n": MosUnit("nmos_hv", w=5.0, l=4.0, fingers=2),
+        "bias_p": MosUnit("pmos_hv", w=5.0, l=1.0, fingers=4),
         "loop": MosUnit("nmos_hv", w=10.0, l=0.45, fingers=2),
         "cascode": MosUnit("nmos", w=10.0, l=0.5, fingers=4),
         "stage": MosUnit("pmos", w=6.25, l=1.0, fingers=2),
@@ -141,13 +141,18 @@ def i0_sources(kit):
     return [Instance("i0_sources", block, {port: port for port in block.ports})]
 
 
-def tau_lpf(kit):
-    """Two Tau Cells in cascade with a PMOS mirror between them.
+# Rows of the filter from the top, by instance. The cells face each other, cell 1 mirrored. On SKY130 the array
+# stands at the right of the top row, beside the regulator and the interstage, so that only X1, X2 and R run in
+# the channel beside it. On SG13G2 the array and the regulator fill the top row and the bias cells the bottom
+# one, which is the smallest floorplan of the tiler's rows there (designs/tau_lpf/README.md).
+FLOORPLANS = {
+    "sky130": [["regulator", "interstage", "caps"], ["cell1", "cell2"], ["sinks", "i0_sources"]],
+    "sg13g2": [["caps", "regulator"], ["cell1", "cell2"], ["sinks", "sources", "stage"]],
+}
 
-    The capacitor array stands at the right of the top row, beside the regulator and the interstage, and the
-    cells below it face each other, cell 1 mirrored, so that only X1, X2 and R run in the channel beside the
-    array.
-    """
+
+def tau_lpf(kit):
+    """Two Tau Cells in cascade with a PMOS mirror between them."""
     cell = tau_cell(kit)
     caps = caparray("tau_caps", kit, sizes(kit)["cap"], [("C1", "X1", "R", CAP_UNITS), ("C2", "X2", "R", CAP_UNITS)], "R",
                     title="Tau Cell capacitors, common centroid with a ring of dummies on R", edge=EDGE)
@@ -163,8 +168,7 @@ def tau_lpf(kit):
         *sources,
         *stage,
         Instance("regulator", regulator(kit), {"IREF": "IREF", "R": "R", **rails}),
-    ], [["regulator", *[part.name for part in stage], "caps"], ["cell1", "cell2"],
-        ["sinks", *[part.name for part in sources]]], "Second-order Tau Cell low-pass")
+    ], FLOORPLANS[kit], "Second-order Tau Cell low-pass")
 
 
 def leak_replica(kit):

@@ -16,6 +16,15 @@ LAYERS = {
     "Metal1": (8, 0),
     "Via1": (19, 0),
     "Metal2": (10, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "MIM": (36, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
     "prBoundary": (189, 4),
 }
 
@@ -29,6 +38,7 @@ LAYER_ROLES = {
     "well": "NWell",
     "p_implant": "pSD",
     "oxide": "ThickGateOx",
+    "mim": "MIM",             # MIM top plate, over its Metal5 bottom plate
     "boundary": "prBoundary",
 }
 UNDER_MIM = ()
@@ -85,12 +95,28 @@ RULES = {
     "V1_c1": 0.05,            # Metal1 enclosure of Via1, at an end
     "Mn_a": 0.2,              # Metal2 width
     "Mn_b": 0.21,             # Metal2 space
+    "Mn_c": 0.005,            # Metal2 enclosure of Via1
     "Mn_c1": 0.05,            # Metal2 enclosure of Via1, at an end
-    "Mn_d": 0.144,            # Metal2 area, in um2
+    "Mn_d": 0.144,            # Metal2 to Metal5 area, in um2
+    "Mn_e": 0.24,             # Metal2 to Metal5 space beside a line wider than 0.39 um over a run of 1 um
+    "Mn_f": 0.6,              # Metal2 to Metal5 space beside a line wider than 10 um over a run of 10 um
+    "Vn_a": 0.19,             # Via2 to Via4 size
+    "Vn_b": 0.22,             # Via2 to Via4 space
+    "Vn_c1": 0.05,            # enclosure of Via2 to Via4 by the metal below, at an end
+    "TV1_a": 0.42,            # TopVia1 size
+    "TV1_b": 0.42,            # TopVia1 space
+    "TV1_c": 0.1,             # Metal5 enclosure of TopVia1
+    "TV1_d": 0.42,            # TopMetal1 enclosure of TopVia1
+    "TM1_a": 1.64,            # TopMetal1 width
+    "TM1_b": 1.64,            # TopMetal1 space
     "LU_b": 20.0,             # N+Activ in PWell to a substrate tie, at most
     "nmosHV_minW": 0.3,       # thick-oxide NMOS width, from the kit's PCell table
     "pmosHV_minW": 0.3,       # thick-oxide PMOS width, from the kit's PCell table
     "Mim_a": 1.14,            # MIM width
+    "Mim_b": 0.6,             # MIM space
+    "Mim_c": 0.6,             # Metal5 enclosure of MIM
+    "Mim_d": 0.36,            # MIM enclosure of TopVia1
+    "Mim_e": 0.6,             # TopMetal1 space to MIM
     "Mim_g": 5625.0,          # MIM area, at most, in um2
 }
 
@@ -120,14 +146,41 @@ ROLES = {
     "strap_cut": "V1_a",
     "strap_cut_enclosure": "V1_c1",
     "drop_cut_enclosure": "Mn_c1",
+    "drop_cut_side_enclosure": "Mn_c",
+    "drop_width": "Mn_a",
     "drop_space": "Mn_b",
     "drop_area": "Mn_d",
-    "cell_space": "NW_b1",
+    # cells side by side: NW_b1 where both hold a well, whose nets the tiler does not compare, and TGO_e otherwise,
+    # which also keeps the well-to-tie, pSD and Activ spaces across the gap
+    "well_space": "NW_b1",
+    "cell_space": "TGO_e",
     # thick-oxide marker
     "oxide_enclosure": "TGO_a",
     "oxide_gate_enclosure": "TGO_c",
     "oxide_space": "TGO_b",
     "oxide_gate_space": "TGO_d",
+    # MIM array: cap_cmim from MIM on Metal5, reached from TopMetal1 through TopVia1. The rules give no space from
+    # a TopVia1 beside a MIM to it, so it keeps the distance that MIM.d keeps inside one.
+    "mim_width": "Mim_a",
+    "mim_space": "Mim_b",
+    "mim_bottom_enclosure": "Mim_c",
+    "mim_cut_enclosure": "Mim_d",
+    "mim_to_cut": "Mim_d",
+    "mim_to_metal": "Mim_c",
+    "bottom_metal_width": "Mn_a",
+    "bottom_metal_space": "Mn_e",
+    "bottom_metal_wide_space": "Mn_f",
+    "top_cut": "TV1_a",
+    "top_cut_space": "TV1_b",
+    "top_cut_enclosure": "TV1_c",
+    "top_metal_width": "TM1_a",
+    "top_metal_space": "TM1_b",
+    "top_metal_cut_enclosure": "TV1_d",
+    "lower_cut": "Vn_a",
+    "drop_lower_cut_enclosure": "Vn_c1",
+    "stack_cut_enclosure": "Vn_c1",
+    "stack_metal_width": "Mn_a",
+    "stack_metal_area": "Mn_d",
 }
 
 # Roles of the thick-oxide devices where their rules differ
@@ -147,7 +200,11 @@ DEVICES = {
     "pmos_hv": {"family": "mos", "model": "sg13_hv_pmos", "prefix": "X", "well": "NWell", "oxide": "ThickGateOx",
                 "implant": "pSD", "tap_implant": None, "roles": THICK,
                 "sizes": MOS_SIZES, "wmin": RULES["pmosHV_minW"], "lmin": RULES["Gat_a4"]},
-    "mim": {"family": "mim", "model": "cap_cmim", "prefix": "X", "sizes": "w={w}u l={l}u",
+    # The top plate (MIM, reached from TopMetal1 through TopVia1) is the first terminal and the Metal5 bottom plate
+    # the second. Exits go down to Metal2 through Via4, Via3 and Via2.
+    "mim": {"family": "mim", "model": "cap_cmim", "prefix": "X", "sizes": "w={w}u l={l}u", "plate": "MIM",
+            "top": "TopMetal1", "cut": "TopVia1", "bottom": "Metal5", "lower_cut": "Via2",
+            "stack": [("Via4", "Metal4"), ("Via3", "Metal3")],
             "wmin": RULES["Mim_a"], "lmin": RULES["Mim_a"], "wmax": None, "lmax": None, "amax": RULES["Mim_g"]},
 }
 

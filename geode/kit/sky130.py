@@ -160,8 +160,11 @@ ROLES = {
     "strap_cut": "via.1a",
     "strap_cut_enclosure": "via.5a",
     "drop_cut_enclosure": "m2.5",
+    "drop_cut_side_enclosure": "m2.5",
+    "drop_width": "m2.1",
     "drop_space": "m2.2",
     "drop_area": "m2.6",
+    "well_space": "nwell.2a",
     "cell_space": "nwell.2a",
     # low-threshold implant and MIM array
     "threshold_width": "lvtn.1a",
