@@ -47,13 +47,13 @@ def test_damaged_output_fails(damage):
         attempts.parse(output, benches, corners, CASE / "spec")
 
 
-def test_chosen_variant_is_the_sg13g2_design():
+def test_layout_variant_is_the_sg13g2_design():
     sys.path.insert(0, str(ROOT / "designs" / "tau_lpf"))
     import cells
     variants = json.loads((ROOT / "designs" / "tau_lpf" / "study" / "sg13g2_variants.json").read_text())
-    assert attempts.sizes(variants, "chosen") == cells.SIZES["sg13g2"]
+    assert attempts.sizes(variants, "layout") == cells.SIZES["sg13g2"]
     settings = (ROOT / "designs" / "tau_lpf" / "benches" / "sg13g2.sp").read_text()
-    for key, value in {**variants["kit_first"]["settings"], **variants["chosen"]["settings"]}.items():
+    for key, value in {**variants["kit_first"]["settings"], **variants["layout"]["settings"]}.items():
         # the recorded runs held IOUT at a level; the benches now drive a diode load instead
         if key == "out_level":
             assert ".param out_level" not in settings

@@ -152,9 +152,10 @@ def test_build_replaces_views_that_it_no_longer_makes(tmp_path, capsys):
     (tmp_path / "library").mkdir()
     (tmp_path / "library" / "other.spice").write_text("another build's output")
 
-    # a drawn mirror and a MIM array that the tiler does not draw yet on sg13g2
+    # a drawn mirror and a MIM array of three top nets, which the tiler does not route
     sink = mirror("nsink", "sg13g2", MosUnit("nmos", w=2.0, l=1.0, fingers=2), [1, 1])
-    caps = caparray("caps", "sg13g2", MimUnit(5.0, 5.0), [("C", "X", "R", 4)], "R")
+    caps = caparray("caps", "sg13g2", MimUnit(5.0, 5.0), [("A", "X", "R", 4), ("B", "Y", "R", 4), ("C", "Z", "R", 4)],
+                    "R")
     build([sink, caps], tmp_path)
     print(capsys.readouterr().out)
     written = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*") if path.is_file())

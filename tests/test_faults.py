@@ -39,6 +39,6 @@ def test_a_patch_that_no_longer_applies_is_found(tmp_path):
     assert done.returncode != 0
 
 
-def test_the_sky130_configuration_plants_three_faults():
-    assert [name for config, name, _ in faults() if config == "tau_lpf_sky130.toml"] == \
-        ["capacitor_unit", "nwell_ring", "substrate_ring"]
+@pytest.mark.parametrize("config", ["tau_lpf_sky130.toml", "tau_lpf_sg13g2.toml"])
+def test_each_filter_configuration_plants_three_faults(config):
+    assert [name for each, name, _ in faults() if each == config] == ["capacitor_unit", "nwell_ring", "substrate_ring"]

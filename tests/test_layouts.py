@@ -46,8 +46,8 @@ def test_tau_lpf_sg13g2():
     kit, cells = read(ROOT / "signoff/tau_lpf_sg13g2.toml")
     assert kit.name == "sg13g2"
     drawn = ["tau_quad", "tau_cascode", "nmirror", "pmirror", "stage", "refmirror", "refsource", "follower_gate",
-             "follower", "shunt", "tau_cell", "regulator"]
-    assert cells == [("tau_lpf", None)] + [(name, ROOT / f"build/sg13g2/gds/{name}.gds") for name in drawn]
+             "follower", "shunt", "tau_cell", "regulator", "tau_caps", "tau_lpf"]
+    assert cells == [(name, ROOT / f"build/sg13g2/gds/{name}.gds") for name in drawn]
 
 
 def test_geode_sky130_fills_the_template():

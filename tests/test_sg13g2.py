@@ -90,7 +90,7 @@ def test_kit_names_its_models_supply_and_signoff_kit():
     assert sg13g2.device("nmos")["model"] == "sg13_lv_nmos"
     assert sg13g2.device("pmos")["model"] == "sg13_lv_pmos"
     assert sg13g2.device("mim")["model"] == "cap_cmim"
-    assert sg13g2.draws("mos") and not sg13g2.draws("mim")
+    assert sg13g2.draws("mos") and sg13g2.draws("mim")
     assert kit.load("sky130").draws("mos") and kit.load("sky130").draws("mim")
 
 
@@ -290,20 +290,59 @@ def test_ring_check_refuses_an_nmos_under_psd(tmp_path):
         rings.check(SG13G2, [("implanted", write(tmp_path, "implanted", layout, cell))])
 
 
-# arrays not drawn yet
+# MIM arrays
 
-def test_a_mim_array_on_sg13g2_is_refused_with_a_clear_message():
-    caps = caparray("caps", "sg13g2", MimUnit(w=18.25, l=18.25), [("C1", "X1", "R", 4)], "R")
-    with pytest.raises(tiler.NotDrawn, match="caps: kit sg13g2 has no drawing layers for MIM arrays yet, so its "
-                                             "arrays are netlisted only"):
+def test_a_mim_array_of_three_top_nets_is_refused_with_a_clear_message():
+    caps = caparray("caps", "sg13g2", MimUnit(w=16.5, l=16.5), [("A", "X", "R", 4), ("B", "Y", "R", 4),
+                                                                  ("C", "Z", "R", 4)], "R")
+    with pytest.raises(tiler.NotDrawn, match="caps: the tiler routes at most two top nets"):
         tiler.tile(caps)
 
 
-def test_build_on_sg13g2_writes_a_mim_array_as_a_netlist_only(tmp_path, capsys):
+def test_build_on_sg13g2_writes_a_refused_array_as_a_netlist_only(tmp_path, capsys):
     pair = mirror("pair", "sg13g2", MosUnit("nmos", w=2.0, l=1.0), [1, 1])
-    caps = caparray("caps", "sg13g2", MimUnit(w=18.25, l=18.25), [("C1", "X1", "R", 4)], "R")
+    caps = caparray("caps", "sg13g2", MimUnit(w=16.5, l=16.5), [("A", "X", "R", 4), ("B", "Y", "R", 4),
+                                                                  ("C", "Z", "R", 4)], "R")
     build([pair, caps], tmp_path)
     written = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*") if path.is_file())
     assert written == ["gds/pair.gds", "spice/caps.spice", "spice/pair.spice"]
-    assert re.search(r"^made caps: netlist only \(caps: kit sg13g2 has no drawing layers for MIM arrays yet",
-                     capsys.readouterr().out, re.M)
+    assert re.search(r"^made caps: netlist only \(caps: the tiler routes at most two top nets", capsys.readouterr().out,
+                     re.M)
+
+
+@pytest.fixture(scope="module")
+def caps_drawn():
+    layout, cell, placement = tiler.tile(DRAWN_CAPS)
+    return layout, cell, placement
+
+
+DRAWN_CAPS = caparray("caps", "sg13g2", MimUnit(w=16.5, l=16.5), [("C1", "X1", "R", 4), ("C2", "X2", "R", 4)], "R",
+                      edge=2.0)
+
+
+def test_mim_array_plates_and_cuts_keep_the_mim_rules(caps_drawn):
+    layout, cell, _ = caps_drawn
+    k = SG13G2.role_nm
+    plates, bottom = flat(layout, cell, "MIM"), flat(layout, cell, "Metal5")
+    cuts = flat(layout, cell, "TopVia1")
+    over = cuts & plates
+    print(f"{plates.count()} plates, {over.count()} cuts on them, {cuts.count() - over.count()} on Metal5")
+    assert plates.count() == 24
+    assert (plates.sized(k("mim_bottom_enclosure")) - bottom).is_empty(), "Metal5 encloses every plate by Mim_c"
+    assert plates.space_check(k("mim_space")).is_empty()
+    assert (over.sized(k("mim_cut_enclosure")) - plates).is_empty(), "every plate encloses its cuts by Mim_d"
+    assert (cuts - plates).separation_check(plates, k("mim_to_cut")).is_empty()
+    assert cuts.interacting(plates).count() == (cuts & plates).count(), "no cut lies across a plate's edge"
+    assert (cuts.sized(k("top_metal_cut_enclosure")) - flat(layout, cell, "TopMetal1")).is_empty()
+
+
+def test_mim_array_exits_reach_metal2_through_the_via_stack(caps_drawn):
+    layout, cell, placement = caps_drawn
+    texts = {shape.text_string for shape in cell.shapes(layout.layer(*SG13G2.labels["Metal2"])).each()}
+    assert texts == {"X1", "X2", "R"}
+    stack = [flat(layout, cell, name) for name in ("Via4", "Via3", "Via2")]
+    print(f"stacks: {[layer.count() for layer in stack]}")
+    assert stack[0].count() == stack[1].count() == stack[2].count() == 4
+    assert (stack[0] ^ stack[2]).is_empty(), "each stack's cuts lie one over the other"
+    for pad in ("Metal4", "Metal3"):
+        assert flat(layout, cell, pad).with_area(0, round(SG13G2.role("stack_metal_area") * 1e6), False).is_empty()

@@ -43,7 +43,7 @@ SIZES = {
         "follower_gate": MosUnit("nmos", w=0.5, l=8.0),
         "follower": MosUnit("nmos", w=5.0, l=1.0),
         "shunt": MosUnit("nmos_hv", w=10.0, l=0.5, fingers=8),
-        "cap": MimUnit(w=18.25, l=18.25),
+        "cap": MimUnit(w=16.5, l=16.5),
     },
 }
 LOOP_COUNTS = [2, 5, 5, 2]

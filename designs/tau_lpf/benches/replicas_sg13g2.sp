@@ -17,13 +17,16 @@ XM3 D G S B sg13_lv_nmos w=10u l=0.5u ng=1 ad=1.9p as=3.8p pd=10.38u ps=20.76u
 
 * unit of nmirror
 .subckt sink_replica d g s b
-XM0 D G S B sg13_hv_nmos w=10u l=4u ng=1 ad=3.8p as=3.8p pd=20.76u ps=20.76u
+XM0 D G S B sg13_hv_nmos w=5u l=4u ng=1 ad=0.95p as=1.9p pd=5.38u ps=10.76u
+XM1 D G S B sg13_hv_nmos w=5u l=4u ng=1 ad=0.95p as=1.9p pd=5.38u ps=10.76u
 .ends
 
 * unit of pmirror
 .subckt source_replica d g s b
-XM0 D G S B sg13_hv_pmos w=10u l=1u ng=1 ad=1.9p as=3.8p pd=10.38u ps=20.76u
-XM1 D G S B sg13_hv_pmos w=10u l=1u ng=1 ad=1.9p as=3.8p pd=10.38u ps=20.76u
+XM0 D G S B sg13_hv_pmos w=5u l=1u ng=1 ad=0.95p as=1.9p pd=5.38u ps=10.76u
+XM1 D G S B sg13_hv_pmos w=5u l=1u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u
+XM2 D G S B sg13_hv_pmos w=5u l=1u ng=1 ad=0.95p as=0.95p pd=5.38u ps=5.38u
+XM3 D G S B sg13_hv_pmos w=5u l=1u ng=1 ad=0.95p as=1.9p pd=5.38u ps=10.76u
 .ends
 
 * unit of stage

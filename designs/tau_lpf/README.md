@@ -95,14 +95,14 @@ In `nmirror` M0 is the diode at IBIAS, M1 and M2 sink 2·I0 from X1 and X2, and 
 | `tau_quad` | dummies | sg13_hv_nmos |  | 10/0.45 × 2 fingers | 4 |
 | `tau_cascode` | MC1, MC4, MC3, MC2 | sg13_lv_nmos | 80/0.5 | 10/0.5 × 4 fingers | 2 |
 | `tau_cascode` | dummies | sg13_lv_nmos |  | 10/0.5 × 4 fingers | 4 |
-| `tau_caps` | C1 | cap_cmim | 4 × 18.25 × 18.25 | 18.25 × 18.25 | 4 |
-| `tau_caps` | C2 | cap_cmim | 4 × 18.25 × 18.25 | 18.25 × 18.25 | 4 |
-| `tau_caps` | dummies | cap_cmim |  | 18.25 × 18.25 | 16 |
-| `nmirror` | M0, M3 | sg13_hv_nmos | 20/4 | 10/4 | 2 |
-| `nmirror` | M1, M2 | sg13_hv_nmos | 40/4 | 10/4 | 4 |
-| `nmirror` | dummies | sg13_hv_nmos |  | 10/4 | 4 |
-| `pmirror` | M0, M1, M2 | sg13_hv_pmos | 40/1 | 10/1 × 2 fingers | 2 |
-| `pmirror` | dummies | sg13_hv_pmos |  | 10/1 × 2 fingers | 4 |
+| `tau_caps` | C1 | cap_cmim | 4 × 16.5 × 16.5 | 16.5 × 16.5 | 4 |
+| `tau_caps` | C2 | cap_cmim | 4 × 16.5 × 16.5 | 16.5 × 16.5 | 4 |
+| `tau_caps` | dummies | cap_cmim |  | 16.5 × 16.5 | 16 |
+| `nmirror` | M0, M3 | sg13_hv_nmos | 20/4 | 5/4 × 2 fingers | 2 |
+| `nmirror` | M1, M2 | sg13_hv_nmos | 40/4 | 5/4 × 2 fingers | 4 |
+| `nmirror` | dummies | sg13_hv_nmos |  | 5/4 × 2 fingers | 4 |
+| `pmirror` | M0, M1, M2 | sg13_hv_pmos | 40/1 | 5/1 × 4 fingers | 2 |
+| `pmirror` | dummies | sg13_hv_pmos |  | 5/1 × 4 fingers | 4 |
 | `stage` | MD, MO | sg13_lv_pmos | 50/1 | 6.25/1 × 2 fingers | 4 |
 | `stage` | dummies | sg13_lv_pmos |  | 6.25/1 × 2 fingers | 4 |
 | `refmirror` | M0, M1 | sg13_lv_nmos | 10/5 | 5/5 | 2 |
