@@ -49,6 +49,7 @@ checks: all
 pictures: all
 	$(PYTHON) tools/render.py $(BUILD)/sky130/gds/tau_cell.gds doc/tau_cell.png --width 1400 --height 520
 	$(PYTHON) tools/render.py $(BUILD)/sky130/gds/tau_lpf.gds designs/tau_lpf/tau_lpf.png --width 1400 --height 920
+	$(PYTHON) tools/render.py $(BUILD)/sg13g2/gds/tau_lpf.gds designs/tau_lpf/tau_lpf_sg13g2.png --width 1400 --height 1000
 
 # the symbolic study of one Tau Cell against .ac on both kits, and its tables
 SYMBOLIC = signoff sim $(1) symbolic --corner $(2) --samples 0 -j 2 $(3) --out $(BUILD)/symbolic/$(4)

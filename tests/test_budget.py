@@ -76,7 +76,8 @@ def test_the_command_fails_on_a_missing_file(capsys):
     assert "no such netlist" in capsys.readouterr().out
 
 
-def test_the_extracted_filter_keeps_its_budget():
-    built = {"tau_lpf": ["build/sky130/gds/tau_lpf.gds", "build/sky130/spice/tau_lpf.spice"]}
-    netlist = extract("signoff/tau_lpf_sky130.toml", ["tau_lpf"], built)["tau_lpf"]
-    assert budget.main([str(BUDGET), str(netlist)]) == 0
+@pytest.mark.parametrize("kit, limits", [("sky130", BUDGET), ("sg13g2", BUDGET.parent / "budget_sg13g2_nets.toml")])
+def test_the_extracted_filter_keeps_its_budget(kit, limits):
+    built = {"tau_lpf": [f"build/{kit}/gds/tau_lpf.gds", f"build/{kit}/spice/tau_lpf.spice"]}
+    netlist = extract(f"signoff/tau_lpf_{kit}.toml", ["tau_lpf"], built)["tau_lpf"]
+    assert budget.main([str(limits), str(netlist)]) == 0

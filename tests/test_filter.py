@@ -74,14 +74,15 @@ def test_design_note_size_tables_follow_the_description():
         assert sizes.written(text, kit) == sizes.table(kit), f"the {kit} size table of the design note is stale"
 
 
-def test_design_note_floorplan_follows_the_description():
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_design_note_floorplan_follows_the_description(kit):
     sys.path.insert(0, str(ROOT / "designs" / "tau_lpf"))
     import floorplan
-    lines, width, height, _ = floorplan.bands("sky130")
+    lines, width, height, _ = floorplan.bands(kit)
     for band, holds, size, area, used in lines:
         print(f"{band}: {holds}, {size:.2f} um, {area:.0f} um2")
-    assert floorplan.written(floorplan.README.read_text(), "sky130") == floorplan.table("sky130"), \
-        "the floorplan table of the design note is stale"
+    assert floorplan.written(floorplan.README.read_text(), kit) == floorplan.table(kit), \
+        f"the {kit} floorplan table of the design note is stale"
 
     # bands stack to the block's height, and every cell lies in its row
     assert sum(size for _, _, size, _, _ in lines) == pytest.approx(height, abs=0.01)

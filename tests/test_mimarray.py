@@ -13,6 +13,7 @@ import pytest
 
 from conftest import ROOT, cells, extract
 from geode import kit, netlist, tiler
+from geode import kit as kit_module
 from geode.caparray import CapArray, Capacitor, caparray
 from geode.device import DescriptionError, MimUnit
 from geode.primitive import DUMMY
@@ -376,7 +377,7 @@ def test_extracted_capacitors_match_each_other_and_the_model(array, tmp_path):
 # the array in the extracted filter
 
 FILTER_DECK = """Extracted tau_lpf, capacitance from {top} to R with every other net at ground
-.lib "{pdk}/sky130A/libs.tech/ngspice/sky130.lib.spice" tt
+{models}
 {body}
 Vtop top 0 dc 0 ac 1
 Vsense sense 0 dc 0
@@ -389,7 +390,20 @@ print imag(i(vsense))
 """
 
 
-def to_r(text, top):
+# Each kit's typical capacitor models for the filter deck
+MODELS = {"sky130": '.lib "{pdk}/sky130A/libs.tech/ngspice/sky130.lib.spice" tt',
+          "sg13g2": '.lib "{pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib" cap_typ'}
+
+
+def model_unit_sg13g2(unit):
+    """A cap_cmim unit from the kit's typical model: area and perimeter terms of the drawn size, in F."""
+    models = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
+    area = kit_parameter(models / "cornerCAP.lib", "cap_carea")
+    perimeter = float(re.search(r"CJSW=([-+0-9.eE]+)", (models / "capacitors_mod.lib").read_text())[1])
+    return area * unit.w * unit.l + perimeter * 2 * (unit.w + unit.l)
+
+
+def to_r(text, top, model="cap_mim"):
     """The capacitors of an extracted netlist, top driven, R sensed, every other net grounded."""
     def node(net):
         return {top: "top", "r": "sense"}.get(net.lower(), "0")
@@ -399,25 +413,29 @@ def to_r(text, top):
         parts = line.split()
         if parts and parts[0].upper().startswith("C"):
             body.append(f"{parts[0]} {node(parts[1])} {node(parts[2])} {parts[3]}")
-        elif parts and parts[0].upper().startswith("X") and "cap_mim" in line:
+        elif parts and parts[0].upper().startswith("X") and model in parts:
             body.append(" ".join([parts[0], node(parts[1]), node(parts[2]), *parts[3:]]))
     if not any(" top " in f" {line} " for line in body):
         pytest.fail(f"the extracted filter has no capacitor at {top}")
     return "\n".join(body)
 
 
-def test_extracted_filter_holds_x1_and_x2_to_r_alike(tmp_path):
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_extracted_filter_holds_x1_and_x2_to_r_alike(tmp_path, kit):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH, so the extracted filter cannot be simulated")
-    netlist = extract("signoff/tau_lpf_sky130.toml", ["tau_lpf"],
-                      {"tau_lpf": ("build/sky130/gds/tau_lpf.gds", "build/sky130/spice/tau_lpf.spice")})["tau_lpf"]
+    netlist = extract(f"signoff/tau_lpf_{kit}.toml", ["tau_lpf"],
+                      {"tau_lpf": (f"build/{kit}/gds/tau_lpf.gds", f"build/{kit}/spice/tau_lpf.spice")})["tau_lpf"]
     text = netlist.read_text()
+    array = tau_caps(kit)
+    model = kit_module.load(kit).device("mim")["model"]
 
     # simulate each capacitor node against R alone
     found = {}
     for top in ("x1", "x2"):
         deck = tmp_path / f"{top}.sp"
-        deck.write_text(FILTER_DECK.format(top=top, pdk=os.environ["PDK_ROOT"], body=to_r(text, top)))
+        deck.write_text(FILTER_DECK.format(top=top, models=MODELS[kit].format(pdk=os.environ["PDK_ROOT"]),
+                                           body=to_r(text, top, model)))
         print(f"running ngspice -b {deck}")
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
                               timeout=300)
@@ -427,9 +445,10 @@ def test_extracted_filter_holds_x1_and_x2_to_r_alike(tmp_path):
         found[top] = abs(float(current[1])) / (2 * math.pi * 1e6)
         coupling = sum(float(line.split()[3]) for line in text.splitlines()
                        if line.startswith("C") and {part.lower() for part in line.split()[1:3]} == {top, "r"})
-        print(f"{top.upper()} to R: {found[top] * 1e15:.2f} fF, of which {coupling * 1e15:.2f} fF of wiring")
+        print(f"{kit} {top.upper()} to R: {found[top] * 1e15:.2f} fF, of which {coupling * 1e15:.2f} fF of wiring")
 
     # the array alone gives four model units a side
-    array = tau_caps()
-    assert found["x1"] == pytest.approx(4 * model_unit(array.unit), rel=MODEL)
+    unit = model_unit(array.unit) if kit == "sky130" else model_unit_sg13g2(array.unit)
+    print(f"{kit}: four model units {4 * unit * 1e15:.2f} fF")
+    assert found["x1"] == pytest.approx(4 * unit, rel=MODEL)
     assert abs(found["x1"] / found["x2"] - 1) < MATCH

@@ -16,7 +16,7 @@ from geode import blocktiler, tiler  # noqa: E402
 from geode.block import Block  # noqa: E402
 
 README = pathlib.Path(__file__).resolve().parent / "README.md"
-KIT = "sky130"
+KITS = ("sky130", "sg13g2")
 HEADER = ["| band | holds | height (um) | area (um²) | cells (um²) |", "|---|---|---|---|---|"]
 MARK = "<!-- {kit} floorplan, written by designs/tau_lpf/floorplan.py --write from cells.py -->"
 
@@ -71,18 +71,21 @@ def written(text, kit):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--write", action="store_true", help="replace the table in the design note")
+    parser.add_argument("--write", action="store_true", help="replace the tables in the design note")
     args = parser.parse_args()
     if not args.write:
-        print(table(KIT))
+        for kit in KITS:
+            print(table(kit))
         return 0
     text = README.read_text()
-    old = written(text, KIT)
-    if old is None:
-        print(f"{README} has no mark for the {KIT} floorplan", file=sys.stderr)
-        return 2
-    README.write_text(text.replace(old, table(KIT)))
-    print(f"wrote the {KIT} floorplan")
+    for kit in KITS:
+        old = written(text, kit)
+        if old is None:
+            print(f"{README} has no mark for the {kit} floorplan", file=sys.stderr)
+            return 2
+        text = text.replace(old, table(kit))
+        print(f"wrote the {kit} floorplan")
+    README.write_text(text)
     return 0
 
 

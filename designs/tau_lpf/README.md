@@ -14,7 +14,7 @@ In the kits' devices the pole of a cell is gms / C_X. Here gms = gm + gmbs + gds
 
 On SKY130 gms / C_X gives the measured pole within 3.4 % at every corner. On SG13G2 it reads 4 to 25 % high (fast_hot worst), because node A has a pole of its own near 5 MHz from the gate capacitance of the 200/0.45 um thick-oxide M2 and the cascodes. The pole of v(X1) then falls below gms / C_X, most where gms is largest.
 
-The filter is described once, as a block of the library's primitives, in `cells.py`, with one table of sizes for each kit. `make` writes its netlists to `build/sky130/spice/tau_lpf.spice` and `build/sg13g2/spice/tau_lpf.spice`, and on SKY130 its layout to `build/sky130/gds/tau_lpf.gds`. Every MOS line carries its drain and source area and perimeter (ad, as, pd, ps) from the geometry that the tiler draws, so the schematic has the junction capacitance and leakage that extraction finds. On SKY130 the whole filter is laid out and `signoff` judges every row on its extracted netlist (Layout, below). On SG13G2 the transistor cells are drawn and signed off, but the MIM array and so the filter block are not yet, so there the schematic is held to every row, and the rows stay open in `signoff/pending`.
+The filter is described once, as a block of the library's primitives, in `cells.py`, with one table of sizes for each kit. `make` writes its netlists to `build/sky130/spice/tau_lpf.spice` and `build/sg13g2/spice/tau_lpf.spice`, and its layouts to `build/sky130/gds/tau_lpf.gds` and `build/sg13g2/gds/tau_lpf.gds`. Every MOS line carries its drain and source area and perimeter (ad, as, pd, ps) from the geometry that the tiler draws, so the schematic has the junction capacitance and leakage that extraction finds. On both kits the whole filter is laid out and `signoff` judges every row on its extracted netlist (Layout, below).
 
 ## Pins
 
@@ -124,9 +124,9 @@ sg13_lv_nmos has a low threshold. It conducts 111 nA per square at zero gate vol
 
 | setting | SKY130 | SG13G2 |
 |---|---|---|
-| I0 for 1 MHz (`i0_1mhz`) | 1000 nA | 811 nA |
+| I0 for 1 MHz (`i0_1mhz`) | 1000 nA | 871 nA |
 | lowest I0 (`i0_low`) | 3 nA | 4 nA |
-| highest I0 (`i0_high`) | 3.4 uA | 3.29 uA |
+| highest I0 (`i0_high`) | 3.4 uA | 3.85 uA |
 | IREF (`iref`) | 1 uA | 1 uA |
 | input DC of the cutoff and THD benches (`iin_dc`) | 0.5 uA | 0.5 uA |
 | IOUT load, the diode of a next stage's mirror (`out_load`) | pfet_01v8 50/0.5 um | sg13_lv_pmos 50/1 um |
@@ -137,6 +137,8 @@ The 1 MHz setting was trimmed at tt on each kit with the junctions in the netlis
 On SKY130 the settings were set again on the extracted filter. The wiring of the layout took the cutoff at 823 nA from 0.999 to 0.829 MHz at tt (commit 2f669da). Each group of wiring capacitors was taken out of the extracted netlist in turn, and the ac bench at tt gave back 0.074 MHz with the capacitors at B1 and B2 removed, 0.048 MHz at X1 and X2, 0.024 MHz at the loop drains D1 to D4, 0.012 MHz at R and 0.011 MHz at IIN, A2 and O1. These are the poles of the loop, which follow I0, so a higher I0 buys the cutoff back at every setting, and the highest setting rose in proportion, from 2.6 to 3.4 uA. At 3.0 and 3.2 uA it gave only 1.94 and 2.02 MHz at slow_cold. Those figures are from ngspice runs of the decks that `signoff run` wrote for the extracted filter, with the settings changed. Wider spacing of the channel tracks in every primitive (three times m1.2) gave only 0.012 MHz back at tt for 920 um² of area, so the tracks stay at the least space.
 
 The higher top setting left the sink of cell 1 only 37 mV over its VDSsat at fast_hot (41 mV at 47 nA and the 1 MHz setting), under the 50 mV of the budget, which is what DR16 warned of. The sink units went from 10/10 to 11.5/7 um, which fits the height of their row, and the sinks now keep 54 and 59 mV there (margin table below). Their drains put less junction on X, so the 1 MHz setting was trimmed once more, to 1000 nA (1.002 MHz on the extracted filter at tt). The schematic at these settings reads 1.195 MHz at tt and 1.405 MHz at fast_hot, out of both cutoff rows, because the settings are those of the layout, whose wiring the schematic lacks.
+
+On SG13G2 the settings were set again on the extracted filter in the same way. The first layout, with 18.25 um capacitor units, took the cutoff at 811 nA from 1.000 to 0.847 MHz at tt and the top setting to 1.90 MHz at slow_hot. 974 nA and 4.3 uA brought both back (1.0004 MHz at tt, 2.059 MHz at slow_hot), but the supply row, which is taken at the highest setting, then read 52.1 uA at fast_hot against its 50 uA. The capacitor units went to 16.5 um, so that the same cutoffs need less I0, and the bias units to 5 um fingers of the same W and L, which made the filter fit its area row (Layout, below). With 871 nA the cutoff at tt is 1.0009 MHz, and with 3.85 uA the top setting gives 2.035 MHz at slow_hot while the supply is 48.5 uA at fast_hot (run of commit d0edb0e). Both rows are met with little room, 1.7 % and 2.9 %. Those trims are `signoff sim` runs of the ac, tune and op benches on the extracted filter.
 
 On SG13G2 the lowest setting is 4 nA. At 3 nA the gain at 10 Hz at fast_hot moved 3.2 dB from the 1 MHz setting's, so the tune bench printed no cutoff there, while at 4 nA the cutoff reads at most 5.25 kHz at every corner. On SKY130 the lowest setting stays at 3 nA with the leakage replica at PB. Without it the junctions moved the gain at that setting 4.4 dB at slow_hot and fast_hot. With it the gain stays within 0.5 to 0.9 dB of the 1 MHz setting's at every corner.
 
@@ -302,6 +304,28 @@ The floorplan below is written by `floorplan.py --write` from the description, a
 
 The block is 17,631 um², under the 20,000 um² of the area row and 4 % over the 17,000 um² aimed at. Two steps brought it there from 19,761 um² with the Tau Cell's cascodes over its loop: the cascodes now stand beside the loop in one row (1,752 in place of 1,972 um² a cell), and the interstage pair with its cascodes and the I0 sources with the leakage replica are blocks of their own, each a stack that fills the height of its row. The regulator, at 61.9 by 38.6 um with 1,546 um² of cells, is where most of the remaining space lies.
 
+### SG13G2
+
+![The filter on SG13G2](tau_lpf_sg13g2.png)
+
+The picture is drawn from `build/sg13g2/gds/tau_lpf.gds` in the same way. The array of cap_cmim units (MIM on Metal5, reached from TopMetal1 through TopVia1) stands at the left of the top row and the regulator at its right, the two cells face each other below them, and the sinks, the I0 sources and the interstage mirror fill the bottom row. The array's exits go down to Metal2 through a stack of Via4, Via3 and Via2 at its side lines and in its middle spaces. Nothing else lies under the plates, so no Metal4 or channel runs there. The array stands beside the rows rather than over them, because the block tiler places every cell in a row of its own.
+
+The floorplan came from a search over every way of putting the five other instances into rows above and below the cells, each tiled, which found this one smallest. The sinks and the I0 sources are drawn as 5 um fingers, so that the bottom row is no taller than the interstage. Cells side by side keep TGO.e (0.86 um) apart, and NW.b1 (1.8 um) where both hold an n-well.
+
+<!-- sg13g2 floorplan, written by designs/tau_lpf/floorplan.py --write from cells.py -->
+| band | holds | height (um) | area (um²) | cells (um²) |
+|---|---|---|---|---|
+| row 1 | `caps`, `regulator` | 49.40 | 7801 | 7096 |
+| channel 1 | 6 tracks | 3.42 | 540 | 0 |
+| row 2 | `cell1`, `cell2` | 36.04 | 5691 | 5472 |
+| channel 2 | 12 tracks | 6.42 | 1014 | 0 |
+| row 3 | `sinks`, `sources`, `stage` | 19.74 | 3117 | 2505 |
+| block | 157.92 um wide, with 6 spines in a column 5.01 um wide at the left | 115.02 | 18164 | 15073 |
+
+The block is 18,164 um², under the 20,000 um² of the area row but 21 % over the 15,000 um² aimed at, which stays listed in `signoff/pending`. Most of the difference is the array (3,683 um²), which a floorplan over the rows would save. The rest lies in the channels (1,554 um²), the spine column and the space beside the shorter cells of each row.
+
+Extracted, X1 and X2 each see 1,685.3 and 1,679.0 fF to R with every other net grounded, 0.38 % apart, against 1,644.1 fF for four units of the kit's typical model (`tests/test_mimarray.py`). Of that, 41.3 fF (X1) and 34.9 fF (X2) are wiring between the nets, from the side lines and the exits, which differ in length at the two sides of the array.
+
 ### Wiring
 
 Every capacitor of Magic's netlist at each net, summed with the reader of `tools/budget.py`, from `signoff extract signoff/tau_lpf_sky130.toml tau_lpf` of commit 4c383d4. The loop nets are those of cell 1, and cell 2's are within 0.1 fF of them.
@@ -333,24 +357,26 @@ The poles at IIN, A2 and O1 are set by the input DC, not by I0, so their capacit
 
 ## Cells
 
-`cells.py` describes the cells and `build.py` writes their netlists and layouts. On SKY130 every primitive, the two low-threshold cascode arrays, the capacitor array, the blocks `tau_cell`, `regulator`, `interstage` and `i0_sources`, and the filter `tau_lpf` itself are drawn and held to drc, lvs and pex in `signoff/tau_lpf_sky130.toml`. On SG13G2 every MOS cell and the blocks `tau_cell` and `regulator` are drawn and held to drc (the kit's KLayout deck), lvs and pex in `signoff/tau_lpf_sg13g2.toml`. The kit file has no MIM roles yet, so `tau_caps` and the filter itself are netlisted only there, and the filter's rows are judged on its schematic. `make` says which cells have no layout and why.
+`cells.py` describes the cells and `build.py` writes their netlists and layouts. On SKY130 every primitive, the two low-threshold cascode arrays, the capacitor array, the blocks `tau_cell`, `regulator`, `interstage` and `i0_sources`, and the filter `tau_lpf` itself are drawn and held to drc, lvs and pex in `signoff/tau_lpf_sky130.toml`. On SG13G2 every cell, the MIM array, the blocks `tau_cell` and `regulator` and the filter are drawn and held to drc (the kit's KLayout deck), lvs and pex in `signoff/tau_lpf_sg13g2.toml`.
 
-The SG13G2 cells below are from `signoff run signoff/tau_lpf_sg13g2.toml` at commit 0b4925f, which passed drc, lvs and pex on all twelve and ended SIGNOFF OPEN on the schematic rows listed in `signoff/pending`. The thick-oxide arrays carry one ThickGateOx rectangle each.
+The SG13G2 cells below are from `signoff run signoff/tau_lpf_sg13g2.toml` at commit d0edb0e, which passed drc, lvs and pex on all fourteen, caught the three planted faults and ended SIGNOFF PASS. The thick-oxide arrays carry one ThickGateOx rectangle each.
 
 | cell on SG13G2 | what it is | area (um²) | wiring capacitance (fF) |
 |---|---|---|---|
-| `tau_quad` | loop M1 to M4, sg13_hv_nmos, M1 and M4 80/0.45 um, M2 and M3 200/0.45 um | 1498.2 | 351.2 |
-| `tau_cascode` | cascodes MC1 to MC4, sg13_lv_nmos, 80/0.5 um each | 812.0 | 193.8 |
-| `nmirror` | sg13_hv_nmos 1:2:2:1 of 20/4 um, the sinks | 1205.8 | 168.2 |
-| `pmirror` | sg13_hv_pmos 1:1:1 of 40/1 um, the I0 sources | 577.1 | 67.0 |
-| `stage` | interstage PMOS mirror, 50/1 um each | 447.7 | 53.2 |
-| `refmirror` | NMOS 1:1 of 10/5 um at IREF | 445.8 | 45.8 |
-| `refsource` | PMOS 1:1:1 of 10/5 um from IREF | 586.9 | 80.2 |
-| `follower_gate` | follower gate diode, 1/8 um | 221.2 | 17.6 |
-| `follower` | follower, 10/1 um | 185.8 | 23.1 |
-| `shunt` | shunt, sg13_hv_nmos 160/0.5 um | 684.7 | 55.2 |
-| `tau_cell` | block: `tau_quad` and `tau_cascode` in one row | 3041.1 | 655.9 |
-| `regulator` | block: the five cells above it | 3575.6 | 284.6 |
+| `tau_quad` | loop M1 to M4, sg13_hv_nmos, M1 and M4 80/0.45 um, M2 and M3 200/0.45 um | 1271.7 | 324.3 |
+| `tau_cascode` | cascodes MC1 to MC4, sg13_lv_nmos, 80/0.5 um each | 812.0 | 191.5 |
+| `tau_caps` | C1 and C2, four 16.5 um cap_cmim units each, 2 um dummy strips | 3683.0 | 88.9 |
+| `nmirror` | sg13_hv_nmos 1:2:2:1 of 20/4 um, the sinks | 1418.0 | 220.3 |
+| `pmirror` | sg13_hv_pmos 1:1:1 of 40/1 um, the I0 sources | 639.0 | 84.5 |
+| `stage` | interstage PMOS mirror, 50/1 um each | 447.7 | 53.0 |
+| `refmirror` | NMOS 1:1 of 10/5 um at IREF | 445.8 | 45.5 |
+| `refsource` | PMOS 1:1:1 of 10/5 um from IREF | 586.9 | 80.1 |
+| `follower_gate` | follower gate diode, 1/8 um | 221.2 | 17.5 |
+| `follower` | follower, 10/1 um | 161.0 | 20.8 |
+| `shunt` | shunt, sg13_hv_nmos 160/0.5 um | 684.7 | 54.7 |
+| `tau_cell` | block: `tau_quad` and `tau_cascode` in one row | 2736.2 | 603.5 |
+| `regulator` | block: the five cells above it | 3413.0 | 268.7 |
+| `tau_lpf` | the filter | 18164.0 | 2148.3 |
 
 ### Capacitor array
 
@@ -379,6 +405,8 @@ Each fault of the specification is a patch in `tests/faults/` whose first lines 
 | capacitor_unit | the first C1 unit of the lower row becomes a dummy in its place, in both views | spec:fc_typical | 1.087 MHz at tt on the extracted filter, against 0.95 to 1.05 MHz |
 | nwell_ring | `stage` keeps its n-well but loses its n-well tie ring | lvs | first at `interstage`, which holds `stage`: the well is a net of its own and VDD lacks the two PMOS bodies, and the VDD track, whose label sat on the ring, is left unlabelled |
 | substrate_ring | `tau_quad` loses its substrate tie ring | `tools/rings.py`, printing `rings: tau_quad: NMOS diffusion` | no tap ring around the first NMOS diffusion |
+
+`signoff/tau_lpf_sg13g2.toml` plants the same three patches on SG13G2, where `stage` is the plain interstage mirror. In the run of commit d0edb0e, capacitor_unit read 1.061 MHz at tt on the extracted filter, nwell_ring failed lvs at `stage`, whose VDD labels were no longer connected and whose PMOS devices no longer merged as in the schematic (6 against 2), and the ring check printed `rings: tau_quad: NMOS diffusion`. The ring check lists `tau_lpf` after its cells on both kits, so that it names `tau_quad` first.
 
 spec:fc_typical is judged on the extracted filter, whose layout and netlist both lose the unit. A unit test tiles the faulted array and finds every other slot and every capm shape where it was.
 

@@ -116,9 +116,34 @@ The budget is each net's extracted wiring at commit 4c383d4 plus the room of run
 
 `budget.toml` holds it, and `tests/test_budget.py` compares a fresh extraction of the filter with it through `tools/budget.py`, which sums every capacitor at each net of Magic's netlist.
 
+## On the extracted SG13G2 filter
+
+The SG13G2 filter was extracted by `signoff run signoff/tau_lpf_sg13g2.toml` at commit d0edb0e, with `i0_1mhz` at 871 nA and `i0_high` at 3.85 uA. `tools/budget.py` found 103.9 fF on O1, 172.6 fF on A2 and 182.4 fF on IIN. The runs below add capacitance at slow_hot, where tune_high is lowest on this kit, with `designs/tau_lpf/study/budget_sg13g2.toml`.
+
+```
+signoff sim designs/tau_lpf/study/budget_sg13g2.toml budget --corner slow_hot --samples 0 -j 1 --at c_o1=0 --at c_a2=0 --at c_iin=0 --out /tmp/bud_sg/r_0_0_0
+```
+
+| run | added O1, A2, IIN (fF) | tune_high at slow_hot (MHz) | 1 MHz setting's cutoff (MHz) |
+|---|---|---|---|
+| r_0_0_0 | 0, 0, 0 | 2.0351 | 0.93093 |
+| r_5_5_3 | 5, 5, 3 | 2.0178 | 0.92883 |
+| r_8_8_4 | 8, 8, 4 | 2.0088 | 0.92772 |
+| r_15_15_8 | 15, 15, 8 | 1.9853 | 0.92482 |
+| r_30_30_15 | 30, 30, 15 | 1.9378 | 0.91894 |
+
+The room on SG13G2 is small: 15, 15 and 8 fF more already take tune_high under 2 MHz. The budget is each net's extracted wiring plus the room of run r_8_8_4, which keeps 2.009 MHz, rounded down.
+
+| net | extracted (fF) | room (fF) | budget (fF) |
+|---|---|---|---|
+| O1 | 103.9 | 8 | 111 |
+| A2 | 172.6 | 8 | 180 |
+| IIN | 182.4 | 4 | 186 |
+
+`budget_sg13g2_nets.toml` holds it, and the same test holds a fresh SG13G2 extraction to it.
+
 ## What was not run
 
-- SG13G2 was not run. The Design review gives 1.81 MHz at SG13G2 slow_hot for 120, 120 and 60 fF, and that kit needs a budget of its own once its filter is laid out.
 - Only capacitance to ground or to a quiet supply was added. Coupling between these nets and moving nets is in the extracted runs only, and the series resistance of the wiring in none.
 - No mismatch samples (`--samples 0`), and no split of the budget other than the runs in the tables.
 - The dcin and thd benches were not run with added capacitance.
