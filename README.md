@@ -2,7 +2,7 @@
 
 geode-ladder is a Python library of matched analog primitives for the open PDKs. You describe each primitive once, as a Python object that holds its ports, its devices, a grid of unit slots with dummies and its guard ring. From that one description the library's own netlister writes the SPICE subcircuit and its own tiler writes the GDS through `klayout.db`, so the schematic and the layout cannot drift apart. The kit's PCells are not used. The MOS unit is drawn from the kit's layers and rules, which the kit file (`geode/kit/sky130.py`, `geode/kit/sg13g2.py`) holds under the names of the kit's rule manual or tech table, each given a drawing role. The drawing code names no layer and no rule of any kit (Writing a kit file, below).
 
-Both kits are drawn. On SKY130 (sky130A) every kind of cell is drawn. On SG13G2 (ihp-sg13g2) the MOS arrays and the blocks made of them are drawn, thin and thick oxide, and a MIM array is still netlisted only: the tiler refuses it with a `NotDrawn` error that says so, and so every block that holds one. The first block is the second-order Tau Cell log-domain low-pass in `designs/tau_lpf`. It is described as one block of the library's primitives, with one table of sizes for each kit, and netlisted for both kits from that description. Its benches run on those schematics at every corner of each kit's specification. On SKY130 the whole filter is laid out from the same description, the MIM capacitor array and the low-threshold cascodes among its cells, and its rows are judged on the extracted netlist. `designs/tau_lpf/README.md` is its design note.
+Both kits are drawn, SKY130 (sky130A) and SG13G2 (ihp-sg13g2), with every kind of cell: MOS arrays of thin and thick oxide or low threshold, MIM arrays and blocks. The first block is the second-order Tau Cell log-domain low-pass in `designs/tau_lpf`. It is described as one block of the library's primitives, with one table of sizes for each kit, and netlisted for both kits from that description. Its benches run on those schematics at every corner of each kit's specification. On both kits the whole filter is laid out from the same description, the MIM capacitor array among its cells, and its rows are judged on the extracted netlist. `designs/tau_lpf/README.md` is its design note.
 
 ## Getting started
 
@@ -40,7 +40,7 @@ CI calls `.ci/run`. It makes its own virtual environment `.venv` in the checkout
 | path | what `make` writes there |
 |---|---|
 | `build/sky130/spice/CELL.spice`, `build/sky130/gds/CELL.gds` | the filter's cells, from `designs/tau_lpf/cells.py` |
-| `build/sg13g2/spice/CELL.spice`, `build/sg13g2/gds/CELL.gds` | the filter's cells on SG13G2, with a layout for every MOS cell and the blocks `tau_cell` and `regulator` |
+| `build/sg13g2/spice/CELL.spice`, `build/sg13g2/gds/CELL.gds` | the filter's cells on SG13G2 |
 | `build/sky130/library/`, `build/sg13g2/library/` | the library's own cells on each kit, from `designs/library/cells.py`, in `spice/` and `gds/` |
 | `build/signoff/CONFIG/` | the report and logs of each `signoff run` |
 
@@ -104,7 +104,7 @@ The netlist of a block holds every primitive and capacitor array below it once, 
 
 A block is checked when it is made, like a primitive. The check stops on a cell port that is joined to no net, on a key that is not a port of the cell, on a net that reaches only one instance port and is not a block port, on a block port that no instance reaches, on a cell of another kit and on a floorplan that leaves out, repeats or does not know an instance. Two cells of one name anywhere below the block must have equal descriptions. Instance names, nets and cell names (unit subcircuits included) must not differ only in case.
 
-A capacitor array is a common-centroid grid of MIM units with one ring of dummy units around it. The unit `MimUnit(w, l)` is one `sky130_fd_pr__cap_mim_m3_1` of W by L um. Its top plate (capm, reached from met4 through via3) is the first terminal and its met3 bottom plate the second. Each side must be on the 5 nm grid and at least the 1 um of rule capm.1. The kit gives no maximum side.
+A capacitor array is a common-centroid grid of MIM units with one ring of dummy units around it. The unit `MimUnit(w, l)` is one `sky130_fd_pr__cap_mim_m3_1` of W by L um on SKY130, its top plate (capm, reached from met4 through via3) the first terminal and its met3 bottom plate the second. On SG13G2 it is one cap_cmim, MIM over a Metal5 bottom plate, reached from TopMetal1 through TopVia1. Each side must be on the 5 nm grid and at least the kit's least width (capm.1, 1 um, or MIM.a, 1.14 um). SKY130 gives no maximum side, and SG13G2 holds the area to 5,625 um² (MIM.g).
 
 ```python
 from geode.caparray import caparray
@@ -173,7 +173,7 @@ A missing file, an unset `SIGNOFF_DIR`, an empty file, a row that is not all num
 
 ## Layout
 
-A slot is one MOS unit. Its source strap lies below the diffusion and its drain and gate straps above it, all on the strap metal (met1, Metal1) across the slot. Every source and drain contact column is covered by the strap metal along its whole length, and that metal runs into its own strap. On SKY130 the contacts land on li and mcons at the kit's pitch reach met1, so no current flows far in li. On SG13G2 Metal1 lies on the contacts. The second row is mirrored, so both rows face a channel of strap-metal tracks. Each strap reaches its track through a drop on the next metal (met2, Metal2) in a lane of its own, so no two drops can meet, and the slot is at least six lanes wide, so the lanes of two slots keep the drop space too. The kit file names these metals (`STRAP`, `DROP` and `CUT`), and the tiler draws with them.
+A slot is one MOS unit. Its source strap lies below the diffusion and its drain and gate straps above it, all on the strap metal (met1, Metal1) across the slot. Every source and drain contact column is covered by the strap metal along its whole length, and that metal runs into its own strap. On SKY130 the contacts land on li and mcons at the kit's pitch reach met1, so no current flows far in li. On SG13G2 Metal1 lies on the contacts. The second row is mirrored, so both rows face a channel of strap-metal tracks. Each strap reaches its track through a drop on the next metal (met2, Metal2) in a lane of its own, so no two drops can meet, and the slot is at least six lanes wide, so the lanes of two slots keep the drop space too. A drop is as narrow as its cut and the kit's side enclosure allow (0.32 um on SKY130, 0.2 um on SG13G2), and one too short for the metal's least area grows at its strap's end. The kit file names these metals (`STRAP`, `DROP` and `CUT`), and the tiler draws with them.
 
 In a mirror the outputs of equal ratio lie in pairs on either side of the gate track, and rail tracks pad the channel so that the gate track is its middle. Both edges of the channel face a row of gate straps, so each output of a pair sees the same nets at the same distances. An output with no partner of its ratio lies outside the pairs (OUT3 of `nmirror`).
 
@@ -187,7 +187,7 @@ The block tiler (`geode/blocktiler.py`) draws every cell below a block first, ea
 
 ![The Tau Cell block on SKY130](doc/tau_cell.png)
 
-The picture shows `tau_cell` (the loop and, at its right, the cascodes), drawn by `make pictures` with `tools/render.py` from `build/sky130/gds/tau_cell.gds`. Rows follow the floorplan from the top down, each from the left, with the cells bottom-aligned and kept 1.27 um apart (nwell.2a). Between two rows lies a channel with one met1 trunk for each net that meets there, and met2 branches drop to it from the exits. Each exit joins the channel nearest the other ports of its net. A net that reaches the channels above and below a row, through a cell of that row whose port it is, passes through the cell on the port's exit line, because a cell's exits of one port at its top and bottom are one met2 line. Any other net that needs more than one channel, and every port of the block, gets a met2 spine in a column at the left of the rows. The trunks of its channels end on the spine, and a port's spine runs from edge to edge with its pin at both, so a block leaves the same way a primitive does. Where a branch from the row above and one from the row below meet in one column, the upper branch's trunk must lie higher. When two such columns ask for opposite orders, the lower row moves right one pitch at a time until the channel can be routed. The tiler refuses a channel that no shift can route with a `RoutingError`, a `DescriptionError`, before anything is written.
+The picture shows `tau_cell` (the loop and, at its right, the cascodes), drawn by `make pictures` with `tools/render.py` from `build/sky130/gds/tau_cell.gds`. Rows follow the floorplan from the top down, each from the left, with the cells bottom-aligned. Two cells side by side keep the kit's well space (nwell.2a, 1.27 um, or NW.b1, 1.8 um) where both hold a well and its cell space otherwise (nwell.2a again, or TGO.e, 0.86 um, on SG13G2). Branches of one net that meet its trunk closer than a pitch share one cut under a bar of the drop metal. Between two rows lies a channel with one met1 trunk for each net that meets there, and met2 branches drop to it from the exits. Each exit joins the channel nearest the other ports of its net. A net that reaches the channels above and below a row, through a cell of that row whose port it is, passes through the cell on the port's exit line, because a cell's exits of one port at its top and bottom are one met2 line. Any other net that needs more than one channel, and every port of the block, gets a met2 spine in a column at the left of the rows. The trunks of its channels end on the spine, and a port's spine runs from edge to edge with its pin at both, so a block leaves the same way a primitive does. Where a branch from the row above and one from the row below meet in one column, the upper branch's trunk must lie higher. When two such columns ask for opposite orders, the lower row moves right one pitch at a time until the channel can be routed. The tiler refuses a channel that no shift can route with a `RoutingError`, a `DescriptionError`, before anything is written.
 
 ```python
 from geode import tiler
@@ -207,6 +207,8 @@ A thick-oxide array on SG13G2 gets one ThickGateOx rectangle over its ring and a
 ### Capacitor array
 
 A capacitor array is drawn on one met3 bottom plate of its bottom net, which every slot shares, and every capm rectangle lies at the capm.2a space from its neighbours. A unit's top plate is reached through a field of 3 by 3 via3 at its outer edge, the bottom edge in the lower row and the top edge in the upper row. A met4 drop runs from that field over the edge dummy to a met3 lane outside the plate. Only the field's patch and the start of the drop lie over a unit (under 1 % of its area), because met4 over a whole 15.5 um unit adds about 21 fF from top to bottom plate. The lanes and side lines keep 1.34 um from capm, which is Magic's capm.11. The first top net takes the inner lane below and the outer lane above, the second net the reverse, and each has a side line of its own, left and right. Turned by 180°, the array maps the wiring of X1 onto that of X2, so both carry equal metal. Each dummy's top plate is tied to the bottom plate through one via3 in the space beside it. Each top net leaves at both edges of the array on a met2 line under its side line, and the bottom net from a via2 in the middle space below and above the unit rows, so the block tiler routes an array as it routes any cell. The filter's layout is in `designs/tau_lpf/README.md`.
+
+On SG13G2 the same array is drawn from the kit's roles: MIM on one Metal5 plate, fields of TopVia1 under TopMetal1 drops, and Metal5 lanes and side lines. A TopVia1 in the space beside a plate keeps MIM.d (0.36 um) from it, as one on a plate keeps from its edge, so the plates stand 1.14 um apart rather than MIM.b's 0.6 um. The lanes keep MIM.c plus M5.f (1.2 um) from the plates, because the Metal5 plate is wider than 10 um. The exits reach Metal2 through Via4, Via3 and Via2, with Metal4 and Metal3 pads of the least area between.
 
 The top nets leave on met2 at the middle of the left and right edges, and the bottom net leaves on met2 at the middle of the bottom edge, from a via2 in the space between the units. The tiler draws two rows of units inside one ring of dummies, at most two top nets, and every bottom plate on the dummy net. It refuses any other array with a `NotDrawn` error.
 
@@ -264,7 +266,7 @@ A kit is one module under `geode/kit/`, named in `KITS` of `geode/kit/__init__.p
 | `well` | nwell | NWell |
 | `p_implant`, `n_implant` | psdm, nsdm | pSD, none (n+ is Activ outside pSD) |
 | `oxide` | none | ThickGateOx |
-| `mim` | capm | none yet |
+| `mim` | capm | MIM |
 | `boundary` | boundary (235/4) | prBoundary (189/4) |
 
 A kit leaves out a layer role that it has no layer for. The tiler draws MOS arrays once a kit has `diffusion`, `tap`, `gate`, `contact`, `well`, `p_implant` and `boundary`, and MIM arrays once it has `mim` too. Otherwise the cell is netlisted only and `make` prints why. Where a kit has a local interconnect, the unit lands its contacts on it and a row of `strap_contact` cuts reaches the strap metal. Where it has none, `strap_contact` is the contact itself and the strap metal lies on the contacts.
@@ -285,12 +287,13 @@ A kit leaves out a layer role that it has no layer for. The tiler draws MOS arra
 | `strap_contact_enclosure`, `strap_contact_end_enclosure` | strap metal around that cut | m1.4, m1.5 | M1_c, M1_c1 |
 | `strap_width`, `strap_space` | strap metal | m1.1, m1.2 | M1_a, M1_b |
 | `strap_cut`, `strap_cut_enclosure` | cut from strap to drop metal | via.1a, via.5a | V1_a, V1_c1 |
-| `drop_cut_enclosure`, `drop_space`, `drop_area` | drop metal | m2.5, m2.2, m2.6 | Mn_c1, Mn_b, Mn_d |
-| `cell_space` | space between cells of a block | nwell.2a | NW_b1 |
+| `drop_cut_enclosure`, `drop_cut_side_enclosure` | drop metal around a cut, at an end and at a side | m2.5, m2.5 | Mn_c1, Mn_c |
+| `drop_width`, `drop_space`, `drop_area` | drop metal | m2.1, m2.2, m2.6 | Mn_a, Mn_b, Mn_d |
+| `well_space`, `cell_space` | space between two cells of a block that both hold a well, and between any other two | nwell.2a, nwell.2a | NW_b1, TGO_e |
 | `oxide_enclosure`, `oxide_gate_enclosure` | thick-oxide marker around diffusion and gate | none | TGO_a, TGO_c |
 | `oxide_space`, `oxide_gate_space` | marker to thin diffusion and gate | none | TGO_b, TGO_d |
 
-The MIM roles (`mim_width` to `drop_lower_cut_enclosure`) and the low-threshold roles (`threshold_width` and the rest) are SKY130's alone so far. A device kind may give a role a rule of its own in its `roles`, as the thick-oxide kinds of SG13G2 do for `well_tap_enclosure`. `kit.role("name", kind)` returns the value in um and `kit.role_nm()` the value in nm on the grid. A role, layer or rule that the kit does not have stops with a `KitError` that names it.
+Both kits give the MIM roles (`mim_width` to `drop_lower_cut_enclosure`), and SG13G2 adds `stack_cut_enclosure`, `stack_metal_width` and `stack_metal_area` for the pads of its via stack. The low-threshold roles (`threshold_width` and the rest) are SKY130's alone. A device kind may give a role a rule of its own in its `roles`, as the thick-oxide kinds of SG13G2 do for `well_tap_enclosure`. `kit.role("name", kind)` returns the value in um and `kit.role_nm()` the value in nm on the grid. A role, layer or rule that the kit does not have stops with a `KitError` that names it.
 
 The unit also needs a contact across W, so W must be at least `contact` plus twice `diffusion_end_enclosure`. On SG13G2 that is 0.3 um, over the 0.15 um that the thin-oxide models allow, and the least SG13G2 units of the library are 0.3 um wide.
 

@@ -165,24 +165,24 @@ The study deck `study/pole.sp` is a bench of both configurations that no row rea
 
 ## Results
 
-Worst figure of each row over the five corners. The SKY130 column is from `signoff run signoff/tau_lpf_sky130.toml` at commit 4c383d4, on the extracted filter, which ends SIGNOFF OPEN on tune_low alone (its `tool:` row in `signoff/pending`). The SG13G2 column is on the schematic, from the run of that configuration at commit ebb450e, and its rows stay open until that filter is laid out. The supply with the output current is the op bench's datasheet line on the same netlists. fc_sigma is the 30-sample mismatch run at tt.
+Worst figure of each row over the five corners. The SKY130 column is from `signoff run signoff/tau_lpf_sky130.toml` at commit 4c383d4, on the extracted filter, which ends SIGNOFF OPEN on tune_low alone (its `tool:` row in `signoff/pending`). The SG13G2 columns are from `signoff run signoff/tau_lpf_sg13g2.toml` at commit d0edb0e, on the extracted filter, which ends SIGNOFF PASS, and beside it from `signoff sim` of the same benches on the schematic at the same settings. The supply with the output current is the op bench's datasheet line on the same netlists. fc_sigma is the 30-sample mismatch run at tt.
 
-| row | limit | SKY130 worst, extracted | corner | SG13G2 worst, schematic | corner |
-|---|---|---|---|---|---|
-| fc_corners | 0.7 to 1.4 MHz | 0.839 MHz (greatest 1.156 MHz) | slow_cold (fast_hot) | 0.933 MHz (greatest 1.055 MHz) | slow_cold (fast_hot) |
-| fc_typical | 0.95 to 1.05 MHz | 1.002 MHz | tt | 1.000 MHz | tt |
-| fc_sigma | at most 10 % | 0.64 % | tt | 3.04 % | tt |
-| tune_low | at most 10 kHz | not printed at slow_hot and fast_hot (Settings, above) | | 5.25 kHz | fast_cold |
-| tune_low_drawn (stands in) | at most 10 kHz | 4.86 kHz | fast_hot | | |
-| tune_high | at least 2 MHz | 2.19 MHz | slow_cold | 2.16 MHz | slow_hot |
-| gain_dcin | at most 3 dB | 1.78 dB | fast_cold | 2.14 dB | slow_hot |
-| supply | at most 50 uA | 43.7 uA | fast_hot | 44.1 uA | fast_hot |
-| supply with the output current (datasheet) | | 50.2 uA | fast_hot | 50.8 uA | fast_hot |
-| area | at most 20,000 um² | 17,631 um² | | not measured, no layout | |
-| thd (stretch) | at most −40 dB | −48.9 dB | fast_hot | −45.9 dB | fast_hot |
-| fc_dcin (stretch) | at most 10 % | 238 %, missed | fast_hot | 395 %, missed | slow_hot |
+| row | limit | SKY130 worst, extracted | corner | SG13G2 worst, extracted | corner | SG13G2 schematic, same settings |
+|---|---|---|---|---|---|---|
+| fc_corners | 0.7 to 1.4 MHz | 0.839 MHz (greatest 1.156 MHz) | slow_cold (fast_hot) | 0.931 MHz (greatest 1.040 MHz) | slow_hot (fast_cold) | 1.108 to 1.262 MHz |
+| fc_typical | 0.95 to 1.05 MHz | 1.002 MHz | tt | 1.001 MHz | tt | 1.203 MHz, out of the row |
+| fc_sigma | at most 10 % | 0.64 % | tt | 2.20 % | tt | 2.21 % |
+| tune_low | at most 10 kHz | not printed at slow_hot and fast_hot (Settings, above) | | 4.97 kHz | fast_cold | 5.97 kHz |
+| tune_low_drawn (stands in) | at most 10 kHz | 4.86 kHz | fast_hot | | | |
+| tune_high | at least 2 MHz | 2.19 MHz | slow_cold | 2.035 MHz | slow_hot | 2.29 MHz |
+| gain_dcin | at most 3 dB | 1.78 dB | fast_cold | 2.17 dB | slow_hot | 2.17 dB |
+| supply | at most 50 uA | 43.7 uA | fast_hot | 48.5 uA | fast_hot | 48.5 uA |
+| supply with the output current (datasheet) | | 50.2 uA | fast_hot | 55.2 uA | fast_hot | 55.2 uA |
+| area | at most 20,000 um² | 17,631 um² | | 18,164 um² | | |
+| thd (stretch) | at most −40 dB | −48.9 dB | fast_hot | −44.1 dB | fast_hot | −46.0 dB |
+| fc_dcin (stretch) | at most 10 % | 238 %, missed | fast_hot | 505 %, missed | slow_hot | 520 %, missed |
 
-The supply rose by 6 uA at the hot corners with the top setting (3.4 uA in place of 2.6 uA), and with the output current it now reaches 50.2 uA at fast_hot. That line is for the datasheet; the row counts the filter's VDD with IBIAS and IREF.
+The supply rose by 6 uA at the hot corners with the top setting (3.4 uA in place of 2.6 uA), and with the output current it now reaches 50.2 uA at fast_hot. That line is for the datasheet; the row counts the filter's VDD with IBIAS and IREF. On SG13G2 the supply row is the tightest, 48.5 uA at fast_hot at the 3.85 uA top setting, and the supply does not depend on the wiring, so the schematic reads the same. The schematic's cutoffs read about 20 % high at the layout's settings, which is the share of the extracted wiring at X, B and the loop drains.
 
 ### SKY130 at each corner
 
@@ -246,43 +246,43 @@ M1 to M4 sit at about 0.1 V of VDS, close to their droop VDSsat, which is the pr
 
 ### SG13G2 at each corner
 
-From the SG13G2 run.
+From the SG13G2 run of commit d0edb0e, on the extracted filter.
 
 | figure | tt | slow_hot | fast_cold | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| fc_corners (MHz) | 1.000 | 0.934 | 1.045 | 0.933 | 1.055 |
-| gain_dcin (dB) | 1.03 | 2.14 | 0.95 | 1.50 | 0.67 |
-| fc_dcin (%) | 264.2 | 394.9 | 184.1 | 170.9 | 309.5 |
-| tune_low (kHz) | 5.03 | 4.79 | 5.25 | 4.68 | 5.21 |
-| gain of the lowest setting against the 1 MHz setting (dB) | −0.01 | +0.33 | −0.25 | −0.09 | +2.57 |
-| tune_high (MHz) | 2.67 | 2.16 | 3.12 | 2.87 | 2.29 |
-| supply (uA) | 37.4 | 42.7 | 33.9 | 31.6 | 44.1 |
-| supply with the output current (uA) | 44.1 | 48.4 | 41.4 | 37.4 | 50.8 |
-| thd (dB) | −49.2 | −46.3 | −51.6 | −50.7 | −45.9 |
+| fc_corners (MHz) | 1.001 | 0.931 | 1.040 | 0.955 | 1.008 |
+| gain_dcin (dB) | 1.06 | 2.17 | 0.99 | 1.53 | 0.69 |
+| fc_dcin (%) | 313.8 | 504.8 | 212.4 | 209.6 | 408.6 |
+| tune_low (kHz) | 4.80 | 4.59 | 4.97 | 4.55 | 4.81 |
+| gain of the lowest setting against the 1 MHz setting (dB) | −0.04 | +0.32 | −0.35 | −0.11 | +2.55 |
+| tune_high (MHz) | 2.60 | 2.035 | 3.10 | 2.89 | 2.04 |
+| supply (uA) | 40.7 | 47.0 | 36.5 | 34.1 | 48.5 |
+| supply with the output current (uA) | 47.4 | 52.8 | 44.0 | 39.9 | 55.2 |
+| thd (dB) | −47.8 | −44.8 | −50.3 | −49.4 | −44.1 |
 
 The gain change is worst at slow_hot, where A of cell 2 reaches 0.91 V at 6.4 uA and leaves the interstage output 50 mV over its VSDsat, and where MC4 of cell 2 now sits under the diode load (below). The cutoff spread over the input DC misses its stretch row by more than on SKY130, because the 200/0.45 um thick-oxide M2 and the 80/0.5 um cascodes put more gate capacitance on A.
 
-Headroom margins in mV from the SG13G2 run's `margin` bench, every cascode counted, at the corner's supply (1.08 V at the slow corners and at fast_hot). The interstage has no cascode, so its line counts MO alone.
+Headroom margins in mV from the `margin` bench of the SG13G2 run of commit d0edb0e, on the extracted filter, every cascode counted, at the corner's supply (1.08 V at the slow corners and at fast_hot). The interstage has no cascode, so its line counts MO alone.
 
 | margin | tt | slow_hot | fast_cold | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | under the interstage diode: VDD − 0.1 V − VSG(MD) − VR − VDSsat(M4) − VDSsat(MC4), cell 1, 6.4 uA | 368 | 144 | 577 | 255 | 234 |
 | over A of cell 2: VDD − 0.1 V − VA2 − VSDsat(MO), 6.4 uA | 153 | −50 | 349 | −22 | 89 |
-| over B of cell 1: VDD − 0.1 V − VB1 − VSDsat(I0 source), 6.4 uA | 174 | −41 | 383 | 8 | 101 |
-| sink of cell 1 at 47 nA, 1 MHz setting | 76 | 92 | 66 | 63 | 80 |
-| sink of cell 1 at 0.5 uA, highest I0 | 76 | 90 | 65 | 60 | 87 |
+| over B of cell 1: VDD − 0.1 V − VB1 − VSDsat(I0 source), 6.4 uA | 173 | −41 | 383 | 8 | 101 |
+| sink of cell 1 at 47 nA, 1 MHz setting | 73 | 88 | 64 | 60 | 76 |
+| sink of cell 1 at 0.5 uA, highest I0 | 65 | 78 | 56 | 50 | 75 |
 | M4 of cell 1, VDS − VDSsat, 6.4 uA | 298 | 280 | 291 | 319 | 255 |
-| MC4 of cell 1, 6.4 uA | 171 | −35 | 386 | 36 | 80 |
+| MC4 of cell 1, 6.4 uA | 170 | −35 | 386 | 36 | 80 |
 | M4 of cell 2, 6.4 uA | 297 | 281 | 290 | 319 | 254 |
-| MC4 of cell 2 under the diode load, 6.4 uA | 169 | −32 | 383 | 39 | 78 |
+| MC4 of cell 2 under the diode load, 6.4 uA | 169 | −32 | 382 | 39 | 78 |
 | MO, 6.4 uA | 253 | 50 | 449 | 78 | 189 |
-| M2 of cell 1 at the lowest, 1 MHz and highest I0 | 288, 288, 287 | 262, 271, 271 | 288, 286, 284 | 315, 317, 317 | 236, 234, 233 |
-| MC2 of cell 1 at the highest I0 | 586 | 371 | 777 | 516 | 406 |
+| M2 of cell 1 at the lowest, 1 MHz and highest I0 | 288, 288, 287 | 262, 271, 271 | 288, 286, 284 | 315, 317, 316 | 235, 234, 233 |
+| MC2 of cell 1 at the highest I0 | 590 | 376 | 780 | 519 | 411 |
 | VDS of M3 at the lowest I0 | 327 | 295 | 309 | 349 | 167 |
 | VR at the lowest and highest input DC | 221, 225 | 288, 296 | 177, 180 | 175, 177 | 273, 293 |
 | VR at the lowest, 1 MHz and highest I0 | 222, 222, 222 | 290, 290, 290 | 178, 178, 178 | 176, 176, 176 | 284, 283, 283 |
 
-The loop devices are well saturated on SG13G2, because their thick oxide gives them the VGS that the thin-oxide cascodes need. The room is short above them instead. At slow_hot the budget lines over A of cell 2 and over B miss their 100 mV of room by 50 and 41 mV, MC4 of cell 1 is 35 mV under its droop VDSsat at 6.4 uA, and MC4 of cell 2 is 32 mV under it now that IOUT sits on the diode load (129 mV over it under the level of 0.85 VDD before). The gain change there rose from 2.00 to 2.14 dB, and every binding row is still met. These project stretch rows are listed in `signoff/pending`. VR follows the follower's VGS and rises from 176 mV at slow_cold to 290 mV at slow_hot, and it stays within 1 mV over the tuning range at each corner.
+The loop devices are well saturated on SG13G2, because their thick oxide gives them the VGS that the thin-oxide cascodes need. The room is short above them instead. At slow_hot the budget lines over A of cell 2 and over B miss their 100 mV of room by 50 and 41 mV, MC4 of cell 1 is 35 mV under its droop VDSsat at 6.4 uA, and MC4 of cell 2 is 32 mV under it now that IOUT sits on the diode load (129 mV over it under the level of 0.85 VDD before). The gain change there rose from 2.00 to 2.14 dB on the schematic and reads 2.17 dB on the extracted filter, and every binding row is still met. Measured again on the extracted filter, these margins are those of the schematic within a few mV, because they follow DC voltages that the wiring does not move. No mend was found within the supply of 1.08 V, so these project stretch rows stay listed in `signoff/pending`. The sink of cell 1 keeps 50 mV at slow_cold at the 3.85 uA top setting, at the edge of its 50 mV. VR follows the follower's VGS and rises from 176 mV at slow_cold to 290 mV at slow_hot, and it stays within 1 mV over the tuning range at each corner.
 
 ## Layout
 
