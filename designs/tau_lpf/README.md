@@ -282,7 +282,7 @@ Headroom margins in mV from the `margin` bench of the SG13G2 run of commit d0edb
 | VR at the lowest and highest input DC | 221, 225 | 288, 296 | 177, 180 | 175, 177 | 273, 293 |
 | VR at the lowest, 1 MHz and highest I0 | 222, 222, 222 | 290, 290, 290 | 178, 178, 178 | 176, 176, 176 | 284, 283, 283 |
 
-The loop devices are well saturated on SG13G2, because their thick oxide gives them the VGS that the thin-oxide cascodes need. The room is short above them instead. At slow_hot the budget lines over A of cell 2 and over B miss their 100 mV of room by 50 and 41 mV, MC4 of cell 1 is 35 mV under its droop VDSsat at 6.4 uA, and MC4 of cell 2 is 32 mV under it now that IOUT sits on the diode load (129 mV over it under the level of 0.85 VDD before). The gain change there rose from 2.00 to 2.14 dB on the schematic and reads 2.17 dB on the extracted filter, and every binding row is still met. Measured again on the extracted filter, these margins are those of the schematic within a few mV, because they follow DC voltages that the wiring does not move. No mend was found within the supply of 1.08 V, so these project stretch rows stay listed in `signoff/pending`. The sink of cell 1 keeps 50 mV at slow_cold at the 3.85 uA top setting, at the edge of its 50 mV. VR follows the follower's VGS and rises from 176 mV at slow_cold to 290 mV at slow_hot, and it stays within 1 mV over the tuning range at each corner.
+The loop devices are well saturated on SG13G2, because their thick oxide gives them the VGS that the thin-oxide cascodes need. The room is short above them instead. At slow_hot the budget lines over A of cell 2 and over B miss their 100 mV of room by 50 and 41 mV, MC4 of cell 1 is 35 mV under its droop VDSsat at 6.4 uA, and MC4 of cell 2 is 32 mV under it now that IOUT sits on the diode load (129 mV over it under the level of 0.85 VDD before). The gain change there rose from 2.00 to 2.14 dB on the schematic and reads 2.17 dB on the extracted filter, and every binding row is still met. Measured again on the extracted filter, these margins are those of the schematic within a few mV, because they follow DC voltages that the wiring does not move. No mend was tried on the layout. The schematic attempts of `study/README.md` found no interstage that fits under A of cell 2 at 1.08 V with a cascode, so these project stretch rows stay listed in `signoff/pending`. The sink of cell 1 keeps 50 mV at slow_cold at the 3.85 uA top setting, at the edge of its 50 mV. VR follows the follower's VGS and rises from 176 mV at slow_cold to 290 mV at slow_hot, and it stays within 1 mV over the tuning range at each corner.
 
 ## Layout
 
