@@ -18,18 +18,18 @@ SKY130  extracted  tt         6.4 uA    1.8910                  1.8914          
 SKY130  extracted  fast_cold  47 nA     1.2813                  1.2801           +0.09      0.1098                 0.1098          +0.00003    yes
 SKY130  extracted  fast_cold  0.5 uA    1.9435                  1.9440           -0.03      0.0821                 0.0820          +0.00004    yes
 SKY130  extracted  fast_cold  6.4 uA    1.9163                  1.9168           -0.03      0.0496                 0.0495          +0.00009    yes
-SG13G2  schematic  tt         47 nA     0.6259                  0.6195           +1.04      0.1329                 0.1328          +0.00010    yes
-SG13G2  schematic  tt         0.5 uA    1.6617                  1.6553           +0.38      0.0993                 0.0992          +0.00003    yes
-SG13G2  schematic  tt         6.4 uA    1.6469                  1.6426           +0.26      0.0477                 0.0477          +0.00001    yes
-SG13G2  schematic  slow_hot   47 nA     0.4503                  0.4457           +1.04      0.1087                 0.1083          +0.00039    yes
-SG13G2  schematic  slow_hot   0.5 uA    1.5203                  1.5141           +0.41      0.0543                 0.0542          +0.00010    yes
-SG13G2  schematic  slow_hot   6.4 uA    1.5515                  1.5477           +0.24      -0.0168                -0.0169         +0.00006    yes
-SG13G2  extracted  tt         47 nA     0.6002                  0.5945           +0.95      0.1328                 0.1328          +0.00006    yes
-SG13G2  extracted  tt         0.5 uA    1.4363                  1.4317           +0.32      0.0993                 0.0992          +0.00004    yes
-SG13G2  extracted  tt         6.4 uA    1.4685                  1.4651           +0.24      0.0477                 0.0477          -0.00003    yes
-SG13G2  extracted  slow_hot   47 nA     0.4071                  0.4033           +0.93      0.1087                 0.1083          +0.00039    yes
-SG13G2  extracted  slow_hot   0.5 uA    1.3250                  1.3205           +0.35      0.0543                 0.0542          +0.00010    yes
-SG13G2  extracted  slow_hot   6.4 uA    1.3899                  1.3868           +0.22      -0.0168                -0.0169         +0.00006    yes
+SG13G2  schematic  tt         47 nA     0.6477                  0.6406           +1.12      0.1325                 0.1325          +0.00006    yes
+SG13G2  schematic  tt         0.5 uA    2.0021                  1.9930           +0.46      0.0990                 0.0990          +0.00002    yes
+SG13G2  schematic  tt         6.4 uA    2.0235                  2.0173           +0.31      0.0475                 0.0475          -0.00001    yes
+SG13G2  schematic  slow_hot   47 nA     0.4584                  0.4535           +1.09      0.1082                 0.1078          +0.00041    yes
+SG13G2  schematic  slow_hot   0.5 uA    1.8137                  1.8046           +0.50      0.0539                 0.0538          +0.00008    yes
+SG13G2  schematic  slow_hot   6.4 uA    1.9133                  1.9078           +0.29      -0.0170                -0.0170         +0.00001    yes
+SG13G2  extracted  tt         47 nA     0.6302                  0.6237           +1.04      0.1325                 0.1325          +0.00006    yes
+SG13G2  extracted  tt         0.5 uA    1.7327                  1.7259           +0.39      0.0990                 0.0989          +0.00003    yes
+SG13G2  extracted  tt         6.4 uA    1.8074                  1.8024           +0.28      0.0475                 0.0475          -0.00000    yes
+SG13G2  extracted  slow_hot   47 nA     0.4178                  0.4138           +0.98      0.1082                 0.1078          +0.00041    yes
+SG13G2  extracted  slow_hot   0.5 uA    1.5846                  1.5778           +0.43      0.0539                 0.0538          +0.00008    yes
+SG13G2  extracted  slow_hot   6.4 uA    1.7151                  1.7107           +0.26      -0.0170                -0.0170         +0.00001    yes
 ======  =========  =========  ========  ======================  ===============  =========  =====================  ==============  ==========  ======
 
 SKY130 expressions, tt, 0.5 uA
@@ -76,12 +76,12 @@ SG13G2 sensitivities, tt, 0.5 uA
 ======  ========  ==========  =========  ========  ==========  =========
 device  pole: gm  pole: gmbs  pole: gds  gain: gm  gain: gmbs  gain: gds
 ======  ========  ==========  =========  ========  ==========  =========
-M1      +0.073    +0.000      -0.000     -0.980    +0.000      -0.003
-M2      +0.770    +0.151      -0.022     +0.182    -0.184      +0.002
-M3      +0.103    -0.032      +0.000     -0.182    +0.184      -0.002
-M4      -0.049    +0.000      -0.001     +0.982    +0.000      +0.002
-MC1     -0.010    +0.000      -0.001     -0.016    +0.000      -0.001
-MC2     -0.023    -0.009      -0.003     +0.002    -0.002      -0.001
-MC3     -0.006    +0.002      -0.000     -0.002    +0.002      -0.000
-MC4     +0.026    +0.015      +0.009     +0.017    -0.000      -0.000
+M1      +0.120    +0.000      -0.000     -0.980    +0.000      -0.003
+M2      +0.726    +0.138      -0.021     +0.182    -0.184      +0.002
+M3      +0.120    -0.034      +0.001     -0.182    +0.184      -0.002
+M4      -0.058    +0.000      -0.001     +0.982    +0.000      +0.002
+MC1     -0.014    +0.000      -0.001     -0.016    +0.000      -0.001
+MC2     -0.021    -0.010      -0.003     +0.002    -0.002      -0.001
+MC3     -0.007    +0.002      -0.000     -0.002    +0.002      -0.000
+MC4     +0.032    +0.017      +0.010     +0.017    -0.000      -0.000
 ======  ========  ==========  =========  ========  ==========  =========

@@ -63,10 +63,11 @@ a device missing from the log of model parameters, and a netlist that does not m
 Results
 -------
 
-Every comparison is within its bounds. The tables are from ``make symbolic`` at the commit that added this
-study; the pole reads within 1.1 % of ``.ac`` and the DC gain within 0.0004 dB in every run. Without the gate
-overlaps the pole read up to 3.7 % high on SKY130 and 33 % high on SG13G2 at 47 nA, where the pole of node A
-lies close to the cell's, and without the extraction's wiring the extracted cell read up to 25 % high.
+Every comparison is within its bounds. The tables are from ``make symbolic`` on the laid-out SG13G2 filter's
+sizes and settings (16.5 um capacitor units, 871 nA); the pole reads within 1.2 % of ``.ac`` and the DC gain
+within 0.0005 dB in every run. In the runs of the commit that added this study, without the gate overlaps the
+pole read up to 3.7 % high on SKY130 and 33 % high on SG13G2 at 47 nA, where the pole of node A lies close to the
+cell's, and without the extraction's wiring the extracted cell read up to 25 % high.
 
 .. include:: symbolic_results.rst
 
@@ -82,7 +83,7 @@ Equation (7)
 The paper's affine level-2 model gives Ti(s) = (gm4/Gds1)·gm2/(s·C + Gds2 + gm2). In the kits' devices:
 
 * M2 sets the pole, but through gm2 + gmbs2 and not gm2 alone. On SKY130 at tt and 0.5 uA the pole moves 0.87 %
-  for 1 % of gm2 and 0.17 % for 1 % of gmbs2 (0.77 and 0.15 on SG13G2). With C alone the reduced pole is
+  for 1 % of gm2 and 0.17 % for 1 % of gmbs2 (0.73 and 0.14 on SG13G2). With C alone the reduced pole is
   gm_MC2·(gm2·gm3 + gm3·gmbs2 + gds3·(gm2 + gmbs2) − gds2·gmbs3) / (C·(gds2 + gm_MC2)·(gds3 + gm3)), close to
   (gm2 + gmbs2)/C. Where the paper's Gds2 adds to gm2, here the cascode MC2 holds M2's drain, so gds2 drops out
   (−0.03) and gmbs2 takes its place, because M2's source X is not its bulk.
@@ -91,13 +92,13 @@ The paper's affine level-2 model gives Ti(s) = (gm4/Gds1)·gm2/(s·C + Gds2 + gm
 * M3 does not cancel as the level-2 model has it. Through the body effect of M2 and M3 at X, gm3 moves the gain by
   −0.17 and gmbs3 by +0.17 (0.18 on SG13G2), and gmbs2 by −0.17. Those terms cancel while gmbs/gm of M2 and M3
   are equal, which their common source X and equal currents near the 1 MHz setting give.
-* On SG13G2 the pole also depends on gm3 (+0.10) and gm1 (+0.07), because node A carries the gate capacitance of
+* On SG13G2 the pole also depends on gm3 (+0.12) and gm1 (+0.12), because node A carries the gate capacitance of
   the thick-oxide M2 and its pole lies nearer the cell's.
 
 What was not run
 ----------------
 
 The study runs one cell with ideal bias sources and held R and OUT, not the cell inside the filter, and at the
-1 MHz setting only. Mismatch samples and the other corners were not run, and SG13G2 has no extracted cell yet.
+1 MHz setting only. Mismatch samples and the other corners were not run.
 The affine models of the paper themselves were not built; the comparison is with the kits' own small-signal
 parameters.
