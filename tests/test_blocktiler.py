@@ -174,8 +174,9 @@ def test_only_array_nets_run_beside_the_capacitor_array():
             assert beside <= 0 or net in allowed, f"{net} runs beside the capacitor array"
 
 
-def test_both_tau_cells_are_placed_alike():
-    block = next(cell for cell in cells("sky130") if cell.name == "tau_lpf")
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_both_tau_cells_are_placed_alike(kit_name):
+    block = next(cell for cell in cells(kit_name) if cell.name == "tau_lpf")
     plan = drawing(block)
     placed = {p.instance.name: p for row in plan.rows for p in row}
     first, second = placed["cell1"], placed["cell2"]
@@ -282,3 +283,15 @@ def test_empty_floorplan_row_is_refused():
 def test_placement_exit_lookup():
     placement = Placement([], {}, (0, 0, 1, 1), [("A", 0.5, "top")])
     assert placement.exit("A", "top") == 0.5 and placement.exit("A", "bottom") is None
+
+
+def test_sg13g2_filter_keeps_cut_and_drop_spaces_where_branches_of_a_net_meet():
+    sg13g2 = kit.load("sg13g2")
+    block = next(cell for cell in cells("sg13g2") if cell.name == "tau_lpf")
+    layout, top, _ = tiler.tile(block)
+    own = db.Region(top.shapes(layout.layer(*sg13g2.layers[sg13g2.cut])))
+    drops = db.Region(top.begin_shapes_rec(layout.layer(*sg13g2.layers[sg13g2.drop]))).merged()
+    close = own.space_check(sg13g2.nm("V1_b"))
+    narrow = drops.space_check(sg13g2.role_nm("drop_space"))
+    print(f"{own.count()} cuts of the block, {close.count()} too close; {narrow.count()} drop spaces too small")
+    assert close.is_empty() and narrow.is_empty()
