@@ -36,10 +36,12 @@ cells:
 	$(PYTHON) designs/library/build.py --kit sky130 --out $(BUILD)/sky130/library
 	$(PYTHON) designs/library/build.py --kit sg13g2 --out $(BUILD)/sg13g2/library
 
-# tie rings on every drawn cell, and capm.10 on every SKY130 layout, which the sign-off decks leave out
+# tie rings on every drawn cell, capm.10 on every SKY130 layout, which the sign-off decks leave out, and LU.b and
+# the space beside wide metal on every SG13G2 layout
 define own_checks
 	$(PYTHON) tools/rings.py $(CONFIGS)
 	$(PYTHON) tools/capm.py $(SKY130_CONFIGS)
+	$(PYTHON) tools/sg13g2_rules.py $(wildcard $(BUILD)/sg13g2/gds/*.gds) $(wildcard $(BUILD)/sg13g2/library/gds/*.gds)
 endef
 
 checks: all

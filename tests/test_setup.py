@@ -85,7 +85,8 @@ def test_sources_import_only_their_dependencies():
 def test_tests_import_only_declared_packages():
     # Take the top folder only, because tests/cases holds files that import undeclared packages on purpose.
     tests = sorted((ROOT / "tests").glob("*.py"))
-    local = local_modules(tests + python_files(ROOT, SOURCES))
+    # the case generators in tests/cases are local names that a test may import
+    local = local_modules(tests + python_files(ROOT, SOURCES) + sorted((ROOT / "tests" / "cases").glob("*.py")))
     extra = PROJECT["optional-dependencies"]["test"]
     undeclared, unused = audit(tests, local, PROJECT["dependencies"] + extra)
     print(f"{len(tests)} test files against the dependencies and the test extra {extra}")

@@ -41,13 +41,18 @@ def table_value(value):
     return float(value)
 
 
+# rules that only the DRC deck's table names: the recommended space beside wide TopMetal2
+DECK_ONLY = {"TM2_bR", "TM2_bR_w", "TM2_bR_cr"}
+
+
 def test_rules_are_the_values_of_the_kits_tech_table():
     table = json.loads((klayout_tech() / "python/sg13g2_pycell_lib/sg13g2_tech.json").read_text())["techParams"]
     missing = [name for name in SG13G2.rules if name not in table]
-    assert not missing, f"rules that the tech table does not name: {missing}"
+    assert set(missing) == DECK_ONLY, f"rules that the tech table does not name: {missing}"
     for name, value in SG13G2.rules.items():
-        print(f"{name}: {value} against {table[name]}")
-        assert table_value(table[name]) == pytest.approx(value, abs=1e-9), name
+        if name in table:
+            print(f"{name}: {value} against {table[name]}")
+            assert table_value(table[name]) == pytest.approx(value, abs=1e-9), name
 
 
 def test_rules_are_the_values_of_the_kits_drc_deck():

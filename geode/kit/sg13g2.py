@@ -25,6 +25,7 @@ LAYERS = {
     "MIM": (36, 0),
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
+    "TopMetal2": (134, 0),
     "prBoundary": (189, 4),
 }
 
@@ -86,6 +87,12 @@ RULES = {
     "Cnt_f": 0.11,            # Cont on Activ to GatPoly
     "Cnt_g1": 0.09,           # pSD space to Cont on N+Activ
     "Cnt_g2": 0.09,           # pSD overlap of Cont on P+Activ
+    "M1_e": 0.22,             # Metal1 space beside a line wider than M1_e_w over a run above M1_e_cr
+    "M1_e_w": 0.3,
+    "M1_e_cr": 1.0,
+    "M1_f": 0.6,              # Metal1 space beside a line wider than M1_f_w over a run above M1_f_cr
+    "M1_f_w": 10.0,
+    "M1_f_cr": 10.0,
     "M1_a": 0.16,             # Metal1 width
     "M1_b": 0.18,             # Metal1 space
     "M1_c": 0.0,              # Metal1 enclosure of Cont
@@ -98,8 +105,12 @@ RULES = {
     "Mn_c": 0.005,            # Metal2 enclosure of Via1
     "Mn_c1": 0.05,            # Metal2 enclosure of Via1, at an end
     "Mn_d": 0.144,            # Metal2 to Metal5 area, in um2
-    "Mn_e": 0.24,             # Metal2 to Metal5 space beside a line wider than 0.39 um over a run of 1 um
-    "Mn_f": 0.6,              # Metal2 to Metal5 space beside a line wider than 10 um over a run of 10 um
+    "Mn_e": 0.24,             # Metal2 to Metal5 space beside a line wider than Mn_e_w over a run above Mn_e_cr
+    "Mn_e_w": 0.39,
+    "Mn_e_cr": 1.0,
+    "Mn_f": 0.6,              # Metal2 to Metal5 space beside a line wider than Mn_f_w over a run above Mn_f_cr
+    "Mn_f_w": 10.0,
+    "Mn_f_cr": 10.0,
     "Vn_a": 0.19,             # Via2 to Via4 size
     "Vn_b": 0.22,             # Via2 to Via4 space
     "Vn_c1": 0.05,            # enclosure of Via2 to Via4 by the metal below, at an end
@@ -109,6 +120,9 @@ RULES = {
     "TV1_d": 0.42,            # TopMetal1 enclosure of TopVia1
     "TM1_a": 1.64,            # TopMetal1 width
     "TM1_b": 1.64,            # TopMetal1 space
+    "TM2_bR": 5.0,            # TopMetal2 space beside a line wider than TM2_bR_w over a run above TM2_bR_cr
+    "TM2_bR_w": 5.0,
+    "TM2_bR_cr": 50.0,
     "LU_b": 20.0,             # N+Activ in PWell to a substrate tie, at most
     "nmosHV_minW": 0.3,       # thick-oxide NMOS width, from the kit's PCell table
     "pmosHV_minW": 0.3,       # thick-oxide PMOS width, from the kit's PCell table

@@ -214,12 +214,13 @@ The top nets leave on met2 at the middle of the left and right edges, and the bo
 
 ### Own layout checks
 
-The decks that `signoff` runs leave out two rules, so scripts of the project hold them. `make checks` runs both on every configuration, and `make test` runs them after the unit tests.
+The decks that `signoff` runs leave out or only partly hold some rules, so scripts of the project hold them. `make checks` runs them, and `make test` runs them after the unit tests.
 
 | script | rule | fails on |
 |---|---|---|
 | `tools/rings.py` | every MOS diffusion lies inside a closed tie ring of its bulk type: a p-tap ring in the substrate for NMOS, an n-tap ring in the same n-well for PMOS | the first open, missing or wrong ring, naming the cell and the device's place |
 | `tools/capm.py` | capm.10 of SKY130: no capm over nwell, diff, tap, poly, li or met1 | every cell with an overlap, naming the layer and the place of the first |
+| `tools/sg13g2_rules.py` | LU.b of SG13G2: every point of N+ Activ outside NWell and pSD, gates left out, within 20 um of a substrate tie (Activ under pSD outside NWell); and the space beside wide metal: 0.22 um beside Metal1 wider than 0.3 um, 0.24 um beside Metal2 to Metal5 wider than 0.39 um, each over a run above 1 um, 0.6 um where width and run pass 10 um, and 5 um beside TopMetal2 wider than 5 um over a run above 50 um | every layout with a violation, naming the rule and the place |
 
 ```sh
 python3 tools/rings.py signoff/tau_lpf_sky130.toml
@@ -236,6 +237,17 @@ rings: regulator: 26 NMOS diffusions in 4 closed p-tap rings and 10 PMOS diffusi
 ```
 
 capm.10 is a SKY130 rule, so `tools/capm.py` runs on the SKY130 configurations only.
+
+The kit's deck flags LU.b only for a diffusion that lies wholly beyond 20 um of a tie. Its wide-metal check is a shielded separation of all metal from the wide lines, and a probe of that check in `klayout.db` found nothing between two wide lines 0.5 um apart, each of which is in both inputs; the deck itself was not run on such a case. `tools/sg13g2_rules.py` measures both rules itself on GDS files, with the layers and rule values of the SG13G2 kit file. It prints a line for each cell and rule: the farthest N+ point from a tie, or the least space beside a wide line within four times the rule, each with its place, or that no shape is subject to the rule. It exits with 1 on a violation and with 2 on a missing, unreadable or empty file. The LU.b distance is a bisection on the area that the ties reach, each tie grown by a 256-sided disc, and the far region is then measured point by point, so it is exact to 1 nm where the farthest point is a corner and within 1 nm between two ties. `make checks` runs it on every SG13G2 layout of the filter and the library:
+
+```
+sg13g2_rules: tau_lpf LU.b: farthest N+ point 11.045 um from a substrate tie at (140.860, 77.235) um; at most 20.000 um
+sg13g2_rules: tau_lpf M1.e: no Metal1 line wider than 0.300 um, so no shape is subject to it
+sg13g2_rules: tau_lpf M5.e: least space 0.240 um beside Metal5 wider than 0.390 um over a run above 1.000 um at (53.500, 66.680) um; at least 0.240 um
+sg13g2_rules: tau_lpf M5.f: least space 0.600 um beside Metal5 wider than 10.000 um over a run above 10.000 um at (49.658, 109.940) um; at least 0.600 um
+```
+
+`tests/test_sg13g2_rules.py` draws its cases from `tests/cases/sg13g2_rules_cases.py` just inside and just past each limit on the 5 nm grid: 20.00 and 20.01 um for LU.b, a far corner 12 and 16 um from a tie's corner and one 5 nm farther, and a strip between two ties 40 and 40.01 um apart, whose distances were worked by hand (20, 20.007, 20 and 20.005 um). The space cases are 0.22 and 0.215 um on Metal1 with the wide line on either side, 0.24 and 0.235 um on Metal2 to Metal5, 0.6 and 0.595 um past 10 um, 5.0 and 4.995 um on TopMetal2, a line exactly 0.3 um wide, and runs of exactly 1 um and of 1.005 um. A missing, a garbled and an empty GDS must fail. No case was judged by the kit's deck as well. The planted ring faults are no test of LU.b, because the neighbouring rings stay within 20 um.
 
 The tiler can draw into a layout that you pass in. It keeps that layout's database unit, and refuses one that cannot hold the kit's 5 nm grid (0.002 um, for example). Each primitive becomes one top cell of its own name over one unit cell (`NAME_unit`). Tiling the same description twice returns the cell that is already there, so every instance of a primitive shares one cell, and a different description under a name that is taken is refused.
 
