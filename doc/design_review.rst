@@ -10,9 +10,9 @@ from the review of the layout plan.
 The filter is built on SKY130 and on SG13G2 from one block description, with junction area and perimeter on
 every MOS line and IOUT driving a PMOS diode load in every bench. On SKY130 it is laid out whole, and the SKY130
 figures below come from ``signoff run signoff/tau_lpf_sky130.toml`` on the extracted filter at commit 4c383d4,
-unless a row names another run. On SG13G2 the transistor cells are drawn and signed off, the MIM array
-and the filter block not yet, and its figures come from ``signoff run signoff/tau_lpf_sg13g2.toml`` on the
-schematic at commit ebb450e. A row whose part is not built
+unless a row names another run. On SG13G2 it is laid out whole too, and signed off on the extracted filter
+by ``signoff run signoff/tau_lpf_sg13g2.toml`` at commit d0edb0e; figures of the SG13G2 schematic come from the
+run of commit ebb450e unless a row names another. A row whose part is not built
 says so, and its item stands in ``signoff/pending``.
 
 .. list-table::
@@ -104,9 +104,11 @@ says so, and its item stands in ``signoff/pending``.
        more than 20 um from any tie.
      - The ring check ``tools/rings.py`` runs in ``make test`` on every drawn cell of every configuration, with
        tests of a closed ring, a gap of one grid step, a ring of the wrong tap type, a diffusion outside its ring
-       and two cells in both orders (``tests/test_rings.py``). The ``[[fault]]`` substrate_ring of
-       ``signoff/tau_lpf_sky130.toml`` deletes the ring of ``tau_quad`` and is caught by the ring check. The
-       SG13G2 side and the tests of the LU.b script are not built yet.
+       and two cells in both orders (``tests/test_rings.py``). The ``[[fault]]`` substrate_ring of both filter
+       configurations deletes the ring of ``tau_quad`` and is caught by the ring check. On SG13G2 the ring
+       check takes n+ as Activ off pSD, and ``tools/sg13g2_rules.py`` measures LU.b from every point of the N+
+       area (farthest 11.045 um in the filter), with cases just inside and past 20 um
+       (``tests/test_sg13g2_rules.py``).
    * - DR8
      - The MIM budget counted 4,000 um², but an array of 24 slots takes about 7,000 um² on SKY130 and
        9,600 um² on SG13G2.
@@ -114,7 +116,8 @@ says so, and its item stands in ``signoff/pending``.
      - Budget corrected. The total stays under about 14,000 um².
      - spec:area reads 17,631 um² for the bounding box of the SKY130 layout, against 20,000 um² (4 % over the
        17,000 um² aimed at). The floorplan table of ``designs/tau_lpf/README.md`` gives each row and channel,
-       written by ``designs/tau_lpf/floorplan.py`` and held to it by a test. SG13G2 is not laid out yet.
+       written by ``designs/tau_lpf/floorplan.py`` and held to it by a test. On SG13G2 spec:area reads 18,164 um²
+       with 16.5 um units, under the row and 21 % over the 15,000 um² aimed at (listed).
    * - DR9
      - The wide interstage diode that DR4 needs has a large gate node. At 47 nA its pole is near 0.4 MHz for a
        50/1 pair and near 1.5 MHz for 35/0.35.
@@ -187,8 +190,8 @@ says so, and its item stands in ``signoff/pending``.
      - The block tiler routes on the strap and drop metals that the kit file names (met1 and met2 on SKY130),
        and the array stands at the right of the top row of ``tau_lpf``, beside the rows. ``tau_lpf`` passes drc,
        lvs and pex with every cell in it, and a test holds that only X1, X2, R and the rails run in the channel
-       beside the array (``tests/test_blocktiler.py``). On SG13G2 the blocks ``tau_cell`` and ``regulator``
-       are drawn on Metal1 and Metal2, and the filter waits for its MIM array.
+       beside the array (``tests/test_blocktiler.py``). On SG13G2 the array (MIM on Metal5, TopMetal1 above) stands
+       beside the rows too, at the left of the top row, and its exits reach Metal2 through a via stack.
    * - DR15
      - The kit's rule capm.10 forbids capm over nwell, diff, tap, poly, li or met1, and the sign-off deck does not
        hold it, so an array over the bias cells would pass sign-off while breaking a rule of the kit. Beside the
@@ -212,8 +215,9 @@ says so, and its item stands in ``signoff/pending``.
        to 11.5/7 um units to keep 50 mV over their VDSsat at the top setting. On the extracted filter tune_high
        reads 2.19 MHz at SKY130 slow_cold, and the budget, re-set there to the extracted wiring plus the room that
        keeps 2.03 MHz, is 158, 171 and 148 fF. ``tests/test_budget.py`` reads it against a fresh extraction with
-       ``tools/budget.py`` (study ``designs/tau_lpf/study/budget.md``). SG13G2 is not laid out yet, and no
-       standing current was needed on SKY130.
+       ``tools/budget.py`` (study ``designs/tau_lpf/study/budget.md``). On the extracted SG13G2 filter tune_high reads
+       2.035 MHz at slow_hot, and its budget of 111, 180 and 186 fF leaves only 8, 8 and 4 fF of room. No standing
+       current was needed on either kit.
    * - DR17
      - The planted capacitor fault set C1 to 3 units, and the centroid placement then rearranged the whole
        array, so a strap plan for the intact pattern cannot draw it or changes the wiring of X2 as well.
