@@ -1,7 +1,8 @@
 # geode-ladder
 PYTHON ?= python3
 BUILD ?= build
-CONFIGS = signoff/tau_lpf_sky130.toml signoff/tau_lpf_sg13g2.toml signoff/geode_sky130.toml signoff/geode_sg13g2.toml
+CONFIGS = signoff/tau_lpf_sky130.toml signoff/tau_lpf_sg13g2.toml signoff/geode_sky130.toml signoff/geode_sg13g2.toml \
+	examples/mirror/mirror.toml
 SKY130_CONFIGS = signoff/tau_lpf_sky130.toml signoff/geode_sky130.toml
 
 # Take the package from this tree even where another checkout was installed last
@@ -35,6 +36,7 @@ cells:
 	$(PYTHON) designs/tau_lpf/build.py --kit sg13g2 --out $(BUILD)/sg13g2
 	$(PYTHON) designs/library/build.py --kit sky130 --out $(BUILD)/sky130/library
 	$(PYTHON) designs/library/build.py --kit sg13g2 --out $(BUILD)/sg13g2/library
+	$(PYTHON) examples/mirror/build.py --kit sky130 --out $(BUILD)/examples/mirror
 
 # tie rings on every drawn cell, capm.10 on every SKY130 layout, which the sign-off decks leave out, and LU.b and
 # the space beside wide metal on every SG13G2 layout
@@ -51,7 +53,7 @@ checks: all
 pictures: all
 	$(PYTHON) tools/render.py $(BUILD)/sky130/gds/tau_cell.gds doc/tau_cell.png --width 1400 --height 520
 	$(PYTHON) tools/render.py $(BUILD)/sky130/gds/tau_lpf.gds designs/tau_lpf/tau_lpf.png --width 1400 --height 920
-	$(PYTHON) tools/render.py $(BUILD)/sg13g2/gds/tau_lpf.gds designs/tau_lpf/tau_lpf_sg13g2.png --width 1400 --height 1000
+	$(PYTHON) tools/render.py $(BUILD)/sg13g2/gds/tau_lpf.gds designs/tau_lpf/tau_lpf_sg13g2.png --kit sg13g2 --width 1400 --height 1000
 
 # the symbolic study of one Tau Cell against .ac on both kits, and its tables
 SYMBOLIC = signoff sim $(1) symbolic --corner $(2) --samples 0 -j 2 $(3) --out $(BUILD)/symbolic/$(4)

@@ -10,7 +10,7 @@ import time
 from . import netlist, tiler
 from .block import Block
 from .device import DescriptionError
-from .kit import KitError
+from .kit import KITS, KitError
 
 # Folders of the views under a build's output folder
 VIEWS = ("spice", "gds")
@@ -76,8 +76,10 @@ def build(cells, out):
 def main(cells, description):
     """Build the cells that cells(kit) describes; a bad kit or description stops with one line and exit code 2."""
     parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("--kit", default="sky130")
-    parser.add_argument("--out", default="build")
+    parser.add_argument("--kit", default="sky130", help=f"kit to build for: {' or '.join(sorted(KITS))} "
+                                                          "(default sky130)")
+    parser.add_argument("--out", default="build", help="folder that receives spice/ and gds/, whose old views "
+                                                       "are replaced (default build)")
     args = parser.parse_args()
     try:
         build(cells(args.kit), pathlib.Path(args.out))

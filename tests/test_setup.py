@@ -17,7 +17,7 @@ CASES = ROOT / "tests" / "cases" / "imports"
 PROJECT = tomllib.loads((ROOT / "pyproject.toml").read_text())["project"]
 
 # Folders whose imports the project's dependencies must cover
-SOURCES = ["geode", "tools", "designs"]
+SOURCES = ["geode", "tools", "designs", "examples"]
 
 # Import names that differ from the name of their distribution
 DISTRIBUTIONS = {"yaml": "PyYAML"}

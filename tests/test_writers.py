@@ -174,3 +174,16 @@ def test_readme_example_writes_both_views_on_either_kit(tmp_path, monkeypatch, k
     assert sorted(path.name for path in (out / "spice").iterdir()) == ["nmirror.spice", "quad.spice"]
     written = sorted(path.name for path in (out / "gds").iterdir()) if (out / "gds").exists() else []
     assert written == layouts
+
+
+def test_every_python_example_of_the_readme_runs_as_written(tmp_path, monkeypatch):
+    # a reader pastes the examples in their order into one session, so later ones use the names of earlier ones
+    monkeypatch.chdir(tmp_path)
+    examples = re.findall(r"```python\n(.*?)```", (ROOT / "README.md").read_text(), re.S)
+    names = {}
+    for number, code in enumerate(examples, 1):
+        print(f"running Python example {number} of {len(examples)} from the README")
+        exec(compile(code, f"README.md example {number}", "exec"), names)
+    written = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*") if path.is_file())
+    print(written)
+    assert "build/chain.spice" in written and "build/chain.gds" in written

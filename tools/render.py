@@ -39,12 +39,14 @@ def render(gds, png, kit, width=1600, height=1200):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw a layout into a PNG")
-    parser.add_argument("gds", type=pathlib.Path)
-    parser.add_argument("png", type=pathlib.Path)
-    parser.add_argument("--kit", default="sky130")
-    parser.add_argument("--width", type=int, default=1600)
-    parser.add_argument("--height", type=int, default=1200)
+    parser = argparse.ArgumentParser(description="Draw a layout into a PNG, every level of its hierarchy, without the "
+                                                 "kit's boundary layer")
+    parser.add_argument("gds", type=pathlib.Path, help="GDS file with one top cell")
+    parser.add_argument("png", type=pathlib.Path, help="picture to write; its folder is made where missing")
+    parser.add_argument("--kit", default="sky130", help=f"kit of the layout, whose boundary layer is hidden: "
+                                                          f"{' or '.join(sorted(kits.KITS))} (default sky130)")
+    parser.add_argument("--width", type=int, default=1600, help="width in pixels (default 1600)")
+    parser.add_argument("--height", type=int, default=1200, help="height in pixels (default 1200)")
     args = parser.parse_args(argv)
     try:
         render(args.gds, args.png, kits.load(args.kit), args.width, args.height)

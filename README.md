@@ -42,6 +42,7 @@ CI calls `.ci/run`. It makes its own virtual environment `.venv` in the checkout
 | `build/sky130/spice/CELL.spice`, `build/sky130/gds/CELL.gds` | the filter's cells, from `designs/tau_lpf/cells.py` |
 | `build/sg13g2/spice/CELL.spice`, `build/sg13g2/gds/CELL.gds` | the filter's cells on SG13G2 |
 | `build/sky130/library/`, `build/sg13g2/library/` | the library's own cells on each kit, from `designs/library/cells.py`, in `spice/` and `gds/` |
+| `build/examples/mirror/` | the example of a configuration of your own, from `examples/mirror/cells.py` |
 | `build/signoff/CONFIG/` | the report and logs of each `signoff run` |
 
 Two builds of the same source give byte-identical files, because the GDS is written without timestamps.
@@ -89,6 +90,7 @@ A description is checked when it is made and frozen after that: its lists become
 A block is a circuit made of instances of primitives, capacitor arrays and smaller blocks. Each `Instance` joins every port of its cell to a net of the block, and the block lists its own ports and a floorplan.
 
 ```python
+from geode import netlist
 from geode.block import Block, Instance
 
 sink = mirror("nsink", "sky130", MosUnit("nmos", w=2.0, l=1.0, fingers=2), [1, 1])
@@ -125,7 +127,50 @@ Two more helpers describe primitives. `quad()` takes the optional `counts`, the 
 
 A cell of the filter is an instance in the block that `tau_lpf()` in `designs/tau_lpf/cells.py` describes, and `make` builds every cell below that block. A library cell that the filter does not use goes into the `cells()` list of `designs/library/cells.py`. Then name it in the configuration. In `signoff/tau_lpf_sky130.toml` each cell is a `[[cell]]` entry with its `layout` and `schematic` paths under `build/sky130/`. In `signoff/geode_sky130.toml` and `signoff/geode_sg13g2.toml` you add its name to the `cells` list of `[library]`, which finds both files by the cell's name. The library's units are in a table for each kit at the top of that file. A cell that fails a check stays in the configuration with a row in `signoff/pending`, as `nmirror_big` does.
 
-To start a configuration of your own, copy one of the existing ones. It must include a limits file with at least one `[[spec]]` row, because signoff has nothing to judge without one, and each of its `[[bench]]` decks is run on every cell that the deck instantiates. A bench deck that instantiates a block whose layout is not drawn yet is run on its schematic, and the row then stays open for that block, so the rows of the drawn cells in the same configuration stay open with it. Keep such a block in a configuration of its own until it is laid out.
+To start a configuration of your own, begin from the example in `examples/mirror/`, which `make test` builds and signs off like the rest. It holds a description (`cells.py`, one NMOS 1:2 mirror), its builder (`build.py`, the same command line as the filter's), a bench deck (`ratio.sp`) and the configuration (`mirror.toml`):
+
+```sh
+python3 examples/mirror/build.py --kit sky130 --out build/examples/mirror
+signoff run examples/mirror/mirror.toml
+```
+
+Run `signoff` from the project's root, because the paths of a configuration are read from there. Its lock check compares the project's locked limits files with their locked copies where those are present, and is not applicable elsewhere; a configuration that includes no locked limits file, like the example, keeps limits of its own. signoff has nothing to judge without at least one `[[spec]]` row, and a row needs a bench: its `figure` is a `name = number` line that a `[[bench]]` deck (or its post command) prints, for example `ratio.ratio` from the example's `echo "ratio = $&ratio"`. The corners must hold tt and two extremes, here slow and cold at the lowest supply and fast and hot at the highest. Each `[[bench]]` deck is run on every cell that the deck instantiates. A bench deck that instantiates a block whose layout is not drawn yet is run on its schematic, and the row then stays open for that block, so the rows of the drawn cells in the same configuration stay open with it. Keep such a block in a configuration of its own until it is laid out.
+
+## Running a bench by hand
+
+`signoff sim` runs one or more benches of a configuration at the corners you name, from the project's root, on the extracted netlist of each cell that has a layout, or on the schematic with `--schematic`. It writes each run into the folder you give and prints the figures:
+
+```sh
+signoff sim signoff/tau_lpf_sg13g2.toml ac --corner tt --samples 0 -j 1 --out build/sim/ac
+```
+
+Each run's folder (`build/sim/ac/spec/ac/tt` here) holds the deck as it ran, `run.sp`. It begins with a title that names the corner, then the kit's model lines (`.lib .../cornerMOSlv.lib mos_tt` and the other corner libraries on SG13G2, `.lib .../sky130.lib.spice tt` on SKY130), the corner's `.temp` and `vdd`, the kit's settings file (`designs/tau_lpf/benches/sg13g2.sp` or `sky130.sp`) and the netlist (`cells.spice`), and last the bench. To run it with plain ngspice, go into that folder. On SG13G2 ngspice must first load the kit's PSP models, which the kit's `.spiceinit` does when `PDK` names the kit:
+
+```sh
+cd build/sim/ac/spec/ac/tt
+cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
+PDK=ihp-sg13g2 ngspice -b run.sp
+cd - && SIGNOFF_DIR=build/sim/ac/spec/ac/tt python3 tools/bench_post.py ac
+```
+
+On the SG13G2 filter of commit d0edb0e this printed `fc_hz = 1.00088e+06`, as signoff did.
+
+The cutoff follows I0, so a cutoff other than 1 MHz needs the 1 MHz setting scaled by the cutoff you want and then corrected once by the ratio of the result, because the wiring's poles do not scale exactly. `--at` sets a parameter of the settings file for one run. For 500 kHz on SG13G2, 871 nA × 0.5 = 436 nA gave 521 kHz, and 436 nA × 500 / 521 = 418 nA is the next try:
+
+```sh
+signoff sim signoff/tau_lpf_sg13g2.toml ac --corner tt --samples 0 -j 1 --at i0_1mhz=436n --out build/sim/500k
+```
+
+The lowest and highest settings of each kit (Settings in `designs/tau_lpf/README.md`) bound the range over which the specification holds the filter.
+
+To look at a layout, open it in KLayout with the kit's layer properties:
+
+```sh
+klayout -l $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp build/sky130/gds/tau_lpf.gds
+klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/sg13g2/gds/tau_lpf.gds
+```
+
+`tools/render.py` draws the same into a PNG without the boundary layer (`python3 tools/render.py --help`).
 
 ## Bench post scripts
 
