@@ -4,6 +4,8 @@ import dataclasses
 
 import klayout.db as db
 
+from .device import DescriptionError
+
 # Space from the array's frame to the inside of the ring, in um. It keeps the ring's implant off the slots' own.
 GAP = 0.3
 
@@ -78,10 +80,7 @@ def draw(cell, layout, kit, kind, inner):
                  (outer.bottom + side, outer.top - side, outer.left + middle, False),
                  (outer.bottom + side, outer.top - side, outer.right - middle, False)]
         for start, end, at, horizontal in sides:
-            count = max(1, (end - start - 2 * space - cut) // pitch + 1)
-            first = kit.snap(start + (end - start - (count - 1) * pitch - cut) // 2)
-            for i in range(count):
-                a = first + i * pitch
+            for a in along(kit, start, end, cut, space):
                 put(layer, db.Box(a, at - half, a + cut, at + half) if horizontal else db.Box(at - half, a, at + half, a + cut))
 
     # n-well under a PMOS ring
@@ -89,3 +88,54 @@ def draw(cell, layout, kit, kind, inner):
         enclosure = kit.role_nm("well_tap_enclosure", kind)
         put(device["well"], db.Region(outer.enlarged(enclosure, enclosure)))
     return extent(kit, kind, inner)
+
+
+def along(kit, start, end, cut, space):
+    """Starts of the cuts that fit from start to end at the cut's pitch, a space clear of each end, centred."""
+    pitch = cut + space
+    count = max(1, (end - start - 2 * space - cut) // pitch + 1)
+    first = kit.snap(start + (end - start - (count - 1) * pitch - cut) // 2)
+    return [first + i * pitch for i in range(count)]
+
+
+def contacts(kit, inner):
+    """Centres of the contacts of the ring just outside inner, where the tie reaches the substrate or well."""
+    side, cut, space = width(kit), kit.role_nm("contact"), kit.role_nm("contact_space")
+    outer = inner.enlarged(side, side)
+    middle = side // 2
+    found = []
+    for at in (outer.bottom + middle, outer.top - middle):
+        found += [(a + cut // 2, at) for a in along(kit, outer.left + side, outer.right - side, cut, space)]
+    for at in (outer.left + middle, outer.right - middle):
+        found += [(at, a + cut // 2) for a in along(kit, outer.bottom + side, outer.top - side, cut, space)]
+    return found
+
+
+def strip_contacts(kit, inner, y):
+    """Centres of the contacts of a tap strip across inner at height y."""
+    cut, space = kit.role_nm("contact"), kit.role_nm("contact_space")
+    return [(a + cut // 2, y) for a in along(kit, inner.left, inner.right, cut, space)]
+
+
+def draw_strip(cell, layout, kit, kind, inner, y):
+    """A tap strip across inner at height y, joined to the ring at both ends, contacted along its length to the
+    local interconnect, which joins the ring's. The channel's tracks of the strap metal pass over it."""
+    device = kit.device(kind)
+    if not kit.has("local"):
+        raise DescriptionError(f"kit {kit.name} has no local interconnect, so a tap strip would cross the channel's "
+                               "tracks on the strap metal")
+    scale = kit.to_layout(layout)
+    side = width(kit)
+    band = db.Box(inner.left, y - side // 2, inner.right, y + side // 2)
+
+    def put(layer, shape):
+        cell.shapes(layout.layer(*kit.layers[layer])).insert(shape.transformed(scale))
+
+    put(kit.layer_name("tap"), band)
+    put(kit.layer_name("local"), band)
+    grow = kit.role_nm("implant_enclosure", kind)
+    if device["tap_implant"]:
+        put(device["tap_implant"], band.enlarged(0, grow))
+    cut = kit.role_nm("contact")
+    for x, _ in strip_contacts(kit, inner, y):
+        put(kit.layer_name("contact"), db.Box(x - cut // 2, y - cut // 2, x + cut // 2, y + cut // 2))

@@ -4,12 +4,16 @@ import dataclasses
 import hashlib
 
 import klayout.db as db
+import numpy
 
 from . import ring as rings
 from .block import Block
 from .caparray import CapArray
 from .device import DescriptionError
 from .primitive import DUMMY, Primitive, unit_name
+
+# Points each way on a diffusion at which the distance to the nearest tap contact is taken
+SAMPLES = 9
 
 # Lanes of the met2 drops in a slot, by row and terminal
 LANES = ({"S": 0, "D": 1, "G": 2}, {"G": 3, "D": 4, "S": 5})
@@ -103,6 +107,8 @@ def tile(primitive, layout=None):
     height = channel_top + (unit.height if len(primitive.rows) > 1 else 0)
     inner = db.Box(0, 0, width, height).enlarged(k(rings.GAP), k(rings.GAP))
     ring = rings.extent(kit, primitive.unit.kind, inner)
+    strip = tap_strip(primitive, unit, slots_diffusions(primitive, unit, channel_top), inner, channel_bottom,
+                      channel_top)
     outline = ring.outline
     reach = role("strap_cut") // 2 + role("drop_cut_enclosure")
     least = kit.grid * -(-round(kit.role("drop_area") * 1e6) // (unit.drop * kit.grid))
@@ -151,6 +157,8 @@ def tile(primitive, layout=None):
         box(threshold, 0, 0, width, height)
 
     rings.draw(top, layout, kit, primitive.unit.kind, inner)
+    if strip is not None:
+        rings.draw_strip(top, layout, kit, primitive.unit.kind, inner, strip)
 
     # thick-oxide marker over the ring and all inside it, one shape a cell
     oxide = kit.device(primitive.unit.kind).get("oxide")
@@ -181,6 +189,52 @@ def tile(primitive, layout=None):
 
     box(kit.layer_name("boundary"), outline.left, outline.bottom, outline.right, outline.top)
     return layout, top, placement
+
+
+def slots_diffusions(primitive, unit, channel_top):
+    """The diffusion box of every slot in nm, the second row mirrored above the channel."""
+    boxes = []
+    for r, c, _ in primitive.slots():
+        x = c * unit.pitch + unit.x0
+        if r == 0:
+            y = -unit.bottom
+            boxes.append(db.Box(x, y, x + unit.diff_width, y + unit.width))
+        else:
+            y = channel_top + unit.top
+            boxes.append(db.Box(x, y - unit.width, x + unit.diff_width, y))
+    return boxes
+
+
+def farthest(boxes, ties):
+    """The largest distance in nm from a point of the boxes to the nearest tie contact."""
+    ties = numpy.array(ties, dtype=float)
+    found = 0.0
+    for box in boxes:
+        xs = numpy.linspace(box.left, box.right, SAMPLES)
+        ys = numpy.linspace(box.bottom, box.top, SAMPLES)
+        points = numpy.array([(x, y) for x in xs for y in ys])
+        nearest = numpy.sqrt(((points[:, None, :] - ties[None, :, :]) ** 2).sum(axis=2)).min(axis=1)
+        found = max(found, float(nearest.max()))
+    return found
+
+
+def tap_strip(primitive, unit, boxes, inner, channel_bottom, channel_top):
+    """The height of a tap strip through the middle of the channel where a diffusion lies farther from the ring's
+    contacts than the kit's tap reach, or None. The strip keeps the array's centroid, because it spans the array."""
+    kit = primitive.technology
+    limit = kit.role_nm("tap_reach")
+    if farthest(boxes, rings.contacts(kit, inner)) <= limit:
+        return None
+    clear = max(kit.role_nm("implant_enclosure"), kit.role_nm("local_space") if kit.has("local") else 0) + kit.grid
+    if channel_top - channel_bottom < rings.width(kit) + 2 * clear:
+        raise DescriptionError(f"{primitive.name}: a diffusion lies farther than {limit / 1000:g} um from the ring's "
+                               "contacts, and the channel has no room for a tap strip")
+    y = kit.snap((channel_bottom + channel_top) // 2)
+    reach = farthest(boxes, rings.contacts(kit, inner) + rings.strip_contacts(kit, inner, y))
+    if reach > limit:
+        raise DescriptionError(f"{primitive.name}: a diffusion lies {reach / 1000:.2f} um from the nearest tap "
+                               f"contact even with a tap strip in the channel, over the {limit / 1000:g} um of the kit")
+    return y
 
 
 def span(y_strap, y_track, reach, least):

@@ -101,8 +101,10 @@ def test_ring_closed_around_every_diffusion(built, name):
     tap, diff = flat(layout, cell, "tap"), flat(layout, cell, "diff")
     assert tap.count() == 1, "the ring is one piece"
     ring = next(iter(tap.each()))
-    assert ring.holes() == 1, "the ring is closed"
-    inside = db.Region(db.Polygon(list(ring.each_point_hole(0))))
+    assert ring.holes() >= 1, "the ring is closed"
+    # a tap strip across the channel splits the inside in two
+    assert ring.holes() == (2 if name == "nmirror_big" else 1)
+    inside = db.Region([db.Polygon(list(ring.each_point_hole(i))) for i in range(ring.holes())])
     assert not diff.is_empty()
     assert (diff - inside).is_empty(), "every diffusion lies inside the ring"
 

@@ -168,6 +168,7 @@ ROLES = {
     # which also keeps the well-to-tie, pSD and Activ spaces across the gap
     "well_space": "NW_b1",
     "cell_space": "TGO_e",
+    "tap_reach": "LU_b",
     # thick-oxide marker
     "oxide_enclosure": "TGO_a",
     "oxide_gate_enclosure": "TGO_c",

@@ -128,6 +128,7 @@ RULES = {
     "lvtn.1a": 0.38,          # lvtn width
     "lvtn.2": 0.38,           # lvtn spacing
     "lvtn.4b": 0.18,          # lvtn enclosure of a gate; neither deck checks it
+    "lu.2": 15.0,             # diffusion to a tap contact of the other type, at most (Magic's LU.2 and LU.3)
 }
 
 # Drawing roles, each the name of a rule above
@@ -166,6 +167,7 @@ ROLES = {
     "drop_area": "m2.6",
     "well_space": "nwell.2a",
     "cell_space": "nwell.2a",
+    "tap_reach": "lu.2",
     # low-threshold implant and MIM array
     "threshold_width": "lvtn.1a",
     "threshold_space": "lvtn.2",

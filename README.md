@@ -125,7 +125,7 @@ Two more helpers describe primitives. `quad()` takes the optional `counts`, the 
 
 ## Adding a cell to sign-off
 
-A cell of the filter is an instance in the block that `tau_lpf()` in `designs/tau_lpf/cells.py` describes, and `make` builds every cell below that block. A library cell that the filter does not use goes into the `cells()` list of `designs/library/cells.py`. Then name it in the configuration. In `signoff/tau_lpf_sky130.toml` each cell is a `[[cell]]` entry with its `layout` and `schematic` paths under `build/sky130/`. In `signoff/geode_sky130.toml` and `signoff/geode_sg13g2.toml` you add its name to the `cells` list of `[library]`, which finds both files by the cell's name. The library's units are in a table for each kit at the top of that file. A cell that fails a check stays in the configuration with a row in `signoff/pending`, as `nmirror_big` does.
+A cell of the filter is an instance in the block that `tau_lpf()` in `designs/tau_lpf/cells.py` describes, and `make` builds every cell below that block. A library cell that the filter does not use goes into the `cells()` list of `designs/library/cells.py`. Then name it in the configuration. In `signoff/tau_lpf_sky130.toml` each cell is a `[[cell]]` entry with its `layout` and `schematic` paths under `build/sky130/`. In `signoff/geode_sky130.toml` and `signoff/geode_sg13g2.toml` you add its name to the `cells` list of `[library]`, which finds both files by the cell's name. The library's units are in a table for each kit at the top of that file. A cell that fails a check stays in the configuration with a row in `signoff/pending` that says why.
 
 To start a configuration of your own, begin from the example in `examples/mirror/`, which `make test` builds and signs off like the rest. It holds a description (`cells.py`, one NMOS 1:2 mirror), its builder (`build.py`, the same command line as the filter's), a bench deck (`ratio.sp`) and the configuration (`mirror.toml`):
 
@@ -222,7 +222,9 @@ A slot is one MOS unit. Its source strap lies below the diffusion and its drain 
 
 In a mirror the outputs of equal ratio lie in pairs on either side of the gate track, and rail tracks pad the channel so that the gate track is its middle. Both edges of the channel face a row of gate straps, so each output of a pair sees the same nets at the same distances. An output with no partner of its ratio lies outside the pairs (OUT3 of `nmirror`).
 
-The tie ring (p+ in the substrate around NMOS, n+ in an n-well around PMOS; on SG13G2 p+ is Activ under pSD and n+ is Activ without it) is the cell's only bulk tie, and each rail track joins it on both sides. The dummies at the ends of the rows have their straps run into the ring on met1, so their columns hold no met2.
+The tie ring (p+ in the substrate around NMOS, n+ in an n-well around PMOS; on SG13G2 p+ is Activ under pSD and n+ is Activ without it) is the cell's bulk tie, and each rail track joins it on both sides. The dummies at the ends of the rows have their straps run into the ring on met1, so their columns hold no met2.
+
+Where a point of a diffusion would lie farther from the ring's contacts than the kit's tap reach (`tap_reach`: LU.2 and LU.3, 15 um, on SKY130 and LU.b, 20 um, on SG13G2), the tiler adds a tap strip across the middle of the channel, joined to the ring at both ends and contacted along its length to li, which joins the ring's li. The channel's met1 tracks and met2 drops pass over it, so no slot moves and every device keeps its centroid. The library's `nmirror_big` (three 20/4 um fingers a unit) takes one: its diffusions lie up to 21.2 um from the ring alone, and with the strip `signoff run signoff/geode_sky130.toml` passed Magic's LU.2 and ended SIGNOFF PASS. SG13G2 has no local interconnect under its Metal1 tracks, so there an array that would need a strip is refused with a `DescriptionError`. No SG13G2 cell of the filter or the library needs one (11.045 um at most, `tools/sg13g2_rules.py`).
 
 Every port leaves the cell on the drop metal at its top and bottom edges, with its label and pin at the edge, and the cell carries a boundary box (prBoundary) on its outline. An exit too short for the metal's least area grows inwards. An exit is a via1 on the port's track and a met2 line from edge to edge in a lane of an end dummy column, where it couples to the rail and not to another signal. A port and the port on the mirrored track (the two outputs of a pair in a mirror) take lanes mirrored about the middle of the cell, and the gate's port takes one on each side, so the outputs of a pair see the same neighbours. A port that finds no free lane there takes one up and one down nearest the middle of the cell. The rail leaves from the four corners of the ring.
 
@@ -347,6 +349,7 @@ A kit leaves out a layer role that it has no layer for. The tiler draws MOS arra
 | `drop_cut_enclosure`, `drop_cut_side_enclosure` | drop metal around a cut, at an end and at a side | m2.5, m2.5 | Mn_c1, Mn_c |
 | `drop_width`, `drop_space`, `drop_area` | drop metal | m2.1, m2.2, m2.6 | Mn_a, Mn_b, Mn_d |
 | `well_space`, `cell_space` | space between two cells of a block that both hold a well, and between any other two | nwell.2a, nwell.2a | NW_b1, TGO_e |
+| `tap_reach` | farthest a diffusion may lie from a tap contact before a tap strip is added | lu.2 | LU_b |
 | `oxide_enclosure`, `oxide_gate_enclosure` | thick-oxide marker around diffusion and gate | none | TGO_a, TGO_c |
 | `oxide_space`, `oxide_gate_space` | marker to thin diffusion and gate | none | TGO_b, TGO_d |
 
