@@ -361,7 +361,7 @@ The unit also needs a contact across W, so W must be at least `contact` plus twi
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit b73fd62 with an empty HOME, which took 6 min 24 s in all. Its `make test` ran the unit tests (765 passed), the own layout checks, `signoff run signoff/tau_lpf_sky130.toml` (124 s), `signoff run signoff/tau_lpf_sg13g2.toml` (134 s), `signoff run signoff/geode_sky130.toml` (5 s) and `signoff run signoff/geode_sg13g2.toml` (7 s). The SKY130 filter run ends SIGNOFF OPEN on one row alone: drc, lvs and pex pass on `tau_lpf` and its 17 cells, the three planted faults are caught, and every row of the specification is met on the extracted filter at every corner except tune_low, which stays open with a `tool:` row in `signoff/pending` (Magic lumps the junctions of the leakage replica) while its stand-in row passes. The SG13G2 filter run ends SIGNOFF PASS: drc, lvs and pex pass on `tau_lpf` and its 13 cells, the three planted faults are caught, and every row is met on the extracted filter at every corner, with the 30-sample mismatch run. The filter's figures on both kits are in `designs/tau_lpf/README.md`. The SKY130 library run ends SIGNOFF OPEN, with lvs, pex and the ratio rows passing on every cell, the block `mirror_chain` among them, and drc passing on all but `nmirror_big`. The SG13G2 library run ends SIGNOFF PASS on its ten cells, the least unit of each of the four device kinds among them, with the ratio rows at 0.5, 3 and 0.99998 over tt, slow_hot and fast_cold.
+The figures below come from `.ci/run` on a clean clone of commit 478eee7 with an empty HOME, which took 7 min 45 s in all. Its `make test` ran the unit tests (807 passed), the own layout checks, `signoff run signoff/tau_lpf_sky130.toml` (138 s), `signoff run signoff/tau_lpf_sg13g2.toml` (158 s), `signoff run signoff/geode_sky130.toml` (7 s), `signoff run signoff/geode_sg13g2.toml` (7 s) and `signoff run examples/mirror/mirror.toml` (4 s). The SKY130 filter run ends SIGNOFF OPEN on one row alone: drc, lvs and pex pass on `tau_lpf` and its 17 cells, the three planted faults are caught, and every row of the specification is met on the extracted filter at every corner except tune_low, which stays open with a `tool:` row in `signoff/pending` (Magic lumps the junctions of the leakage replica) while its stand-in row passes. The SG13G2 filter run ends SIGNOFF PASS: drc, lvs and pex pass on `tau_lpf` and its 13 cells, the three planted faults are caught, and every row is met on the extracted filter at every corner, with the 30-sample mismatch run. The filter's figures on both kits are in `designs/tau_lpf/README.md`. Both library runs end SIGNOFF PASS, `nmirror_big` with its tap strip among the SKY130 cells and the least unit of each of the four device kinds among the SG13G2 cells, the ratio rows at 0.5, 3 and 0.99998 on SG13G2 over tt, slow_hot and fast_cold. The example configuration ends SIGNOFF PASS.
 
 | cell of the filter | what it is | area (um²) | wiring capacitance (fF) |
 |---|---|---|---|
