@@ -6,7 +6,7 @@ import klayout.db as db
 
 from . import tiler
 from .block import Block
-from .device import DescriptionError
+from .device import DescriptionError, drop_width, strap_width
 from .tiler import NotDrawn, Placement, description, drawn, label, mark
 
 
@@ -58,8 +58,7 @@ class BlockLayout:
     def __init__(self, block, cells):
         self.block, self.kit = block, block.technology
         kit, k = self.kit, self.kit.role_nm
-        self.width = k("strap_cut") + 2 * k("strap_cut_enclosure")
-        self.drop = max(k("strap_cut") + 2 * k("drop_cut_side_enclosure"), k("drop_width"))
+        self.width, self.drop = strap_width(kit), drop_width(kit)
         self.space = max(k("strap_space"), k("drop_space"))
         self.pitch = self.width + self.space
         self.reach = k("strap_cut") // 2 + k("drop_cut_enclosure")

@@ -161,6 +161,16 @@ def region(kit):
                kit.role_nm("diffusion_past_gate"))
 
 
+def strap_width(kit):
+    """Width in nm of a strap or track of the strap metal: a cut to the drop metal with its enclosure."""
+    return kit.role_nm("strap_cut") + 2 * kit.role_nm("strap_cut_enclosure")
+
+
+def drop_width(kit):
+    """Width in nm of a drop of the drop metal: a cut with the side enclosure, or the metal's least width."""
+    return max(kit.role_nm("strap_cut") + 2 * kit.role_nm("drop_cut_side_enclosure"), kit.role_nm("drop_width"))
+
+
 def whole(value):
     """An integer that is not a bool."""
     return isinstance(value, numbers.Integral) and not isinstance(value, bool)
@@ -186,8 +196,7 @@ class MosLayout:
         contact = role("contact")
         self.region = region(kit)
         self.diff_width = 2 * self.region + unit.fingers * self.length + (unit.fingers - 1) * self.region
-        self.strap = role("strap_cut") + 2 * role("strap_cut_enclosure")
-        self.drop = max(role("strap_cut") + 2 * role("drop_cut_side_enclosure"), role("drop_width"))
+        self.strap, self.drop = strap_width(kit), drop_width(kit)
         self.lane_pitch = self.drop + role("drop_space")
         self.margin = role("strap_space") // 2 + kit.grid
 

@@ -73,13 +73,8 @@ def draw(cell, layout, kit, kind, inner):
     if local:
         cuts.append((kit.role_nm("strap_contact"), kit.role_nm("strap_contact_space"), kit.layer_name("local_contact")))
     for cut, space, layer in cuts:
-        pitch, half = cut + space, cut // 2
-        middle = side // 2
-        sides = [(outer.left + side, outer.right - side, outer.bottom + middle, True),
-                 (outer.left + side, outer.right - side, outer.top - middle, True),
-                 (outer.bottom + side, outer.top - side, outer.left + middle, False),
-                 (outer.bottom + side, outer.top - side, outer.right - middle, False)]
-        for start, end, at, horizontal in sides:
+        half = cut // 2
+        for start, end, at, horizontal in sides(kit, outer):
             for a in along(kit, start, end, cut, space):
                 put(layer, db.Box(a, at - half, a + cut, at + half) if horizontal else db.Box(at - half, a, at + half, a + cut))
 
@@ -88,6 +83,16 @@ def draw(cell, layout, kit, kind, inner):
         enclosure = kit.role_nm("well_tap_enclosure", kind)
         put(device["well"], db.Region(outer.enlarged(enclosure, enclosure)))
     return extent(kit, kind, inner)
+
+
+def sides(kit, outer):
+    """The ring's four sides as (start, end, centre line, horizontal), clear of the corners."""
+    side = width(kit)
+    middle = side // 2
+    return [(outer.left + side, outer.right - side, outer.bottom + middle, True),
+            (outer.left + side, outer.right - side, outer.top - middle, True),
+            (outer.bottom + side, outer.top - side, outer.left + middle, False),
+            (outer.bottom + side, outer.top - side, outer.right - middle, False)]
 
 
 def along(kit, start, end, cut, space):
@@ -101,13 +106,9 @@ def along(kit, start, end, cut, space):
 def contacts(kit, inner):
     """Centres of the contacts of the ring just outside inner, where the tie reaches the substrate or well."""
     side, cut, space = width(kit), kit.role_nm("contact"), kit.role_nm("contact_space")
-    outer = inner.enlarged(side, side)
-    middle = side // 2
     found = []
-    for at in (outer.bottom + middle, outer.top - middle):
-        found += [(a + cut // 2, at) for a in along(kit, outer.left + side, outer.right - side, cut, space)]
-    for at in (outer.left + middle, outer.right - middle):
-        found += [(at, a + cut // 2) for a in along(kit, outer.bottom + side, outer.top - side, cut, space)]
+    for start, end, at, horizontal in sides(kit, inner.enlarged(side, side)):
+        found += [(a + cut // 2, at) if horizontal else (at, a + cut // 2) for a in along(kit, start, end, cut, space)]
     return found
 
 

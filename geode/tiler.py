@@ -2,6 +2,7 @@
 
 import dataclasses
 import hashlib
+import math
 
 import klayout.db as db
 import numpy
@@ -12,8 +13,8 @@ from .caparray import CapArray
 from .device import DescriptionError
 from .primitive import DUMMY, Primitive, unit_name
 
-# Points each way on a diffusion at which the distance to the nearest tap contact is taken
-SAMPLES = 9
+# Step in nm of the grid on a diffusion at which the distance to the nearest tap contact is taken
+STEP = 250
 
 # Lanes of the met2 drops in a slot, by row and terminal
 LANES = ({"S": 0, "D": 1, "G": 2}, {"G": 3, "D": 4, "S": 5})
@@ -206,16 +207,22 @@ def slots_diffusions(primitive, unit, channel_top):
 
 
 def farthest(boxes, ties):
-    """The largest distance in nm from a point of the boxes to the nearest tie contact."""
+    """A bound in nm on the largest distance from a point of the boxes to the nearest tie contact.
+
+    The distance is taken on a grid of points at most STEP apart each way, and half the grid's diagonal is added,
+    because the distance to a set of points changes by no more than the distance moved, so no point between
+    the grid's can lie farther.
+    """
     ties = numpy.array(ties, dtype=float)
-    found = 0.0
+    found, slack = 0.0, 0.0
     for box in boxes:
-        xs = numpy.linspace(box.left, box.right, SAMPLES)
-        ys = numpy.linspace(box.bottom, box.top, SAMPLES)
-        points = numpy.array([(x, y) for x in xs for y in ys])
+        xs = numpy.linspace(box.left, box.right, max(2, -(-box.width() // STEP) + 1))
+        ys = numpy.linspace(box.bottom, box.top, max(2, -(-box.height() // STEP) + 1))
+        points = numpy.stack(numpy.meshgrid(xs, ys), axis=-1).reshape(-1, 2)
         nearest = numpy.sqrt(((points[:, None, :] - ties[None, :, :]) ** 2).sum(axis=2)).min(axis=1)
         found = max(found, float(nearest.max()))
-    return found
+        slack = max(slack, math.hypot(xs[1] - xs[0], ys[1] - ys[0]) / 2)
+    return found + slack
 
 
 def tap_strip(primitive, unit, boxes, inner, channel_bottom, channel_top):

@@ -40,11 +40,11 @@ def test_latchup_just_inside_and_just_past(tmp_path, far, held):
 @pytest.mark.parametrize("corner, held", [((12000, 16000), True), ((12005, 16005), False)])
 def test_latchup_distance_at_a_corner_is_worked_by_hand(tmp_path, corner, held):
     # the far corner lies dx and dy from the tie's corner, at hypot(dx, dy)
-    hand = math.hypot(*corner)
+    expected = math.hypot(*corner)
     found, ok = lines(cases.latchup(tmp_path / "case.gds", None, diagonal=corner))
     reported = float(line(found, "LU.b").split("farthest N+ point ")[1].split()[0]) * 1000
-    print(f"by hand {hand:.1f} nm, reported {reported:.0f} nm")
-    assert abs(reported - hand) <= 5
+    print(f"from the geometry {expected:.1f} nm, reported {reported:.0f} nm")
+    assert abs(reported - expected) <= 5
     assert ok is held
 
 
@@ -53,9 +53,15 @@ def test_latchup_farthest_point_between_two_ties(tmp_path, gap, held):
     # the middle of the strip lies gap / 2 from either tie
     found, ok = lines(cases.between(tmp_path / "case.gds", gap))
     reported = float(line(found, "LU.b").split("farthest N+ point ")[1].split()[0]) * 1000
-    print(f"by hand {gap / 2:.1f} nm, reported {reported:.0f} nm")
+    print(f"from the geometry {gap / 2:.1f} nm, reported {reported:.0f} nm")
     assert abs(reported - gap / 2) <= 5
     assert ok is held
+
+
+@pytest.mark.parametrize("far_first", [True, False])
+def test_latchup_takes_the_farther_diffusion_in_either_order(tmp_path, far_first):
+    found, ok = lines(cases.two_diffusions(tmp_path / "case.gds", far_first))
+    assert ok and "farthest N+ point 12.000 um" in line(found, "LU.b")
 
 
 def test_latchup_without_any_tie_fails(tmp_path):
@@ -86,6 +92,12 @@ def test_upper_metals_beside_a_wide_line(tmp_path, metal, space, held):
     found, ok = lines(cases.wide_beside(tmp_path / "case.gds", metal, 395, space, 2000))
     assert ok is held
     assert ("VIOLATION" in line(found, f"M{metal[-1]}.e")) is not held
+
+
+@pytest.mark.parametrize("wider_first", [True, False])
+def test_wide_space_takes_the_lesser_space_in_either_order(tmp_path, wider_first):
+    found, ok = lines(cases.two_spaces(tmp_path / "case.gds", wider_first))
+    assert ok and "least space 0.230 um" in line(found, "M1.e")
 
 
 def test_a_line_of_exactly_the_width_is_not_wide(tmp_path):

@@ -188,7 +188,7 @@ def test_groups_take_a_unit_named_the_other_way_round_into_its_reference_frame(o
     print(f"named the other way, {order}: nets {found.nets}, gm {found.values['gm']:.4g}, "
           f"junctions {found.values['drain_junction']:.4g} {found.values['source_junction']:.4g}")
 
-    # twice the forward unit, by hand
+    # twice the forward unit
     assert found.nets == frames["M2"]
     assert near(found.values["gm"], 2e-6, 1e-12) and near(found.values["gds"], 2e-8, 1e-12)
     assert near(found.values["drain_junction"], 2e-15, 1e-12) and near(found.values["source_junction"], 6e-15, 1e-12)

@@ -1,5 +1,6 @@
 """Tap strips inside arrays that the ring alone does not reach"""
 
+import math
 import pathlib
 import sys
 
@@ -51,7 +52,7 @@ def test_a_diffusion_just_inside_the_reach_gets_no_strip_and_just_past_gets_one(
 
     # the kit's reach on the grid at that distance, then one grid step short of it
     grid = SKY130.grid
-    inside = grid * -(-round(distance) // grid)
+    inside = grid * math.ceil(distance / grid)
     monkeypatch.setitem(sky130.RULES, "lu.2", inside / 1000)
     layout, top, plain = tiler.tile(cell("inside"))
     assert strips(layout, top, kit.load("sky130")) == []
@@ -84,6 +85,17 @@ def test_the_ring_check_takes_a_ring_with_a_strip(tmp_path):
 
 def test_a_kit_without_local_interconnect_refuses_a_strip(monkeypatch):
     distance = farthest_of(cell("far", "sg13g2", MosUnit("nmos", w=3.0, l=1.0, fingers=2)))
-    monkeypatch.setitem(sg13g2.RULES, "LU_b", (5 * -(-round(distance) // 5) - 5) / 1000)
+    monkeypatch.setitem(sg13g2.RULES, "LU_b", (5 * math.ceil(distance / 5) - 5) / 1000)
     with pytest.raises(DescriptionError, match="no local interconnect, so a tap strip would cross"):
         tiler.tile(cell("far", "sg13g2", MosUnit("nmos", w=3.0, l=1.0, fingers=2)))
+
+
+def test_farthest_takes_the_worse_of_two_diffusions_in_either_order():
+    near, far = db.Box(0, 0, 1000, 1000), db.Box(10000, 0, 11000, 1000)
+    ties = [(0, -500)]
+    forward, backward = tiler.farthest([near, far], ties), tiler.farthest([far, near], ties)
+    # the far box's far corner lies hypot(11000, 1500) from the tie; the bound adds half a grid diagonal at most
+    corner = math.hypot(11000, 1500)
+    print(f"either order: {forward:.1f} and {backward:.1f} nm, the far corner {corner:.1f} nm")
+    assert forward == backward
+    assert corner <= forward <= corner + math.hypot(tiler.STEP, tiler.STEP) / 2

@@ -48,3 +48,18 @@ def between(path, gap):
     n_plus = (1200, 0, 800 + gap, 1000)
     implant = [(-100, -100, 1100, 1100), (900 + gap, -100, 2100 + gap, 1100)]
     return write(path, "between", {"Activ": [left, right, n_plus], "pSD": implant})
+
+
+def two_diffusions(path, far_first):
+    """Two N+ diffusions beside one tie, their far ends 5 and 12 um from it, drawn in either order."""
+    near, far = (2000, 0, 6000, 1000), (2000, 3000, 13000, 4000)
+    shapes = [far, near] if far_first else [near, far]
+    return write(path, "two", {"Activ": [(0, 0, 1000, 4000), *shapes], "pSD": [(-100, -100, 1100, 4100)]})
+
+
+def two_spaces(path, wider_first):
+    """A wide Metal1 line with a narrow one 0.25 um away on one side and 0.23 um away on the other."""
+    wide = (1000, 0, 1305, 3000)
+    left, right = (540, 0, 750, 3000), (1535, 0, 1745, 3000)
+    shapes = [left, wide, right] if wider_first else [right, wide, left]
+    return write(path, "spaces", {"Metal1": shapes})

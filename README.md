@@ -136,7 +136,7 @@ signoff run examples/mirror/mirror.toml
 
 Run `signoff` from the project's root, because the paths of a configuration are read from there. Its lock check compares the project's locked limits files with their locked copies where those are present, and is not applicable elsewhere; a configuration that includes no locked limits file, like the example, keeps limits of its own. signoff has nothing to judge without at least one `[[spec]]` row, and a row needs a bench: its `figure` is a `name = number` line that a `[[bench]]` deck (or its post command) prints, for example `ratio.ratio` from the example's `echo "ratio = $&ratio"`. The corners must hold tt and two extremes, here slow and cold at the lowest supply and fast and hot at the highest. Each `[[bench]]` deck is run on every cell that the deck instantiates. A bench deck that instantiates a block whose layout is not drawn yet is run on its schematic, and the row then stays open for that block, so the rows of the drawn cells in the same configuration stay open with it. Keep such a block in a configuration of its own until it is laid out.
 
-## Running a bench by hand
+## Running a bench outside make test
 
 `signoff sim` runs one or more benches of a configuration at the corners you name, from the project's root, on the extracted netlist of each cell that has a layout, or on the schematic with `--schematic`. It writes each run into the folder you give and prints the figures:
 
@@ -294,7 +294,7 @@ sg13g2_rules: tau_lpf M5.e: least space 0.240 um beside Metal5 wider than 0.390 
 sg13g2_rules: tau_lpf M5.f: least space 0.600 um beside Metal5 wider than 10.000 um over a run above 10.000 um at (49.658, 109.940) um; at least 0.600 um
 ```
 
-`tests/test_sg13g2_rules.py` draws its cases from `tests/cases/sg13g2_rules_cases.py` just inside and just past each limit on the 5 nm grid: 20.00 and 20.01 um for LU.b, a far corner 12 and 16 um from a tie's corner and one 5 nm farther, and a strip between two ties 40 and 40.01 um apart, whose distances were worked by hand (20, 20.007, 20 and 20.005 um). The space cases are 0.22 and 0.215 um on Metal1 with the wide line on either side, 0.24 and 0.235 um on Metal2 to Metal5, 0.6 and 0.595 um past 10 um, 5.0 and 4.995 um on TopMetal2, a line exactly 0.3 um wide, and runs of exactly 1 um and of 1.005 um. A missing, a garbled and an empty GDS must fail. No case was judged by the kit's deck as well. The planted ring faults are no test of LU.b, because the neighbouring rings stay within 20 um.
+`tests/test_sg13g2_rules.py` draws its cases from `tests/cases/sg13g2_rules_cases.py` just inside and just past each limit on the 5 nm grid: 20.00 and 20.01 um for LU.b, a far corner 12 and 16 um from a tie's corner and one 5 nm farther, and a strip between two ties 40 and 40.01 um apart, whose distances follow from their offsets (20, 20.007, 20 and 20.005 um). Two diffusions at 5 and 12 um, and two spaces of 0.25 and 0.23 um beside one wide line, are drawn in either order, and the farther and the lesser must be reported. The space cases are 0.22 and 0.215 um on Metal1 with the wide line on either side, 0.24 and 0.235 um on Metal2 to Metal5, 0.6 and 0.595 um past 10 um, 5.0 and 4.995 um on TopMetal2, a line exactly 0.3 um wide, and runs of exactly 1 um and of 1.005 um. A missing, a garbled and an empty GDS must fail. No case was judged by the kit's deck as well. The planted ring faults are no test of LU.b, because the neighbouring rings stay within 20 um.
 
 The tiler can draw into a layout that you pass in. It keeps that layout's database unit, and refuses one that cannot hold the kit's 5 nm grid (0.002 um, for example). Each primitive becomes one top cell of its own name over one unit cell (`NAME_unit`). Tiling the same description twice returns the cell that is already there, so every instance of a primitive shares one cell, and a different description under a name that is taken is refused.
 
