@@ -1,4 +1,4 @@
-"""MOS and MIM units"""
+"""MOS, diode and MIM units"""
 
 import dataclasses
 import math
@@ -83,6 +83,55 @@ class MosUnit:
 
     def layout(self, kit):
         return MosLayout(self, kit)
+
+
+@dataclasses.dataclass(frozen=True)
+class DiodeUnit:
+    """One slot of an array: a junction diode of W by L um, its cathode a diffusion in the bulk of the ring."""
+
+    kind: str
+    w: float
+    l: float
+
+    pins = ("K", "A")
+
+    def __post_init__(self):
+        if not isinstance(self.kind, str):
+            raise DescriptionError(f"a diode unit's kind is a device name such as 'ndiode', not {self.kind!r}")
+        if not all(size(value) for value in (self.w, self.l)) or not self.w > 0 or not self.l > 0:
+            raise DescriptionError(f"a diode unit needs a positive W and L in um, as finite numbers, "
+                                   f"not W={self.w!r} L={self.l!r}")
+
+    def check(self, kit):
+        device = kit.device(self.kind)
+        if device.get("family") != "diode":
+            raise DescriptionError(f"a diode unit needs a diode device kind, and {self.kind!r} of kit {kit.name} "
+                                   f"is not one")
+        least = kit.role("contact") + 2 * kit.role("diffusion_end_enclosure")
+        if self.w < least - 1e-9 or self.l < least - 1e-9:
+            raise DescriptionError(f"the diode unit draws a contact inside its diffusion, so {device['model']} "
+                                   f"needs W and L >= {least:g} um, not W={self.w} L={self.l}")
+        on_grid(kit, W=self.w, L=self.l)
+
+    def describe(self):
+        return f"{self.kind} unit W={um(self.w)} L={um(self.l)}"
+
+    @property
+    def area(self):
+        return self.w * self.l
+
+    @property
+    def perimeter(self):
+        return 2 * (self.w + self.l)
+
+    def spice(self, kit):
+        """The unit subcircuit's body: one diode, its pins in the model's order."""
+        device = kit.device(self.kind)
+        sizes = device["sizes"].format(area=area(self.area), perimeter=um(self.perimeter))
+        return [f"{device['prefix']}D0 {' '.join(device['order'])} {device['model']} {sizes}"]
+
+    def layout(self, kit):
+        return DiodeLayout(self, kit)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -187,6 +236,7 @@ class MosLayout:
     """
 
     lanes = 6
+    straps = ("S", "D", "G")
 
     def __init__(self, unit, kit):
         self.unit, self.kit = unit, kit
@@ -345,3 +395,109 @@ class MosLayout:
         size = self.role("strap_contact")
         for x in self._spread(left, right):
             box(self.kit.layer_name("local_contact"), x, y, x + size, y + size)
+
+
+class DiodeLayout:
+    """The drawn diode in nm, with the frame and lanes of a MOS slot so that the tiler places it as one.
+
+    The diffusion lies under the kit's diode marker. Contact columns cross it at the least pitch of the contacts,
+    the local interconnect and the strap metal, each column with strap metal up to the cathode strap above the
+    diffusion, which the tiler reaches as a drain strap.
+    """
+
+    lanes = MosLayout.lanes
+    straps = ("D",)
+
+    def __init__(self, unit, kit):
+        self.unit, self.kit = unit, kit
+        role = self.role
+        self.width, self.diff_width = kit.nm(unit.w), kit.nm(unit.l)
+        self.strap, self.drop = strap_width(kit), drop_width(kit)
+        self.lane_pitch = self.drop + role("drop_space")
+        self.margin = role("strap_space") // 2 + kit.grid
+
+        # frame in x as for a MOS slot
+        edge = self.margin + role("strap_cut_enclosure") + role("strap_cut") // 2
+        self.pitch = max(self.diff_width + role("diffusion_space"), self.diff_width + 2 * role("implant_enclosure"),
+                         (self.lanes - 1) * self.lane_pitch + 2 * edge, self.lanes * self.lane_pitch)
+        self.pitch = 2 * kit.grid * -(-self.pitch // (2 * kit.grid))
+        self.x0 = (self.pitch - self.diff_width) // 2
+
+        # cathode strap above the diffusion, implant room below it
+        gap = max(role("strap_space"), role("local_space")) if kit.has("local") else role("strap_space")
+        self.drain_y = (self.width + gap, self.width + gap + self.strap)
+        self.bottom = -max(self.margin, role("implant_enclosure"))
+        self.top = self.drain_y[1] + self.margin
+        self.height = self.top - self.bottom
+
+    def role(self, name):
+        return self.kit.role_nm(name, self.unit.kind)
+
+    def lane_x(self, lane):
+        return self.kit.snap(self.pitch // 2 + round((lane - (self.lanes - 1) / 2) * self.lane_pitch))
+
+    def strap_y(self, terminal):
+        if terminal not in self.straps:
+            raise DescriptionError(f"a diode slot has no {terminal} strap")
+        return sum(self.drain_y) // 2
+
+    def centre(self):
+        return self.x0 + self.diff_width // 2, self.width // 2
+
+    def columns_x(self):
+        """Left edges of the contact columns, as many as fit at their pitch, centred on the diffusion."""
+        role = self.role
+        contact = role("contact")
+        column = max(role("strap_contact") + 2 * role("strap_contact_enclosure"), role("strap_width"))
+        pitch = max(contact + role("contact_space"), column + role("strap_space"),
+                    contact + role("local_space") if self.kit.has("local") else 0)
+        inner = self.diff_width - 2 * role("diffusion_enclosure")
+        count = max(1, (inner - max(contact, column)) // pitch + 1)
+        start = self.x0 + (self.diff_width - (count - 1) * pitch - contact) // 2
+        return [self.kit.snap(start + i * pitch) for i in range(count)]
+
+    def draw(self, layout, name):
+        kit, role = self.kit, self.role
+        cell = layout.create_cell(name)
+        device = kit.device(self.unit.kind)
+        scale = kit.to_layout(layout)
+        local = kit.has("local")
+        layer = kit.layer_name
+
+        def box(name, x1, y1, x2, y2):
+            cell.shapes(layout.layer(*kit.layers[name])).insert(db.Box(x1, y1, x2, y2).transformed(scale))
+
+        # diffusion under the marker, implant over the frame
+        diffusion = (self.x0, 0, self.x0 + self.diff_width, self.width)
+        box(layer("diffusion"), *diffusion)
+        box(layer("diode_marker"), *diffusion)
+        box(device["implant"], 0, self.bottom, self.pitch, self.top)
+
+        # contact columns with local interconnect over each
+        contact, pitch = role("contact"), role("contact") + role("contact_space")
+        rows = max(1, (self.width - 2 * role("diffusion_end_enclosure") - contact) // pitch + 1)
+        y0 = kit.snap((self.width - (rows - 1) * pitch - contact) // 2)
+        low, high = y0, y0 + (rows - 1) * pitch + contact
+        if local:
+            low, high = low - role("local_end_enclosure"), high + role("local_end_enclosure")
+        for x in self.columns_x():
+            for j in range(rows):
+                box(layer("contact"), x, y0 + j * pitch, x + contact, y0 + j * pitch + contact)
+            if local:
+                box(layer("local"), x, low, x + contact, high)
+
+        # cuts up each column, strap metal from them to the cathode strap
+        size = role("strap_contact")
+        column = max(size + 2 * role("strap_contact_enclosure"), role("strap_width")) // 2
+        starts = self._spread(low, high) if local else [y0 + j * pitch for j in range(rows)]
+        for x in self.columns_x():
+            middle = x + contact // 2
+            if local:
+                for y in starts:
+                    box(layer("local_contact"), middle - size // 2, y, middle + size // 2, y + size)
+            box(kit.strap, middle - column, starts[0] - role("strap_contact_end_enclosure"), middle + column,
+                self.drain_y[1])
+        box(kit.strap, self.margin, self.drain_y[0], self.pitch - self.margin, self.drain_y[1])
+        return cell
+
+    _spread = MosLayout._spread

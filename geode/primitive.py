@@ -5,7 +5,7 @@ import functools
 import re
 
 from . import kit as kits
-from .device import DescriptionError, MosUnit, whole
+from .device import DescriptionError, DiodeUnit, MosUnit, whole
 
 DUMMY = "dummy"
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
@@ -22,6 +22,24 @@ class Device:
     drain: str
     gate: str
     source: str
+
+    def nets(self):
+        return self.drain, self.gate, self.source
+
+
+@dataclasses.dataclass(frozen=True)
+class Diode:
+    """A diode of the primitive: its cathode net. Its anode is the bulk, the ring's net."""
+
+    name: str
+    cathode: str
+
+    def nets(self):
+        return (self.cathode,)
+
+
+# The kind of device that each kind of unit holds
+MEMBERS = {MosUnit: Device, DiodeUnit: Diode}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -93,16 +111,18 @@ class Primitive(Grid):
     def check(self):
         if not isinstance(self.name, str) or not NAME.fullmatch(self.name):
             raise DescriptionError(f"{self.name!r} is not a cell name")
-        if not isinstance(self.unit, MosUnit):
-            raise DescriptionError(f"{self.name}: the unit must be a MosUnit, not {self.unit!r}")
+        if type(self.unit) not in MEMBERS:
+            raise DescriptionError(f"{self.name}: the unit must be a MosUnit or a DiodeUnit, not {self.unit!r}")
         self.unit.check(self.technology)
         if not isinstance(self.ring, Ring):
             raise DescriptionError(f"{self.name}: the ring must be a Ring, not {self.ring!r}")
         if not isinstance(self.title, str):
             raise DescriptionError(f"{self.name}: the title must be text, not {self.title!r}")
+        member = MEMBERS[type(self.unit)]
         for device in self.devices:
-            if not isinstance(device, Device):
-                raise DescriptionError(f"{self.name}: {device!r} is not a Device")
+            if type(device) is not member:
+                raise DescriptionError(f"{self.name}: {device!r} is not a {member.__name__}, which a "
+                                       f"{type(self.unit).__name__} holds")
 
         # names
         names = [device.name for device in self.devices]
@@ -111,7 +131,7 @@ class Primitive(Grid):
                 raise DescriptionError(f"{self.name}: {name!r} is not a device name")
         distinct(self.name, "device names", [*names, DUMMY])
         distinct(self.name, "ports", self.ports)
-        nets = [net for device in self.devices for net in (device.drain, device.gate, device.source)] + [self.rail]
+        nets = [net for device in self.devices for net in device.nets()] + [self.rail]
         for net in [*nets, *self.ports]:
             if not isinstance(net, str) or not NAME.fullmatch(net):
                 raise DescriptionError(f"{self.name}: {net!r} is not a net name")
@@ -134,15 +154,21 @@ class Primitive(Grid):
                                        f"{sorted(needed)} once, only the rail {self.rail} more than once")
 
     def terminals(self, name):
-        """The nets of a slot, drain, gate, source and bulk; a dummy has every terminal on the rail."""
+        """The nets of a slot in the order of the unit's pins, the bulk last: drain, gate, source and bulk of a
+        MOS, cathode and anode of a diode. A dummy has every terminal on the rail."""
         if name == DUMMY:
-            return self.rail, self.rail, self.rail, self.rail
-        device = self.device(name)
-        return device.drain, device.gate, device.source, self.rail
+            return (self.rail,) * len(self.unit.pins)
+        return (*self.device(name).nets(), self.rail)
+
+    def straps(self, name):
+        """The net of each strap of a slot, by the strap's letter: S, D and G of a MOS, D (the cathode) of a
+        diode."""
+        letters = {MosUnit: "DGS", DiodeUnit: "D"}[type(self.unit)]
+        return dict(zip(letters, self.terminals(name)))
 
     def channel_nets(self):
         """The nets that a slot reaches, in port order."""
-        nets = {net for _, _, name in self.slots() for net in self.terminals(name)[:3]}
+        nets = {net for _, _, name in self.slots() for net in self.straps(name).values()}
         return [net for net in self.ports if net in nets]
 
     def channel(self):
@@ -176,10 +202,10 @@ def distinct(cell, what, names):
 
 def rails(kit, unit):
     """The bulk rail of a unit's kind and the rail across from it."""
-    if not isinstance(unit, MosUnit):
-        raise DescriptionError(f"the unit must be a MosUnit, not {unit!r}")
+    if type(unit) not in MEMBERS:
+        raise DescriptionError(f"the unit must be a MosUnit or a DiodeUnit, not {unit!r}")
     device = kits.load(kit).device(unit.kind)
-    if device.get("family") != "mos":
+    if device.get("family") not in ("mos", "diode"):
         raise DescriptionError(f"no bulk rail is known for device kind {unit.kind!r}")
     return RAILS["nmos" if device["well"] is None else "pmos"]
 

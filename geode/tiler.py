@@ -88,20 +88,21 @@ def tile(primitive, layout=None):
         if r == 0:
             origin = -unit.bottom
             instances.append(db.Trans(x, origin))
-            strap_at = {t: origin + unit.strap_y(t) for t in "SDG"}
+            strap_at = {t: origin + unit.strap_y(t) for t in unit.straps}
             centre = origin + unit.centre()[1]
         else:
             origin = channel_top + unit.top
             instances.append(db.Trans(db.Trans.M0, x, origin))
-            strap_at = {t: origin - unit.strap_y(t) for t in "SDG"}
+            strap_at = {t: origin - unit.strap_y(t) for t in unit.straps}
             centre = origin - unit.centre()[1]
         slots.append((r, c, name, (x + unit.centre()[0]) / 1000, centre / 1000))
         # a dummy at the end of a row is tied to the ring beside it, which leaves its lanes to the exits
         if name == DUMMY and c in (0, len(primitive.rows[0]) - 1):
-            ties.extend((c, strap_at[terminal]) for terminal in "SDG")
+            ties.extend((c, strap_at[terminal]) for terminal in unit.straps)
             continue
-        drain, gate, source, _ = primitive.terminals(name)
-        for terminal, net in (("S", source), ("D", drain), ("G", gate)):
+        nets = primitive.straps(name)
+        for terminal in unit.straps:
+            net = nets[terminal]
             # a rail with two tracks is reached at the one nearer the row
             drops.append((x + unit.lane_x(LANES[r][terminal]), strap_at[terminal], tracks[net][-r], net))
 

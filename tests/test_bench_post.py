@@ -258,6 +258,15 @@ def test_tune_prints_settings_within_3db(tmp_path, offset):
     assert "note:" not in done.stdout
 
 
+def test_tune_prints_each_settings_gain_offset(tmp_path):
+    # the curves are flat below their poles, so the offsets are the gains given
+    write_tune(tmp_path, 0.5, -1.25)
+    done = post("tune", tmp_path)
+    assert done.returncode == 0
+    assert "gain at 10 Hz of the lowest setting: +0.50 dB from the 1 MHz setting's" in done.stdout
+    assert "gain at 10 Hz of the highest setting: -1.25 dB from the 1 MHz setting's" in done.stdout
+
+
 @pytest.mark.parametrize("offset, side", [(3.1, "above"), (-3.1, "below")])
 def test_tune_withholds_settings_past_3db(tmp_path, offset, side):
     # one setting past the window at a time, the other inside it

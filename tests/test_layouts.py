@@ -12,7 +12,7 @@ from layouts import ConfigError, layouts  # noqa: E402
 from conftest import library_cells  # noqa: E402
 
 FILTER_CELLS = ["tau_quad", "nmirror", "pmirror", "stage", "refmirror", "refsource", "follower_gate", "follower",
-                "shunt", "tau_cascode", "stage_cascode", "tau_caps", "leak_replica", "tau_cell", "regulator",
+                "shunt", "tau_cascode", "stage_cascode", "tau_caps", "leak_diode", "tau_cell", "regulator",
                 "interstage", "i0_sources", "tau_lpf"]
 LIBRARY_CELLS = ["quad", "pquad", "nmirror_min", "nmirror_21", "pmirror_wide", "nmirror_big", "pone_row", "mirror_chain"]
 

@@ -58,6 +58,7 @@ def tune(run, args):
     notes, found = [], {}
     for key, name in [("low", "fc_min_hz"), ("high", "fc_max_hz")]:
         offset = reference_gain(*curves[key]) - reference
+        print(f"gain at {REFERENCE_HZ:g} Hz of the {settings[key]} setting: {offset:+.2f} dB from the 1 MHz setting's")
         if abs(offset) > GAIN_WINDOW_DB:
             side = "above" if offset > 0 else "below"
             notes.append(f"note: the {settings[key]} setting's gain at {REFERENCE_HZ:g} Hz is {abs(offset):.2f} dB "

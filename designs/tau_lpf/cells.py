@@ -3,10 +3,11 @@
 from geode.block import Block, Instance
 from geode.caparray import caparray
 from geode.centroid import centroid
-from geode.device import MimUnit, MosUnit
+from geode.device import DiodeUnit, MimUnit, MosUnit
+from geode.diodes import diodes
 from geode.kit import KitError, load
 from geode.mirror import mirror
-from geode.primitive import Device
+from geode.primitive import Device, Diode
 from geode.quad import quad
 
 # Sizes a kit, W and L in um. The loop's M1 and M4 are 2 units and M2 and M3 are 5; bias mirror units are whole
@@ -27,6 +28,9 @@ SIZES = {
         "follower": MosUnit("nmos", w=5.0, l=1.0),
         "shunt": MosUnit("nmos", w=5.0, l=0.5, fingers=2),
         "cap": MimUnit(w=15.5, l=15.5),
+        # n+ diode at PB, half of its leakage at 125 C through its perimeter, so that it follows the loops'
+        # junctions from 85 to 125 C (designs/tau_lpf/study)
+        "leak": DiodeUnit("ndiode", w=6.5, l=7.0),
     },
     "sg13g2": {
         # Thick-oxide loop, sinks, sources and shunt, because the thin-oxide devices conduct more than the lowest
@@ -44,6 +48,7 @@ SIZES = {
         "follower": MosUnit("nmos", w=5.0, l=1.0),
         "shunt": MosUnit("nmos_hv", w=10.0, l=0.5, fingers=8),
         "cap": MimUnit(w=16.5, l=16.5),
+        "leak": None,
     },
 }
 LOOP_COUNTS = [2, 5, 5, 2]
@@ -54,12 +59,6 @@ CAP_UNITS = 4
 
 # Width in um of the capacitor array's edge dummies
 EDGE = 2.0
-
-# Ratio units of loop-sized devices that leak at PB, two slots each. At 125 C the junctions of the loop and its
-# cascodes leak about 0.5 nA out of X and as much out of D3 of each cell, against a lowest I0 of 4 nA there. A leak
-# out of PB raises the I0 sources by as much, because the PMOS diode at PB then carries it too.
-LEAK_UNITS = {"sky130": 8, "sg13g2": 0}
-
 
 def sizes(kit):
     """The sizes of the filter on that kit."""
@@ -129,15 +128,15 @@ def interstage(kit):
 
 
 def i0_sources(kit):
-    """The PMOS I0 sources at B1 and B2, with the leakage replica at PB below them where the kit needs one."""
+    """The PMOS I0 sources at B1 and B2, with the leakage diode at PB below them where the kit needs one."""
     sources = mirror("pmirror", kit, sizes(kit)["bias_p"], [1, 1, 1])
     nets = {"IN": "PB", "OUT1": "B1", "OUT2": "B2", "VDD": "VDD"}
-    replica = leak_replica(kit)
-    if not replica:
+    leak = leak_diode(kit)
+    if not leak:
         return [Instance("sources", sources, nets)]
     block = Block("i0_sources", kit, ["PB", "B1", "B2", "VDD", "VSS"], [
-        Instance("sources", sources, nets), *replica], [["sources"], [part.name for part in replica]],
-        "I0 sources with the leakage replica at PB")
+        Instance("sources", sources, nets), *leak], [["sources"], [part.name for part in leak]],
+        "I0 sources with the leakage diode at PB")
     return [Instance("i0_sources", block, {port: port for port in block.ports})]
 
 
@@ -171,13 +170,14 @@ def tau_lpf(kit):
     ], FLOORPLANS[kit], "Second-order Tau Cell low-pass")
 
 
-def leak_replica(kit):
-    """Loop-sized devices with drain and source on PB and the gate on VSS, so that only their junctions conduct."""
-    if not LEAK_UNITS[kit]:
+def leak_diode(kit):
+    """An n+ diode from PB to VSS that leaks out of PB at 125 C about as much as the loops' junctions leak out of
+    X and D3, because a leak out of PB raises the I0 sources by as much when the PMOS diode there carries it too."""
+    unit = sizes(kit)["leak"]
+    if unit is None:
         return []
-    replica = centroid("leak_replica", kit, sizes(kit)["loop"], [Device("ML", "PB", "VSS", "PB")],
-                       [LEAK_UNITS[kit]], title="Junction leakage replica at PB")
-    return [Instance("replica", replica, {"PB": "PB", "VSS": "VSS"})]
+    diode = diodes("leak_diode", kit, unit, [Diode("D", "PB")], [1], title="Junction leakage diode at PB")
+    return [Instance("diode", diode, {"PB": "PB", "VSS": "VSS"})]
 
 
 def cells(kit):

@@ -12,7 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import cells  # noqa: E402
 from geode.block import Block  # noqa: E402
 from geode.caparray import CapArray  # noqa: E402
-from geode.device import um  # noqa: E402
+from geode.device import DiodeUnit, um  # noqa: E402
 from geode.primitive import DUMMY  # noqa: E402
 
 README = pathlib.Path(__file__).resolve().parent / "README.md"
@@ -38,6 +38,14 @@ def rows(kit):
                 lines.append((cell.name, capacitor.name, model(cell), f"{count} × {um(unit.w)} × {um(unit.l)}",
                               f"{um(unit.w)} × {um(unit.l)}", count))
             lines.append((cell.name, "dummies", model(cell), "", f"{um(unit.w)} × {um(unit.l)}", cell.units(DUMMY)))
+            continue
+
+        # give a diode its drawn sides
+        if isinstance(unit, DiodeUnit):
+            for device in cell.devices:
+                count = cell.units(device.name)
+                lines.append((cell.name, device.name, model(cell), f"{count} × {um(unit.w)} × {um(unit.l)}",
+                              f"{um(unit.w)} × {um(unit.l)}", count))
             continue
 
         # group devices of equal slots

@@ -26,6 +26,7 @@ LAYERS = {
     "met4": (71, 20),
     "capm": (89, 44),
     "lvtn": (125, 44),
+    "areaid.diode": (81, 23),
     "boundary": (235, 4),
 }
 
@@ -42,6 +43,7 @@ LAYER_ROLES = {
     "p_implant": "psdm",
     "n_implant": "nsdm",
     "mim": "capm",            # MIM top plate
+    "diode_marker": "areaid.diode",  # over the diffusion of a junction diode
     "boundary": "boundary",   # cell outline (prBoundary)
 }
 
@@ -208,6 +210,11 @@ DEVICES = {
                  "implant": "nsdm", "well": None, "tap_implant": "psdm", "threshold": "lvtn", "wmin": 0.42, "lmin": 0.15},
     "pmos_lvt": {"family": "mos", "model": "sky130_fd_pr__pfet_01v8_lvt", "prefix": "X", "sizes": MOS_SIZES,
                  "implant": "psdm", "well": "nwell", "tap_implant": "nsdm", "threshold": "lvtn", "wmin": 0.42, "lmin": 0.35},
+    # n+ diffusion in the p-well, under the diode marker. The model's subcircuit takes the anode first and its
+    # area and perimeter in um2 and um, as Magic writes them.
+    "ndiode": {"family": "diode", "model": "sky130_fd_pr__diode_pw2nd_05v5", "prefix": "X",
+               "sizes": "area={area} perim={perimeter}", "order": ("A", "K"), "implant": "nsdm", "well": None,
+               "tap_implant": "psdm"},
     # The model's first terminal (c0) is the top plate, capm reached from met4 through via3, and the second
     # (c1) the met3 bottom plate, as Magic extracts them. No maximum side is set, because the rule manual
     # gives capm.6 (an aspect ratio) no value and neither Magic's deck nor sky130A_mr.drc checks it.

@@ -36,7 +36,7 @@ In each cell M1 (diode at A) and M2 share gate A, M3 (diode at B) and M4 share g
 | `cell1`, `cell2` | `tau_cell` (block) | `loop` (`tau_quad`, M1 to M4) and `cascode` (`tau_cascode`, MC1 to MC4) |
 | `caps` | `tau_caps` | C1 and C2, four MIM units each in common centroid (ABBA over BAAB), with a ring of 16 dummy units on R |
 | `sinks` | `nmirror` 1:2:2:1 | the diode at IBIAS, 2·I0 into X1 and X2, and I0 into the PMOS diode PB |
-| `i0_sources` | `i0_sources` (block, SKY130) | `sources` (`pmirror` 1:1:1: the diode at PB, I0 into B1 and B2) over `replica` (`leak_replica`: loop-sized NMOS with drain and source on PB and the gate on VSS, whose junctions leak out of PB as much as the loops leak out of X and D3). On SG13G2 `sources` stands alone |
+| `i0_sources` | `i0_sources` (block, SKY130) | `sources` (`pmirror` 1:1:1: the diode at PB, I0 into B1 and B2) over `diode` (`leak_diode`: an n+ junction diode from PB to VSS, which leaks out of PB at 125 °C about as much as the loops' junctions leak out of X and D3). On SG13G2 `sources` stands alone |
 | `interstage` | `interstage` (block, SKY130) | `stage_cascode` (the cascodes MCD, a diode at O1, and MCO) over `stage` (the pair MD, MO), with P1 and P2 inside the block. On SG13G2 `stage` stands alone and holds the plain pair |
 | `regulator` | `regulator` (block) | IREF mirror, follower gate diode MG, follower MF and shunt MS that hold R |
 
@@ -64,8 +64,7 @@ The tables below are written from `cells.py` by `sizes.py --write`, and a test h
 | `nmirror` | dummies | nfet_01v8 |  | 11.5/7 | 4 |
 | `pmirror` | M0, M1, M2 | pfet_01v8 | 10/10 | 5/10 | 2 |
 | `pmirror` | dummies | pfet_01v8 |  | 5/10 | 4 |
-| `leak_replica` | ML | nfet_01v8 | 32/1 | 2/1 | 16 |
-| `leak_replica` | dummies | nfet_01v8 |  | 2/1 | 4 |
+| `leak_diode` | D | diode_pw2nd_05v5 | 1 × 6.5 × 7 | 6.5 × 7 | 1 |
 | `stage` | MD, MO | pfet_01v8 | 50/0.5 | 6.25/0.5 × 2 fingers | 4 |
 | `stage` | dummies | pfet_01v8 |  | 6.25/0.5 × 2 fingers | 4 |
 | `stage_cascode` | MCD, MCO | pfet_01v8_lvt | 50/0.35 | 6.25/0.35 × 2 fingers | 4 |
@@ -83,7 +82,7 @@ The tables below are written from `cells.py` by `sizes.py --write`, and a test h
 
 In `nmirror` M0 is the diode at IBIAS, M1 and M2 sink 2·I0 from X1 and X2, and M3 sinks I0 from PB. In `pmirror` M0 is the diode at PB. The cascodes are low-threshold devices, because with nfet_01v8 the diode M1 keeps too little VDS under a cascode gated by A and the gain change stayed near 3 dB. The attempts are recorded in `study/README.md`.
 
-`leak_replica` holds 16 units of the loop's size, each with drain and source on PB and the gate on VSS, so no channel current flows and only their junctions conduct. At 125 °C the junctions of each loop and its cascodes leak about 0.5 nA out of X and as much out of D3 against a lowest I0 of 4 nA there, which moved the gain at the lowest setting 4.4 dB below the 1 MHz setting's, so the tune bench printed no cutoff at slow_hot and fast_hot. The same leak out of PB makes the PMOS diode there carry it as well, which raises the I0 sources into B1 and B2 by as much. Below 60 °C its leakage is negligible. The attempts are in `study/README.md`.
+`leak_diode` is one sky130_fd_pr__diode_pw2nd_05v5, an n+ diffusion of 6.5 by 7.0 um in the substrate under the kit's diode marker, with its cathode on PB and its anode on VSS through the ring. At 125 °C the junctions of each loop and its cascodes leak about 0.5 nA out of X and as much out of D3 against a lowest I0 of 4 nA there, which moved the gain at the lowest setting 4.4 dB below the 1 MHz setting's, so the tune bench printed no cutoff at slow_hot and fast_hot. A leak out of PB makes the PMOS diode there carry it as well, which raises the I0 sources into B1 and B2 by as much. The diode leaks 0.73 nA at 125 °C, 0.40 times the loops' 1.83 nA. Half of that comes through its perimeter, whose current rises faster with temperature than its area's, and the mix follows the loops' junctions within 2.5 % from 85 to 125 °C (`study/leak_tracking_sky130.md`). Below 60 °C its leakage is negligible. The attempts are in `study/README.md`.
 
 ### SG13G2
 
@@ -140,9 +139,9 @@ The higher top setting left the sink of cell 1 only 37 mV over its VDSsat at fas
 
 On SG13G2 the settings were set again on the extracted filter in the same way. The first layout, with 18.25 um capacitor units, took the cutoff at 811 nA from 1.000 to 0.847 MHz at tt and the top setting to 1.90 MHz at slow_hot. 974 nA and 4.3 uA brought both back (1.0004 MHz at tt, 2.059 MHz at slow_hot), but the supply row, which is taken at the highest setting, then read 52.1 uA at fast_hot against its 50 uA. The capacitor units went to 16.5 um, so that the same cutoffs need less I0, and the bias units to 5 um fingers of the same W and L, which made the filter fit its area row (Layout, below). With 871 nA the cutoff at tt is 1.0009 MHz, and with 3.85 uA the top setting gives 2.035 MHz at slow_hot while the supply is 48.5 uA at fast_hot (run of commit d0edb0e). Both rows are met with little room, 1.7 % and 2.9 %. Those trims are `signoff sim` runs of the ac, tune and op benches on the extracted filter.
 
-On SG13G2 the lowest setting is 4 nA. At 3 nA the gain at 10 Hz at fast_hot moved 3.2 dB from the 1 MHz setting's, so the tune bench printed no cutoff there, while at 4 nA the cutoff reads at most 5.25 kHz at every corner. On SKY130 the lowest setting stays at 3 nA with the leakage replica at PB. Without it the junctions moved the gain at that setting 4.4 dB at slow_hot and fast_hot. With it the gain stays within 0.5 to 0.9 dB of the 1 MHz setting's at every corner.
+On SG13G2 the lowest setting is 4 nA. At 3 nA the gain at 10 Hz at fast_hot moved 3.2 dB from the 1 MHz setting's, so the tune bench printed no cutoff there, while at 4 nA the cutoff reads at most 5.25 kHz at every corner. On SKY130 the lowest setting stays at 3 nA with the leakage diode at PB. Without it the junctions moved the gain at that setting 4.4 dB at slow_hot and fast_hot. With it the gain of the lowest setting stays 0.28 to 0.60 dB over the 1 MHz setting's at every corner, on the extracted filter as on the schematic, because Magic writes the diode with its drawn area and perimeter.
 
-The extracted filter does not show this, because of how Magic writes the junctions of the replica. It puts the whole n-diffusion of PB on the source of one finger and 0 on the other fingers' sources, and it keeps every drain's own area as well, so PB carries 38.08 um² of n-junction against the 23.52 um² drawn. ngspice's junction model then also counts one long sidewall in place of the drawn fingers'. The extracted replica leaks too much at 125 °C, the lowest setting's gain stands 6.64 dB (slow_hot) and 6.75 dB (fast_hot) over the 1 MHz setting (run of commit 4c383d4)'s, and the tune bench withholds its cutoff there. Row tune_low stays open in `signoff/pending` with a reason that starts with `tool:`, and the row tune_low_drawn stands in for it. Its bench `benches/tune_drawn.py` runs the tune deck on a copy of the extracted netlist in which `tools/drawn_junctions.py` shares the lump out to the fingers as drawn. That copy matches every junction total of the flattened schematic, and its offsets are those of the schematic within 0.01 dB.
+The diode took the place of a leakage replica, 16 loop units with drain and source on PB and the gate on VSS, which tracks the loops exactly on the schematic. Magic's "c" netlist puts the whole n-diffusion of the replica's PB on the source of one finger and keeps every drain's own area as well, so the extracted replica leaked 1.88 times its drawn figure at 125 °C and the lowest setting's gain stood 6.64 dB (slow_hot) and 6.75 dB (fast_hot) over the 1 MHz setting's (run of commit 4c383d4), where the tune bench withholds its cutoff.
 
 Every bench drives IOUT into `out_load`, four units of the interstage PMOS as a diode, the input that a next stage's mirror would present. The load has a supply of its own (`Vload`), so the supply row counts only the filter's VDD with IBIAS and IREF. The margin bench sweeps replicas of each unit from `benches/replicas_sky130.sp` and `benches/replicas_sg13g2.sp`, which `benches/margin_deck.py` writes from the unit subcircuits of the netlist, so that the bench runs on the flat extracted netlist too. It sweeps the interstage cascode's replica only where `stage_cascoded` is 1.
 
