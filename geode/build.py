@@ -1,6 +1,7 @@
 """Cell builder"""
 
 import argparse
+import os
 import pathlib
 import shutil
 import sys
@@ -31,18 +32,26 @@ def expand(cells):
 
 
 def build(cells, out):
-    """Write the netlist and layout of each cell and of every cell below it into fresh view folders under out.
+    """Write the netlist and layout of each cell and of every cell below it into spice/ and gds/ under out.
 
-    Every view is made in memory before any is written, and the folders replace the old ones whole, so no view of
-    a cell that is no longer drawn stays behind. A cell that the tiler cannot draw on its kit (a MIM array on
-    SG13G2, and every block that holds one) has its netlist only, and the line printed for it says so.
+    The build owns the cells in the list and every cell below a block among them, and it touches the views of
+    those cells alone. Each of them gets its netlist, and its layout where the tiler draws it. An owned cell that
+    is netlisted only loses any layout that an earlier build left, and the views of cells that the build does not
+    own stay in place and are listed in the last line printed. A cell dropped from a design is no longer owned,
+    so its old views stay until they are deleted.
+
+    Every view is made in memory before any is written, so a description that fails leaves the folders as they
+    were. A cell is netlisted only where the tiler raises NotDrawn: on a kit that lacks the drawing layers of its
+    family (MOS for primitives and blocks, MIM for capacitor arrays, which both kits have), for a capacitor array
+    that the capacitor tiler cannot route (other than two rows of units, a bottom plate off the dummy net or more
+    than two top nets) and for every block that holds one of these cells. The line printed for it gives the reason.
     """
     views = []
     for cell in expand(cells):
         start = time.perf_counter()
         text = netlist.subcircuit(cell)
 
-        # keep only the netlist of what the tiler cannot draw yet
+        # keep only the netlist of what the tiler cannot draw
         try:
             layout, _, placement = tiler.tile(cell)
         except tiler.NotDrawn as reason:
@@ -55,7 +64,12 @@ def build(cells, out):
         print(f"made {cell.name}: {parts}, {right - left:.2f} x {top - bottom:.2f} um, "
               f"{time.perf_counter() - start:.2f} s", flush=True)
 
-    # write into a new folder, then put it in place of the old views
+    # list the views of cells that this build does not own
+    owned = {f"{view}/{cell.name}.{view}" for cell, _, _ in views for view in VIEWS}
+    kept = sorted(path.relative_to(out).as_posix() for view in VIEWS if (out / view).is_dir()
+                  for path in (out / view).iterdir() if f"{view}/{path.name}" not in owned)
+
+    # write into a new folder, then move each view into place
     out.mkdir(parents=True, exist_ok=True)
     fresh = pathlib.Path(tempfile.mkdtemp(prefix=".build-", dir=out))
     try:
@@ -63,14 +77,21 @@ def build(cells, out):
             netlist.save(text, fresh / "spice" / f"{cell.name}.spice")
             if layout is not None:
                 tiler.save(layout, fresh / "gds" / f"{cell.name}.gds")
-        for view in VIEWS:
-            shutil.rmtree(out / view, ignore_errors=True)
-            if (fresh / view).is_dir():
-                (fresh / view).rename(out / view)
+        for cell, _, _ in views:
+            for view in VIEWS:
+                made, old = fresh / view / f"{cell.name}.{view}", out / view / f"{cell.name}.{view}"
+                if made.exists():
+                    old.parent.mkdir(exist_ok=True)
+                    os.replace(made, old)
+                elif old.exists():
+                    old.unlink()
     finally:
         shutil.rmtree(fresh, ignore_errors=True)
+
     drawn = sum(layout is not None for _, _, layout in views)
     print(f"wrote {len(views)} netlists and {drawn} layouts under {out}", flush=True)
+    if kept:
+        print(f"kept {len(kept)} views of cells that this build does not own: {', '.join(kept)}", flush=True)
 
 
 def main(cells, description):
@@ -78,8 +99,8 @@ def main(cells, description):
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--kit", default="sky130", help=f"kit to build for: {' or '.join(sorted(KITS))} "
                                                           "(default sky130)")
-    parser.add_argument("--out", default="build", help="folder that receives spice/ and gds/, whose old views "
-                                                       "are replaced (default build)")
+    parser.add_argument("--out", default="build", help="folder that receives spice/ and gds/, where the views of "
+                                                       "these cells are replaced and others kept (default build)")
     args = parser.parse_args()
     try:
         build(cells(args.kit), pathlib.Path(args.out))

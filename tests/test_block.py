@@ -146,22 +146,6 @@ def test_build_writes_the_cells_below_a_block(tmp_path, capsys):
     assert re.search(r"^made chain: 2 instances, \S+ x \S+ um, \S+ s$", printed, re.M)
 
 
-def test_build_replaces_views_that_it_no_longer_makes(tmp_path, capsys):
-    build([chain()], tmp_path)
-    (tmp_path / "gds" / "stale.gds").write_text("left by an older build")
-    (tmp_path / "library").mkdir()
-    (tmp_path / "library" / "other.spice").write_text("another build's output")
-
-    # a drawn mirror and a MIM array of three top nets, which the tiler does not route
-    sink = mirror("nsink", "sg13g2", MosUnit("nmos", w=2.0, l=1.0, fingers=2), [1, 1])
-    caps = caparray("caps", "sg13g2", MimUnit(5.0, 5.0), [("A", "X", "R", 4), ("B", "Y", "R", 4), ("C", "Z", "R", 4)],
-                    "R")
-    build([sink, caps], tmp_path)
-    print(capsys.readouterr().out)
-    written = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*") if path.is_file())
-    assert written == ["gds/nsink.gds", "library/other.spice", "spice/caps.spice", "spice/nsink.spice"]
-
-
 def test_build_refuses_two_cells_of_one_name(tmp_path):
     other = mirror("nsink", "sky130", MosUnit("nmos", w=4.0, l=1.0, fingers=2), [1, 1])
     with pytest.raises(DescriptionError, match="two cells named nsink have different descriptions"):

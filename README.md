@@ -63,7 +63,7 @@ loop = quad("quad", "sky130", MosUnit("nmos", w=1.5, l=1.0, fingers=2))
 build([cell, loop], pathlib.Path("build/example"))
 ```
 
-`build()` makes every netlist and layout in memory first and writes them only when all are made, into fresh `spice/` and `gds/` folders that replace the old ones under the folder you give. A cell that the tiler cannot draw gets its netlist alone and a printed line that says why, and no layout of an earlier build stays behind. A block in the list brings every cell below it. `netlist.write()` and `tiler.write()` write one view each, for a look at a single cell.
+`build()` makes every netlist and layout in memory first and writes them only when all are made, into `spice/` and `gds/` under the folder you give. A build owns the cells in its list and every cell below a block among them. It replaces the views of those cells and leaves the views of any other cell in place, so several builds can share one folder, and its last line lists the views that it kept. A cell that the tiler cannot draw gets its netlist alone and a printed line that says why, and its layout from an earlier build is removed. A cell that you drop from a design is no longer owned, so delete its old views yourself. `netlist.write()` and `tiler.write()` write one view each, for a look at a single cell.
 
 Every MOS line of a netlist carries the drain and source area and perimeter of its finger (ad, as, pd, ps), from the regions that the tiler draws. A region between two fingers gives each half its area and perimeter, and a perimeter counts the gate edge too, as Magic's extraction does, so `tests/test_junctions.py` finds the same values in the netlists that `signoff extract` writes for `nmirror`, `stage` and `nmirror_21`. On SG13G2 the models compute these values themselves only where as is 0, so they are given there too, from the same kind of region.
 
