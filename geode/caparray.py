@@ -82,6 +82,15 @@ class CapArray(Grid):
             if capacitor.top == capacitor.bottom:
                 raise DescriptionError(f"{self.name}: {capacitor.name} has both plates on {capacitor.top}")
 
+        # one capacitor a top net, because two on one net would netlist as one capacitor
+        tops = {}
+        for capacitor in self.capacitors:
+            first = tops.setdefault(capacitor.top, capacitor.name)
+            if first != capacitor.name:
+                raise DescriptionError(f"{self.name}: {first} and {capacitor.name} both have their top plate on "
+                                       f"{capacitor.top}, so the netlist would hold them as one capacitor; give each "
+                                       f"capacitor a top net of its own")
+
         # edge dummies
         if self.edge is not None:
             if not size(self.edge):

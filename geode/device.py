@@ -33,6 +33,10 @@ class MosUnit:
 
     def check(self, kit):
         device = kit.device(self.kind)
+        if device.get("family") == "mim":
+            raise DescriptionError(f"{self.kind!r} of kit {kit.name} is a MIM capacitor, not a MOS device kind. A MIM "
+                                   "unit is described with MimUnit(w, l) and used in a capacitor array "
+                                   "(geode.caparray.caparray)")
         if device.get("family") != "mos":
             raise DescriptionError(f"a MOS unit needs a MOS device kind, and {self.kind!r} of kit {kit.name} "
                                    f"is not one")

@@ -178,7 +178,12 @@ def rails(kit, unit):
     """The bulk rail of a unit's kind and the rail across from it."""
     if not isinstance(unit, MosUnit):
         raise DescriptionError(f"the unit must be a MosUnit, not {unit!r}")
-    device = kits.load(kit).device(unit.kind)
+    technology = kits.load(kit)
+    device = technology.device(unit.kind)
+    if device.get("family") == "mim":
+        raise DescriptionError(f"{unit.kind!r} of kit {technology.name} is a MIM capacitor, not a MOS device kind. "
+                               "A MIM unit is described with MimUnit(w, l) and used in a capacitor array "
+                               "(geode.caparray.caparray)")
     if device.get("family") != "mos":
         raise DescriptionError(f"no bulk rail is known for device kind {unit.kind!r}")
     return RAILS["nmos" if device["well"] is None else "pmos"]

@@ -10,7 +10,10 @@ from geode import kit, netlist, tiler
 from geode.build import build
 from geode.caparray import CapArray, Capacitor, caparray
 from geode.device import DescriptionError, MimUnit, MosUnit
-from geode.primitive import DUMMY, Device, Primitive, Ring
+from geode.centroid import centroid
+from geode.mirror import mirror
+from geode.primitive import DUMMY, Device, Primitive, Ring, rails
+from geode.quad import quad
 
 SKY130 = kit.load("sky130")
 UNIT = MimUnit(5.0, 5.0)
@@ -114,6 +117,33 @@ def test_garbled_array_stops(caps, message):
         caparray("cap", "sky130", UNIT, caps, "R")
 
 
+@pytest.mark.parametrize("caps", [
+    [("C1", "X1", "R", 4), ("C2", "X1", "R", 4)],
+    [("C2", "X1", "R", 4), ("C1", "X1", "R", 4)],
+    [("C1", "X1", "R", 4), ("C3", "X3", "R", 2), ("C2", "X1", "R", 4)],
+])
+def test_two_capacitors_on_one_top_net_stop(caps):
+    with pytest.raises(DescriptionError, match=r"both have their top plate on X1\b") as refused:
+        caparray("cap", "sky130", UNIT, caps, "R")
+    message = str(refused.value)
+    print(message)
+    assert re.search(r"\bC1\b", message) and re.search(r"\bC2\b", message) and not re.search(r"\bC3\b", message)
+
+
+@pytest.mark.parametrize("first, second", [("C1", "C2"), ("C2", "C1")])
+def test_array_made_directly_with_two_capacitors_on_one_top_net_stops(first, second):
+    rows = [[DUMMY] * 6, [DUMMY, first, second, second, first, DUMMY], [DUMMY, second, first, first, second, DUMMY],
+            [DUMMY] * 6]
+    with pytest.raises(DescriptionError, match=rf"cap: {first} and {second} both have their top plate on X1\b"):
+        CapArray("cap", "sky130", UNIT, ["X1", "R"], [Capacitor(first, "X1", "R"), Capacitor(second, "X1", "R")],
+                 rows, "R")
+
+
+def test_one_top_net_each_passes():
+    array = caparray("cap", "sky130", UNIT, [("C1", "X1", "R", 4), ("C2", "X2", "R", 4), ("C3", "X3", "R", 2)], "R")
+    assert array.ports == ("X1", "X2", "X3", "R")
+
+
 def test_build_writes_both_views_of_an_array(tmp_path, capsys, filter_array):
     build([filter_array], tmp_path)
     printed = capsys.readouterr().out
@@ -159,10 +189,40 @@ def test_mim_unit_off_the_grid_stops():
         MimUnit(5.002, 5.0).check(SKY130)
 
 
-def test_mim_is_no_mos_unit():
-    with pytest.raises(DescriptionError, match="'mim' of kit sky130 is not one"):
-        Primitive("m", "sky130", MosUnit("mim", w=2.0, l=1.0), ["D", "VSS"], [Device("M", "D", "D", "VSS")],
-                  [[DUMMY, "M", DUMMY]], Ring("VSS"))
+# message for a MIM kind given as a MOS unit
+MIM_AS_MOS = (r"'mim' of kit {kit} is a MIM capacitor, not a MOS device kind\. A MIM unit is described with "
+              r"MimUnit\(w, l\) and used in a capacitor array \(geode\.caparray\.caparray\)$")
+
+
+@pytest.mark.parametrize("name", sorted(kit.KITS))
+def test_mim_is_no_mos_unit(name):
+    unit = MosUnit("mim", w=2.0, l=2.0)
+    with pytest.raises(DescriptionError, match=MIM_AS_MOS.format(kit=name)):
+        unit.check(kit.load(name))
+    with pytest.raises(DescriptionError, match=MIM_AS_MOS.format(kit=name)):
+        Primitive("m", name, unit, ["D", "VSS"], [Device("M", "D", "D", "VSS")], [[DUMMY, "M", DUMMY]], Ring("VSS"))
+
+
+@pytest.mark.parametrize("name", sorted(kit.KITS))
+@pytest.mark.parametrize("make", [
+    lambda name, unit: mirror("m", name, unit, [1, 1]),
+    lambda name, unit: quad("q", name, unit),
+    lambda name, unit: centroid("c", name, unit, [Device("M", "D", "G", "VSS")], [1]),
+], ids=["mirror", "quad", "centroid"])
+def test_mim_unit_in_a_mos_builder_points_to_the_capacitor_array(name, make):
+    with pytest.raises(DescriptionError, match=MIM_AS_MOS.format(kit=name)) as refused:
+        make(name, MosUnit("mim", w=2.0, l=2.0))
+    print(refused.value)
+
+
+def test_other_device_family_has_no_bulk_rail(monkeypatch):
+    sky130 = kit.load("sky130")
+    monkeypatch.setitem(sky130.devices, "npn", {"family": "bjt", "model": "sky130_fd_pr__npn_05v5"})
+    monkeypatch.setattr(kit, "load", lambda name: sky130)
+    with pytest.raises(DescriptionError, match=r"^no bulk rail is known for device kind 'npn'$"):
+        rails("sky130", MosUnit("npn", w=2.0, l=2.0))
+    with pytest.raises(DescriptionError, match="a MOS unit needs a MOS device kind, and 'npn' of kit sky130 is not one"):
+        MosUnit("npn", w=2.0, l=2.0).check(sky130)
 
 
 def test_mim_device_in_the_kit():
