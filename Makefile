@@ -41,6 +41,7 @@ cells:
 # tie rings on every drawn cell, capm.10 on every SKY130 layout, which the sign-off decks leave out, and LU.b and
 # the space beside wide metal on every SG13G2 layout
 define own_checks
+	@echo "make: own layout checks start (tools/rings.py, tools/capm.py, tools/sg13g2_rules.py)"
 	$(PYTHON) tools/rings.py $(CONFIGS)
 	$(PYTHON) tools/capm.py $(SKY130_CONFIGS)
 	$(PYTHON) tools/sg13g2_rules.py $(wildcard $(BUILD)/sg13g2/gds/*.gds) $(wildcard $(BUILD)/sg13g2/library/gds/*.gds)
@@ -65,14 +66,19 @@ symbolic: all
 	$(call SYMBOLIC,signoff/tau_lpf_sg13g2.toml,tt$(comma)slow_hot,,sg13g2_extracted)
 	$(PYTHON) designs/tau_lpf/study/symbolic_tables.py $(BUILD)/symbolic doc/symbolic_results.rst
 
+# one signoff run as its own recipe lines, announced before it starts and timed
+define signoff_run
+	@echo "make: signoff run $(1) starts"
+	@start=$$(date +%s) && signoff run $(1) && echo "make: signoff run $(1) took $$(( $$(date +%s) - start )) s"
+
+endef
+
 # unit tests, own layout checks, then sign-off on each configuration
 test: all
+	@echo "make: unit tests start ($(PYTHON) -m pytest)"
 	$(PYTHON) -m pytest
 	$(own_checks)
-	for config in $(CONFIGS); do \
-		start=$$(date +%s); signoff run $$config || exit 1; \
-		echo "make: signoff run $$config took $$(( $$(date +%s) - start )) s"; \
-	done
+	$(foreach config,$(CONFIGS),$(call signoff_run,$(config)))
 
 clean:
 	rm -rf $(BUILD)

@@ -23,6 +23,8 @@ You need the virtual environment wherever `python3` is the system's own Python. 
 | `make checks` | does what `make` does, then runs the project's own layout checks (tie rings, capm.10) |
 | `make test` | does what `make` does, runs the unit tests and the own layout checks, then `signoff run` on each configuration |
 
+`make test` prints a line before each long step starts, for example `make: unit tests start (python3 -m pytest)`, `make: own layout checks start` or `make: signoff run signoff/geode_sky130.toml starts`, and after each `signoff run` a line with the seconds that it took.
+
 `make` installs the package in editable mode with its `test` extra, so pip fetches what `pyproject.toml` declares.
 
 | distribution | what needs it |
