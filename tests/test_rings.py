@@ -52,12 +52,15 @@ def draw(path, name, device="NMOS", tie=None, well="full", gap=0, shift=0, impla
     def put(role, shape):
         cell.shapes(layout.layer(*kit.layer(role))).insert(shape)
 
-    # draw the device, its implant and, for PMOS, its own n-well
+    # draw the device with its gate or diode marker, its implant and, in p+, its own n-well
     diffusion = DIFFUSION.moved(shift, 0)
     put("diffusion", diffusion)
-    put("gate", db.Box(425 + shift, -130, 575 + shift, 550))
+    if device.endswith("diode"):
+        put("diode_marker", diffusion)
+    else:
+        put("gate", db.Box(425 + shift, -130, 575 + shift, 550))
     put(implant, diffusion.enlarged(125, 125))
-    if device == "PMOS":
+    if device in ("PMOS", "p+ diode"):
         put("well", diffusion.enlarged(180, 180))
 
     # draw the ring, its implant and an n-tap ring's n-well
@@ -106,7 +109,7 @@ def command(*args):
 
 # closed rings
 
-@pytest.mark.parametrize("device", ["NMOS", "PMOS"])
+@pytest.mark.parametrize("device", ["NMOS", "PMOS", "n+ diode", "p+ diode"])
 def test_closed_ring_passes(tmp_path, device):
     path = draw(tmp_path / "good.gds", "good", device)
     assert run(SKY130, [("good", path)]) == [f"good: 1 {device} diffusion in 1 closed {rings.TIES[device]} ring"]
@@ -124,13 +127,18 @@ def test_taps_on_the_diffusion_layer(tmp_path):
     kit = SameLayerKit()
     good = draw(tmp_path / "good.gds", "good", kit=kit)
     assert run(kit, [("good", good)]) == ["good: 1 NMOS diffusion in 1 closed p-tap ring"]
+    # a diode under its marker is no tap, so it still needs the ring
+    diode = draw(tmp_path / "diode.gds", "diode", "n+ diode", kit=kit)
+    assert run(kit, [("diode", diode)]) == ["diode: 1 n+ diode diffusion in 1 closed p-tap ring"]
+    bare = draw(tmp_path / "bare.gds", "bare", "n+ diode", tie="none", kit=kit)
+    assert "has no tap ring around it" in refused(kit, [("bare", bare)])
     gap = draw(tmp_path / "gap.gds", "gap", gap=5, kit=kit)
     assert "open" in refused(kit, [("gap", gap)])
 
 
 # bad rings
 
-@pytest.mark.parametrize("device", ["NMOS", "PMOS"])
+@pytest.mark.parametrize("device", ["NMOS", "PMOS", "n+ diode", "p+ diode"])
 def test_gap_of_one_grid_step_fails(tmp_path, device):
     path = draw(tmp_path / "gap.gds", "gap", device, gap=SKY130.grid)
     message = refused(SKY130, [("gap", path)])
@@ -138,7 +146,8 @@ def test_gap_of_one_grid_step_fails(tmp_path, device):
     assert "open" in message
 
 
-@pytest.mark.parametrize("device, tie", [("NMOS", "n-tap"), ("PMOS", "p-tap")])
+@pytest.mark.parametrize("device, tie", [("NMOS", "n-tap"), ("PMOS", "p-tap"), ("n+ diode", "n-tap"),
+                                         ("p+ diode", "p-tap")])
 def test_wrong_tap_kind_fails(tmp_path, device, tie):
     path = draw(tmp_path / "wrong.gds", "wrong", device, tie=tie, well="band")
     message = refused(SKY130, [("wrong", path)])
@@ -153,7 +162,7 @@ def test_diffusion_outside_its_ring_fails(tmp_path, device):
     assert message.startswith(f"outside: {device} diffusion at (5.500, 0.210) um has no tap ring around it")
 
 
-@pytest.mark.parametrize("device", ["NMOS", "PMOS"])
+@pytest.mark.parametrize("device", ["NMOS", "PMOS", "n+ diode"])
 def test_missing_ring_fails(tmp_path, device):
     path = draw(tmp_path / "bare.gds", "bare", device, tie="none")
     assert "has no tap ring around it" in refused(SKY130, [("bare", path)])
@@ -272,5 +281,5 @@ def test_every_built_cell_passes(built, tmp_path):
         if count == 0:
             assert line.endswith(f"{name}: no MOS diffusion, so no ring is needed"), line
         else:
-            assert line.startswith(f"{name}: ") and " diffusions in " in line, line
+            assert line.startswith(f"{name}: ") and re.search(r" diffusions? in ", line), line
             assert sum(int(found) for found in re.findall(r" in (\d+) closed ", line)) == count, line

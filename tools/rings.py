@@ -12,14 +12,15 @@ from layouts import ConfigError, LayoutError, layouts, top_cell
 
 from geode import kit as kits
 
-ROLES = ("diffusion", "tap", "gate", "well", "p_implant", "n_implant")
+ROLES = ("diffusion", "tap", "gate", "well", "p_implant", "n_implant", "diode_marker")
 
-# Roles that a kit may leave out: without an n implant, n+ is every diffusion outside the p implant (SG13G2)
-OPTIONAL = ("n_implant",)
+# Roles that a kit may leave out: without an n implant, n+ is every diffusion outside the p implant (SG13G2), and
+# without a diode marker no diffusion is a diode
+OPTIONAL = ("n_implant", "diode_marker")
 
 # Tie ring that each device needs, and the device's own implant
-TIES = {"NMOS": "p-tap", "PMOS": "n-tap"}
-IMPLANTS = {"NMOS": "n_implant", "PMOS": "p_implant"}
+TIES = {"NMOS": "p-tap", "PMOS": "n-tap", "n+ diode": "p-tap", "p+ diode": "n-tap"}
+IMPLANTS = {"NMOS": "n_implant", "PMOS": "p_implant", "n+ diode": "n_implant", "p+ diode": "p_implant"}
 
 
 class RingError(ValueError):
@@ -67,7 +68,7 @@ def plural(count, noun):
 
 
 class Rings:
-    """The MOS diffusions and tap rings of a flattened cell, in database units."""
+    """The MOS and diode diffusions and the tap rings of a flattened cell, in database units."""
 
     def __init__(self, layout, cell, kit):
         found = layers(kit)
@@ -79,14 +80,16 @@ class Rings:
             index = layout.find_layer(*found[role])
             return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
 
-        # take diffusions under a gate, and taps of the same layer without one
+        # take diffusions under a gate or the diode marker, and taps of the same layer without either
         active = flat("diffusion")
         gates = flat("gate") & active
-        self.diffusions = sorted(active.interacting(gates).each(), key=lambda polygon: (polygon.bbox().bottom,
-                                                                                         polygon.bbox().left))
+        marker = flat("diode_marker") or db.Region()
+        self.diodes = {polygon for polygon in active.interacting(marker).not_interacting(gates).each()}
+        self.diffusions = sorted([*active.interacting(gates).each(), *self.diodes],
+                                 key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
         taps = flat("tap")
         if found["tap"] == found["diffusion"]:
-            taps = taps.not_interacting(gates)
+            taps = taps.not_interacting(gates).not_interacting(marker)
 
         self.implants = {role: flat(role) for role in ("p_implant", "n_implant")}
         self.n_plus = self.implants["n_implant"] is None
@@ -120,17 +123,20 @@ class Rings:
         return f"({centre.x * self.dbu:.3f}, {centre.y * self.dbu:.3f}) um"
 
     def device(self, diffusion):
-        """NMOS or PMOS, with a RingError for a diffusion across the well edge or under the wrong implant."""
+        """NMOS, PMOS or a diode, with a RingError for a diffusion across the well edge or under the wrong
+        implant."""
         region = db.Region(diffusion)
+        diode = diffusion in self.diodes
         if not region.inside(self.well).is_empty():
-            device = "PMOS"
+            device = "p+ diode" if diode else "PMOS"
         elif region.overlapping(self.well).is_empty():
-            device = "NMOS"
+            device = "n+ diode" if diode else "NMOS"
         else:
-            raise RingError(f"MOS diffusion at {self.place(diffusion)} lies partly in the n-well")
+            raise RingError(f"{'diode' if diode else 'MOS'} diffusion at {self.place(diffusion)} lies partly in "
+                            "the n-well")
         implant = IMPLANTS[device]
         if not self.implanted(region, implant) and implant == "n_implant" and self.n_plus:
-            raise RingError(f"NMOS diffusion at {self.place(diffusion)} lies partly under the p implant")
+            raise RingError(f"{device} diffusion at {self.place(diffusion)} lies partly under the p implant")
         if not self.implanted(region, implant):
             raise RingError(f"{device} diffusion at {self.place(diffusion)} is not wholly covered by the "
                             f"{implant.replace('_', ' ')}")
@@ -140,7 +146,7 @@ class Rings:
         """The device kind and the innermost ring that ties it, or a RingError that says what is wrong."""
         device = self.device(diffusion)
         region, want, where = db.Region(diffusion), TIES[device], self.place(diffusion)
-        well = self.piece(region) if device == "PMOS" else None
+        well = self.piece(region) if TIES[device] == "n-tap" else None
         around = [ring for ring in self.rings if any(not region.inside(hole).is_empty() for hole in ring.holes)]
         good = [ring for ring in around if ring.kind == want and ring.well == well]
         if good:

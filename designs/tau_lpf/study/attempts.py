@@ -44,7 +44,8 @@ def unit(entry):
 def sizes(variants, name):
     """The variant's units: the first variant's, with the variant's own in their place."""
     entries = {**variants[FIRST]["sizes"], **variants[name].get("sizes", {})}
-    return {role: unit(entry) for role, entry in entries.items()}
+    # no SG13G2 variant had a leakage compensation at PB
+    return {**{role: unit(entry) for role, entry in entries.items()}, "leak": None}
 
 
 def build(variants, name, folder, trimmed=None):

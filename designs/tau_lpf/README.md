@@ -298,8 +298,8 @@ The floorplan below is written by `floorplan.py --write` from the description, a
 | channel 1 | 8 tracks | 3.96 | 650 | 0 |
 | row 2 | `cell1`, `cell2` | 24.92 | 4092 | 3505 |
 | channel 2 | 10 tracks | 4.88 | 801 | 0 |
-| row 3 | `sinks`, `i0_sources` | 30.79 | 5056 | 3877 |
-| block | 164.21 um wide, with 6 spines in a column 4.17 um wide at the left | 107.37 | 17631 | 13824 |
+| row 3 | `sinks`, `i0_sources` | 30.74 | 5048 | 3824 |
+| block | 164.21 um wide, with 6 spines in a column 4.17 um wide at the left | 107.32 | 17623 | 13770 |
 
 The block is 17,631 um², under the 20,000 um² of the area row and 4 % over the 17,000 um² aimed at. Two steps brought it there from 19,761 um² with the Tau Cell's cascodes over its loop: the cascodes now stand beside the loop in one row (1,752 in place of 1,972 um² a cell), and the interstage pair with its cascodes and the I0 sources with the leakage replica are blocks of their own, each a stack that fills the height of its row. The regulator, at 61.9 by 38.6 um with 1,546 um² of cells, is where most of the remaining space lies.
 
