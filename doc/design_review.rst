@@ -33,7 +33,7 @@ says so, and its item stands in ``signoff/pending``.
      - The cutoff extraction of ``tools/response.py`` is tested on two equal poles at 5 kHz (cutoff 3.218 kHz
        from the closed form, within 0.5 %) and on an ngspice run of two buffered RC poles at 4 kHz (within 1 %), in
        ``tests/test_bench_post.py``. A test also shows that a reference at 10 kHz reads wrong. Every bench
-       takes its cutoff against 10 Hz, and on SKY130 tune_low_drawn reads 3.53 to 4.86 kHz over the five
+       takes its cutoff against 10 Hz, and on SKY130 spec:tune_low reads 3.56 to 4.91 kHz over the five
        corners on the extracted filter (DR2).
    * - DR2
      - A lowest I0 of about 5 nA gives 10 kHz at tt, 11.1 to 11.4 kHz at the low MIM corner, and 2 to 8 % more
@@ -45,15 +45,15 @@ says so, and its item stands in ``signoff/pending``.
        netlists carried junction geometry, the junctions of the loop and its cascodes leaked about 0.5 nA out of
        X and as much out of D3 of each cell at 125 °C. That moved the gain of the lowest setting 4.4 dB below the
        1 MHz setting's at slow_hot and fast_hot, so no cutoff was printed there, and a higher setting crossed
-       10 kHz before the gain came back. A replica of 16 loop units whose junctions leak out of PB raises the
-       I0 sources by as much. The gain of the lowest setting then stays within 0.5 to 0.9 dB at every corner
-       (``designs/tau_lpf/study/README.md``). On SG13G2 the lowest setting is 4 nA, because at 3 nA the gain at fast_hot
+       10 kHz before the gain came back. A leak out of PB raises the I0 sources by as much. It was first a
+       replica of 16 loop units, which Magic's netlist lumps at PB (1.88 times its drawn leakage at 125 °C), and
+       is now one n+ junction diode of 6.5 by 7.0 um, which Magic extracts as drawn. The gain of the lowest
+       setting then stays 0.28 to 0.60 dB over the 1 MHz setting's at every corner, on the schematic and on the
+       extracted filter (``designs/tau_lpf/study/README.md``). On SG13G2 the lowest setting is 4 nA, because at 3 nA the gain at fast_hot
        moved 3.2 dB and no cutoff was printed (``designs/tau_lpf/study/README.md``); at 4 nA spec:tune_low reads
        4.68 to 5.25 kHz, inside the margin that the 3 nA setting was chosen for, and its gain moves 2.57 dB at
-       fast_hot with no replica. On the extracted SKY130 filter Magic puts the replica's junctions at PB on one
-       finger and counts its drains twice, so the gain of the lowest setting stands 6.64 and 6.75 dB high at
-       slow_hot and fast_hot and no cutoff is printed there. spec:tune_low stays open with a ``tool:`` row, and
-       tune_low_drawn, the same deck on the junctions as drawn, reads 3.53 to 4.86 kHz.
+       fast_hot with no compensation. On the extracted SKY130 filter spec:tune_low reads 3.56 to 4.91 kHz (run
+       of commit c555b8b).
    * - DR3
      - A strong-inversion 2·I0 sink at X leaves saturation. At SKY130 slow_hot and 47 nA, M2 carries 0.26 uA
        instead of 0.665 uA, one cell gains 4.4 dB, and the pole stalls at the top I0.
@@ -114,7 +114,7 @@ says so, and its item stands in ``signoff/pending``.
        9,600 um² on SG13G2.
      - low
      - Budget corrected. The total stays under about 14,000 um².
-     - spec:area reads 17,631 um² for the bounding box of the SKY130 layout, against 20,000 um² (4 % over the
+     - spec:area reads 17,623 um² for the bounding box of the SKY130 layout, against 20,000 um² (4 % over the
        17,000 um² aimed at). The floorplan table of ``designs/tau_lpf/README.md`` gives each row and channel,
        written by ``designs/tau_lpf/floorplan.py`` and held to it by a test. On SG13G2 spec:area reads 18,164 um²
        with 16.5 um units, under the row and 21 % over the 15,000 um² aimed at (listed).

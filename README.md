@@ -121,6 +121,18 @@ Each capacitor is given as its name, top net, bottom net and unit count. The uni
 
 The optional `edge` narrows the ring's dummies to strips of that width in um (`edge=2.0` in the filter), which gives every unit the same neighbour at the capm.2a space at a fraction of the area. Such a dummy is written as a device line of its drawn size, for example `XDUMMY_2 R R sky130_fd_pr__cap_mim_m3_1 W=15.5 L=2`. The strip must be at least capm.1 wide and no wider than the unit.
 
+A diode array holds junction diodes of one unit size in one row inside the tie ring, which is the anode of every diode. The unit `DiodeUnit(kind, w, l)` is a diffusion of W by L um under the kit's diode marker, with contact columns across it and strap metal up to a cathode strap, which the tiler reaches as it reaches a drain strap. SKY130 has the kind `ndiode`, one `sky130_fd_pr__diode_pw2nd_05v5` (n+ in the substrate, under areaid.diode), written with the anode first and its area and perimeter, as Magic extracts it. SG13G2 has no diode kind yet.
+
+```python
+from geode.device import DiodeUnit
+from geode.diodes import diodes
+from geode.primitive import Diode
+
+leak = diodes("leak", "sky130", DiodeUnit("ndiode", 6.5, 7.0), [Diode("D", "PB")], [1])
+```
+
+The netlist holds `XD0 A K sky130_fd_pr__diode_pw2nd_05v5 area=45.5 perim=27` in the unit subcircuit `leak_unit K A` and `XD_1 PB VSS leak_unit`. The filter's `leak_diode` is this cell. Each ratio unit takes one slot, spread along the row as in a mirror's row, and there are no dummies.
+
 `tiler.tile()` draws a block through the block tiler (below), capacitor arrays and smaller blocks among its instances. A primitive of the low-threshold kinds `nmos_lvt` and `pmos_lvt` (sky130_fd_pr__nfet_01v8_lvt and pfet_01v8_lvt) is drawn like any other, under one lvtn shape over its slots and its channel. The filter's cascodes on SKY130 are of these kinds. The thick-oxide kinds `nmos_hv` and `pmos_hv` of SG13G2 (sg13_hv_nmos, sg13_hv_pmos) are drawn like the others under one ThickGateOx rectangle (Thick oxide, below).
 
 Two more helpers describe primitives. `quad()` takes the optional `counts`, the ratio units of M1 to M4 (`[2, 5, 5, 2]` gives 4, 10, 10 and 4 slots), and `drains`, which gives a device a drain net of its own in place of M1's A, M2's rail, M3's B or M4's OUT (`{"M4": "Y"}`, for example). Its ports are then A, B, R and X, OUT while M4 keeps it, the new drain nets in the order M1 to M4, and VDD and VSS where a device still reaches them. Without these arguments the quad is the one described above. `centroid(name, kit, unit, devices, counts)` places any list of `Device`s of one unit size in two rows of common centroid with a dummy at both ends of each row, as a mirror does. Every bulk and the ring are on the rail of the unit's kind, and the ports are the devices' nets in order of first use, then the rail.
@@ -267,7 +279,7 @@ The decks that `signoff` runs leave out or only partly hold some rules, so scrip
 
 | script | rule | fails on |
 |---|---|---|
-| `tools/rings.py` | every MOS diffusion lies inside a closed tie ring of its bulk type: a p-tap ring in the substrate for NMOS, an n-tap ring in the same n-well for PMOS | the first open, missing or wrong ring, naming the cell and the device's place |
+| `tools/rings.py` | every MOS diffusion, and every diode diffusion under the kit's diode marker, lies inside a closed tie ring of its bulk type: a p-tap ring in the substrate for NMOS and n+ diodes, an n-tap ring in the same n-well for PMOS and p+ diodes | the first open, missing or wrong ring, naming the cell and the device's place |
 | `tools/capm.py` | capm.10 of SKY130: no capm over nwell, diff, tap, poly, li or met1 | every cell with an overlap, naming the layer and the place of the first |
 | `tools/sg13g2_rules.py` | LU.b of SG13G2: every point of N+ Activ outside NWell and pSD, gates left out, within 20 um of a substrate tie (Activ under pSD outside NWell); and the space beside wide metal: 0.22 um beside Metal1 wider than 0.3 um, 0.24 um beside Metal2 to Metal5 wider than 0.39 um, each over a run above 1 um, 0.6 um where width and run pass 10 um, and 5 um beside TopMetal2 wider than 5 um over a run above 50 um | every layout with a violation, naming the rule and the place |
 
@@ -328,6 +340,7 @@ A kit is one module under `geode/kit/`, named in `KITS` of `geode/kit/__init__.p
 | `p_implant`, `n_implant` | psdm, nsdm | pSD, none (n+ is Activ outside pSD) |
 | `oxide` | none | ThickGateOx |
 | `mim` | capm | MIM |
+| `diode_marker` | areaid.diode | none |
 | `boundary` | boundary (235/4) | prBoundary (189/4) |
 
 A kit leaves out a layer role that it has no layer for. The tiler draws MOS arrays once a kit has `diffusion`, `tap`, `gate`, `contact`, `well`, `p_implant` and `boundary`, and MIM arrays once it has `mim` too. Otherwise the cell is netlisted only and `make` prints why. Where a kit has a local interconnect, the unit lands its contacts on it and a row of `strap_contact` cuts reaches the strap metal. Where it has none, `strap_contact` is the contact itself and the strap metal lies on the contacts.

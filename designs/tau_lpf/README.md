@@ -82,7 +82,7 @@ The tables below are written from `cells.py` by `sizes.py --write`, and a test h
 
 In `nmirror` M0 is the diode at IBIAS, M1 and M2 sink 2·I0 from X1 and X2, and M3 sinks I0 from PB. In `pmirror` M0 is the diode at PB. The cascodes are low-threshold devices, because with nfet_01v8 the diode M1 keeps too little VDS under a cascode gated by A and the gain change stayed near 3 dB. The attempts are recorded in `study/README.md`.
 
-`leak_diode` is one sky130_fd_pr__diode_pw2nd_05v5, an n+ diffusion of 6.5 by 7.0 um in the substrate under the kit's diode marker, with its cathode on PB and its anode on VSS through the ring. At 125 °C the junctions of each loop and its cascodes leak about 0.5 nA out of X and as much out of D3 against a lowest I0 of 4 nA there, which moved the gain at the lowest setting 4.4 dB below the 1 MHz setting's, so the tune bench printed no cutoff at slow_hot and fast_hot. A leak out of PB makes the PMOS diode there carry it as well, which raises the I0 sources into B1 and B2 by as much. The diode leaks 0.73 nA at 125 °C, 0.40 times the loops' 1.83 nA. Half of that comes through its perimeter, whose current rises faster with temperature than its area's, and the mix follows the loops' junctions within 2.5 % from 85 to 125 °C (`study/leak_tracking_sky130.md`). Below 60 °C its leakage is negligible. The attempts are in `study/README.md`.
+`leak_diode` is one sky130_fd_pr__diode_pw2nd_05v5, an n+ diffusion of 6.5 by 7.0 um in the substrate under the kit's diode marker, with its cathode on PB and its anode on VSS through the ring. At 125 °C the junctions of each loop and its cascodes leak about 0.5 nA out of X and as much out of D3 against a lowest I0 of 4 nA there, which moved the gain at the lowest setting 4.4 dB below the 1 MHz setting's, so the tune bench printed no cutoff at slow_hot and fast_hot. A leak out of PB makes the PMOS diode there carry it as well, which raises the I0 sources into B1 and B2 by as much. The diode leaks 0.73 nA at 125 °C, 0.40 times the loops' 1.83 nA. 56 % of that comes through its perimeter, whose current rises faster with temperature than its area's, and the mix follows the loops' junctions within 2.5 % from 85 to 125 °C (`study/leak_tracking_sky130.md`). Below 60 °C its leakage is negligible. The attempts are in `study/README.md`.
 
 ### SG13G2
 
@@ -115,7 +115,7 @@ In `nmirror` M0 is the diode at IBIAS, M1 and M2 sink 2·I0 from X1 and X2, and 
 | `shunt` | MS | sg13_hv_nmos | 160/0.5 | 10/0.5 × 8 fingers | 2 |
 | `shunt` | dummies | sg13_hv_nmos |  | 10/0.5 × 8 fingers | 4 |
 
-sg13_lv_nmos has a low threshold. It conducts 111 nA per square at zero gate voltage at ff and 125 °C, and sg13_hv_nmos 52 pA (`study/offstate_sg13g2.md`), against the lowest I0 of 5.3 nA at 125 °C. A thin-oxide loop, sink or shunt therefore cannot carry the lowest setting at the hot corners, and a thin-oxide diode at low current keeps too little VDS under a cascode gated by its own node. The thick-oxide loop devices have the larger VGS that the thin-oxide cascodes need: M3 keeps 167 mV or more of VDS at the lowest I0 (margin table below). A cascoded interstage output did not fit between A of cell 2 and the 1.08 V supply, so the mirror is plain. SG13G2 needs no leakage replica, because its lowest setting is 4 nA at 27 °C and its gain at that setting stays within 2.6 dB of the 1 MHz setting's at fast_hot. The attempts and their figures at every corner are recorded in `study/README.md`.
+sg13_lv_nmos has a low threshold. It conducts 111 nA per square at zero gate voltage at ff and 125 °C, and sg13_hv_nmos 52 pA (`study/offstate_sg13g2.md`), against the lowest I0 of 5.3 nA at 125 °C. A thin-oxide loop, sink or shunt therefore cannot carry the lowest setting at the hot corners, and a thin-oxide diode at low current keeps too little VDS under a cascode gated by its own node. The thick-oxide loop devices have the larger VGS that the thin-oxide cascodes need: M3 keeps 167 mV or more of VDS at the lowest I0 (margin table below). A cascoded interstage output did not fit between A of cell 2 and the 1.08 V supply, so the mirror is plain. SG13G2 needs no leakage compensation at PB, because its lowest setting is 4 nA at 27 °C and its gain at that setting stays within 2.6 dB of the 1 MHz setting's at fast_hot. The attempts and their figures at every corner are recorded in `study/README.md`.
 
 ## Settings
 
@@ -164,49 +164,48 @@ The study deck `study/pole.sp` is a bench of both configurations that no row rea
 
 ## Results
 
-Worst figure of each row over the five corners. The SKY130 column is from `signoff run signoff/tau_lpf_sky130.toml` at commit 4c383d4, on the extracted filter, which ends SIGNOFF OPEN on tune_low alone (its `tool:` row in `signoff/pending`). The SG13G2 columns are from `signoff run signoff/tau_lpf_sg13g2.toml` at commit d0edb0e, on the extracted filter, which ends SIGNOFF PASS, and beside it from `signoff sim` of the same benches on the schematic at the same settings. The supply with the output current is the op bench's datasheet line on the same netlists. fc_sigma is the 30-sample mismatch run at tt.
+Worst figure of each row over the five corners. The SKY130 column is from `signoff run signoff/tau_lpf_sky130.toml` at commit c555b8b, on the extracted filter, which ends SIGNOFF PASS. The SG13G2 columns are from `signoff run signoff/tau_lpf_sg13g2.toml` at commit d0edb0e, on the extracted filter, which ends SIGNOFF PASS, and beside it from `signoff sim` of the same benches on the schematic at the same settings. The supply with the output current is the op bench's datasheet line on the same netlists. fc_sigma is the 30-sample mismatch run at tt.
 
 | row | limit | SKY130 worst, extracted | corner | SG13G2 worst, extracted | corner | SG13G2 schematic, same settings |
 |---|---|---|---|---|---|---|
-| fc_corners | 0.7 to 1.4 MHz | 0.839 MHz (greatest 1.156 MHz) | slow_cold (fast_hot) | 0.931 MHz (greatest 1.040 MHz) | slow_hot (fast_cold) | 1.108 to 1.262 MHz |
-| fc_typical | 0.95 to 1.05 MHz | 1.002 MHz | tt | 1.001 MHz | tt | 1.203 MHz, out of the row |
-| fc_sigma | at most 10 % | 0.64 % | tt | 2.20 % | tt | 2.21 % |
-| tune_low | at most 10 kHz | not printed at slow_hot and fast_hot (Settings, above) | | 4.97 kHz | fast_cold | 5.97 kHz |
-| tune_low_drawn (stands in) | at most 10 kHz | 4.86 kHz | fast_hot | | | |
+| fc_corners | 0.7 to 1.4 MHz | 0.840 MHz (greatest 1.158 MHz) | slow_cold (fast_hot) | 0.931 MHz (greatest 1.040 MHz) | slow_hot (fast_cold) | 1.108 to 1.262 MHz |
+| fc_typical | 0.95 to 1.05 MHz | 1.003 MHz | tt | 1.001 MHz | tt | 1.203 MHz, out of the row |
+| fc_sigma | at most 10 % | 0.86 % | tt | 2.20 % | tt | 2.21 % |
+| tune_low | at most 10 kHz | 4.91 kHz | fast_hot | 4.97 kHz | fast_cold | 5.97 kHz |
 | tune_high | at least 2 MHz | 2.19 MHz | slow_cold | 2.035 MHz | slow_hot | 2.29 MHz |
 | gain_dcin | at most 3 dB | 1.78 dB | fast_cold | 2.17 dB | slow_hot | 2.17 dB |
 | supply | at most 50 uA | 43.7 uA | fast_hot | 48.5 uA | fast_hot | 48.5 uA |
 | supply with the output current (datasheet) | | 50.2 uA | fast_hot | 55.2 uA | fast_hot | 55.2 uA |
-| area | at most 20,000 um² | 17,631 um² | | 18,164 um² | | |
+| area | at most 20,000 um² | 17,623 um² | | 18,164 um² | | |
 | thd (stretch) | at most −40 dB | −48.9 dB | fast_hot | −44.1 dB | fast_hot | −46.0 dB |
-| fc_dcin (stretch) | at most 10 % | 238 %, missed | fast_hot | 505 %, missed | slow_hot | 520 %, missed |
+| fc_dcin (stretch) | at most 10 % | 239 %, missed | fast_hot | 505 %, missed | slow_hot | 520 %, missed |
 
 The supply rose by 6 uA at the hot corners with the top setting (3.4 uA in place of 2.6 uA), and with the output current it now reaches 50.2 uA at fast_hot. That line is for the datasheet; the row counts the filter's VDD with IBIAS and IREF. On SG13G2 the supply row is the tightest, 48.5 uA at fast_hot at the 3.85 uA top setting, and the supply does not depend on the wiring, so the schematic reads the same. The schematic's cutoffs read about 20 % high at the layout's settings, which is the share of the extracted wiring at X, B and the loop drains.
 
 ### SKY130 at each corner
 
-Extracted figures from the run of commit 4c383d4, and beside them the schematic at the same settings, from `signoff sim signoff/tau_lpf_sky130.toml BENCH --schematic --samples 0` for each bench at that commit (the mismatch run with `--samples 30` at tt). The settings are trimmed for the layout, so the schematic's cutoffs stand about 19 % higher.
+Extracted figures from the run of commit c555b8b, and beside them the schematic at the same settings, from `signoff sim signoff/tau_lpf_sky130.toml ac tune dcin op thd --schematic --samples 0` at that commit (the mismatch run with `--samples 30` at tt). The settings are trimmed for the layout, so the schematic's cutoffs stand about 19 % higher.
 
 | figure | netlist | tt | slow_hot | fast_cold | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| fc_corners (MHz) | extracted | 1.002 | 0.984 | 0.973 | 0.839 | 1.156 |
-| | schematic | 1.195 | 1.151 | 1.178 | 0.984 | 1.405 |
-| gain_dcin (dB) | extracted | 1.25 | 0.97 | 1.78 | 1.01 | 1.10 |
-| | schematic | 1.25 | 0.96 | 1.78 | 1.01 | 1.08 |
-| fc_dcin (%) | extracted | 132.1 | 175.8 | 112.1 | 106.0 | 237.8 |
-| | schematic | 103.6 | 135.6 | 88.3 | 78.7 | 189.5 |
-| tune_low (kHz) | extracted | 3.93 | not printed | 4.02 | 3.53 | not printed |
-| | drawn junctions (tune_low_drawn) | 3.93 | 4.00 | 4.03 | 3.53 | 4.86 |
-| | schematic | 4.66 | 4.66 | 4.87 | 4.12 | 5.91 |
-| tune_high (MHz) | extracted | 2.43 | 2.36 | 2.45 | 2.19 | 2.52 |
+| fc_corners (MHz) | extracted | 1.003 | 0.985 | 0.975 | 0.840 | 1.158 |
+| | schematic | 1.195 | 1.150 | 1.178 | 0.984 | 1.405 |
+| gain_dcin (dB) | extracted | 1.25 | 0.95 | 1.78 | 1.01 | 1.08 |
+| | schematic | 1.25 | 0.95 | 1.78 | 1.01 | 1.08 |
+| fc_dcin (%) | extracted | 132.4 | 176.6 | 112.3 | 106.2 | 238.9 |
+| | schematic | 103.6 | 135.6 | 88.3 | 78.7 | 189.6 |
+| tune_low (kHz) | extracted | 3.97 | 4.04 | 4.08 | 3.56 | 4.91 |
+| | schematic | 4.71 | 4.71 | 4.94 | 4.16 | 5.97 |
+| gain of the lowest setting over the 1 MHz setting's at 10 Hz (dB) | extracted | +0.60 | +0.28 | +0.50 | +0.34 | +0.35 |
+| tune_high (MHz) | extracted | 2.44 | 2.36 | 2.46 | 2.19 | 2.53 |
 | | schematic | 2.96 | 2.84 | 2.98 | 2.62 | 3.10 |
 | supply (uA) | extracted | 37.2 | 43.6 | 33.0 | 32.1 | 43.7 |
 | | schematic | 37.2 | 43.6 | 33.0 | 32.1 | 43.7 |
 | supply with the output current (uA) | extracted | 43.8 | 50.0 | 40.1 | 38.3 | 50.2 |
-| thd (dB) | extracted | −50.6 | −49.3 | −51.4 | −51.0 | −48.9 |
+| thd (dB) | extracted | −50.7 | −49.3 | −51.4 | −51.0 | −48.9 |
 | | schematic | −54.5 | −53.4 | −54.7 | −54.9 | −53.0 |
 
-fc_sigma over 30 samples at tt is 0.64 % on the extracted filter and 1.11 % on the schematic. The cutoff spread over the input DC misses its stretch row at every corner (106 % at slow_cold to 238 % at fast_hot). At 47 nA the input node A of each cell and the interstage gate O1 carry the gate capacitance of the cascodes and of the 50/0.5 pair, and their wiring, and their poles fall near the filter's. The binding rows are taken at 0.5 uA or at 10 Hz and do not see it.
+fc_sigma over 30 samples at tt is 0.86 % on the extracted filter and 1.13 % on the schematic. The cutoff spread over the input DC misses its stretch row at every corner (106 % at slow_cold to 239 % at fast_hot). At 47 nA the input node A of each cell and the interstage gate O1 carry the gate capacitance of the cascodes and of the 50/0.5 pair, and their wiring, and their poles fall near the filter's. The binding rows are taken at 0.5 uA or at 10 Hz and do not see it.
 
 ### parasitics = "rc"
 
@@ -221,9 +220,9 @@ The filter is signed off with Magic's capacitance alone ("c"), because one run w
 | supply (uA) | 37.2 | 43.6 | 33.0 | 32.1 | 43.7 |
 | thd (dB) | −50.7 | −49.4 | −51.4 | −51.1 | −48.9 |
 
-fc_sigma over 30 samples at tt was 1.03 %. At tt the cutoff read 0.996 MHz against 0.998 MHz with "c" at the same settings, so the wiring's resistance moves it by 0.2 %. Magic's netlist with resistance gives each replica finger its own junction at PB, and the tune bench then prints the lowest setting's cutoff at slow_hot and fast_hot too. The row `tau_lpf:pex:rc` in `signoff/pending` records that the filter is not signed off with "rc".
+fc_sigma over 30 samples at tt was 1.03 %. At tt the cutoff read 0.996 MHz against 0.998 MHz with "c" at the same settings, so the wiring's resistance moves it by 0.2 %. That run still had the leakage replica at PB. Magic's netlist with resistance gives each replica finger its own junction there, and the tune bench then printed the lowest setting's cutoff at slow_hot and fast_hot too. The row `tau_lpf:pex:rc` in `signoff/pending` records that the filter is not signed off with "rc".
 
-Headroom margins in mV from the extracted run's `margin` bench. The budget lines keep 100 mV over the VDSsat sum, so a positive figure meets them. The sink lines are VX less the sink's VDSsat, against 50 mV. The schematic run gives the figures of the headroom rows within 0.4 mV, except M2 at the lowest I0 at the hot corners (15 and 26 mV on the schematic against 32 and 44 mV extracted).
+Headroom margins in mV from the extracted run's `margin` bench. The budget lines keep 100 mV over the VDSsat sum, so a positive figure meets them. The sink lines are VX less the sink's VDSsat, against 50 mV. The margin bench on the schematic at the same commit gives every figure of the table within 0.01 mV, because the bench is a DC one and Magic writes the same junction totals as the schematic.
 
 | margin | tt | slow_hot | fast_cold | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -231,13 +230,13 @@ Headroom margins in mV from the extracted run's `margin` bench. The budget lines
 | over A of cell 2: VDD − 0.1 V − VA2 − VSDsat(MO) − VSDsat(MCO), 6.4 uA | 523 | 266 | 757 | 325 | 343 |
 | over B of cell 1: VDD − 0.1 V − VB1 − VSDsat(I0 source), 6.4 uA | 613 | 347 | 853 | 426 | 428 |
 | sink of cell 1 at 47 nA, 1 MHz setting | 74 | 86 | 59 | 83 | 54 |
-| sink of cell 1 at 0.5 uA, highest I0 | 81 | 91 | 69 | 93 | 59 |
+| sink of cell 1 at 0.5 uA, highest I0 | 82 | 91 | 69 | 94 | 59 |
 | M4 of cell 1, VDS − VDSsat, 6.4 uA | 15 | 6 | 24 | 13 | 17 |
 | MC4 of cell 1, 6.4 uA | 382 | 289 | 498 | 94 | 350 |
-| MC4 of cell 2 under the diode load, 6.4 uA | 382 | 290 | 496 | 98 | 350 |
+| MC4 of cell 2 under the diode load, 6.4 uA | 382 | 291 | 496 | 98 | 350 |
 | MCO, 6.4 uA | 158 | 10 | 295 | 45 | −52 |
-| M2 of cell 1 at the lowest, 1 MHz and highest I0 | 22, 19, 12 | 32, 6, −5 | 28, 28, 26 | 13, 14, 11 | 44, 17, 6 |
-| VDS of M3 at the lowest I0 | 102 | 104 | 100 | 90 | 114 |
+| M2 of cell 1 at the lowest, 1 MHz and highest I0 | 22, 19, 12 | 14, 6, −5 | 27, 28, 26 | 13, 14, 11 | 25, 17, 6 |
+| VDS of M3 at the lowest I0 | 102 | 103 | 100 | 90 | 113 |
 | VR at the lowest and highest input DC | 226, 227 | 291, 293 | 179, 180 | 205, 206 | 258, 260 |
 | VR at the lowest, 1 MHz and highest I0 | 227, 227, 227 | 292, 292, 292 | 180, 180, 180 | 206, 206, 206 | 259, 259, 259 |
 
@@ -301,7 +300,7 @@ The floorplan below is written by `floorplan.py --write` from the description, a
 | row 3 | `sinks`, `i0_sources` | 30.74 | 5048 | 3824 |
 | block | 164.21 um wide, with 6 spines in a column 4.17 um wide at the left | 107.32 | 17623 | 13770 |
 
-The block is 17,631 um², under the 20,000 um² of the area row and 4 % over the 17,000 um² aimed at. Two steps brought it there from 19,761 um² with the Tau Cell's cascodes over its loop: the cascodes now stand beside the loop in one row (1,752 in place of 1,972 um² a cell), and the interstage pair with its cascodes and the I0 sources with the leakage replica are blocks of their own, each a stack that fills the height of its row. The regulator, at 61.9 by 38.6 um with 1,546 um² of cells, is where most of the remaining space lies.
+The block is 17,623 um², under the 20,000 um² of the area row and 4 % over the 17,000 um² aimed at. Two steps brought it there from 19,761 um² with the Tau Cell's cascodes over its loop: the cascodes now stand beside the loop in one row (1,752 in place of 1,972 um² a cell), and the interstage pair with its cascodes and the I0 sources with the leakage diode are blocks of their own, each a stack that fills the height of its row. The regulator, at 61.9 by 38.6 um with 1,546 um² of cells, is where most of the remaining space lies.
 
 ### SG13G2
 

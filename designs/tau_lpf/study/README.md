@@ -66,7 +66,37 @@ Variants A, B, C and the replica were run with `signoff sim` on copies of `cells
 | 5 nA | lowest setting at 5 nA | −2.46 / −2.41 | 10.51 kHz, over the row |
 | replica | 16 loop units with drain and source on PB and the gate on VSS, 3 nA | +0.58 / +0.67 | 5.89 kHz |
 
-A higher lowest setting cannot help, because the leakage also raises the lowest cutoff at fast_hot, and 5 nA already crosses 10 kHz while the gain is still 2.4 dB down. Sharing regions takes too little off the loop's perimeter. The replica, which leaks from the same kind of junction at the same temperature, holds the gain of the lowest setting within 0.5 to 0.9 dB of the 1 MHz setting's at all five corners in the configuration's run, and is kept.
+A higher lowest setting cannot help, because the leakage also raises the lowest cutoff at fast_hot, and 5 nA already crosses 10 kHz while the gain is still 2.4 dB down. Sharing regions takes too little off the loop's perimeter. The replica, which leaks from the same kind of junction at the same temperature, holds the gain of the lowest setting within 0.5 to 0.9 dB of the 1 MHz setting's at all five corners in the configuration's run on the schematic.
+
+### Leakage compensation on Magic's netlist
+
+The replica did not survive extraction. Magic's "c" netlist puts the whole n-diffusion of its PB (as = 17.92 um², ps = 145.92 um) on the source of one finger, writes 0 on the other fingers' sources and keeps every drain's own 0.56 um² as well. At tt and 125 °C that replica leaks 1.40 nA against 0.74 nA as drawn, 1.88 times (`leak_tracking_sky130.md`). Three ways were tried, and the third is the design.
+
+| attempt | what | figures | outcome |
+|---|---|---|---|
+| 1 | the replica on the "c" netlist, run of commit 4c383d4 | lowest setting's gain +6.64 dB (slow_hot) and +6.75 dB (fast_hot) over the 1 MHz setting's, so the tune bench withheld its cutoff there | failed |
+| 2 | `parasitics = "rc"` on the filter, run of commit 1ec0b3d with `--only pex,spec` | each finger gets its own junction and tune_low reads 3.50 to 5.15 kHz, but the run was stopped after 37 minutes with its margin bench unfinished, against 45 minutes for the whole CI | not taken (time) |
+| 3 | one n+ junction diode, sky130_fd_pr__diode_pw2nd_05v5, from PB to VSS | Magic writes it with its drawn area and perimeter. tune_low reads 3.56 to 4.91 kHz on the extracted filter (run of commit c555b8b), with the lowest setting's gain +0.28 to +0.60 dB over the 1 MHz setting's at all five corners | kept |
+
+The diode was first drawn alone, 7.5 by 7.0 um in a p-tap ring, and `signoff extract` wrote `X0 VSS PB sky130_fd_pr__diode_pw2nd_05v5 perim=29 area=52.5`, exactly the drawn figures with the anode first, as the kit's subcircuit takes it. The library's `leak_diode` of 6.5 by 7.0 um then extracted as `area=45.5 perim=27`, and its drc and lvs passed.
+
+The size came from the tune bench on the schematic at all five corners, with the replica's subcircuit in copies of the netlist changed to one diode line. The table gives the gain of the lowest setting over the 1 MHz setting's at 10 Hz, which `tools/bench_post.py tune` now prints. Those copies and their runner are not kept. At 27 °C and at the cold corners the diode moves nothing, and the offsets there are +0.60 (tt), +0.50 (fast_cold) and +0.34 dB (slow_cold) with every size.
+
+| diode | area (um²) | perimeter (um) | slow_hot / fast_hot (dB) | lowest cutoff at fast_hot |
+|---|---|---|---|---|
+| none | | | −4.43 / −4.33 | not printed |
+| | 35.0 | 24.0 | −0.46 / −0.40 | 6.13 kHz |
+| | 42.0 | 23.2 | −0.23 / −0.17 | 6.08 kHz |
+| | 42.0 | 26.0 | +0.03 / +0.10 | 6.03 kHz |
+| 6.5 × 7.0 um, kept | 45.5 | 27.0 | +0.28 / +0.35 | 5.97 kHz |
+| | 48.75 | 28.0 | +0.52 / +0.58 | 5.92 kHz |
+| 7.5 × 7.0 um | 52.5 | 29.0 | +0.78 / +0.84 | 5.86 kHz |
+| | 63.0 | 34.8 | +1.77 / +1.84 | 5.65 kHz |
+| | 60.0 | 40.0 | +2.13 / +2.19 | 5.57 kHz |
+
+The 6.5 by 7.0 um diode puts the hot corners at +0.28 and +0.35 dB, between the cold corners' offsets, so the lowest setting's gain lies within 0.32 dB of one value at every corner. At 125 °C it leaks 0.73 nA, 56 % of it through its perimeter. The diode model's area current rises 16.6 times from 85 to 125 °C and its perimeter current 37.7 times, against about 24 times for the nfet junctions of the loops, so that mix follows the loops within 2.5 % from 85 to 125 °C. `leak_tracking.py` runs `leak_tracking_sky130.sp` at tt, ss, ff, sf and fs and at 27, 85 and 125 °C and writes `leak_tracking_sky130.md`. On the schematic the replica follows the loops exactly, being the loops' own device, and the diode strays by +2.5 % at 85 °C and +52 % of some tens of femtoamperes at 27 °C. On the netlist that is signed off the replica leaks 1.88 times its drawn figure, so the diode is kept.
+
+A bare n+ diffusion on PB with no device was not tried. Magic would add its area to the lump of a node on the first device terminal there, and lvs would have no device to compare.
 
 ## SG13G2
 
@@ -117,6 +147,6 @@ Several variants also fail the supply row at the highest setting, which is four 
 
 `offstate_sg13g2.sp` is the single-device probe of the zero-gate current on SG13G2. `offstate.py` runs it at the corners tt, ff and ss and at three temperatures and writes `offstate_sg13g2.md` with its figures.
 
-`budget.sp` (with `budget.md`, `budget.toml` and its configuration `budget_sky130.toml`) is the tune bench with capacitance added on O1, A2 and IIN, which set the capacitance budget of the input poles. `tune_drawn_sky130.toml` runs the stand-in tune bench alone on the extracted filter.
+`budget.sp` (with `budget.md`, `budget.toml` and its configuration `budget_sky130.toml`) is the tune bench with capacitance added on O1, A2 and IIN, which set the capacitance budget of the input poles.
 
 `symbolic_bench.py` is the bench of the symbolic study of one Tau Cell, and `symbolic_tables.py` writes its tables. `make symbolic` runs both, and the study is described in `doc/symbolic_study.rst`.
