@@ -376,7 +376,7 @@ The unit also needs a contact across W, so W must be at least `contact` plus twi
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 478eee7 with an empty HOME, which took 7 min 45 s in all. Its `make test` ran the unit tests (807 passed), the own layout checks, `signoff run signoff/tau_lpf_sky130.toml` (138 s), `signoff run signoff/tau_lpf_sg13g2.toml` (158 s), `signoff run signoff/geode_sky130.toml` (7 s), `signoff run signoff/geode_sg13g2.toml` (7 s) and `signoff run examples/mirror/mirror.toml` (4 s). The SKY130 filter run ends SIGNOFF OPEN on one row alone: drc, lvs and pex pass on `tau_lpf` and its 17 cells, the three planted faults are caught, and every row of the specification is met on the extracted filter at every corner except tune_low, which stays open with a `tool:` row in `signoff/pending` (Magic lumps the junctions of the leakage replica) while its stand-in row passes. The SG13G2 filter run ends SIGNOFF PASS: drc, lvs and pex pass on `tau_lpf` and its 13 cells, the three planted faults are caught, and every row is met on the extracted filter at every corner, with the 30-sample mismatch run. The filter's figures on both kits are in `designs/tau_lpf/README.md`. Both library runs end SIGNOFF PASS, `nmirror_big` with its tap strip among the SKY130 cells and the least unit of each of the four device kinds among the SG13G2 cells, the ratio rows at 0.5, 3 and 0.99998 on SG13G2 over tt, slow_hot and fast_cold. The example configuration ends SIGNOFF PASS.
+The figures below come from `.ci/run` on a clean clone of commit 6022bd0 with an empty HOME, which took 9 min 4 s in all. Its `make test` ran the unit tests (856 passed), the own layout checks, `signoff run signoff/tau_lpf_sky130.toml` (164 s), `signoff run signoff/tau_lpf_sg13g2.toml` (170 s), `signoff run signoff/geode_sky130.toml` (10 s), `signoff run signoff/geode_sg13g2.toml` (9 s) and `signoff run examples/mirror/mirror.toml` (4 s). Both filter runs end SIGNOFF PASS: drc, lvs and pex pass on `tau_lpf` and its 17 cells on SKY130 and 13 cells on SG13G2, the three planted faults of each are caught, and every row of the specification is met on the extracted filter at every corner, with the 30-sample mismatch run. The filter's figures on both kits are in `designs/tau_lpf/README.md`. Both library runs end SIGNOFF PASS, `nmirror_big` with its tap strip among the SKY130 cells and the least unit of each of the four device kinds among the SG13G2 cells, the ratio rows at 0.5, 3 and 0.99998 on SG13G2 over tt, slow_hot and fast_cold. The example configuration ends SIGNOFF PASS.
 
 | cell of the filter | what it is | area (um²) | wiring capacitance (fF) |
 |---|---|---|---|
@@ -389,15 +389,15 @@ The figures below come from `.ci/run` on a clean clone of commit 478eee7 with an
 | `follower_gate` | follower gate diode, 1/8 um | 210.6 | 14.5 |
 | `follower` | follower, 10/1 um | 172.5 | 20.0 |
 | `shunt` | shunt, 20/0.5 um | 167.9 | 18.4 |
-| `leak_replica` | 16 loop units whose junctions leak out of PB | 304.3 | 32.5 |
+| `leak_diode` | n+ junction diode of 6.5 by 7.0 um, which leaks out of PB | 84.7 | 3.4 |
 | `tau_cascode` | cascodes MC1 to MC4, 20/0.5 um nfet_01v8_lvt each | 358.1 | 89.6 |
 | `stage_cascode` | interstage cascodes MCD and MCO, 50/0.35 um pfet_01v8_lvt each | 374.4 | 116.5 |
 | `tau_caps` | C1 and C2, four 15.5 um MIM units each, 16 strip dummies on R | 3116.4 | 84.6 |
 | `tau_cell` | block: `tau_quad` and, at its right, `tau_cascode` | 1752.4 | 321.2 |
 | `regulator` | block: `refmirror` and `refsource` over `follower_gate`, `follower` and `shunt` | 2392.4 | 246.3 |
 | `interstage` | block: `stage_cascode` over `stage` | 933.0 | 224.7 |
-| `i0_sources` | block: `pmirror` over `leak_replica` | 1863.7 | 265.7 |
-| `tau_lpf` | the filter, three rows with the array at the right of the top row | 17,631.2 | 1788.8 |
+| `i0_sources` | block: `pmirror` over `leak_diode` | 1809.8 | 235.5 |
+| `tau_lpf` | the filter, three rows with the array at the right of the top row | 17,623.0 | 1759.4 |
 
 The couplings that `signoff extract` gives from IN to the outputs of equal ratio are 20.28 and 20.33 fF in `nmirror` (OUT1, OUT2) with its 11.5/7 um units, and 13.03 and 12.95 fF in `pmirror`. `tools/coupling.py` sums these from the extracted netlist, and a unit test holds the IN couplings of each pair within 10 % of each other. As a second look at the figure, `tools/drawn_coupling.py` estimates IN to OUT1 of `nmirror` from the drawn geometry and the coefficients of Magic's sky130A tech file, and gives 20.67 fF against the 20.28 fF extracted (+1.9 %). Its one fitted constant is the fringe spread factor, which was matched to Magic on single strips. In `nmirror` the unpaired OUT3 lies beside OUT1 and the rail beside OUT2, so only their couplings to IN are matched.
 
@@ -419,10 +419,10 @@ The library cells are held to DRC and LVS, and `designs/library/benches/ratio.sp
 | `nmirror_min` | NMOS 1:3 of minimum units, 0.42 / 0.15 um | 140.1 | 22.3 | 3.00 |
 | `nmirror_21` | NMOS 2:1, 3 / 0.5 um, 3 fingers | 216.3 | 32.4 | 0.500 |
 | `pmirror_wide` | PMOS 1:1, 20 / 1 um, 3 fingers | 935.8 | 177.3 | 1.00 |
-| `nmirror_big` | NMOS 1:1, 20 / 4 um, 3 fingers | 2614.0 | 109.9 | |
+| `nmirror_big` | NMOS 1:1, 20 / 4 um, 3 fingers, with a tap strip in its channel | 2614.0 | 113.6 | |
 | `pone_row` | one PMOS device in a single row | 91.6 | 25.6 | |
 | `mirror_chain` | block: `nmirror_21` over `pmirror_wide` drawn mirrored, joined at MID | 1482.8 | 250.3 | |
 
-`nmirror_big` fails Magic's LU.2 rule. Its array is 55.8 by 46.8 um and the ring is its only p-tap, so n-diffusion in the middle lies more than 15 um from a tap. The tiler has no taps inside an array yet, and the case stands in `signoff/pending`.
+`nmirror_big` is 55.8 by 46.8 um. With the ring as its only p-tap, n-diffusion in its middle lay up to 21.2 um from a tap, over Magic's LU.2. The tap strip across its channel (Layout, above) brings every point within 15 um, and the cell passes Magic's rules.
 
 The design review of the plan and the cases it found are in `doc/design_review.rst`.
