@@ -9,7 +9,7 @@ SKY130_CONFIGS = signoff/tau_lpf_sky130.toml signoff/geode_sky130.toml
 export PYTHONPATH := $(CURDIR)
 comma := ,
 
-.PHONY: all install cells checks pictures symbolic test clean
+.PHONY: all install cells checks pictures symbolic characterise test clean
 
 all: install cells
 
@@ -72,6 +72,12 @@ define signoff_run
 	@start=$$(date +%s) && signoff run $(1) && echo "make: signoff run $(1) took $$(( $$(date +%s) - start )) s"
 
 endef
+
+# characterisation of the extracted filter on both kits, outside CI, and the datasheet's plots
+characterise: all
+	@echo "make: characterisation runs start (designs/tau_lpf/characterise/characterise.py)"
+	$(PYTHON) designs/tau_lpf/characterise/characterise.py
+	$(PYTHON) designs/tau_lpf/characterise/plots.py
 
 # unit tests, own layout checks, then sign-off on each configuration
 test: all

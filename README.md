@@ -230,6 +230,19 @@ A missing file, an unset `SIGNOFF_DIR`, an empty file, a row that is not all num
 
 `geode/symbolic.py` derives the transfer function of a cell from the netlist that geode writes. It flattens the cell to its MOS devices, reads each device's gm, gmbs, gds, charge matrix, junctions and overlaps from an ngspice operating point (the kit file names them in `OPERATING_POINT`), builds the nodal equations with sympy, every conductance a symbol, and solves them by Cramer's rule. It uses sympy rather than lcapy, because the study needs only sympy's matrices and derivatives, and lcapy would read a netlist written for it rather than the kit's subcircuits. `make symbolic` runs the study of one Tau Cell on both kits and writes `doc/symbolic_results.rst`. `doc/symbolic_study.rst` gives the bench, the comparison with `.ac` and the sensitivities behind equation (7) of the reference paper.
 
+## Characterisation
+
+`make characterise` simulates the extracted filter on both kits outside CI and writes the datasheet, `doc/tau_lpf_datasheet.rst`. `designs/tau_lpf/characterise/characterise.py` runs each bench with `signoff sim` on the configurations `designs/tau_lpf/characterise/sky130.toml` and `sg13g2.toml`, which include the sign-off configurations and add their own benches, and keeps the runs under `build/characterise/`. It writes the figures of each kit to `designs/tau_lpf/characterise/results_<kit>.json`. `plots.py` draws the PNG files under `doc/datasheet/` from them with matplotlib (the `characterise` extra of `pyproject.toml`), and `datasheet.py --write` writes the datasheet's tables. A test holds the tables to the results files.
+
+| bench | deck | corners | what it gives |
+|---|---|---|---|
+| `ac` | `benches/ac.sp` | the five | cutoff and gain at 10 Hz, 1 MHz setting |
+| `tune` | `benches/tune.sp` | the five | the response at the lowest, 1 MHz and highest setting, its attenuation at ten times the cutoff and its highest gain from 3 to 100 MHz |
+| `dcin` | `benches/dcin.sp` | the five | gain and cutoff at the nine input steps from 47 nA to 6.4 uA |
+| `supply` | `characterise/supply.sp` | the five | supply current at the nine input steps |
+| `sweep` | `characterise/sweep.sp` | tt and the corners of the least and greatest cutoff | cutoff, gain and supply at 21 settings of I0 in equal ratios from the lowest to the highest, against a law proportional to I0 through the 1 MHz setting |
+| `ac`, 300 samples | `benches/ac.sp` | tt | cutoff and gain at 10 Hz of each mismatch sample |
+
 ## Layout
 
 A slot is one MOS unit. Its source strap lies below the diffusion and its drain and gate straps above it, all on the strap metal (met1, Metal1) across the slot. Every source and drain contact column is covered by the strap metal along its whole length, and that metal runs into its own strap. On SKY130 the contacts land on li and mcons at the kit's pitch reach met1, so no current flows far in li. On SG13G2 Metal1 lies on the contacts. The second row is mirrored, so both rows face a channel of strap-metal tracks. Each strap reaches its track through a drop on the next metal (met2, Metal2) in a lane of its own, so no two drops can meet, and the slot is at least six lanes wide, so the lanes of two slots keep the drop space too. A drop is as narrow as its cut and the kit's side enclosure allow (0.32 um on SKY130, 0.2 um on SG13G2), and one too short for the metal's least area grows at its strap's end. The kit file names these metals (`STRAP`, `DROP` and `CUT`), and the tiler draws with them.
