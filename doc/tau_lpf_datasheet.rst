@@ -361,6 +361,21 @@ Supply current
    :width: 640
    :alt: supply current against I0 and against the input DC
 
+Noise and distortion
+--------------------
+
+The output noise is integrated from 10 Hz to the cutoff of the same run, and the THD is that of harmonics 2 to 9 at
+100 kHz over the last five periods. The dynamic range is the output signal at 1 % THD over the integrated output
+noise. ``doc/noise_hand_calculation.rst`` gives the benches and a hand calculation of the shot noise at 100 kHz.
+
+.. generated noise: written by designs/tau_lpf/characterise/datasheet.py --write from results_*.json
+
+.. end of generated noise
+
+.. image:: datasheet/noise.png
+   :width: 640
+   :alt: output noise density and THD against the input amplitude
+
 Setting I0 for a cutoff
 -----------------------
 

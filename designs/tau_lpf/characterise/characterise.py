@@ -13,6 +13,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
 sys.path.insert(0, str(ROOT / "tools"))
 
+import noise  # noqa: E402
 from characterisation import (ResponseError, figures, indexed, printed, proportional_law, response,  # noqa: E402
                               run_folders, statistics)
 
@@ -20,6 +21,8 @@ KITS = ("sky130", "sg13g2")
 CORNERS = ("tt", "slow_hot", "fast_cold", "slow_cold", "fast_hot")
 SETTINGS = {"ref": "i0_1mhz", "low": "i0_low", "high": "i0_high"}
 INPUT_STEPS = 9
+THD_F0 = 100e3
+THD_PERIODS = 5
 SWEEP_STEPS = 21
 SAMPLES = 300
 WORKERS = 2
@@ -157,6 +160,21 @@ def gather_mc(out):
     return {"fc_hz": cutoffs, "gain_10hz_db": gains, "fc": statistics(cutoffs), "gain": statistics(gains)}
 
 
+def gather_noise(noise_out, thd_out):
+    """Output noise to the cutoff, its spectrum, THD against amplitude and the dynamic range at 1 % THD, at tt."""
+    run = runs(noise_out, "noise", ["tt"])["tt"]
+    fc, rms, density = noise.noise_figures(run)
+    frequency, spectrum = noise.read_spectrum(run / "noise.txt")
+    amplitudes, fundamentals, distortions = noise.sweep(runs(thd_out, "thd_sweep", ["tt"])["tt"], THD_F0, THD_PERIODS)
+    amplitude, signal = noise.sweep_figures(amplitudes, fundamentals, distortions)
+    return {"fc_hz": fc, "noise_rms_a": rms, "density_100khz_a2_per_hz": density,
+            "spectrum": {"frequency_hz": frequency.tolist(), "density_a2_per_hz": spectrum.tolist()},
+            "thd": {"f0_hz": THD_F0, "amplitude_a": amplitudes.tolist(), "fundamental_a": fundamentals.tolist(),
+                    "thd_db": distortions.tolist()},
+            "amplitude_1pct_a": amplitude, "signal_1pct_rms_a": signal,
+            "dynamic_range_db": noise.dynamic_range_db(signal, rms)}
+
+
 def extremes(ac):
     """The corners of the least and the greatest cutoff at the 1 MHz setting."""
     ordered = sorted((figures["fc_hz"], corner) for corner, figures in ac.items() if corner != "tt")
@@ -173,13 +191,16 @@ def characterise(kit, out, samples):
     chosen = ["tt", *extremes(ac)]
     seconds["sweep"] = simulate(kit, "sweep", chosen, out / "sweep")
     seconds["mismatch"] = simulate(kit, "ac", ["tt"], out / "mismatch", samples)
+    seconds["noise"] = simulate(kit, "noise", ["tt"], out / "noise")
+    seconds["thd_sweep"] = simulate(kit, "thd_sweep", ["tt"], out / "thd_sweep")
 
     # gather the figures
     i0 = settings(kit)
     reference = {corner: (i0["i0_1mhz"], response_figures[corner]["ref"]["fc_hz"]) for corner in chosen}
     return {"kit": kit, "corners": corners(kit), "settings_a": i0, "seconds": seconds, "ac": ac,
             "response": response_figures, "bode_tt": curves, "dcin": gather_dcin(out / "dcin", out / "supply"),
-            "sweep": gather_sweep(out / "sweep", chosen, reference), "mismatch": gather_mc(out / "mismatch")}
+            "sweep": gather_sweep(out / "sweep", chosen, reference), "mismatch": gather_mc(out / "mismatch"),
+            "noise": gather_noise(out / "noise", out / "thd_sweep")}
 
 
 def commit():

@@ -113,6 +113,17 @@ def blocks(results):
             [(number(current * 1e9, 3), number(fc * 1e-3, 4), number(law * 1e-3, 4), number(gain, 3), number(idd, 3))
              for current, fc, law, gain, idd in zip(tt["i0_a"], tt["fc_hz"], tt["law"]["law_hz"], tt["gain_10hz_db"],
                                                      tt["idd_ua"])])
+    noise = {kit: data["noise"] for kit, data in results.items()}
+    found["noise"] = list_table(
+        "Noise and distortion at tt, 1 MHz setting, input DC 0.5 uA (runs of commit "
+        f"{', '.join(sorted({data['commit'] for data in results.values()}))})",
+        ("figure", *KITS.values()), [
+            ("output noise, 10 Hz to the cutoff (nA rms)", *(number(noise[kit]["noise_rms_a"] * 1e9, 3) for kit in KITS)),
+            ("output noise density at 100 kHz (pA/√Hz)",
+             *(number(noise[kit]["density_100khz_a2_per_hz"] ** 0.5 * 1e12, 3) for kit in KITS)),
+            ("input amplitude at 1 % THD, 100 kHz (nA)", *(number(noise[kit]["amplitude_1pct_a"] * 1e9, 4) for kit in KITS)),
+            ("output signal at 1 % THD (nA rms)", *(number(noise[kit]["signal_1pct_rms_a"] * 1e9, 4) for kit in KITS)),
+            ("dynamic range at 1 % THD (dB)", *(number(noise[kit]["dynamic_range_db"], 3) for kit in KITS))])
     return {name: "\n".join(lines) for name, lines in found.items()}
 
 

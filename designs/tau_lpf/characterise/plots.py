@@ -142,7 +142,31 @@ def supply(results, out, sources):
     return save(figure, "supply", out, sources)
 
 
-PLOTS = (mismatch, tuning, input_dc, bode, supply)
+def noise(results, out, sources):
+    """Output noise density and THD against the input amplitude at tt, both kits in each panel."""
+    figure, (spectrum, distortion) = panels()
+    for kit, data in results.items():
+        found = data["noise"]
+        densities = [value ** 0.5 * 1e12 for value in found["spectrum"]["density_a2_per_hz"]]
+        line, = spectrum.loglog(found["spectrum"]["frequency_hz"], densities,
+                                label=f"{KITS[kit]}, {found['noise_rms_a'] * 1e9:.2f} nA rms to the cutoff")
+        spectrum.axvline(found["fc_hz"], color=line.get_color(), linewidth=0.6, linestyle="--")
+        distortion.semilogx([value * 1e9 for value in found["thd"]["amplitude_a"]], found["thd"]["thd_db"], "o-",
+                            markersize=3, label=f"{KITS[kit]}, range {found['dynamic_range_db']:.1f} dB at 1 %")
+    spectrum.set_title("output noise at tt, 1 MHz setting", fontsize=9)
+    spectrum.set_xlabel("frequency (Hz)")
+    spectrum.set_ylabel("IOUT noise (pA/√Hz)")
+    distortion.axhline(-40, color="grey", linewidth=0.6)
+    distortion.set_title("THD at 100 kHz, tt, input DC 0.5 uA", fontsize=9)
+    distortion.set_xlabel("input amplitude (nA)")
+    distortion.set_ylabel("THD (dB)")
+    for axis in (spectrum, distortion):
+        axis.legend(fontsize=6)
+        axis.grid(True, which="both", linewidth=0.3)
+    return save(figure, "noise", out, sources)
+
+
+PLOTS = (mismatch, tuning, input_dc, bode, supply, noise)
 
 
 def main():

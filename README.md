@@ -232,7 +232,7 @@ A missing file, an unset `SIGNOFF_DIR`, an empty file, a row that is not all num
 
 ## Characterisation
 
-`make characterise` simulates the extracted filter on both kits outside CI and writes the datasheet, `doc/tau_lpf_datasheet.rst`. `designs/tau_lpf/characterise/characterise.py` runs each bench with `signoff sim` on the configurations `designs/tau_lpf/characterise/sky130.toml` and `sg13g2.toml`, which include the sign-off configurations and add their own benches, and keeps the runs under `build/characterise/`. It writes the figures of each kit to `designs/tau_lpf/characterise/results_<kit>.json`. `plots.py` draws the PNG files under `doc/datasheet/` from them with matplotlib (the `characterise` extra of `pyproject.toml`), and `datasheet.py --write` writes the datasheet's tables. A test holds the tables to the results files.
+`make characterise` simulates the extracted filter on both kits outside CI and writes the datasheet, `doc/tau_lpf_datasheet.rst`. `designs/tau_lpf/characterise/characterise.py` runs each bench with `signoff sim` on the configurations `designs/tau_lpf/characterise/sky130.toml` and `sg13g2.toml`, which include the sign-off configurations and add their own benches, and keeps the runs under `build/characterise/`. It writes the figures of each kit to `designs/tau_lpf/characterise/results_<kit>.json`. `plots.py` draws the PNG files under `doc/datasheet/` from them with matplotlib, a dependency of the package, and `datasheet.py --write` writes the datasheet's tables. A test holds the tables to the results files.
 
 | bench | deck | corners | what it gives |
 |---|---|---|---|
