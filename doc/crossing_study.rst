@@ -109,7 +109,7 @@ Results
 
 Every figure below is printed by the ``ac`` bench in the runs named in the table's title. Every crossing
 meets fc_corners on both kits, and every response falls from its 10 Hz point with no peaking, so no crossing
-needed a mend and the tune bench was not run. The gain at 10 Hz of each crossing equals that of the locked
+needed a mend. The tune bench was run afterwards as a check (below). The gain at 10 Hz of each crossing equals that of the locked
 corner with the same transistors, supply and temperature, because the MIM takes no part at 10 Hz. The five
 locked corners read the same cutoffs as the sign-off runs in ``designs/tau_lpf/README.md`` (commit c555b8b on
 SKY130, d0edb0e on SG13G2), so the views under ``build/`` are the signed-off layouts.
@@ -242,6 +242,48 @@ the project's configuration.
      - 0.934
      - 0.929
 
+The tuning rows at the crossings
+--------------------------------
+
+The ``tune`` bench was run afterwards at the four crossings of each kit, from ``/work/main`` at commit 0e4b5c6
+with the same views, one run at a time with ``-j 1``. Both tuning rows hold at every crossing. The highest
+setting comes closest to its bound at slow_bcs_hot on SG13G2, 2.059 MHz against 2 MHz, which is 24 kHz over the
+2.035 MHz of slow_hot in the sign-off run.
+
+.. list-table:: Lowest and highest cutoff (tune_low at most 10 kHz, tune_high at least 2 MHz), from ``build/study/crossings/<kit>_tune``
+   :header-rows: 1
+
+   * - Corner, SKY130
+     - tune_low (kHz)
+     - tune_high (MHz)
+     - Corner, SG13G2
+     - tune_low (kHz)
+     - tune_high (MHz)
+   * - slow_low_cold
+     - 4.26
+     - 2.442
+     - slow_bcs_cold
+     - 5.04
+     - 3.016
+   * - slow_low_hot
+     - 4.84
+     - 2.580
+     - slow_bcs_hot
+     - 5.06
+     - 2.059
+   * - fast_high_cold
+     - 3.40
+     - 2.197
+     - fast_wcs_cold
+     - 4.47
+     - 2.952
+   * - fast_high_hot
+     - 3.98
+     - 2.371
+     - fast_wcs_hot
+     - 4.29
+     - 2.074
+
 Running the study
 -----------------
 
@@ -281,8 +323,8 @@ That is not a miss of the row. At tt it reads 1.0033 MHz on SKY130 and 1.0009 MH
 Not run
 -------
 
-- The ``tune``, ``dcin``, ``op``, ``thd`` and ``margin`` benches at the crossings, and ``signoff run`` on the
-  study configurations. The ``ac`` bench is the shortest, and no crossing missed its row.
+- The ``dcin``, ``op``, ``thd`` and ``margin`` benches at the crossings, and ``signoff run`` on the study
+  configurations. The ``ac`` bench is the shortest, no crossing missed its row, and ``tune`` was run as a check.
 - The mismatch samples and the schematic at the crossings.
 - The skewed corners (sf, fs), which the specification does not name.
 - Supplies between the two ends, and temperatures between −40 and 125 °C.

@@ -120,8 +120,8 @@ currents of this run in ``tests/cases/noise``. Two effects are at work:
 * The kit's models use BSIM4's holistic channel noise (tnoimod = 1), which does not reduce to 2qI in weak inversion.
   Against the hand terms, the simulated channel noise reads 1.4 to 1.7 times on every NMOS group and 0.45 to 0.47
   times on every PMOS group. A lone nfet_01v8 of 2/1 um, driven at its gate between 22 and 240 nA, reads 1.7 to 1.9
-  times 2qI in the same way.
+  times 2qI in the same way (a probe deck that is not kept in the repository).
 
 The channel noise alone sums to 7.04e-24 A²/Hz, within 8 % of the hand figure, but only because the NMOS excess and
 the PMOS shortfall happen to offset. Note that the gains by hand are 2 to 7 % above those of a small-signal run with a
-test current across each group, which accounts for a few percent of each ratio above.
+test current across each group (a probe deck that is not kept in the repository), which accounts for a few percent of each ratio above.

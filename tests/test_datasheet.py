@@ -113,3 +113,21 @@ def test_datasheet_tables_follow_the_results():
     for name, block in generated.items():
         print(f"checking the block '{name}'")
         assert datasheet.written(text, name) == datasheet.framed(name, block), f"the block '{name}' is stale"
+
+
+@pytest.mark.parametrize("kit", list(datasheet.KITS))
+def test_results_agree_with_a_second_simulation_of_the_same_point(kit):
+    data = datasheet.load()[kit]
+    # the ac bench and the tune bench's 1 MHz curve are two runs of one condition at every corner
+    for corner in CORNERS:
+        ac, tune = data["ac"][corner]["fc_hz"], data["response"][corner]["ref"]["fc_hz"]
+        print(f"{kit} {corner}: ac {ac:.6g} Hz, tune {tune:.6g} Hz")
+        assert ac == pytest.approx(tune, rel=1e-3)
+    # the noise bench takes its own cutoff at tt, and the mismatch samples centre on the nominal run
+    nominal = data["ac"]["tt"]["fc_hz"]
+    assert data["noise"]["fc_hz"] == pytest.approx(nominal, rel=1e-3)
+    spread = data["mismatch"]["fc"]
+    assert abs(spread["mean"] - nominal) < 3 * spread["sigma"] / spread["count"] ** 0.5 + 1e-3 * nominal
+    # the law passes through the 1 MHz setting's cutoff of the tune bench
+    law = data["sweep"]["tt"]["law"]["slope_hz_per_a"] * data["settings_a"]["i0_1mhz"]
+    assert law == pytest.approx(data["response"]["tt"]["ref"]["fc_hz"], rel=1e-5)
