@@ -89,7 +89,7 @@ benches as those rows.
 
 .. generated characteristics sky130: written by designs/tau_lpf/characterise/datasheet.py --write from results_*.json
 
-.. list-table:: SKY130, extracted filter, the five corners (run of commit daf5063 with changes)
+.. list-table:: SKY130, extracted filter, the five corners (run of commit 0e4b5c6)
    :header-rows: 1
    :widths: 24 22 8 8 8 6 18
 
@@ -121,6 +121,13 @@ benches as those rows.
      - 4.91
      - kHz
      - slow_cold, fast_hot
+   * - gain at 10 Hz
+     - lowest setting
+     - 0.649
+     - 1.55
+     - 2.23
+     - dB
+     - slow_cold, fast_cold
    * - cutoff
      - highest setting
      - 2.19
@@ -128,6 +135,20 @@ benches as those rows.
      - 2.53
      - MHz
      - slow_cold, fast_hot
+   * - gain at 10 Hz
+     - highest setting
+     - 0.0356
+     - 0.63
+     - 1.26
+     - dB
+     - slow_cold, fast_cold
+   * - attenuation at 10 times the cutoff
+     - lowest setting
+     - 40.9
+     - 41.3
+     - 43.2
+     - dB
+     - slow_hot, fast_hot
    * - attenuation at 10 times the cutoff
      - 1 MHz setting
      - 18.9
@@ -135,6 +156,13 @@ benches as those rows.
      - 22.9
      - dB
      - fast_hot, fast_cold
+   * - attenuation at 10 times the cutoff
+     - highest setting
+     - 22.5
+     - 25.7
+     - 27
+     - dB
+     - slow_cold, fast_hot
    * - highest gain from 3 to 100 MHz, against 10 Hz
      - 1 MHz setting
      - −19.8
@@ -189,7 +217,7 @@ benches as those rows.
 
 .. generated characteristics sg13g2: written by designs/tau_lpf/characterise/datasheet.py --write from results_*.json
 
-.. list-table:: SG13G2, extracted filter, the five corners (run of commit daf5063 with changes)
+.. list-table:: SG13G2, extracted filter, the five corners (run of commit 0e4b5c6)
    :header-rows: 1
    :widths: 24 22 8 8 8 6 18
 
@@ -221,6 +249,13 @@ benches as those rows.
      - 4.97
      - kHz
      - slow_cold, fast_cold
+   * - gain at 10 Hz
+     - lowest setting
+     - −0.342
+     - 0.771
+     - 3.37
+     - dB
+     - slow_cold, fast_hot
    * - cutoff
      - highest setting
      - 2.04
@@ -228,11 +263,32 @@ benches as those rows.
      - 3.1
      - MHz
      - slow_hot, fast_cold
+   * - gain at 10 Hz
+     - highest setting
+     - −0.237
+     - 0.807
+     - 1.74
+     - dB
+     - slow_cold, fast_cold
+   * - attenuation at 10 times the cutoff
+     - lowest setting
+     - 33.2
+     - 42.9
+     - 44.5
+     - dB
+     - fast_hot, fast_cold
    * - attenuation at 10 times the cutoff
      - 1 MHz setting
      - 23.4
      - 24.5
      - 27.7
+     - dB
+     - slow_cold, fast_hot
+   * - attenuation at 10 times the cutoff
+     - highest setting
+     - 31.6
+     - 33
+     - 33.3
      - dB
      - slow_cold, fast_hot
    * - highest gain from 3 to 100 MHz, against 10 Hz
@@ -292,7 +348,7 @@ Mismatch
 
 .. generated mismatch sky130: written by designs/tau_lpf/characterise/datasheet.py --write from results_*.json
 
-.. list-table:: SKY130, 300 mismatch samples at tt, 1 MHz setting (run of commit daf5063 with changes)
+.. list-table:: SKY130, 300 mismatch samples at tt, 1 MHz setting (run of commit 0e4b5c6)
    :header-rows: 1
 
    * - figure
@@ -315,7 +371,7 @@ Mismatch
 
 .. generated mismatch sg13g2: written by designs/tau_lpf/characterise/datasheet.py --write from results_*.json
 
-.. list-table:: SG13G2, 300 mismatch samples at tt, 1 MHz setting (run of commit daf5063 with changes)
+.. list-table:: SG13G2, 300 mismatch samples at tt, 1 MHz setting (run of commit 0e4b5c6)
    :header-rows: 1
 
    * - figure
@@ -336,12 +392,22 @@ Mismatch
 
 .. end of generated mismatch sg13g2
 
+The cutoff spreads by about 1 % on SKY130 and 2 % on SG13G2 (sigma over mean), and the gain at 10 Hz by about
+1 dB, because a mismatch in a translinear loop scales its output current. No row of the specification holds the
+gain at 10 Hz. The 30-sample run of ``signoff run`` holds the cutoff's spread alone.
+
 .. image:: datasheet/mismatch.png
    :width: 640
    :alt: histograms of the cutoff over the mismatch samples
 
 Response
 --------
+
+The response falls as two equal real poles to about a decade past the cutoff. Beyond that a feed-through path
+from the input to the output, through the gate and junction capacitance of the loops and the mirror, sets a floor.
+A notch lies where the two paths cancel, and above about 10 MHz the gain returns to the levels of the "highest
+gain from 3 to 100 MHz" rows above. Plan the next stage's rejection for that floor, not for a 40 dB a decade
+slope.
 
 .. image:: datasheet/bode.png
    :width: 640
@@ -350,12 +416,20 @@ Response
 Input DC
 --------
 
+The gain and the cutoff are flat from about 0.4 uA of input DC upwards. Below that the input node A and the
+interstage gate O1 carry the gate capacitance of the cascodes and of the mirror, and their poles fall near the
+filter's, so the cutoff drops to the "least cutoff over the input DC" rows at 47 nA.
+
 .. image:: datasheet/input_dc.png
    :width: 640
    :alt: gain at 10 Hz and cutoff against the input DC at every corner
 
 Supply current
 --------------
+
+The supply current counts VDD with IBIAS and IREF, which it feeds, but not the input or the load. It grows with
+I0, which each cell's sink and source carry in several copies, and with the input DC, which the interstage mirror
+and the loops carry.
 
 .. image:: datasheet/supply.png
    :width: 640
@@ -370,6 +444,28 @@ noise. ``doc/noise_hand_calculation.rst`` gives the benches and a hand calculati
 
 .. generated noise: written by designs/tau_lpf/characterise/datasheet.py --write from results_*.json
 
+.. list-table:: Noise and distortion at tt, 1 MHz setting, input DC 0.5 uA (runs of commit 0e4b5c6)
+   :header-rows: 1
+
+   * - figure
+     - SKY130
+     - SG13G2
+   * - output noise, 10 Hz to the cutoff (nA rms)
+     - 2.8
+     - 2.48
+   * - output noise density at 100 kHz (pA/√Hz)
+     - 3.11
+     - 2.55
+   * - input amplitude at 1 % THD, 100 kHz (nA)
+     - 182.8
+     - 135
+   * - output signal at 1 % THD (nA rms)
+     - 143.8
+     - 104.3
+   * - dynamic range at 1 % THD (dB)
+     - 34.2
+     - 32.5
+
 .. end of generated noise
 
 .. image:: datasheet/noise.png
@@ -379,13 +475,25 @@ noise. ``doc/noise_hand_calculation.rst`` gives the benches and a hand calculati
 Setting I0 for a cutoff
 -----------------------
 
+The cutoff follows I0 nearly in proportion over most of the range. The table gives the sweep at tt, 21 settings in
+equal ratios from the lowest to the highest, beside the law through the 1 MHz setting. On SKY130 that law is 1.003
+MHz per uA. The lowest settings read up to 32 % above it and the highest up to 29 % below it. The pole of a cell
+is gms / C, and at the 1 MHz setting the loop devices are already in moderate inversion, with gms at 0.70 of
+I0 / UT (``designs/tau_lpf/README.md``). At lower I0 they go deeper into weak inversion, where gms per unit of I0
+is higher, and at higher I0 they approach strong inversion, where it is lower. On SG13G2 the law is 1.149 MHz per
+uA, gms is 0.88 of I0 / UT at the 1 MHz setting, and the lowest setting reads 4.5 % above the law and the highest
+41 % below it. To set a cutoff, interpolate I0 in the table on
+log scales, then trim it with the ``ac`` bench on the extracted filter at tt, as the settings files were trimmed.
+I0 is given at 27 °C, and IBIAS must follow it PTAT (I0 · T / 300.15 K), because the pole of each cell is
+gms / C with gms proportional to I0 / UT.
+
 .. image:: datasheet/tuning.png
    :width: 640
    :alt: cutoff against I0 at tt and the two extreme corners
 
 .. generated tuning sky130: written by designs/tau_lpf/characterise/datasheet.py --write from results_*.json
 
-.. list-table:: SKY130 at tt, input DC 0.5 uA (run of commit daf5063 with changes)
+.. list-table:: SKY130 at tt, input DC 0.5 uA (run of commit 0e4b5c6)
    :header-rows: 1
 
    * - I0 at 27 °C (nA)
@@ -503,7 +611,7 @@ Setting I0 for a cutoff
 
 .. generated tuning sg13g2: written by designs/tau_lpf/characterise/datasheet.py --write from results_*.json
 
-.. list-table:: SG13G2 at tt, input DC 0.5 uA (run of commit daf5063 with changes)
+.. list-table:: SG13G2 at tt, input DC 0.5 uA (run of commit 0e4b5c6)
    :header-rows: 1
 
    * - I0 at 27 °C (nA)

@@ -164,6 +164,8 @@ The study deck `study/pole.sp` is a bench of both configurations that no row rea
 
 ## Results
 
+The rows below are judged by `signoff run`. The filter's behaviour across settings, input DC and mismatch samples, its noise and distortion, and how to set I0 for another cutoff are in the datasheet, `doc/tau_lpf_datasheet.rst`, written by `make characterise`.
+
 Worst figure of each row over the five corners. The SKY130 column is from `signoff run signoff/tau_lpf_sky130.toml` at commit c555b8b, on the extracted filter, which ends SIGNOFF PASS. The SG13G2 columns are from `signoff run signoff/tau_lpf_sg13g2.toml` at commit d0edb0e, on the extracted filter, which ends SIGNOFF PASS, and beside it from `signoff sim` of the same benches on the schematic at the same settings. The supply with the output current is the op bench's datasheet line on the same netlists. fc_sigma is the 30-sample mismatch run at tt.
 
 | row | limit | SKY130 worst, extracted | corner | SG13G2 worst, extracted | corner | SG13G2 schematic, same settings |
