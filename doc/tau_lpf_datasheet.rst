@@ -489,7 +489,7 @@ gms / C with gms proportional to I0 / UT.
 
 .. image:: datasheet/tuning.png
    :width: 640
-   :alt: cutoff against I0 at tt and the two extreme corners
+   :alt: cutoff and gain at 10 Hz against I0 at tt and the two extreme corners
 
 .. generated tuning sky130: written by designs/tau_lpf/characterise/datasheet.py --write from results_*.json
 

@@ -68,22 +68,28 @@ def mismatch(results, out, sources):
 
 
 def tuning(results, out, sources):
-    """Cutoff against I0 at tt and the extreme corners, beside the law through the 1 MHz setting."""
-    figure, axes = panels()
-    for axis, (kit, data) in zip(axes, results.items()):
+    """Cutoff and gain at 10 Hz against I0 at tt and the extreme corners, the cutoff beside the law through the
+    1 MHz setting."""
+    figure, axes = plt.subplots(2, 2, figsize=(SIZE[0], 5.6), sharex="col")
+    for column, (kit, data) in enumerate(results.items()):
+        cutoff, gain = axes[0][column], axes[1][column]
         for corner, sweep in ordered(data["sweep"]):
             currents = [value * 1e9 for value in sweep["i0_a"]]
-            line, = axis.loglog(currents, [value / 1e3 for value in sweep["fc_hz"]], "o-", markersize=3,
-                                label=corner)
-            axis.loglog(currents, [value / 1e3 for value in sweep["law"]["law_hz"]], "--", color=line.get_color(),
-                        linewidth=0.8, label=f"{corner}, law through the 1 MHz setting")
-        axis.axhline(10, color="grey", linewidth=0.6)
-        axis.axhline(2000, color="grey", linewidth=0.6)
-        axis.set_title(f"{KITS[kit]}, input DC 0.5 uA", fontsize=9)
-        axis.set_xlabel("I0 at 27 °C (nA)")
-        axis.set_ylabel("cutoff (kHz)")
-        axis.legend(fontsize=6)
-        axis.grid(True, which="both", linewidth=0.3)
+            line, = cutoff.loglog(currents, [value / 1e3 for value in sweep["fc_hz"]], "o-", markersize=3,
+                                  label=corner)
+            cutoff.loglog(currents, [value / 1e3 for value in sweep["law"]["law_hz"]], "--", color=line.get_color(),
+                          linewidth=0.8, label=f"{corner}, law through the 1 MHz setting")
+            gain.semilogx(currents, sweep["gain_10hz_db"], "o-", markersize=3, color=line.get_color(), label=corner)
+        cutoff.axhline(10, color="grey", linewidth=0.6)
+        cutoff.axhline(2000, color="grey", linewidth=0.6)
+        cutoff.set_title(f"{KITS[kit]}, input DC 0.5 uA", fontsize=9)
+        cutoff.set_ylabel("cutoff (kHz)")
+        cutoff.legend(fontsize=6)
+        gain.set_xlabel("I0 at 27 °C (nA)")
+        gain.set_ylabel("gain at 10 Hz (dB)")
+        gain.legend(fontsize=6)
+        for axis in (cutoff, gain):
+            axis.grid(True, which="both", linewidth=0.3)
     return save(figure, "tuning", out, sources)
 
 

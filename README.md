@@ -22,6 +22,7 @@ You need the virtual environment wherever `python3` is the system's own Python. 
 | `make` | installs the package into `python3` (or the Python that you name with `PYTHON=`) where it is needed, then builds every netlist and layout into `build/` |
 | `make checks` | does what `make` does, then runs the project's own layout checks (tie rings, capm.10) |
 | `make test` | does what `make` does, runs the unit tests and the own layout checks, then `signoff run` on each configuration |
+| `make characterise` | does what `make` does, then simulates the extracted filter on both kits and writes the datasheet's results, tables and plots (about 32 minutes, outside CI) |
 
 `make test` prints a line before each long step starts, for example `make: unit tests start (python3 -m pytest)`, `make: own layout checks start` or `make: signoff run signoff/geode_sky130.toml starts`, and after each `signoff run` a line with the seconds that it took.
 
