@@ -403,11 +403,13 @@ gain at 10 Hz. The 30-sample run of ``signoff run`` holds the cutoff's spread al
 Response
 --------
 
-The response falls as two equal real poles to about a decade past the cutoff. Beyond that a feed-through path
-from the input to the output, through the gate and junction capacitance of the loops and the mirror, sets a floor.
-A notch lies where the two paths cancel, and above about 10 MHz the gain returns to the levels of the "highest
-gain from 3 to 100 MHz" rows above. Plan the next stage's rejection for that floor, not for a 40 dB a decade
-slope.
+The response first falls as two equal real poles. A feed-through path from the input to the output, through the
+gate and junction capacitance of the loops and the mirror, then sets a floor. A notch lies where the two paths
+cancel, and above it the gain returns to the levels of the "highest gain from 3 to 100 MHz" rows above. At the 1
+MHz setting on both kits, and at the highest setting on SKY130, the floor is reached within a decade of the
+cutoff, so the attenuation at ten times the cutoff is 19 to 28 dB, against the 32.5 dB of two equal poles. At
+the lowest setting the notch lies near ten times the cutoff and the attenuation there reads higher. Plan the next stage's rejection for that floor, not for
+a 40 dB a decade slope.
 
 .. image:: datasheet/bode.png
    :width: 640
