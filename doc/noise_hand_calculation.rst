@@ -63,7 +63,7 @@ The THD at 11.5 % is the step that repeats the ``thd`` bench, and it reads as th
 Shot noise at 100 kHz
 ---------------------
 
-You can check the simulated density by hand at 100 kHz, a decade below the cutoff, where the gain of the filter is
+A hand calculation checks the simulated density at 100 kHz, a decade below the cutoff, where the gain of the filter is
 within 0.02 dB of its value at 1 kHz and channel noise is most of the output noise. The figures below are from the
 schematic at tt on SKY130, because the extracted netlist renumbers the devices. They were written by a
 configuration that held the noise bench alone, which now stands in ``sky130.toml``::
@@ -87,7 +87,7 @@ The output density is then the sum of 2 q I_D g² over these devices, with each 
 the sum is 2 q · 15 uA. The densities in the table are at IOUT, in units of 1e-25 A²/Hz.
 
 =========  ========  =====  =================  ==================  ==================
-device     I_D (nA)  gain   2qI_D g², by hand  channel, simulated  flicker, simulated
+device     I_D (nA)  gain   2qI_D g², formula  channel, simulated  flicker, simulated
 =========  ========  =====  =================  ==================  ==================
 cell 1 M1  500.0     1.145  2.10               3.13                3.99
 cell 1 M2  946.7     0.605  1.11               1.59                1.59
@@ -123,5 +123,5 @@ currents of this run in ``tests/cases/noise``. Two effects are at work:
   times 2qI in the same way (a probe deck that is not kept in the repository).
 
 The channel noise alone sums to 7.04e-24 A²/Hz, within 8 % of the hand figure, but only because the NMOS excess and
-the PMOS shortfall happen to offset. Note that the gains by hand are 2 to 7 % above those of a small-signal run with a
+the PMOS shortfall happen to offset. Note that the calculated gains are 2 to 7 % above those of a small-signal run with a
 test current across each group (a probe deck that is not kept in the repository), which accounts for a few percent of each ratio above.

@@ -33,10 +33,7 @@ class MosUnit:
 
     def check(self, kit):
         device = kit.device(self.kind)
-        if device.get("family") == "mim":
-            raise DescriptionError(f"{self.kind!r} of kit {kit.name} is a MIM capacitor, not a MOS device kind. A MIM "
-                                   "unit is described with MimUnit(w, l) and used in a capacitor array "
-                                   "(geode.caparray.caparray)")
+        refuse_mim(kit, self.kind)
         if device.get("family") != "mos":
             raise DescriptionError(f"a MOS unit needs a MOS device kind, and {self.kind!r} of kit {kit.name} "
                                    f"is not one")
@@ -184,6 +181,13 @@ class MimUnit:
         return f"{device['prefix']}{name} {top} {bottom} {device['model']} {sizes}"
 
 
+def refuse_mim(kit, kind):
+    """Stop on a MIM kind given where a MOS or diode unit's kind belongs."""
+    if kit.device(kind).get("family") == "mim":
+        raise DescriptionError(f"{kind!r} of kit {kit.name} is a MIM capacitor, not a MOS device kind. A MIM unit is "
+                               "described with MimUnit(w, l) and used in a capacitor array (geode.caparray.caparray)")
+
+
 def on_grid(kit, **lengths):
     """Stop on a length in um that is off the kit's grid."""
     for name, value in lengths.items():
@@ -250,18 +254,8 @@ class MosLayout:
         contact = role("contact")
         self.region = region(kit)
         self.diff_width = 2 * self.region + unit.fingers * self.length + (unit.fingers - 1) * self.region
-        self.strap, self.drop = strap_width(kit), drop_width(kit)
-        self.lane_pitch = self.drop + role("drop_space")
-        self.margin = role("strap_space") // 2 + kit.grid
-
-        # frame in x: the diffusion centred inside its implant, room for every lane's via inside the straps, and
-        # a lane's pitch between the lanes of two slots
-        edge = self.margin + role("strap_cut_enclosure") + role("strap_cut") // 2
-        self.pitch = max(self.diff_width + role("diffusion_space") + 2 * role("gate_to_diffusion"),
-                         self.diff_width + 2 * role("implant_enclosure"),
-                         (self.lanes - 1) * self.lane_pitch + 2 * edge, self.lanes * self.lane_pitch)
-        self.pitch = 2 * kit.grid * -(-self.pitch // (2 * kit.grid))
-        self.x0 = (self.pitch - self.diff_width) // 2
+        self.frame(max(self.diff_width + role("diffusion_space") + 2 * role("gate_to_diffusion"),
+                       self.diff_width + 2 * role("implant_enclosure")))
 
         # straps in y, the diffusion from 0 to width
         gap = role("gate_endcap") + role("strap_space")
@@ -276,6 +270,19 @@ class MosLayout:
         self.bottom = self.source_y[0] - self.margin
         self.top = max(self.gate_y[1], self.poly_y[1]) + self.margin
         self.height = self.top - self.bottom
+
+    def frame(self, least):
+        """Set the widths of straps and drops and the slot's pitch in x: at least least for the diffusion, room for
+        every lane's via inside the straps, and a lane's pitch between the lanes of two slots, the diffusion
+        centred."""
+        kit, role = self.kit, self.role
+        self.strap, self.drop = strap_width(kit), drop_width(kit)
+        self.lane_pitch = self.drop + role("drop_space")
+        self.margin = role("strap_space") // 2 + kit.grid
+        edge = self.margin + role("strap_cut_enclosure") + role("strap_cut") // 2
+        pitch = max(least, (self.lanes - 1) * self.lane_pitch + 2 * edge, self.lanes * self.lane_pitch)
+        self.pitch = 2 * kit.grid * -(-pitch // (2 * kit.grid))
+        self.x0 = (self.pitch - self.diff_width) // 2
 
     def role(self, name):
         """A drawing role of the unit's device kind, in nm."""
@@ -411,21 +418,14 @@ class DiodeLayout:
 
     lanes = MosLayout.lanes
     straps = ("D",)
+    frame, role, lane_x, centre, _spread = (MosLayout.frame, MosLayout.role, MosLayout.lane_x, MosLayout.centre,
+                                            MosLayout._spread)
 
     def __init__(self, unit, kit):
         self.unit, self.kit = unit, kit
         role = self.role
         self.width, self.diff_width = kit.nm(unit.w), kit.nm(unit.l)
-        self.strap, self.drop = strap_width(kit), drop_width(kit)
-        self.lane_pitch = self.drop + role("drop_space")
-        self.margin = role("strap_space") // 2 + kit.grid
-
-        # frame in x as for a MOS slot
-        edge = self.margin + role("strap_cut_enclosure") + role("strap_cut") // 2
-        self.pitch = max(self.diff_width + role("diffusion_space"), self.diff_width + 2 * role("implant_enclosure"),
-                         (self.lanes - 1) * self.lane_pitch + 2 * edge, self.lanes * self.lane_pitch)
-        self.pitch = 2 * kit.grid * -(-self.pitch // (2 * kit.grid))
-        self.x0 = (self.pitch - self.diff_width) // 2
+        self.frame(max(self.diff_width + role("diffusion_space"), self.diff_width + 2 * role("implant_enclosure")))
 
         # cathode strap above the diffusion, implant room below it
         gap = max(role("strap_space"), role("local_space")) if kit.has("local") else role("strap_space")
@@ -434,19 +434,10 @@ class DiodeLayout:
         self.top = self.drain_y[1] + self.margin
         self.height = self.top - self.bottom
 
-    def role(self, name):
-        return self.kit.role_nm(name, self.unit.kind)
-
-    def lane_x(self, lane):
-        return self.kit.snap(self.pitch // 2 + round((lane - (self.lanes - 1) / 2) * self.lane_pitch))
-
     def strap_y(self, terminal):
         if terminal not in self.straps:
             raise DescriptionError(f"a diode slot has no {terminal} strap")
         return sum(self.drain_y) // 2
-
-    def centre(self):
-        return self.x0 + self.diff_width // 2, self.width // 2
 
     def columns_x(self):
         """Left edges of the contact columns, as many as fit at their pitch, centred on the diffusion."""
@@ -503,5 +494,3 @@ class DiodeLayout:
                 self.drain_y[1])
         box(kit.strap, self.margin, self.drain_y[0], self.pitch - self.margin, self.drain_y[1])
         return cell
-
-    _spread = MosLayout._spread

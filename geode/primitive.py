@@ -5,7 +5,7 @@ import functools
 import re
 
 from . import kit as kits
-from .device import DescriptionError, DiodeUnit, MosUnit, whole
+from .device import DescriptionError, DiodeUnit, MosUnit, refuse_mim, whole
 
 DUMMY = "dummy"
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
@@ -206,10 +206,7 @@ def rails(kit, unit):
         raise DescriptionError(f"the unit must be a MosUnit or a DiodeUnit, not {unit!r}")
     technology = kits.load(kit)
     device = technology.device(unit.kind)
-    if device.get("family") == "mim":
-        raise DescriptionError(f"{unit.kind!r} of kit {technology.name} is a MIM capacitor, not a MOS device kind. "
-                               "A MIM unit is described with MimUnit(w, l) and used in a capacitor array "
-                               "(geode.caparray.caparray)")
+    refuse_mim(technology, unit.kind)
     if device.get("family") not in ("mos", "diode"):
         raise DescriptionError(f"no bulk rail is known for device kind {unit.kind!r}")
     return RAILS["nmos" if device["well"] is None else "pmos"]

@@ -274,7 +274,7 @@ def test_output_noise_at_100khz_is_the_shot_noise_of_the_devices():
     hand = noise.shot_density(terms.values())
     frequency, density = noise.read_spectrum(CASES / "sky130_tt_schematic_noise.txt")
     simulated = noise.density_at(frequency, density, noise.CHECK_HZ)
-    print(f"{RUN}: {simulated:.4e} A^2/Hz at 100 kHz against {hand:.4e} A^2/Hz by hand, "
+    print(f"{RUN}: {simulated:.4e} A^2/Hz at 100 kHz against {hand:.4e} A^2/Hz from the formula, "
           f"ratio {simulated / hand:.3f}")
     assert simulated == pytest.approx(hand, rel=HAND_TOLERANCE, abs=0)
 
@@ -297,7 +297,7 @@ def test_hand_gains_follow_the_ideal_loop():
     assert gains["cell 1 M2"] == gains["sink X2"] == 0.5
     assert gains["diode PB"] == 2.0
 
-    # sum by hand: 15 uA of shot noise current at unity gain
+    # the expected sum: 15 uA of shot noise current at unity gain
     assert noise.shot_density(terms.values()) == pytest.approx(2 * noise.ELECTRON * 15e-6, rel=1e-12, abs=0)
 
 

@@ -35,7 +35,11 @@ def configuration(kit):
 
 def settings(kit):
     """The I0 settings in A at 27 C, from the kit's settings file."""
-    text = (ROOT / "designs" / "tau_lpf" / "benches" / f"{kit}.sp").read_text()
+    return parse_settings((ROOT / "designs" / "tau_lpf" / "benches" / f"{kit}.sp").read_text(), kit)
+
+
+def parse_settings(text, kit):
+    """The I0 settings in A of a settings file that gives each once in nA or uA."""
     found = {}
     for name in SETTINGS.values():
         match = re.findall(rf"^\.param {name} = ([0-9.]+)([nu])$", text, re.M)
@@ -66,14 +70,23 @@ def simulate(kit, bench, corner_list, out, samples=0):
     seconds = time.monotonic() - start
     out.mkdir(parents=True, exist_ok=True)
     (out / "sim.log").write_text(done.stdout + done.stderr)
-    # A row that misses at a corner outside its own list exits 1 as well, so the runs are judged by their output.
-    failed = [line for line in done.stdout.splitlines() if re.match(rf"^{bench} \S+: ngspice", line)]
-    finished = any(line.startswith("Not a sign-off.") for line in done.stdout.splitlines())
-    if done.returncode not in (0, 1) or failed or not finished:
-        reason = failed[0] if failed else f"exit {done.returncode}"
-        raise ResponseError(f"signoff sim of {bench} on {kit} failed ({reason}), see {out / 'sim.log'}")
+    judged(bench, done.returncode, done.stdout, f"{kit}, see {out / 'sim.log'}")
     print(f"characterise: {kit} {bench} took {seconds:.0f} s", flush=True)
     return seconds
+
+
+def judged(bench, code, output, where):
+    """Stop on a signoff sim run that failed or did not finish.
+
+    A row that misses at a corner outside its own list makes the run exit 1 as well, so exit 1 passes where the
+    run finished and no simulation failed.
+    """
+    lines = output.splitlines()
+    failed = [line for line in lines if re.match(rf"^{re.escape(bench)} \S+: ngspice", line)]
+    finished = any(line.startswith("Not a sign-off.") for line in lines)
+    if code not in (0, 1) or failed or not finished:
+        reason = failed[0] if failed else f"exit {code}" if code not in (0, 1) else "the run did not finish"
+        raise ResponseError(f"signoff sim of {bench} failed ({reason}), {where}")
 
 
 def rounded(value):
@@ -177,7 +190,7 @@ def gather_noise(noise_out, thd_out):
 
 def extremes(ac):
     """The corners of the least and the greatest cutoff at the 1 MHz setting."""
-    ordered = sorted((figures["fc_hz"], corner) for corner, figures in ac.items() if corner != "tt")
+    ordered = sorted((values["fc_hz"], corner) for corner, values in ac.items() if corner != "tt")
     return [ordered[0][1], ordered[-1][1]]
 
 

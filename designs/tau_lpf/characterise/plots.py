@@ -1,7 +1,6 @@
 """Datasheet plots of the filter"""
 
 import argparse
-import json
 import pathlib
 import sys
 
@@ -11,24 +10,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+from datasheet import CORNERS, KITS, load  # noqa: E402
+
 ROOT = HERE.parents[2]
 OUT = ROOT / "doc" / "datasheet"
-KITS = {"sky130": "SKY130", "sg13g2": "SG13G2"}
 SETTINGS = {"low": "lowest", "ref": "1 MHz", "high": "highest"}
-CORNERS = ("tt", "slow_hot", "fast_cold", "slow_cold", "fast_hot")
 SIZE = (7.2, 3.2)
 DPI = 90
-
-
-def load(folder):
-    """The results of every kit, {kit: results}; a missing or unreadable file stops."""
-    found = {}
-    for kit in KITS:
-        path = folder / f"results_{kit}.json"
-        if not path.is_file():
-            raise FileNotFoundError(f"{path} is missing: run make characterise")
-        found[kit] = json.loads(path.read_text())
-    return found
 
 
 def save(figure, name, out, sources):

@@ -28,6 +28,8 @@ Vsense_replica pb_bias pb_replica 0
 Vsense_diode pb_bias pb_diode 0
 Vsense_extracted pb_bias pb_extracted 0
 
+* m= multiplies the kit's own device subcircuit, which takes it whole: at tt and 125 C,
+* m=16 reads the same current as 16 repeated units.
 * place the sources of M2 and M3 on X, both cells
 XC1_X x_hold vss x vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.56 as=0.56 pd=4.56 ps=4.56 m=20
 XC2_X x_hold vss x vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.56 as=0.56 pd=4.56 ps=4.56 m=20

@@ -246,7 +246,7 @@ A missing file, an unset `SIGNOFF_DIR`, an empty file, a row that is not all num
 | `noise` | `characterise/noise.sp` | tt | output noise density, integrated from 10 Hz to the cutoff |
 | `thd_sweep` | `characterise/thd_sweep.sp` | tt | THD at 100 kHz at 12 input amplitudes, the amplitude at 1 % THD and the dynamic range |
 
-On a fresh clone of commit 0e4b5c6 with an empty HOME, `make characterise` took 32 min 19 s on the machine's two cores: 7 min 13 s for SKY130 and 24 min 45 s for SG13G2, of which the 300 samples took 3 min 38 s and 9 min 45 s and the amplitude sweep 2 min 20 s and 9 min 53 s. The results files and the datasheet's tables and plots come from that run. `doc/noise_hand_calculation.rst` checks the output noise against the shot noise of the devices by hand, and `doc/crossing_study.rst` runs the `ac` and `tune` benches with the passives crossed against the transistors.
+On a fresh clone of commit 0e4b5c6 with an empty HOME, `make characterise` took 32 min 19 s on the machine's two cores: 7 min 13 s for SKY130 and 24 min 45 s for SG13G2, of which the 300 samples took 3 min 38 s and 9 min 45 s and the amplitude sweep 2 min 20 s and 9 min 53 s. The results files and the datasheet's tables and plots come from that run. `doc/noise_hand_calculation.rst` compares the output noise with a hand calculation of the devices' shot noise, and `doc/crossing_study.rst` runs the `ac` and `tune` benches with the passives crossed against the transistors.
 
 ## Layout
 
