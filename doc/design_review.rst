@@ -4,8 +4,8 @@ Design review
 The plan of the Tau Cell low-pass was reviewed before any design work by working concrete cases through it at
 their worst corners. The table keeps each fault that was shown, the fix that the plan took, and the test or run
 that covers it. Rows DR1 to DR9 come from the first review of the plan. DR10 comes from a second review and was
-checked here with a probe simulation. DR11 to DR13 come from the review of the changed plan, and DR14 to DR17
-from the review of the layout plan.
+checked here with a probe simulation. DR11 to DR13 come from the review of the changed plan, DR14 to DR17
+from the review of the layout plan, and DR18 from a reading of the datasheet.
 
 The filter is built on SKY130 and on SG13G2 from one block description, with junction area and perimeter on
 every MOS line and IOUT driving a PMOS diode load in every bench. On SKY130 it is laid out whole, and the SKY130
@@ -226,3 +226,9 @@ says so, and its item stands in ``signoff/pending``.
      - ``test_faulted_array_keeps_every_other_slot_where_it_was`` in ``tests/test_mimarray.py`` tiles the
        faulted array and finds every other slot and capm shape where it was. The ``[[fault]]`` capacitor_unit
        is caught by spec:fc_typical (1.087 MHz at tt on the extracted filter).
+   * - DR18
+     - The datasheet named neither the input DC of its cutoff figures nor the capacitance that the source may add
+       at IIN, and both lower the higher settings.
+     - medium
+     - The datasheet states both.
+     - Its words alone, no bench.

@@ -4,9 +4,10 @@ Tau Cell low-pass: datasheet
 ``tau_lpf`` is a second-order current-mode low-pass filter for SKY130 and SG13G2. Two first-order Tau Cells,
 each a translinear loop of four MOS devices with a MIM capacitor from its node X to a regulated node R, are
 placed in cascade with a PMOS mirror between them, so the response is that of two equal real poles. The cutoff
-is tuned by one bias current I0 over three decades, from a few kHz to above 2 MHz, and is set to 1 MHz by the
-"1 MHz setting" of I0. The input and the output are currents. Every bias voltage is made on chip from I0 and a
-fixed 1 uA reference. The design, its sizes and its sign-off are described in ``designs/tau_lpf/README.md``.
+is tuned by one bias current I0 over three decades, from a few kHz to above 2 MHz from about 0.4 uA of input DC,
+and is set to 1 MHz by the "1 MHz setting" of I0. The input and the output are currents. Every bias voltage is
+made on chip from I0 and a fixed 1 uA reference. The design, its sizes and its sign-off are described in
+``designs/tau_lpf/README.md``.
 
 .. image:: ../designs/tau_lpf/tau_lpf.png
    :width: 640
@@ -69,9 +70,17 @@ Operating conditions
    * - input DC
      - 47 nA to 6.4 uA, 0.5 uA nominal
      - 47 nA to 6.4 uA, 0.5 uA nominal
+   * - source at IIN
+     - a current source that adds at most 30 fF
+     - a current source that adds at most 4 fF
    * - load at IOUT
      - a PMOS diode of 50/0.5 um (pfet_01v8) to its own supply
      - a PMOS diode of 50/1 um (sg13_lv_pmos) to its own supply
+
+The capacitance at IIN is the room that the budget of the input poles leaves over the extracted wiring there
+(study Capacitance budget of the input poles, run r_60_60_30 on SKY130 and r_8_8_4 on SG13G2). Every bench
+drives IIN from an ideal source. A source of half a picofarad takes the highest setting below 2 MHz, and a pad's
+capacitance (about 2 pF with its protection) takes the 1 MHz setting below 0.7 MHz.
 
 The five corners of each kit are those of the specification: tt (typical models, nominal supply, 27 °C),
 slow_hot (ss, lowest supply, 125 °C, high MIM), fast_cold (ff, highest supply, −40 °C, low MIM), slow_cold (ss,
@@ -101,77 +110,77 @@ benches as those rows.
      - unit
      - corners of min, max
    * - cutoff
-     - 1 MHz setting
+     - 1 MHz setting, input DC 0.5 uA
      - 0.8402
      - 1.003
      - 1.158
      - MHz
      - slow_cold, fast_hot
    * - gain at 10 Hz
-     - 1 MHz setting
+     - 1 MHz setting, input DC 0.5 uA
      - 0.312
      - 0.947
      - 1.72
      - dB
      - slow_cold, fast_cold
    * - cutoff
-     - lowest setting
+     - lowest setting, input DC 0.5 uA
      - 3.56
      - 3.97
      - 4.91
      - kHz
      - slow_cold, fast_hot
    * - gain at 10 Hz
-     - lowest setting
+     - lowest setting, input DC 0.5 uA
      - 0.649
      - 1.55
      - 2.23
      - dB
      - slow_cold, fast_cold
    * - cutoff
-     - highest setting
+     - highest setting, input DC 0.5 uA
      - 2.19
      - 2.44
      - 2.53
      - MHz
      - slow_cold, fast_hot
    * - gain at 10 Hz
-     - highest setting
+     - highest setting, input DC 0.5 uA
      - 0.0356
      - 0.63
      - 1.26
      - dB
      - slow_cold, fast_cold
    * - attenuation at 10 times the cutoff
-     - lowest setting
+     - lowest setting, input DC 0.5 uA
      - 40.9
      - 41.3
      - 43.2
      - dB
      - slow_hot, fast_hot
    * - attenuation at 10 times the cutoff
-     - 1 MHz setting
+     - 1 MHz setting, input DC 0.5 uA
      - 18.9
      - 21.2
      - 22.9
      - dB
      - fast_hot, fast_cold
    * - attenuation at 10 times the cutoff
-     - highest setting
+     - highest setting, input DC 0.5 uA
      - 22.5
      - 25.7
      - 27
      - dB
      - slow_cold, fast_hot
    * - highest gain from 3 to 100 MHz, against 10 Hz
-     - 1 MHz setting
+     - 1 MHz setting, input DC 0.5 uA
      - −19.8
      - −17.3
      - −15.8
      - dB
      - slow_cold, fast_hot
    * - highest gain from 3 to 100 MHz, against 10 Hz
-     - highest setting
+     - highest setting, input DC 0.5 uA
      - −5.33
      - −4.4
      - −4.19
@@ -229,77 +238,77 @@ benches as those rows.
      - unit
      - corners of min, max
    * - cutoff
-     - 1 MHz setting
+     - 1 MHz setting, input DC 0.5 uA
      - 0.9309
      - 1.001
      - 1.04
      - MHz
      - slow_hot, fast_cold
    * - gain at 10 Hz
-     - 1 MHz setting
+     - 1 MHz setting, input DC 0.5 uA
      - −0.233
      - 0.808
      - 1.76
      - dB
      - slow_cold, fast_cold
    * - cutoff
-     - lowest setting
+     - lowest setting, input DC 0.5 uA
      - 4.55
      - 4.8
      - 4.97
      - kHz
      - slow_cold, fast_cold
    * - gain at 10 Hz
-     - lowest setting
+     - lowest setting, input DC 0.5 uA
      - −0.342
      - 0.771
      - 3.37
      - dB
      - slow_cold, fast_hot
    * - cutoff
-     - highest setting
+     - highest setting, input DC 0.5 uA
      - 2.04
      - 2.6
      - 3.1
      - MHz
      - slow_hot, fast_cold
    * - gain at 10 Hz
-     - highest setting
+     - highest setting, input DC 0.5 uA
      - −0.237
      - 0.807
      - 1.74
      - dB
      - slow_cold, fast_cold
    * - attenuation at 10 times the cutoff
-     - lowest setting
+     - lowest setting, input DC 0.5 uA
      - 33.2
      - 42.9
      - 44.5
      - dB
      - fast_hot, fast_cold
    * - attenuation at 10 times the cutoff
-     - 1 MHz setting
+     - 1 MHz setting, input DC 0.5 uA
      - 23.4
      - 24.5
      - 27.7
      - dB
      - slow_cold, fast_hot
    * - attenuation at 10 times the cutoff
-     - highest setting
+     - highest setting, input DC 0.5 uA
      - 31.6
      - 33
      - 33.3
      - dB
      - slow_cold, fast_hot
    * - highest gain from 3 to 100 MHz, against 10 Hz
-     - 1 MHz setting
+     - 1 MHz setting, input DC 0.5 uA
      - −23.6
      - −20.9
      - −17.3
      - dB
      - slow_hot, fast_cold
    * - highest gain from 3 to 100 MHz, against 10 Hz
-     - highest setting
+     - highest setting, input DC 0.5 uA
      - −6.38
      - −3.98
      - −2.81
@@ -420,7 +429,8 @@ Input DC
 
 The gain and the cutoff are flat from about 0.4 uA of input DC upwards. Below that the input node A and the
 interstage gate O1 carry the gate capacitance of the cascodes and of the mirror, and their poles fall near the
-filter's, so the cutoff drops to the "least cutoff over the input DC" rows at 47 nA.
+filter's, so the cutoff drops to the "least cutoff over the input DC" rows at 47 nA. The higher settings fall as
+well, and at 47 nA no setting reaches 1 MHz, so the tuning range holds from about 0.4 uA of input DC.
 
 .. image:: datasheet/input_dc.png
    :width: 640

@@ -101,7 +101,7 @@ def test_characteristics_take_the_least_and_greatest_corner_in_either_order(orde
 def test_characteristics_of_a_results_file():
     rows = {(name, condition): row for name, condition, *row in datasheet.characteristics(results("sky130"))}
     # the cutoff of the 1 MHz setting runs 1.00 to 1.04 MHz over the corners, least at tt, greatest at fast_hot
-    assert rows[("cutoff", "1 MHz setting")] == ["1", "1", "1.04", "MHz", "tt, fast_hot"]
+    assert rows[("cutoff", "1 MHz setting, input DC 0.5 uA")] == ["1", "1", "1.04", "MHz", "tt, fast_hot"]
     # the gain falls 0.8 dB over the nine input steps at every corner
     assert rows[("gain change over the input DC", "47 nA to 6.4 uA, 1 MHz setting")][:3] == ["0.8", "0.8", "0.8"]
     assert rows[("supply current", "input DC 6.4 uA, 1 MHz setting")][:3] == ["18", "18", "18"]

@@ -13,6 +13,7 @@ KITS = {"sky130": "SKY130", "sg13g2": "SG13G2"}
 CORNERS = ("tt", "slow_hot", "fast_cold", "slow_cold", "fast_hot")
 BEGIN = ".. generated {name}: written by designs/tau_lpf/characterise/datasheet.py --write from results_*.json"
 END = ".. end of generated {name}"
+NOMINAL = "input DC 0.5 uA"
 
 
 def load(folder=HERE):
@@ -49,18 +50,20 @@ def characteristics(data):
     def at(setting, key, scale=1.0):
         return {corner: response[corner][setting][key] * scale for corner in CORNERS}
 
+    # conditions of the tune runs, at the nominal input DC
+    ref, low, high = (f"{setting} setting, {NOMINAL}" for setting in ("1 MHz", "lowest", "highest"))
     rows = [
-        ("cutoff", "1 MHz setting", at("ref", "fc_hz", 1e-6), "MHz", 4),
-        ("gain at 10 Hz", "1 MHz setting", at("ref", "gain_10hz_db"), "dB", 3),
-        ("cutoff", "lowest setting", at("low", "fc_hz", 1e-3), "kHz", 3),
-        ("gain at 10 Hz", "lowest setting", at("low", "gain_10hz_db"), "dB", 3),
-        ("cutoff", "highest setting", at("high", "fc_hz", 1e-6), "MHz", 3),
-        ("gain at 10 Hz", "highest setting", at("high", "gain_10hz_db"), "dB", 3),
-        ("attenuation at 10 times the cutoff", "lowest setting", at("low", "attenuation_10fc_db"), "dB", 3),
-        ("attenuation at 10 times the cutoff", "1 MHz setting", at("ref", "attenuation_10fc_db"), "dB", 3),
-        ("attenuation at 10 times the cutoff", "highest setting", at("high", "attenuation_10fc_db"), "dB", 3),
-        ("highest gain from 3 to 100 MHz, against 10 Hz", "1 MHz setting", at("ref", "stopband_peak_db"), "dB", 3),
-        ("highest gain from 3 to 100 MHz, against 10 Hz", "highest setting", at("high", "stopband_peak_db"), "dB", 3),
+        ("cutoff", ref, at("ref", "fc_hz", 1e-6), "MHz", 4),
+        ("gain at 10 Hz", ref, at("ref", "gain_10hz_db"), "dB", 3),
+        ("cutoff", low, at("low", "fc_hz", 1e-3), "kHz", 3),
+        ("gain at 10 Hz", low, at("low", "gain_10hz_db"), "dB", 3),
+        ("cutoff", high, at("high", "fc_hz", 1e-6), "MHz", 3),
+        ("gain at 10 Hz", high, at("high", "gain_10hz_db"), "dB", 3),
+        ("attenuation at 10 times the cutoff", low, at("low", "attenuation_10fc_db"), "dB", 3),
+        ("attenuation at 10 times the cutoff", ref, at("ref", "attenuation_10fc_db"), "dB", 3),
+        ("attenuation at 10 times the cutoff", high, at("high", "attenuation_10fc_db"), "dB", 3),
+        ("highest gain from 3 to 100 MHz, against 10 Hz", ref, at("ref", "stopband_peak_db"), "dB", 3),
+        ("highest gain from 3 to 100 MHz, against 10 Hz", high, at("high", "stopband_peak_db"), "dB", 3),
         ("gain change over the input DC", "47 nA to 6.4 uA, 1 MHz setting",
          {corner: max(dcin[corner]["gain_10hz_db"]) - min(dcin[corner]["gain_10hz_db"]) for corner in CORNERS}, "dB", 3),
         ("least cutoff over the input DC", "47 nA to 6.4 uA, 1 MHz setting",
@@ -112,14 +115,14 @@ def blocks(results):
                  f"{number(gain['greatest'], 3)} ({gain['greatest_sample']})")])
         tt = data["sweep"]["tt"]
         found[f"tuning {kit}"] = list_table(
-            f"{KITS[kit]} at tt, input DC 0.5 uA (run of commit {data['commit']})",
+            f"{KITS[kit]} at tt, {NOMINAL} (run of commit {data['commit']})",
             ("I0 at 27 °C (nA)", "cutoff (kHz)", "proportional law (kHz)", "gain at 10 Hz (dB)", "supply (uA)"),
             [(number(current * 1e9, 3), number(fc * 1e-3, 4), number(law * 1e-3, 4), number(gain, 3), number(idd, 3))
              for current, fc, law, gain, idd in zip(tt["i0_a"], tt["fc_hz"], tt["law"]["law_hz"], tt["gain_10hz_db"],
                                                      tt["idd_ua"])])
     noise = {kit: data["noise"] for kit, data in results.items()}
     found["noise"] = list_table(
-        "Noise and distortion at tt, 1 MHz setting, input DC 0.5 uA (runs of commit "
+        f"Noise and distortion at tt, 1 MHz setting, {NOMINAL} (runs of commit "
         f"{', '.join(sorted({data['commit'] for data in results.values()}))})",
         ("figure", *KITS.values()), [
             ("output noise, 10 Hz to the cutoff (nA rms)", *(number(noise[kit]["noise_rms_a"] * 1e9, 3) for kit in KITS)),
