@@ -2,6 +2,7 @@
 
 import json
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -105,6 +106,15 @@ def test_characteristics_of_a_results_file():
     # the gain falls 0.8 dB over the nine input steps at every corner
     assert rows[("gain change over the input DC", "47 nA to 6.4 uA, 1 MHz setting")][:3] == ["0.8", "0.8", "0.8"]
     assert rows[("supply current", "input DC 6.4 uA, 1 MHz setting")][:3] == ["18", "18", "18"]
+
+
+@pytest.mark.parametrize("kit", list(datasheet.KITS))
+def test_the_condition_names_the_input_dc_of_the_benches(kit):
+    # the tune runs take iin_dc from the kit's settings file, which the results do not record
+    text = (ROOT / "designs" / "tau_lpf" / "benches" / f"{kit}.sp").read_text()
+    found = re.findall(r"^\.param iin_dc = (\S+)$", text, re.M)
+    print(f"{kit}: iin_dc = {found}, condition '{datasheet.NOMINAL}'")
+    assert found == ["0.5u"] and datasheet.NOMINAL == "input DC 0.5 uA"
 
 
 def test_datasheet_tables_follow_the_results():
